@@ -1,0 +1,53 @@
+# fairtap build, benches and sign-off
+
+PYTHON ?= python3
+CORNER ?= typical
+BUILD := build
+COSIM := $(BUILD)/cosim
+BANDS := 0 1 2 3
+
+# CTRL for the loop bench: enable, manual, band in bits 4:3
+loop_ctrl = $(shell echo $$(( 0x05 | ($(1) << 3) )))
+
+.PHONY: all cosim test own-tests signoff pending loop loop-behavioural line spe clean
+
+all: cosim
+
+# Co-simulated controller
+cosim: $(foreach band,$(BANDS),$(COSIM)/fairtap_loop_b$(band).so) $(COSIM)/fairtap_ctrl.so
+
+$(COSIM)/fairtap_loop_b%.so: rtl/fairtap_ctrl.sv bench/cosim/fairtap_ctrl_cosim.v scripts/build_cosim.sh
+	scripts/build_cosim.sh $(COSIM) fairtap_loop_b$* 1 $(call loop_ctrl,$*)
+
+$(COSIM)/fairtap_ctrl.so: rtl/fairtap_ctrl.sv bench/cosim/fairtap_ctrl_cosim.v scripts/build_cosim.sh
+	scripts/build_cosim.sh $(COSIM) fairtap_ctrl 0 0
+
+# Main job: the closed loop on transistors at one corner
+loop: cosim
+	$(PYTHON) bench/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)
+
+# The same loop with every analog block behavioural
+loop-behavioural: cosim
+	$(PYTHON) bench/loop.py --corner typical --behavioural all --dir $(BUILD)/loop/behavioural
+
+line spe:
+	signoff sim signoff/fairtap.toml $@ --corner $(CORNER)
+
+# Tests
+own-tests:
+	$(PYTHON) -m pytest -q tests
+	tests/logic/run.sh
+
+signoff: cosim
+	signoff run signoff/fairtap.toml
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: cosim own-tests
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,115 @@
+reset_park testbench: controller reset with a running reference and a dead line
+.param vdd=1.8
+
+* supplies
+vdd_dut vdd 0 {vdd}
+
+* off-chip reference, 125 MHz with 1 ns edges through 50 ohm
+vref src 0 pulse(0 {vdd} 1n 1n 1n 3n 8n)
+rsrc src ref_in 50
+
+* reference path
+xref ref_in ref_sq vdd 0 refbuf
+xdiv ref_sq clk_half vdd 0 clkdiv
+
+* dead line
+* vctrl stands for a discharged loop filter, so every starve device of the line is off.
+vctrl vctrl 0 0
+xbias vctrl vbp istarve vdd 0 vbias
+xline ref_sq vctrl vbp band0 band1
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17
++ mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 mid12 mid13 mid14 mid15 mid16 mid17
++ tapbuf0 tapbuf1 tapbuf2 tapbuf3 tapbuf4 tapbuf5 tapbuf6 tapbuf7 tapbuf8 tapbuf9 tapbuf10 tapbuf11 tapbuf12 tapbuf13 tapbuf14 tapbuf15 tapbuf16 tapbuf17
++ pfdbuf0 pfdbuf1 pfdbuf2 pfdbuf3 pfdbuf4 pfdbuf5 pfdbuf6 pfdbuf7 pfdbuf8 pfdbuf9 pfdbuf10 pfdbuf11 pfdbuf12 pfdbuf13 pfdbuf14 pfdbuf15 pfdbuf16 pfdbuf17
++ vdd 0 vcdl
+
+* pump input stand-in for istarve, a diode-connected NMOS
+xpumpin istarve istarve 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* logic clock load
+xclkp clk_buf clk_half vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xclkn clk_buf clk_half 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* wire estimate
+cclk_wire clk_half 0 10f
+
+* reset from the SoC, asserted at 203 ns
+vrst rst_src 0 pwl(0 {vdd} 203n {vdd} 203.2n 0)
+rrst rst_src rst_n 1k
+* wire estimate
+crst_wire rst_n 0 5f
+
+* logic inputs that this test holds low
+vtie tie_src 0 0
+
+* controller
+* The library is the preset build in manual mode, band 0 (scripts/build_cosim.sh build/cosim fairtap_ctrl_manual 1 5),
+* so park is low and arm rises at the first clk_half edge without any reset.
+abridge_in [clk_half rst_n tie_src] [clk_d rst_d tie_d] bridge_in
+.model bridge_in adc_bridge in_low=0.8 in_high=1.0 rise_delay=10p fall_delay=10p
+actrl [tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d rst_d clk_d]
++ [rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0 cal_fail_d lock_d arm_d park_d band1_d band0_d] ctrl
+.model ctrl d_cosim simulation="$ROOT/build/cosim/fairtap_ctrl_manual.so" delay=100p
+abridge_out [arm_d park_d band1_d band0_d] [arm_l park_l band1_l band0_l] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+* output buffers
+* a pair of kit inverters on every control line, the second one sized for the band switch gates of the line
+xarmp1 arm_b arm_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xarmn1 arm_b arm_l 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xarmp2 arm arm_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xarmn2 arm arm_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xparkp1 park_b park_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xparkn1 park_b park_l 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xparkp2 park park_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xparkn2 park park_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xband0p1 band0_b band0_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xband0n1 band0_b band0_l 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xband0p2 band0 band0_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+xband0n2 band0 band0_b 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xband1p1 band1_b band1_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xband1n1 band1_b band1_l 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xband1p2 band1 band1_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+xband1n2 band1 band1_b 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+* wire estimates for park and arm, whose receivers are not in this deck
+cpark_wire park 0 10f
+carm_wire arm 0 10f
+
+.option method=trap
+
+.control
+tran 5p 230n 0 20p
+
+* reset to park
+meas tran t_reset when v(rst_n)=0.9 fall=1
+meas tran t_park when v(park)=0.9 rise=1 from=150n
+meas tran t_arm when v(arm)=0.9 fall=1 from=150n
+let park_delay_ns = (t_park - t_reset)*1e9
+let arm_delay_ns = (t_arm - t_reset)*1e9
+
+* Edges are counted from the samples, because a failed meas would void the run.
+let npts = length(time)
+let last = npts - 1
+let before = npts - 2
+let clk_high = v(clk_half) gt 0.9
+let clk_rise = clk_high[1,$&last] gt clk_high[0,$&before]
+let tap_high = v(tap16) gt 0.9
+let tap_rise = tap_high[1,$&last] gt tap_high[0,$&before]
+let t_sample = time[1,$&last]
+
+* window with the line dead and reset released
+let window = (t_sample gt 40n) and (t_sample lt 200n)
+let clk_half_edges = floor(mean(clk_rise and window)*length(window) + 0.5)
+let tap16_edges = floor(mean(tap_rise and window)*length(window) + 0.5)
+
+* clk_half edges between reset and park, which must be none
+let until_park = (t_sample ge t_reset) and (t_sample le t_park)
+let edges_before_park = floor(mean(clk_rise and until_park)*length(until_park) + 0.5)
+
+print park_delay_ns
+print arm_delay_ns
+print clk_half_edges
+print tap16_edges
+print edges_before_park
+.endc
+
+.end

@@ -1,0 +1,1 @@
+"""Running ngspice for the project's command benches."""

@@ -1,0 +1,98 @@
+"""ngspice runs for command benches, inside or outside the sign-off tool."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+CORNERS = {
+    "typical": dict(process="tt", vdd=1.8, temp=27),
+    "slow": dict(process="ss", vdd=1.71, temp=125),
+    "fast": dict(process="ff", vdd=1.89, temp=-40),
+}
+
+ERROR = re.compile(r"^\s*(error\b|fatal\b|error:)|timestep too small|simulation\(s\) aborted|"
+                   r"no such command|unable to open|could not find|undefined parameter",
+                   re.I | re.M)
+FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)|^(\w+)\s*=\s*failed",
+                            re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Setting:
+    """Where a bench runs: the tool's corner files, or a typical-corner folder of our own."""
+
+    def __init__(self, folder=None, corner="typical"):
+        if "SIGNOFF_DIR" in os.environ:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "")
+            self.own_init = False
+        else:
+            if corner not in CORNERS:
+                raise BenchError(f"unknown corner {corner}")
+            values = CORNERS[corner]
+            self.folder = Path(folder or ROOT / "build" / "bench" / corner)
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = self.folder / "header.spice"
+            kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+            self.header.write_text(f".lib {kit} {values['process']}\n.temp {values['temp']}\n"
+                                   f".param vdd={values['vdd']}\n.option seed=1\n")
+            self.netlist = self.folder / "cells.spice"
+            self.vdd = values["vdd"]
+            self.corner = corner
+            self.own_init = True
+            (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        self.includes = []
+
+    def write_netlist(self, blocks, behavioural=()):
+        """Outside the tool, gather the cells: transistors, or behavioural stand-ins where asked."""
+        parts = []
+        for block in blocks:
+            folder = ROOT / "spice" / ("behavioural" if block in behavioural else "")
+            path = folder / f"{block}.spice"
+            if not path.exists():
+                raise BenchError(f"missing cell file {path}")
+            parts.append(path.read_text())
+        if behavioural:
+            # Behavioural current-source nodes need a shunt, or the time step collapses
+            parts.append(".option rshunt=1e10")
+        self.netlist.write_text("\n".join(parts))
+
+
+def run(setting, name, body):
+    """Run one deck in the bench folder and return its log; any error or failed measure raises."""
+    deck = setting.folder / f"{name}.sp"
+    log = setting.folder / f"{name}.log"
+    includes = "".join(f".include \"{path}\"\n" for path in [setting.header, setting.netlist, *setting.includes])
+    deck.write_text(f"* {name}\n{includes}{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=setting.folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    log.write_text(done.stdout)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited {done.returncode} on {deck}; see {log}")
+    if match := ERROR.search(done.stdout):
+        raise BenchError(f"ngspice reported '{match.group(0).strip()}' on {deck}; see {log}")
+    failed = [next(filter(None, found)) for found in FAILED_MEASURE.findall(done.stdout)]
+    if failed:
+        raise BenchError(f"measure {', '.join(failed)} failed in {deck}; see {log}")
+    if not re.search(r"(?i)transient analysis|doing analysis", done.stdout):
+        raise BenchError(f"{deck} ran no analysis; see {log}")
+    return done.stdout
+
+
+def measures(log, names):
+    """The values of named .meas results in a log; a missing one raises."""
+    found = {}
+    for name in names:
+        match = re.search(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+        if not match:
+            raise BenchError(f"measure {name} is missing from the log")
+        found[name] = float(match.group(1))
+    return found

@@ -1,0 +1,30 @@
+* fairtap top level: every analog block, logic outside
+.subckt fairtap ref_in band0 band1 park arm clk_half vlow vhigh s4 s6 s10 s15 s17
++ lane0_ph0 lane0_ph1 lane0_ph2 lane0_ph3 lane1_ph0 lane1_ph1 lane1_ph2 lane1_ph3 lane2_ph0 lane2_ph1 lane2_ph2 lane2_ph3 lane3_ph0 lane3_ph1 lane3_ph2 lane3_ph3 VDD VSS
+
+xrefbuf ref_in ref_sq VDD VSS refbuf
+xclkdiv ref_sq clk_half VDD VSS clkdiv
+
+* line and its bias
+xline ref_sq vctrl vbp band0 band1
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17
++ mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 mid12 mid13 mid14 mid15 mid16 mid17
++ tapbuf0 tapbuf1 tapbuf2 tapbuf3 tapbuf4 tapbuf5 tapbuf6 tapbuf7 tapbuf8 tapbuf9 tapbuf10 tapbuf11 tapbuf12 tapbuf13 tapbuf14 tapbuf15 tapbuf16 tapbuf17
++ pfdbuf0 pfdbuf1 pfdbuf2 pfdbuf3 pfdbuf4 pfdbuf5 pfdbuf6 pfdbuf7 pfdbuf8 pfdbuf9 pfdbuf10 pfdbuf11 pfdbuf12 pfdbuf13 pfdbuf14 pfdbuf15 pfdbuf16 pfdbuf17
++ VDD VSS vcdl
+xbias vctrl vbp istarve VDD VSS vbias
+
+* loop
+xpfd pfdbuf0 pfdbuf16 pfdbuf8 arm vctrl vbp up upb dn dnb VDD VSS pfd
+xpump up upb dn dnb istarve band0 band1 park vctrl VDD VSS cpump
+xwin vctrl vlow vhigh VDD VSS vwin
+xsamp tapbuf0 tapbuf4 tapbuf6 tapbuf10 tapbuf15 tapbuf17 s4 s6 s10 s15 s17 VDD VSS tapsamp
+
+* outputs
+xcomb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 mid12 mid13 mid14 mid15 mid16 mid17
++ ph0 ph1 ph2 ph3 VDD VSS combiner
+xspine ph0 ph1 ph2 ph3
++ lane0_ph0 lane0_ph1 lane0_ph2 lane0_ph3 lane1_ph0 lane1_ph1 lane1_ph2 lane1_ph3 lane2_ph0 lane2_ph1 lane2_ph2 lane2_ph3 lane3_ph0 lane3_ph1 lane3_ph2 lane3_ph3
++ VDD VSS spine
+.ends

@@ -1,0 +1,85 @@
+* pfd: TSPC phase-frequency detector with starved reset delay and arming on tap 8
+
+* Rising clk sets q. Either clear input, when high, resets it at once. The cell is reused for
+* the arming flip-flop so that pfdbuf0, pfdbuf16 and pfdbuf8 see the same clock load.
+.subckt pfd_tspc clk clear1 clear2 qb VDD VSS
+
+* precharge
+* series stack, each 1 um so that the precharge still completes well inside a half period
+xpa pa clear2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpb pb clear1 pa VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpc y clk pb VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* clear
+xna y clear1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnb y clear2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* output stage
+* evaluate stack at 1 um, so qb falls in about 30 ps into its own small load
+xpq qb y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnc qb clk nx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xny nx y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+.ends pfd_tspc
+
+* Complementary pump drive. The always-on transmission gate stands in for the third inverter
+* of the true output, so out and outb cross within a few picoseconds.
+.subckt pfd_drive qb out outb VDD VSS
+xp1 q qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+xn1 q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* true output
+xp2 n2 q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+xn2 n2 q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* sized for about 40 ps edges into the pump switch gates (about 10 fF)
+xp3 out n2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xn3 out n2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* complement output
+xtp t VSS q VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+xtn t VDD q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp4 outb t VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xn4 outb t VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+.ends pfd_drive
+
+* Starved inverter of the reset delay, the same kind as a line stage's inverter, so the
+* reset pulse tracks the stage delay over process, supply and temperature.
+.subckt pfd_starved in out vctrl vbp VDD VSS
+* starve devices as in the line, l=0.3
+xsp ps vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xsn ns vctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmp out in ps VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=4.58 pd=4.58
+xmn out in ns VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
+.ends pfd_starved
+
+.subckt pfd pfdbuf0 pfdbuf16 pfdbuf8 arm vctrl vbp up upb dn dnb VDD VSS
+
+* arming
+* arm low clears the arming flip-flop at once, and its qb (disarm) then holds both detector
+* flip-flops clear. The next pfdbuf8 edge after arm rises releases both together.
+xai armb arm VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+xan armb arm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xarm pfdbuf8 armb VSS armqb VDD VSS pfd_tspc
+xd1p dis1 armqb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+xd1n dis1 armqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xd2p disarm dis1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+xd2n disarm dis1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* detector flip-flops
+xref pfdbuf0 reset disarm upqb VDD VSS pfd_tspc
+xfb pfdbuf16 reset disarm dnqb VDD VSS pfd_tspc
+
+* reset when both are set
+* NOR of the two qb nodes, minimum devices to keep the dynamic nodes lightly loaded
+xrp1 rn1 upqb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+xrp2 both dnqb rn1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+xrn1 both upqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xrn2 both dnqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* reset delay
+xdel1 both bothb vctrl vbp VDD VSS pfd_starved
+xdel2 bothb reset vctrl vbp VDD VSS pfd_starved
+
+* pump drive
+xupdrv upqb up upb VDD VSS pfd_drive
+xdndrv dnqb dn dnb VDD VSS pfd_drive
+.ends pfd

@@ -1,0 +1,45 @@
+* vwin: window comparator on vctrl with threshold-referenced limits
+
+.subckt vwin vctrl vlow vhigh VDD VSS
+
+* window references
+* A starve-type diode (nfet_01v8, l=0.3) at about 9 uA sits 0.25 V above its threshold and gives vlo_ref.
+* The step resistor adds 0.3 V on the same current for vhi_ref, so both limits move with the threshold.
+* xhigh_po at w=0.35: l=9.4 is about 69 kohm and l=4.3 about 32 kohm
+xrtop VDD vhi_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=9.4
+xrstep vhi_ref vlo_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4.3
+* minimum width keeps the reference current low for 0.25 V of overdrive
+xdref vlo_ref vlo_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* low comparator
+* vctrl drives the diode side of the mirror. With vctrl on the output side, a vctrl near VDD would raise
+* the tail and leave the output stuck above the next stage's threshold.
+* tail and second-stage load mirror the reference diode at 1:1 (about 9 uA each)
+xltail ltail vlo_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* low-threshold input pair so the tail keeps headroom with vlo_ref at 0.85 V, l=0.5 for offset
+xlin1 ld1 vctrl ltail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlin2 lo1 vlo_ref ltail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* mirror load at l=0.5 for offset
+xlld ld1 ld1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlmr lo1 ld1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* second stage PMOS wide enough to beat its load when lo1 sits at the raised tail
+xlcsp lo2 lo1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlcsn lo2 vlo_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* output inverters, minimum size
+xlip1 lo3 lo2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+xlin3 lo3 lo2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlip2 vlow lo3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+xlin4 vlow lo3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* high comparator, sizes as the low one
+* one output inverter, because vhigh is the complement of the second-stage output
+xhtail htail vlo_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xhin1 hd1 vctrl htail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhin2 ho1 vhi_ref htail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhld hd1 hd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhmr ho1 hd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhcsp ho2 ho1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xhcsn ho2 vlo_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xhip1 vhigh ho2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+xhin3 vhigh ho2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+.ends vwin
