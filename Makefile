@@ -14,13 +14,17 @@ loop_ctrl = $(shell echo $$(( 0x05 | ($(1) << 3) )))
 all: cosim
 
 # Co-simulated controller
-cosim: $(foreach band,$(BANDS),$(COSIM)/fairtap_loop_b$(band).so) $(COSIM)/fairtap_ctrl.so
+cosim: $(foreach band,$(BANDS),$(COSIM)/fairtap_loop_b$(band).so) $(COSIM)/fairtap_ctrl.so $(COSIM)/fairtap_ctrl_manual.so
 
 $(COSIM)/fairtap_loop_b%.so: rtl/fairtap_ctrl.sv bench/cosim/fairtap_ctrl_cosim.v scripts/build_cosim.sh
 	scripts/build_cosim.sh $(COSIM) fairtap_loop_b$* 1 $(call loop_ctrl,$*)
 
 $(COSIM)/fairtap_ctrl.so: rtl/fairtap_ctrl.sv bench/cosim/fairtap_ctrl_cosim.v scripts/build_cosim.sh
 	scripts/build_cosim.sh $(COSIM) fairtap_ctrl 0 0
+
+# Manual mode in band 0 without a reset, for the reset bench
+$(COSIM)/fairtap_ctrl_manual.so: rtl/fairtap_ctrl.sv bench/cosim/fairtap_ctrl_cosim.v scripts/build_cosim.sh
+	scripts/build_cosim.sh $(COSIM) fairtap_ctrl_manual 1 5
 
 # Main job: the closed loop on transistors at one corner
 loop: cosim

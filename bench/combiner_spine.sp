@@ -241,7 +241,7 @@ xspine ph0 ph1 ph2 ph3
 .meas tran s323 param='1e12*(r333-r323)'
 .meas tran s333 param='1e12*(r304-r333)'
 
-* combiner high time against a quarter period, in ps
+* combiner high time against half an output period, in ps
 .meas tran high0 trig v(ph0) val='vdd/2' rise=5 targ v(ph0) val='vdd/2' fall=5
 .meas tran skew0 param='1e12*(high0-period/8)'
 .meas tran high1 trig v(ph1) val='vdd/2' rise=5 targ v(ph1) val='vdd/2' fall=5

@@ -4,7 +4,7 @@
 * supplies and reference
 * The reference starts high, so the band capacitors that are switched off settle before the timed rising edge.
 vdd vdd 0 {vdd}
-vref src 0 pulse({vdd} 0 0.5n 100p 100p 20n 160n)
+vref src 0 pulse({vdd} 0 0.5n 100p 100p 12n 160n)
 rref src ref_sq 50
 
 * band select and window level
@@ -138,7 +138,11 @@ while band < 4
   let level = 0
   while level < 2
     alter vlevel dc = $&level
-    tran 20p 140n
+    if level = 0
+      tran 20p 110n
+    else
+      tran 20p 45n
+    end
 
     * window limits
     if band = 0
@@ -227,6 +231,12 @@ while band < 4
 end
 
 * figures
+if window_lo_v < 0
+  let failed = failed + 1
+end
+if window_hi_v < 0
+  let failed = failed + 1
+end
 if failed > 0
   echo "line bench: $&failed measurement(s) failed, no figures printed"
 else

@@ -9,9 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from fairtap_bench.ngspice import BenchError, Setting, measures, run  # noqa: E402
-from fairtap_meas import (MeasurementError, average_power, crossings, cycle_errors,  # noqa: E402
-                          duty_cycles, largest_magnitude, lock_error, loop_beta, read_wrdata,
-                          spacing_errors)
+from fairtap_meas import (MeasurementError, NotBracketed, average_power, choose_band, crossings,  # noqa: E402
+                          cycle_errors, duty_cycles, lane_window, largest_magnitude, lock_error,
+                          lock_voltage, loop_beta, read_wrdata, spacing_errors)
 
 BLOCKS = ["refbuf", "clkdiv", "vcdl", "vbias", "pfd", "cpump", "vwin", "tapsamp", "combiner", "spine"]
 LANES = [f"lane{lane}_ph{phase}" for lane in range(4) for phase in range(4)]
@@ -130,32 +130,6 @@ def scan_line(setting, levels):
     return {band: (values[f"d{band}_0"], values[f"d{band}_1"]) for band in range(4)}
 
 
-def choose_band(levels, table, period):
-    """The band whose lock point lies nearest the middle of the window, as the band search would pick.
-
-    Inside a band the starve current, and so the inverse of the delay, is taken as linear in vctrl.
-    """
-    low, high = levels
-    choices = []
-    for band, (slow, fast) in table.items():
-        if fast <= period <= slow:
-            share = (1 / period - 1 / slow) / (1 / fast - 1 / slow)
-            volts = low + share * (high - low)
-            choices.append((abs(share - 0.5), band, volts))
-    if not choices:
-        raise BenchError(f"no band covers {period * 1e9:.3f} ns between Vlo and Vhi; delays {table}")
-    _, band, volts = min(choices)
-    return band, volts
-
-
-def lock_voltage(volts, delays, period):
-    """vctrl at which the delay equals the period, by interpolation; delay falls as vctrl rises."""
-    for (v0, d0), (v1, d1) in zip(zip(volts, delays), zip(volts[1:], delays[1:])):
-        if d0 >= period >= d1:
-            return v0 + (d0 - period) * (v1 - v0) / (d0 - d1)
-    return None
-
-
 def refine(setting, band, guess, period):
     """Lock voltage and delay gain of one band from three close points, each on its own line, and whether they bracket it."""
     vdd = setting.vdd
@@ -176,8 +150,9 @@ def refine(setting, band, guess, period):
     gain = (delays[0] - delays[-1]) / (volts[-1] - volts[0])
     if gain <= 0:
         raise BenchError(f"line delay does not fall with vctrl near {guess:.3f} V: {delays}")
-    locked = lock_voltage(volts, delays, period)
-    if locked is None:
+    try:
+        locked = lock_voltage(volts, delays, period)
+    except NotBracketed:
         return volts[1] + (delays[1] - period) / gain, gain, False
     return locked, gain, True
 
@@ -223,19 +198,6 @@ def loop_deck(setting, band, preset, period, library):
              "wrdata loop.dat " + " ".join(saved),
              ".endc"]
     return "\n".join(body), edges
-
-
-def lane_window(rises, start, end, period):
-    """The window [start, end) of tap 0 moved to a lane by that lane's own delay.
-
-    The last output cycle of each phase ends on the stepped edge, so the window stops
-    half an output period before it.
-    """
-    later = rises[rises >= start]
-    if not later.size:
-        raise MeasurementError(f"lane has no rising edge after {start:.4g} s")
-    delay = later[0] - start
-    return start + delay, end + delay - period / 4 - period / 8
 
 
 def figures(setting, period, edges):

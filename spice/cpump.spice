@@ -6,23 +6,23 @@
 .subckt cpump_sink out vbn nb0 nb1 band00 VDD VSS
 * eleven units in every band
 xa out vbn sa VSS sky130_fd_pr__nfet_01v8 w=11 l=1 as=3.19 ad=3.19 ps=22.58 pd=22.58
-xsa sa VDD VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 as=1.595 ad=1.595 ps=11.58 pd=11.58
+xga sa VDD VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 as=1.595 ad=1.595 ps=11.58 pd=11.58
 * two units in bands 0 and 2
 xb out vbn sb VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsb sb nb0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xgb sb nb0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * seven units in bands 0 and 1
 xc out vbn sc VSS sky130_fd_pr__nfet_01v8 w=7 l=1 as=2.03 ad=2.03 ps=14.58 pd=14.58
-xsc sc nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 as=1.015 ad=1.015 ps=7.58 pd=7.58
+xgc sc nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 as=1.015 ad=1.015 ps=7.58 pd=7.58
 * six units in band 0
 xd out vbn sd VSS sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xsd sd band00 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xgd sd band00 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 .ends cpump_sink
 
 .subckt cpump up upb dn dnb istarve band0 band1 park vctrl VDD VSS
 
 * band decode
-* Units per band are 26, 18, 13 and 11, within 3% of the inverse of the line delay of each
-* band at equal vctrl (tt, 1.0 V), so the pump current follows the band load down.
+* Units per band are 26, 18, 13 and 11, within 5% of the inverse of the line's band delays at
+* equal vctrl (typical corner, both window ends), so the pump current follows the band load down.
 xi0p nb0 band0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
 xi0n nb0 band0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xi1p nb1 band1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
@@ -33,35 +33,36 @@ xo1n band00 band0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1
 xo2n band00 band1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * istarve diode
-* Eight units, so band 0 runs at 26/8 of istarve, about 41 uA at the 125 MHz lock of band 0,
+* Ten units, so band 0 runs at 2.6 times istarve, about 32 uA at the 125 MHz lock of band 0,
 * which gives beta = Kd*Icp/Cf of about 0.16 there.
-xdio istarve istarve sdio VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xsdio sdio VDD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdio istarve istarve sdio VSS sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xsdio sdio VDD VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * up sources
 * Low-threshold PMOS keeps vpu high enough for the amplifier's output at 1.71 V.
-* w=40 l=1 holds the source in saturation with 0.45 V across it and keeps main and replica matched.
+* w=40 l=1 gives a low overdrive for the top of the window and keeps main and replica matched.
 xpu nu vpu VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
 xpr nr vpu VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 * output branch
 * Each source is steered between vctrl and the replica node, so its drain stays near vctrl
 * and neither charge sharing nor switch leakage reaches the loop capacitor.
-* Switch widths keep the drop under 0.1 V at the largest band-0 current.
-xsu vctrl upb nu VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsuq vrep up nu VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsd vctrl dn nd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsdq vrep dnb nd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Switches at w=3, so the drain nodes settle within the short pulse. With PMOS w=2 and NMOS
+* w=1 the down side's drain recovered slowly and a 150 ps pulse pair lost about 2 fC.
+xsu vctrl upb nu VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xsuq vrep up nu VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xsd vctrl dn nd VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xsdq vrep dnb nd VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xsink nd istarve nb0 nb1 band00 VDD VSS cpump_sink
 
 * replica branch, switches always on
-xru vrep VSS nr VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xrd vrep VDD ndr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xru vrep VSS nr VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xrd vrep VDD ndr VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xrsink ndr istarve nb0 nb1 band00 VDD VSS cpump_sink
 
 * replica amplifier
 * Low-threshold input pair, so the tail keeps its headroom with vctrl at 0.6 V.
-* Two-unit tail, a quarter of istarve.
+* Two-unit tail, a fifth of istarve.
 xat tail istarve VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xain1 amid vrep tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xain2 vpu vctrl tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -72,13 +73,13 @@ xald2 vpu amid VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 as=0.435 ad=0.435 p
 * Miller capacitor across the up source, the only compensation of the replica loop
 xcc vpu vrep sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* loop filter, about 8 pF
+* loop filter, 7.8 pF on vctrl in the typical testbench
 xcf vctrl VSS sky130_fd_pr__cap_mim_m3_1 w=62 l=62
 
 * park
-* w=2 l=0.3 pulls 8 pF from 0 V to within 5% of VDD in well under 100 ns, and the longer
-* channel keeps its off leakage onto vctrl small when hot.
+* w=4 for the pull from 0 V to near VDD within about 100 ns (w=2 took 120 ns to 95% at tt).
+* The longer channel keeps its off leakage onto vctrl small when hot.
 xpki parkb park VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
 xpkn parkb park VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpark vctrl parkb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpark vctrl parkb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58
 .ends cpump

@@ -15,14 +15,14 @@ xna y clear1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1
 xnb y clear2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * output stage
-* evaluate stack at 1 um, so qb falls in about 30 ps into its own small load
+* evaluate stack at 1 um, to keep clk to qb short beside the reset pulse
 xpq qb y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnc qb clk nx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xny nx y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends pfd_tspc
 
 * Complementary pump drive. The always-on transmission gate stands in for the third inverter
-* of the true output, so out and outb cross within a few picoseconds.
+* of the true output.
 .subckt pfd_drive qb out outb VDD VSS
 xp1 q qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
 xn1 q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -30,23 +30,24 @@ xn1 q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.
 * true output
 xp2 n2 q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
 xn2 n2 q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* sized for about 40 ps edges into the pump switch gates (about 10 fF)
-xp3 out n2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* PMOS at the NMOS width, so rising edges are the slower ones. The pump's PMOS switches act on
+* rising edges and its NMOS switches on falling ones, and this ratio gave equal charge from both.
+xp3 out n2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xn3 out n2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * complement output
 xtp t VSS q VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
 xtn t VDD q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xp4 outb t VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xp4 outb t VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xn4 outb t VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends pfd_drive
 
 * Starved inverter of the reset delay, the same kind as a line stage's inverter, so the
 * reset pulse tracks the stage delay over process, supply and temperature.
 .subckt pfd_starved in out vctrl vbp VDD VSS
-* starve devices as in the line, l=0.3
-xsp ps vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.3 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xsn ns vctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* starve devices four times a line inverter's, for about 0.3 of a stage delay over the whole reset path
+xsp ps vbp VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.3 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xsn ns vctrl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmp out in ps VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=4.58 pd=4.58
 xmn out in ns VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
 .ends pfd_starved
@@ -69,9 +70,11 @@ xref pfdbuf0 reset disarm upqb VDD VSS pfd_tspc
 xfb pfdbuf16 reset disarm dnqb VDD VSS pfd_tspc
 
 * reset when both are set
-* NOR of the two qb nodes, minimum devices to keep the dynamic nodes lightly loaded
+* The pull-up is split into two stacks in opposite order, so upqb and dnqb see the same load.
 xrp1 rn1 upqb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
 xrp2 both dnqb rn1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+xrp3 rn2 dnqb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+xrp4 both upqb rn2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
 xrn1 both upqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xrn2 both dnqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
@@ -80,6 +83,17 @@ xdel1 both bothb vctrl vbp VDD VSS pfd_starved
 xdel2 bothb reset vctrl vbp VDD VSS pfd_starved
 
 * pump drive
+* The down side enters its drive through one more inverter and takes dn from the transmission
+* gate path, the reverse of the up side. An up pulse lasts from up rising to upb rising and a
+* down pulse from dnb falling to dn falling, so only this way round does the skew between the
+* two paths lengthen both pulses alike. With both sides wired alike the pulses differed by 30 ps.
+xupi1p upq upqb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+xupi1n upq upqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* dummy load, so upqb sees what dnqb sees
+xupi2p upqd upq VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+xupi2n upqd upq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xupdrv upqb up upb VDD VSS pfd_drive
-xdndrv dnqb dn dnb VDD VSS pfd_drive
+xdni1p dnq dnqb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+xdni1n dnq dnqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdndrv dnq dnb dn VDD VSS pfd_drive
 .ends pfd

@@ -13,12 +13,12 @@ xmn1 mid in nsrc1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 
 xmp1 mid in psrc1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * band loads
-* unit cell 2 x 2 um (about 9 fF), about the fixed load of a mid node, so each band step adds about half a band 0 delay
+* unit cell 2 x 2 um (about 9 fF), so each band step adds about 40% of the band 0 delay
 * the two-unit load is two unit cells, so the binary weight holds whatever the edge loss
 xcu1 mid bot1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcu2 mid bot2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcu3 mid bot2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* switch resistance about 2 kohm per unit, a time constant under 20 ps against 150 ps edges
+* switch resistance about 2 kohm per unit, a time constant under 20 ps against edges of 200 ps and more
 * An off switch leaves its bottom plate floating. The first falling mid edge after a DC start pulls the plate
 * below VSS and the switch conducts, so that one edge is slow. Later edges are not affected.
 xsw1 bot1 band0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -14,8 +14,8 @@ xdref vlo_ref vlo_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.1218 ad=
 * low comparator
 * vctrl drives the diode side of the mirror. With vctrl on the output side, a vctrl near VDD would raise
 * the tail and leave the output stuck above the next stage's threshold.
-* tail and second-stage load mirror the reference diode at 1:1 (about 9 uA each)
-xltail ltail vlo_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* tail and second-stage load at twice the reference length, about half its current
+xltail ltail vlo_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * low-threshold input pair so the tail keeps headroom with vlo_ref at 0.85 V, l=0.5 for offset
 xlin1 ld1 vctrl ltail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xlin2 lo1 vlo_ref ltail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -24,7 +24,7 @@ xlld ld1 ld1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 p
 xlmr lo1 ld1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * second stage PMOS wide enough to beat its load when lo1 sits at the raised tail
 xlcsp lo2 lo1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xlcsn lo2 vlo_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlcsn lo2 vlo_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * output inverters, minimum size
 xlip1 lo3 lo2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
 xlin3 lo3 lo2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -33,13 +33,13 @@ xlin4 vlow lo3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218
 
 * high comparator, sizes as the low one
 * one output inverter, because vhigh is the complement of the second-stage output
-xhtail htail vlo_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xhtail htail vlo_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xhin1 hd1 vctrl htail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xhin2 ho1 vhi_ref htail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xhld hd1 hd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xhmr ho1 hd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xhcsp ho2 ho1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xhcsn ho2 vlo_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xhcsn ho2 vlo_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xhip1 vhigh ho2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
 xhin3 vhigh ho2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends vwin

@@ -15,6 +15,8 @@ CORNERS = {
 ERROR = re.compile(r"^\s*(error\b|fatal\b|error:)|timestep too small|simulation\(s\) aborted|"
                    r"no such command|unable to open|could not find|undefined parameter",
                    re.I | re.M)
+# Strict runs also refuse a singular matrix and any failed step, even one ngspice recovered from
+STRICT = re.compile(r"^.*(?:singular matrix|\bfailed\b).*$", re.I | re.M)
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)|^(\w+)\s*=\s*failed",
                             re.I | re.M)
 
@@ -66,25 +68,35 @@ class Setting:
         self.netlist.write_text("\n".join(parts))
 
 
-def run(setting, name, body):
-    """Run one deck in the bench folder and return its log; any error or failed measure raises."""
+def run(setting, name, body, title=None, strict=False):
+    """Run one deck in the bench folder and return its log; any error or failed measure raises.
+
+    The deck's title line is the name unless a title is given. A strict run also raises on a
+    singular matrix or on any line that reports a failure.
+    """
     deck = setting.folder / f"{name}.sp"
     log = setting.folder / f"{name}.log"
     includes = "".join(f".include \"{path}\"\n" for path in [setting.header, setting.netlist, *setting.includes])
-    deck.write_text(f"* {name}\n{includes}{body}\n.end\n")
+    deck.write_text(f"* {title or name}\n{includes}{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=setting.folder, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True)
-    log.write_text(done.stdout)
+
+    # Drop the transient progress lines, which swamp the log of a long run
+    text = "\n".join(line for line in done.stdout.splitlines() if "Reference value" not in line)
+    log.write_text(text)
+
     if done.returncode != 0:
         raise BenchError(f"ngspice exited {done.returncode} on {deck}; see {log}")
-    if match := ERROR.search(done.stdout):
+    if match := ERROR.search(text):
         raise BenchError(f"ngspice reported '{match.group(0).strip()}' on {deck}; see {log}")
-    failed = [next(filter(None, found)) for found in FAILED_MEASURE.findall(done.stdout)]
+    failed = [next(filter(None, found)) for found in FAILED_MEASURE.findall(text)]
     if failed:
         raise BenchError(f"measure {', '.join(failed)} failed in {deck}; see {log}")
-    if not re.search(r"(?i)transient analysis|doing analysis", done.stdout):
+    if strict and (match := STRICT.search(text)):
+        raise BenchError(f"ngspice reported '{match.group(0).strip()}' on {deck}; see {log}")
+    if not re.search(r"(?i)transient analysis|doing analysis", text):
         raise BenchError(f"{deck} ran no analysis; see {log}")
-    return done.stdout
+    return text
 
 
 def measures(log, names):

@@ -51,6 +51,14 @@ def number(name, value):
     return result
 
 
+def positive(name, value):
+    """Return value as a finite float above zero."""
+    result = number(name, value)
+    if result <= 0:
+        raise MeasurementError(f"{name}: must be positive, got {result:.6g}")
+    return result
+
+
 def window(t0, t1):
     """Return the window limits as floats, requiring t0 < t1."""
     start = number("t0", t0)

@@ -1,0 +1,150 @@
+"""Delay line figures: tap delays, lock voltage, band choice and lane timing."""
+
+import numpy as np
+
+from .inputs import MeasurementError, increasing, number, positive, same_length, samples, window
+
+
+class NotBracketed(MeasurementError):
+    """No pair of neighbouring points brackets the period."""
+
+
+def edge_delays(tap0_rises, tap16_rises, period):
+    """Delay from each tap 0 rise to the tap 16 rise it launched, taken half to one and a half periods later."""
+    tap0 = increasing("tap0_rises", tap0_rises)
+    tap16 = increasing("tap16_rises", tap16_rises)
+    period = positive("period", period)
+
+    delays = []
+    for rise in tap0:
+        arrivals = tap16[(tap16 > rise + period / 2) & (tap16 < rise + 1.5 * period)]
+        if arrivals.size != 1:
+            raise MeasurementError(f"tap 0 rise at {rise:.6g} s has {arrivals.size} tap 16 rises a period later")
+        delays.append(arrivals[0] - rise)
+    return np.array(delays)
+
+
+def fitted_lock_voltage(vctrl, delays, period):
+    """vctrl at which the delay equals the period, and the delay gain there (s/V, positive).
+
+    The log of the delay is fitted by a parabola through the three points nearest the period.
+    The answer may lie up to one point spacing outside them.
+    """
+    vctrl = samples("vctrl", vctrl, minimum=2)
+    delays = samples("delays", delays, minimum=2)
+    same_length("vctrl", vctrl, "delays", delays)
+    period = positive("period", period)
+    order = np.argsort(vctrl)
+    vctrl, delays = vctrl[order], delays[order]
+    if np.any(np.diff(vctrl) <= 0):
+        raise MeasurementError("vctrl repeats a value")
+    if np.any(np.diff(delays) >= 0) or np.any(delays <= 0):
+        raise MeasurementError("delay does not fall as vctrl rises")
+
+    error = np.log(delays) - np.log(period)
+    nearest = np.sort(np.argsort(np.abs(error))[:3])
+    points, values = vctrl[nearest], error[nearest]
+    fit = np.polyfit(points, values, points.size - 1)
+    roots = np.roots(fit)
+    roots = roots[np.isreal(roots)].real
+    spacing = np.max(np.diff(points))
+    roots = roots[(roots > points[0] - spacing) & (roots < points[-1] + spacing)]
+    if roots.size == 0:
+        raise MeasurementError(f"no vctrl near {points[0]:.4f} to {points[-1]:.4f} V gives {period:.4g} s")
+
+    # A parabola can cross twice in range, so we take the root nearest the best point
+    lock = roots[np.argmin(np.abs(roots - points[np.argmin(np.abs(values))]))]
+    gain = -np.polyval(np.polyder(fit), lock) * period
+    return float(lock), float(gain)
+
+
+def lock_voltage(volts, delays, period):
+    """vctrl at which the delay equals the period, by interpolation inside the first bracketing pair.
+
+    Delay falls as vctrl rises. Raises NotBracketed when no neighbouring pair brackets the period.
+    """
+    volts = increasing("volts", volts, minimum=2)
+    delays = samples("delays", delays, minimum=2)
+    same_length("volts", volts, "delays", delays)
+    period = positive("period", period)
+
+    for index in range(volts.size - 1):
+        (v0, v1), (d0, d1) = volts[index:index + 2], delays[index:index + 2]
+        if d0 >= period >= d1:
+            if d0 == d1:
+                raise MeasurementError(f"delay is flat at the period between {v0:.4f} and {v1:.4f} V")
+            return float(v0 + (d0 - period) * (v1 - v0) / (d0 - d1))
+    raise NotBracketed(f"no neighbouring points bracket {period:.4g} s, delays {delays.min():.4g} "
+                       f"to {delays.max():.4g} s")
+
+
+def _two(value, what):
+    """The two members of value, which must be a pair."""
+    if isinstance(value, (str, bytes)):
+        raise MeasurementError(f"{what}, got {value!r}")
+    try:
+        first, second = value
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{what}, got {value!r}") from None
+    return first, second
+
+
+def _levels(levels):
+    low, high = _two(levels, "levels must be (Vlo, Vhi)")
+    low, high = number("Vlo", low), number("Vhi", high)
+    if not low < high:
+        raise MeasurementError(f"Vlo {low:.4f} V is not below Vhi {high:.4f} V")
+    return low, high
+
+
+def _band_delays(band, pair):
+    slow, fast = _two(pair, f"band {band}: expected (delay at Vlo, delay at Vhi)")
+    slow = positive(f"band {band} delay at Vlo", slow)
+    fast = positive(f"band {band} delay at Vhi", fast)
+    if not fast < slow:
+        raise MeasurementError(f"band {band}: delay does not fall from Vlo to Vhi ({slow:.4g} to {fast:.4g} s)")
+    return slow, fast
+
+
+def choose_band(levels, table, period):
+    """The band whose lock point lies nearest the middle of the window, as the band search would pick.
+
+    levels is (Vlo, Vhi) and table maps each band to its delays at Vlo and Vhi. Inside a band
+    the starve current, and so the inverse of the delay, is taken as linear in vctrl.
+    """
+    low, high = _levels(levels)
+    period = positive("period", period)
+    if not hasattr(table, "items") or not table:
+        raise MeasurementError(f"table must map bands to their delays, got {table!r}")
+
+    choices = []
+    for band, pair in table.items():
+        slow, fast = _band_delays(band, pair)
+        if fast <= period <= slow:
+            share = (1 / period - 1 / slow) / (1 / fast - 1 / slow)
+            volts = low + share * (high - low)
+            choices.append((abs(share - 0.5), band, volts))
+    if not choices:
+        raise MeasurementError(f"no band covers {period * 1e9:.3f} ns between Vlo and Vhi; delays {table}")
+    _, band, volts = min(choices)
+    return band, float(volts)
+
+
+def lane_window(rises, start, end, period):
+    """The window [start, end) of tap 0 moved to a lane by that lane's own delay.
+
+    The last output cycle of each phase ends on the stepped edge, so the window stops
+    half an output period before it.
+    """
+    rises = increasing("rises", rises, minimum=0)
+    start, end = window(start, end)
+    period = positive("period", period)
+
+    later = rises[rises >= start]
+    if not later.size:
+        raise MeasurementError(f"lane has no rising edge after {start:.4g} s")
+    delay = later[0] - start
+    begin, finish = start + delay, end + delay - period / 4 - period / 8
+    if not begin < finish:
+        raise MeasurementError(f"lane window [{begin:.4g}, {finish:.4g}] s is empty")
+    return float(begin), float(finish)
