@@ -76,13 +76,14 @@ def line_instance(suffix, band, vctrl, real_loads=False):
     if not real_loads:
         return lines + [f"xdiode{suffix} is{suffix} is{suffix} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.3",
                         *combiner_loads(suffix)]
-    # The detector stays disarmed and the pump parked off, so only their loads act.
+    # The detector runs armed, as in the loop, because its starved reset inverters kick vbp every
+    # cycle and move the line's delay by tens of picoseconds. The pump's current goes into the source.
     phases = " ".join(f"ph{p}{suffix}" for p in range(4))
     return lines + [
         f"xcomb{suffix} {' '.join(f't{k}{suffix}' for k in range(17))}",
         f"+ {mids} {phases} vdd 0 combiner",
         *(f"cph{p}{suffix} ph{p}{suffix} 0 50f" for p in range(4)),
-        f"xpfd{suffix} pb0{suffix} pb16{suffix} pb8{suffix} 0 {vctrl} vbp{suffix} up{suffix} upb{suffix} "
+        f"xpfd{suffix} pb0{suffix} pb16{suffix} pb8{suffix} vdd {vctrl} vbp{suffix} up{suffix} upb{suffix} "
         f"dn{suffix} dnb{suffix} vdd 0 pfd",
         f"xpump{suffix} up{suffix} upb{suffix} dn{suffix} dnb{suffix} is{suffix} {bits[0]} {bits[1]} 0 "
         f"{vctrl} vdd 0 cpump",

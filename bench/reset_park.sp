@@ -13,8 +13,13 @@ xref ref_in ref_sq vdd 0 refbuf
 xdiv ref_sq clk_half vdd 0 clkdiv
 
 * dead line
-* vctrl stands for a discharged loop filter, so every starve device of the line is off.
-vctrl vctrl 0 0
+* The loop filter starts discharged, so every starve device of the line is off until park pulls vctrl up.
+xpump up upb dn dnb istarve band0 band1 park vctrl vdd 0 cpump
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+.ic v(vctrl)=0
 xbias vctrl vbp istarve vdd 0 vbias
 xline ref_sq vctrl vbp band0 band1
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17
@@ -22,9 +27,6 @@ xline ref_sq vctrl vbp band0 band1
 + tapbuf0 tapbuf1 tapbuf2 tapbuf3 tapbuf4 tapbuf5 tapbuf6 tapbuf7 tapbuf8 tapbuf9 tapbuf10 tapbuf11 tapbuf12 tapbuf13 tapbuf14 tapbuf15 tapbuf16 tapbuf17
 + pfdbuf0 pfdbuf1 pfdbuf2 pfdbuf3 pfdbuf4 pfdbuf5 pfdbuf6 pfdbuf7 pfdbuf8 pfdbuf9 pfdbuf10 pfdbuf11 pfdbuf12 pfdbuf13 pfdbuf14 pfdbuf15 pfdbuf16 pfdbuf17
 + vdd 0 vcdl
-
-* pump input stand-in for istarve, a diode-connected NMOS
-xpumpin istarve istarve 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * logic clock load
 xclkp clk_buf clk_half vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -77,12 +79,13 @@ carm_wire arm 0 10f
 .option method=trap
 
 .control
-tran 5p 230n 0 20p
+tran 5p 300n 0 20p
 
 * reset to park
 meas tran t_reset when v(rst_n)=0.9 fall=1
 meas tran t_park when v(park)=0.9 rise=1 from=150n
 meas tran t_arm when v(arm)=0.9 fall=1 from=150n
+meas tran vctrl_end_v find v(vctrl) at=290n
 let park_delay_ns = (t_park - t_reset)*1e9
 let arm_delay_ns = (t_arm - t_reset)*1e9
 
