@@ -259,7 +259,7 @@ module fairtap_ctrl_reset_tb;
         peek_register(2'd2, LOCKCFG_INIT, "LOCKCFG after reset with the clock stopped");
 
         $display("reset_unknowns = %0d", reset_unknowns);
-        $display("failures = %0d", failures);
+        $display("reset_failures = %0d", failures);
         if (reset_unknowns != 0 || failures != 0)
             $fatal(1, "fairtap_ctrl reset test failed");
         $finish;

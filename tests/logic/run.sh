@@ -15,5 +15,5 @@ status=0
 vvp -n "$workdir/reset_tb.vvp" | tee "$workdir/reset_tb.log" || status=$?
 
 grep -qx 'reset_unknowns = 0' "$workdir/reset_tb.log" || status=1
-grep -qx 'failures = 0' "$workdir/reset_tb.log" || status=1
+grep -qx 'reset_failures = 0' "$workdir/reset_tb.log" || status=1
 exit $status
