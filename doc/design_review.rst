@@ -103,3 +103,51 @@ part that will carry it where that part is not built yet (listed in
      - Lock only while vlow and vhigh are low; vhigh persisting in band 0 sets
        cal_fail.
      - Logic-bench case at 150 MHz (not built yet).
+   * - S1
+     - Start in lock with beta = 0.16 and step the reference by 100 ps: from the
+       second compared cycle only the loop's own correction remains, so a model with
+       a dead pump differs by 16% and one at half the gain by 18%, and both pass the
+       20% agreement row.
+     - serious
+     - Held for the plan. The loop bench prints the transistor loop's ``beta``,
+       fitted to the decay of the preset error; the model must be compared with it
+       within 20% as well as on the step.
+     - ``loop`` bench ``beta`` now; the comparison comes with the model (listed).
+   * - S2
+     - The band search keeps the first band where vlow stays low, and the same vlow
+       drops lock. A loop locked 3 mV above Vlo loses lock when the supply falls
+       5% or the die cools by 10 C.
+     - serious
+     - Held for the plan. The search must use thresholds inside Vlo and Vhi with a
+       guard for drift after lock, and the band overlap must cover the guard.
+     - The band search (not built yet, listed with this rule).
+   * - S3
+     - The static phase error bench swept an offset at the detector inputs, so
+       mismatch of pfdbuf0 and pfdbuf16 (about 8 ps for 30 mV at the taps' slope)
+       never entered the row.
+     - serious
+     - Held for the plan. The ``spe`` bench runs the real line, so the detector sees
+       tap 0 and tap 16 through both pfdbuf buffers with starved edges, and the
+       offset is measured at the taps. Its mismatch run shows the minimum buffers
+       too small (67 ps of skew in one sample), so the row stays open.
+     - ``spe`` bench, 12 samples at each corner (listed as not met).
+   * - S4
+     - A 4 fF routing load on one tap moves its stage by tens of picoseconds, but
+       the quad and loop benches would still run the schematic line.
+     - serious
+     - Held for the plan. Once the line is drawn, the quad and loop benches must use
+       its extracted netlist, fail without it, and label their figures extracted.
+     - The layout (not built yet, listed with this rule).
+   * - S5
+     - Lock detection needs tap 10 high for 6/16 of a period; with rising and
+       falling stage delays that differ, the pulse shrinks along the line and s10
+       reads 0 at lock.
+     - serious
+     - Held, and the first-cut line showed it: rising delay 30% longer than
+       falling. The PMOS starve devices were trimmed so that rise and fall agree
+       within 1% in band 0 and 7% in bands 1 to 3. The remaining 7% is still too
+       much for 40% reference duty, so a transistor check of the five tapsamp
+       outputs on the real line at 40% and 60% duty, and separate rising and
+       falling delays in the model, come with lock detection.
+     - ``tapsamp`` bench (pattern at 40% and 60% duty from ideal taps); the rest is
+       listed with lock detection and the model.

@@ -20,6 +20,44 @@ xpump up upb dn dnb istarve band0 band1 park vctrl VDD VSS cpump
 xwin vctrl vlow vhigh VDD VSS vwin
 xsamp tapbuf0 tapbuf4 tapbuf6 tapbuf10 tapbuf15 tapbuf17 s4 s6 s10 s15 s17 VDD VSS tapsamp
 
+* wire estimates
+* Routes between blocks at about 0.2 fF/um. pfdbuf0 and pfdbuf16 come from the two ends of the line to a
+* detector placed midway, so they are drawn alike; the same holds for the four phases into the spine.
+cwref ref_sq VSS 6f
+cwhalf clk_half VSS 20f
+cwpfd0 pfdbuf0 VSS 15f
+cwpfd16 pfdbuf16 VSS 15f
+cwpfd8 pfdbuf8 VSS 3f
+cwsamp0 tapbuf0 VSS 15f
+cwsamp4 tapbuf4 VSS 15f
+cwsamp6 tapbuf6 VSS 15f
+cwsamp10 tapbuf10 VSS 15f
+cwsamp15 tapbuf15 VSS 15f
+cwsamp17 tapbuf17 VSS 15f
+cwvctrl vctrl VSS 30f
+cwvbp vbp VSS 30f
+cwistarve istarve VSS 10f
+cwup up VSS 4f
+cwupb upb VSS 4f
+cwdn dn VSS 4f
+cwdnb dnb VSS 4f
+cwph0 ph0 VSS 10f
+cwph1 ph1 VSS 10f
+cwph2 ph2 VSS 10f
+cwph3 ph3 VSS 10f
+* control and status lines to the logic, about 100 um each
+cwband0 band0 VSS 20f
+cwband1 band1 VSS 20f
+cwpark park VSS 20f
+cwarm arm VSS 20f
+cwlow vlow VSS 20f
+cwhigh vhigh VSS 20f
+cws4 s4 VSS 20f
+cws6 s6 VSS 20f
+cws10 s10 VSS 20f
+cws15 s15 VSS 20f
+cws17 s17 VSS 20f
+
 * outputs
 xcomb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 mid12 mid13 mid14 mid15 mid16 mid17

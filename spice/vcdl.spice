@@ -3,11 +3,11 @@
 .subckt vcdl_stage in mid out tapbuf pfdbuf vctrl vbp band0 band1 VDD VSS
 
 * first inverter
-* starve NMOS w=1.25 puts 8 ns of line delay near 0.95 V at typical and keeps band 0 under 7.1 ns at Vhi when slow
+* starve NMOS w=1.5 keeps band 0 near 6 ns at Vhi when slow, with its routing and combiner loads
 * starve lengths are twice minimum for flicker
-xsn1 nsrc1 vctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.3 as=0.3625 ad=0.3625 ps=3.08 pd=3.08
+xsn1 nsrc1 vctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 as=0.435 ad=0.435 ps=3.58 pd=3.58
 * starve PMOS 3.5 times the NMOS, which equalises rising and falling stage delay with the vbias mirror
-xsp1 psrc1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.3 as=1.276 ad=1.276 ps=9.38 pd=9.38
+xsp1 psrc1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=5.28 l=0.3 as=1.531 ad=1.531 ps=11.14 pd=11.14
 * switches at minimum length and wide enough that the starve devices set the current
 xmn1 mid in nsrc1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xmp1 mid in psrc1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -24,9 +24,14 @@ xcu3 mid bot2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xsw1 bot1 band0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsw2 bot2 band1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
+* wire estimates
+* about 10 um of met1 and met2 from each node to the next gate, its combiner stacks and the tap buffers
+cwmid mid VSS 2f
+cwout out VSS 2f
+
 * second inverter, sizes as the first
-xsn2 nsrc2 vctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.3 as=0.3625 ad=0.3625 ps=3.08 pd=3.08
-xsp2 psrc2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.3 as=1.276 ad=1.276 ps=9.38 pd=9.38
+xsn2 nsrc2 vctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xsp2 psrc2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=5.28 l=0.3 as=1.531 ad=1.531 ps=11.14 pd=11.14
 xmn2 out mid nsrc2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xmp2 out mid psrc2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
