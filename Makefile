@@ -9,7 +9,7 @@ BANDS := 0 1 2 3
 # CTRL for the loop bench: enable, manual, band in bits 4:3
 loop_ctrl = $(shell echo $$(( 0x05 | ($(1) << 3) )))
 
-.PHONY: all cosim test own-tests signoff pending loop loop-behavioural line spe clean
+.PHONY: all cosim test own-tests signoff pending loop loop-behavioural line spe tuning plots clean
 
 all: cosim
 
@@ -36,6 +36,13 @@ loop-behavioural: cosim
 
 line spe:
 	signoff sim signoff/fairtap.toml $@ --corner $(CORNER)
+
+# Datasheet plots, from the tuning sweep and the typical loop run of 'make loop'
+tuning:
+	$(PYTHON) bench/tuning.py --dir $(BUILD)/tuning
+
+plots: tuning
+	$(PYTHON) scripts/plot_figures.py --tuning $(BUILD)/tuning/tuning.csv --loop $(BUILD)/loop/typical
 
 # Tests
 own-tests:

@@ -8,9 +8,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
+from fairtap_bench.decks import line_instance  # noqa: E402
 from fairtap_bench.ngspice import BenchError, Setting, measures, run  # noqa: E402
 from fairtap_meas import (MeasurementError, NotBracketed, average_power, choose_band, crossings,  # noqa: E402
-                          cycle_errors, duty_cycles, lane_window, largest_magnitude, lock_error,
+                          cycle_errors, duty_cycles, edge_delays, lane_window, largest_magnitude, lock_error,
                           lock_voltage, loop_beta, read_wrdata, spacing_errors)
 
 BLOCKS = ["refbuf", "clkdiv", "vcdl", "vbias", "pfd", "cpump", "vwin", "tapsamp", "combiner", "spine"]
@@ -34,6 +35,7 @@ SOURCE_OHMS = 50
 SCAN_PERIOD = 40e-9
 REFINE_MILLIVOLTS = (-15, 0, 15)
 REFINE_ROUNDS = 3
+REFINE_EDGES = slice(2, 4)
 
 
 def cpu_minutes():
@@ -52,43 +54,6 @@ def reference_pwl(vdd, edges, high):
     for start in edges:
         points += [(start, 0.0), (start + EDGE, vdd), (start + high, vdd), (start + high + EDGE, 0.0)]
     return " ".join(f"{time * 1e12:.3f}p {volts:.4g}" for time, volts in points)
-
-
-def combiner_loads(suffix):
-    """Two stack gates on every tap 0..16 and mid 1..17, as the combiner puts there."""
-    lines = []
-    for node in [f"t{k}{suffix}" for k in range(17)] + [f"m{k}{suffix}" for k in range(1, 18)]:
-        for side in ("s", "r"):
-            lines.append(f"xg{side}{node} 0 {node} 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15")
-    return lines
-
-
-def line_instance(suffix, band, vctrl, real_loads=False):
-    """A line with its bias; its taps carry stack gate loads, or the real combiner, detector and sampler."""
-    taps = " ".join(f"t{k}{suffix}" for k in range(18))
-    mids = " ".join(f"m{k}{suffix}" for k in range(1, 18))
-    bufs = " ".join(f"tb{k}{suffix}" for k in range(18))
-    pfds = " ".join(f"pb{k}{suffix}" for k in range(18))
-    bits = ["vdd" if band & 1 else "0", "vdd" if band & 2 else "0"]
-    lines = [f"xline{suffix} ref_sq {vctrl} vbp{suffix} {bits[0]} {bits[1]} {taps}",
-             f"+ {mids} {bufs} {pfds} vdd 0 vcdl",
-             f"xbias{suffix} {vctrl} vbp{suffix} is{suffix} vdd 0 vbias"]
-    if not real_loads:
-        return lines + [f"xdiode{suffix} is{suffix} is{suffix} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.3",
-                        *combiner_loads(suffix)]
-    # The detector runs armed, as in the loop, because its starved reset inverters kick vbp every
-    # cycle and move the line's delay by tens of picoseconds. The pump's current goes into the source.
-    phases = " ".join(f"ph{p}{suffix}" for p in range(4))
-    return lines + [
-        f"xcomb{suffix} {' '.join(f't{k}{suffix}' for k in range(17))}",
-        f"+ {mids} {phases} vdd 0 combiner",
-        *(f"cph{p}{suffix} ph{p}{suffix} 0 50f" for p in range(4)),
-        f"xpfd{suffix} pb0{suffix} pb16{suffix} pb8{suffix} vdd {vctrl} vbp{suffix} up{suffix} upb{suffix} "
-        f"dn{suffix} dnb{suffix} vdd 0 pfd",
-        f"xpump{suffix} up{suffix} upb{suffix} dn{suffix} dnb{suffix} is{suffix} {bits[0]} {bits[1]} 0 "
-        f"{vctrl} vdd 0 cpump",
-        f"xsamp{suffix} tb0{suffix} tb4{suffix} tb6{suffix} tb10{suffix} tb15{suffix} tb17{suffix} "
-        f"s4{suffix} s6{suffix} s10{suffix} s15{suffix} s17{suffix} vdd 0 tapsamp"]
 
 
 def window(setting):
@@ -134,19 +99,29 @@ def scan_line(setting, levels):
 def refine(setting, band, guess, period):
     """Lock voltage and delay gain of one band from three close points, each on its own line, and whether they bracket it."""
     vdd = setting.vdd
+    # The reference starts high, so the line has passed a whole pulse before the timed edges,
+    # and rising and falling edges share the line as in the loop, since they disturb each other through the bias.
     body = [f"vdd vdd 0 {vdd}",
-            f"vsrc src 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {period / 2} {period})",
+            f"vsrc src 0 pulse({vdd} 0 1n {EDGE} {EDGE} {period / 2} {period})",
             f"rsrc src ref_in {SOURCE_OHMS}",
             "xrefbuf ref_in ref_sq vdd 0 refbuf"]
     for index, offset in enumerate(REFINE_MILLIVOLTS):
         body.append(f"vctrl{index} vc{index} 0 {guess + offset * 1e-3:.6f}")
         body += line_instance(f"_{index}", band, f"vc{index}", real_loads=True)
-        # Rising and falling edges share the line as in the loop, since they disturb each other through the bias
-        body.append(f".meas tran d{index} trig v(t0_{index}) val={vdd / 2} rise=3 "
-                    f"targ v(t16_{index}) val={vdd / 2} rise=3")
-    body.append(f".tran 5p {(1e-9 + 5 * period) * 1e9:.3f}n 0 20p")
-    log = run(setting, "loop_refine", "\n".join(body))
-    delays = [measures(log, [f"d{index}"])[f"d{index}"] for index in range(len(REFINE_MILLIVOLTS))]
+    taps = " ".join(f"v(t0_{index}) v(t16_{index})" for index in range(len(REFINE_MILLIVOLTS)))
+    body += [".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran 5p {(1e-9 + 6 * period) * 1e9:.3f}n 0 20p",
+             f"wrdata loop_refine.dat {taps}", ".endc"]
+    run(setting, "loop_refine", "\n".join(body))
+
+    # Edges are paired by time, so a pulse lost after the DC start cannot shift the pairing
+    names = [f"v(t{tap}_{index})" for index in range(len(REFINE_MILLIVOLTS)) for tap in (0, 16)]
+    time, waves = read_wrdata(setting.folder / "loop_refine.dat", names)
+    delays = []
+    for index in range(len(REFINE_MILLIVOLTS)):
+        tap0 = crossings(time, waves[f"v(t0_{index})"], vdd / 2, "rise")
+        tap16 = crossings(time, waves[f"v(t16_{index})"], vdd / 2, "rise")
+        delays.append(float(edge_delays(tap0[REFINE_EDGES], tap16, period)[-1]))
     volts = [guess + offset * 1e-3 for offset in REFINE_MILLIVOLTS]
     gain = (delays[0] - delays[-1]) / (volts[-1] - volts[0])
     if gain <= 0:

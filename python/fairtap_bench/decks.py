@@ -1,0 +1,38 @@
+"""Deck fragments shared by the command benches."""
+
+
+def combiner_loads(suffix):
+    """Two stack gates on every tap 0..16 and mid 1..17, as the combiner puts there."""
+    lines = []
+    for node in [f"t{k}{suffix}" for k in range(17)] + [f"m{k}{suffix}" for k in range(1, 18)]:
+        for side in ("s", "r"):
+            lines.append(f"xg{side}{node} 0 {node} 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15")
+    return lines
+
+
+def line_instance(suffix, band, vctrl, real_loads=False):
+    """A line with its bias; its taps carry stack gate loads, or the real combiner, detector and sampler."""
+    taps = " ".join(f"t{k}{suffix}" for k in range(18))
+    mids = " ".join(f"m{k}{suffix}" for k in range(1, 18))
+    bufs = " ".join(f"tb{k}{suffix}" for k in range(18))
+    pfds = " ".join(f"pb{k}{suffix}" for k in range(18))
+    bits = ["vdd" if band & 1 else "0", "vdd" if band & 2 else "0"]
+    lines = [f"xline{suffix} ref_sq {vctrl} vbp{suffix} {bits[0]} {bits[1]} {taps}",
+             f"+ {mids} {bufs} {pfds} vdd 0 vcdl",
+             f"xbias{suffix} {vctrl} vbp{suffix} is{suffix} vdd 0 vbias"]
+    if not real_loads:
+        return lines + [f"xdiode{suffix} is{suffix} is{suffix} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.3",
+                        *combiner_loads(suffix)]
+    # The detector runs armed, as in the loop, because its starved reset inverters kick vbp every
+    # cycle and move the line's delay by tens of picoseconds. The pump's current goes into the source.
+    phases = " ".join(f"ph{p}{suffix}" for p in range(4))
+    return lines + [
+        f"xcomb{suffix} {' '.join(f't{k}{suffix}' for k in range(17))}",
+        f"+ {mids} {phases} vdd 0 combiner",
+        *(f"cph{p}{suffix} ph{p}{suffix} 0 50f" for p in range(4)),
+        f"xpfd{suffix} pb0{suffix} pb16{suffix} pb8{suffix} vdd {vctrl} vbp{suffix} up{suffix} upb{suffix} "
+        f"dn{suffix} dnb{suffix} vdd 0 pfd",
+        f"xpump{suffix} up{suffix} upb{suffix} dn{suffix} dnb{suffix} is{suffix} {bits[0]} {bits[1]} 0 "
+        f"{vctrl} vdd 0 cpump",
+        f"xsamp{suffix} tb0{suffix} tb4{suffix} tb6{suffix} tb10{suffix} tb15{suffix} tb17{suffix} "
+        f"s4{suffix} s6{suffix} s10{suffix} s15{suffix} s17{suffix} vdd 0 tapsamp"]
