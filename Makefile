@@ -45,9 +45,10 @@ plots: tuning
 	$(PYTHON) scripts/plot_figures.py --tuning $(BUILD)/tuning/tuning.csv --loop $(BUILD)/loop/typical
 
 # Tests
-own-tests:
+own-tests: cosim
 	$(PYTHON) -m pytest -q tests
 	tests/logic/run.sh
+	$(PYTHON) tests/reset_bench.py
 
 signoff: cosim
 	signoff run signoff/fairtap.toml

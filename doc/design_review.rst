@@ -71,7 +71,10 @@ part that will carry it where that part is not built yet (listed in
      - serious
      - Mismatch spacing on a lighter quad bench; full loop at the three corners;
        each bench's time measured.
-     - CPU time of each bench from the CI run, in the datasheet.
+     - CPU time of each bench from the CI run, in the datasheet's run-time table:
+       loop 27 to 31 CPU minutes a corner, spe 8.4 minutes a run, a whole sign-off
+       run 60 minutes on eight cores. The loop just passes 30 minutes, so the
+       specification's split is planned with the model (listed).
    * - R8
      - A fixed-inverter reset delay sized for the fast corner is about 265 ps at the
        slow corner, so the pump term grows to 8 ps and the static phase error to

@@ -60,4 +60,80 @@ The register port (addr[1:0], wdata[7:0], we, rdata[7:0]) is synchronous to clk_
 | 2 | LOCKCFG | 4:0 lock_count (reset 31), 7:5 unlock_count (reset 3) |
 | 3 | ID | 0xD1 |
 
-RESULTS
+## Results
+
+The rows of the specification, with the runs that made them, are in the README. The figures
+below add the detail behind them. All are schematic figures.
+
+### Line tuning
+
+Tap 0 to tap 16 delay (ns) at the typical corner, with every tap loaded by the real
+combiner, detector and sampler, from `make tuning` (bench `bench/tuning.py`). vwin puts the
+window at 0.855 to 1.154 V here.
+
+| vctrl (V) | band 0 | band 1 | band 2 | band 3 |
+|---|---|---|---|---|
+| 0.85 | 14.79 | 20.70 | 26.48 | 32.18 |
+| 0.90 | 10.75 | 14.69 | 18.60 | 22.46 |
+| 0.95 | 8.21 | 11.11 | 14.03 | 16.92 |
+| 1.00 | 6.66 | 8.93 | 11.22 | 13.50 |
+| 1.05 | 5.63 | 7.50 | 9.38 | 11.24 |
+| 1.10 | 4.93 | 6.52 | 8.12 | 9.69 |
+| 1.15 | 4.45 | 5.85 | 7.23 | 8.59 |
+| 1.20 | 4.11 | 5.37 | 6.61 | 7.81 |
+| 1.25 | 3.88 | 5.04 | 6.16 | 7.25 |
+
+![Line tuning](plots/tuning.png)
+
+### Closed loop
+
+From the loop bench at each corner (`signoff sim signoff/fairtap.toml loop --corner CORNER`).
+Kd is the line's delay gain at the lock point and beta the per-cycle loop gain fitted to the
+decay of the preset error.
+
+| Corner | Band | Window (V) | Lock vctrl (V) | Kd (ns/V) | beta | Power (mW) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| typical | 1 | 0.855 to 1.154 | 1.027 | 26.5 | 0.157 | 3.55 | 27.5 |
+| slow | 0 | 0.855 to 1.125 | 0.989 | 25.4 | 0.120 | 3.18 | 30.9 |
+| fast | 2 | 0.853 to 1.181 | 1.019 | 35.9 | 0.198 | 3.95 | 31.0 |
+
+### Blocks
+
+Supply power at 125 MHz, typical corner, from each block's own bench (plain ngspice decks in
+`bench/`, run with `signoff sim` or with the kit's models included by hand).
+
+| Block | Power | Budget | Bench |
+|---|---|---|---|
+| refbuf | 22 uW | 0.2 mW | `refbuf.sp` |
+| clkdiv | 7.9 uW | 0.05 mW | `clkdiv.sp` |
+| tapsamp | 12.8 uW | 0.1 mW | `tapsamp.sp` |
+| combiner | 0.75 mW | 1.5 mW | `combiner_spine.sp` |
+| spine | 2.01 mW | 3.0 mW | `combiner_spine.sp` |
+| whole loop | 3.55 mW | 12 mW | loop bench |
+
+The combiner and spine bench, driven by ideal taps, gives 50.06 to 50.07% duty at lanes 0 and
+3 and phase spacings within 0.02 ps at the typical corner. With six mismatch samples
+(tt_mm) its spacing error reaches 18.3 ps, which is more than the 9 ps that the budget gives
+the combiner and trunks.
+
+### Run time
+
+CPU time of each bench, from the CI run of `make test` on eight cores (60 minutes wall, 311
+CPU minutes) and from the loop runs above.
+
+| Bench | Runs per sign-off | CPU per run |
+|---|---|---|
+| loop | 3 (one per corner) | 27 to 31 min |
+| spe | 39 (12 mismatch samples and one nominal run per corner) | 8.3 to 8.5 min |
+| line | 3 | 2.2 min |
+| logic (reset test) | 1 | under 0.1 min |
+
+The static phase error bench is 17 times the half minute first planned for it, so it, not the
+loop, sets the length of a sign-off run.
+
+## Limitations
+
+The band search, lock detection, the model, the logic bench, the controller's flow, the
+layout, the jitter estimate and the quad bench are not built. The static phase error misses
+its limit at the fast corner and under mismatch. Each open item is listed with its best
+figure in `signoff/pending`.

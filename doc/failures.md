@@ -49,6 +49,36 @@ to 7.5 um.
 **Dummy load on tap 16 was 0.18 fF light at slow and cold.** The idle stack drains and the NAND
 input are copied onto the dummy nodes.
 
+## Detector and pump
+
+**Replica amplifier lost regulation above 1.2 V.** The kit's standard PMOS loads left the input
+pair in triode. Low-threshold PMOS loads at the up source's current density fixed it.
+
+**Switches too small.** With PMOS w = 2 and NMOS w = 1, a 150 ps pulse pair lost about 2 fC
+(about 40 ps of phase error), because the down side's drain node recovered slowly. Both are
+w = 3 now.
+
+**Up and down pulses of unequal length.** The up pulse lasts from up rising to upb rising and
+the down pulse from dnb falling to dn falling, so skew between the two drive paths lengthened
+one and shortened the other by about 30 ps. The down side now takes one more inverter with its
+outputs swapped, and a dummy inverter balances the load. This is balanced at the typical corner
+only, and the static phase error row still fails at the fast corner (16.7 ps).
+
+**Reset pulse too long.** Line-sized starved inverters gave 460 ps pulses. Starve devices four
+times larger give about 250 ps.
+
+**Up and down paths differed by 11 ps.** The reset NOR's series stack loaded the two sides
+differently. The stack is now split, in opposite order on each side.
+
+**Park too slow.** At w = 2 it took 120 ns to pull the filter to 95% of VDD, so it is w = 4
+(60 ns).
+
+**Static phase error under mismatch far over its limit.** The mismatch run reads up to 64 ps,
+and 13 of 36 samples put the zero beyond the swept 30 ps. In one sample the minimum-size pfdbuf
+buffers on taps 0 and 16 alone differed by 67 ps, because their first inverters switch on
+starved edges of about 300 ps. Not fixed yet; the buffers need larger devices, which load every
+tap.
+
 ## Reference path and samplers
 
 **Dynamic node leak with the reference stopped low.** At the slow corner and 125 C, clkdiv's
@@ -84,6 +114,16 @@ through the bias.
 **Spacing error read exactly 100 ps.** The last output cycle of each phase in reference cycle 47
 ends on the stepped reference edge. Duty and spacing windows now stop half an output period
 before the step reaches the lane.
+
+**Loop bench preset 680 ps early at the slow corner.** The refine timed the third rising edge by
+count. At the slow corner the first pulse after the DC start was lost on the lower-vctrl lines,
+so the count paired each tap 16 edge with the wrong tap 0 edge and read two periods. The fitted
+gain came out as 289 ns/V, the preset was wrong, and the loop was still settling in the judged
+cycles (16.3 ps against 15). The refine now pairs edges by time and starts the reference high.
+
+**Goals on the reset bench were never measured.** `signoff run` runs only the benches that a row
+of the specification uses, so the reset bench's goals found no figures and failed the run. The
+reset bench is checked by the project's own test (`tests/reset_bench.py`) instead.
 
 **Co-simulated controller parked the line at start.** A reset at time zero raises park and pulls
 vctrl to VDD, which destroys the preset. The loop bench starts the controller from preset
