@@ -173,10 +173,10 @@ def loop_deck(setting, band, preset, period, library):
              f"tran 5p {stop * 1e9:.3f}n 0 10p",
              "wrdata loop.dat " + " ".join(saved),
              ".endc"]
-    return "\n".join(body), edges
+    return "\n".join(body)
 
 
-def figures(setting, period, edges):
+def figures(setting, period):
     names = ["v(ref_in)", "v(xtop.tap0)", "v(xtop.tap16)", "v(xtop.vctrl)", "i(vdd)"] + [f"v({lane})" for lane in LANES]
     time, waves = read_wrdata(setting.folder / "loop.dat", names)
     half = setting.vdd / 2
@@ -204,9 +204,7 @@ def figures(setting, period, edges):
     farthest = [crossings(time, waves[f"v(lane3_ph{phase})"], half, "rise") for phase in range(4)]
     begin, finish = lane_window(farthest[0], start, end, period)
     found["spacing_err_ps"] = [largest_magnitude(spacing_errors(farthest, period / 16, begin, finish)) * 1e12]
-    step = [errors[k] * 1e12 for k in range(STEP_CYCLE, min(len(errors), CYCLES))]
-    vctrl = waves["v(xtop.vctrl)"]
-    return found, errors, step, (time, vctrl)
+    return found, errors
 
 
 def main():
@@ -248,9 +246,9 @@ def main():
     library = Path(options.cosim) / f"fairtap_loop_b{band}.so"
     if not library.exists():
         raise BenchError(f"missing co-simulated controller {library}; run 'make cosim' first")
-    deck, edges = loop_deck(setting, band, preset, period, library)
+    deck = loop_deck(setting, band, preset, period, library)
     run(setting, "loop", deck)
-    found, errors, step, _ = figures(setting, period, edges)
+    found, errors = figures(setting, period)
 
     with open(setting.folder / "loop_errors.csv", "w") as table_file:
         table_file.write("cycle,error_ps\n")
