@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from fairtap_bench.decks import line_instance  # noqa: E402
-from fairtap_bench.ngspice import BenchError, Setting, measures, run  # noqa: E402
+from fairtap_bench.ngspice import BenchError, Setting, measures, run, window  # noqa: E402
 from fairtap_meas import (MeasurementError, NotBracketed, average_power, choose_band, crossings,  # noqa: E402
                           cycle_errors, duty_cycles, edge_delays, lane_window, largest_magnitude, lock_error,
                           lock_voltage, loop_beta, read_wrdata, spacing_errors)
@@ -54,21 +54,6 @@ def reference_pwl(vdd, edges, high):
     for start in edges:
         points += [(start, 0.0), (start + EDGE, vdd), (start + high, vdd), (start + high + EDGE, 0.0)]
     return " ".join(f"{time * 1e12:.3f}p {volts:.4g}" for time, volts in points)
-
-
-def window(setting):
-    """Vlo and Vhi of vwin, from a DC sweep of its input."""
-    vdd = setting.vdd
-    body = [f"vdd vdd 0 {vdd}",
-            "vctrl vc 0 0",
-            "xwin vc vlow vhigh vdd 0 vwin",
-            f".dc vctrl 0 {vdd} 1m",
-            f".meas dc vlo find v(vc) when v(vlow)={vdd / 2} fall=1",
-            f".meas dc vhi find v(vc) when v(vhigh)={vdd / 2} rise=1"]
-    values = measures(run(setting, "loop_window", "\n".join(body)), ["vlo", "vhi"])
-    if not 0 < values["vlo"] < values["vhi"] < vdd:
-        raise BenchError(f"vwin thresholds out of order: {values}")
-    return values["vlo"], values["vhi"]
 
 
 def scan_line(setting, levels):
@@ -225,7 +210,7 @@ def main():
     setting.includes.append(ROOT / "spice" / "fairtap.spice")
 
     period = 1 / FREQUENCY
-    levels = window(setting)
+    levels = window(setting, "loop_window")
     table = scan_line(setting, levels)
     band, guess = choose_band(levels, table, period)
     # Re-centre until the lock point falls between the refine points

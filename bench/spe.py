@@ -3,7 +3,6 @@
 
 import os
 import resource
-import re
 import sys
 from pathlib import Path
 
@@ -26,27 +25,6 @@ MAX_STEP_S = 50e-12
 
 
 # Deck pieces
-
-class Setting:
-    def __init__(self):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not os.environ.get(name)]
-        if missing:
-            raise BenchError(f"missing environment: {', '.join(missing)}")
-        self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise BenchError(f"cannot read {path}")
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.includes = []
-        cells = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", self.netlist.read_text()))
-        needed = {"refbuf", "vcdl", "vbias", "pfd", "cpump", "vwin"}
-        if needed - cells:
-            raise BenchError(f"netlist lacks {', '.join(sorted(needed - cells))}")
-
 
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
@@ -107,26 +85,6 @@ def run(setting, name, body, control):
 
 
 # Steps
-
-def window_limits(setting):
-    """Vlo and Vhi of vwin, from a DC sweep of its trip points."""
-    body = ["vsweep vw 0 0", "xwin vw vlow vhigh vdd 0 vwin"]
-    half = setting.vdd / 2
-    control = (f"dc vsweep 0.3 {setting.vdd - 0.2:.3f} 0.002\n"
-               f"meas dc vlo_trip when v(vlow)={half} fall=1\n"
-               f"meas dc vhi_trip when v(vhigh)={half} rise=1\n"
-               "print vlo_trip vhi_trip")
-    text = run(setting, "window", body, control)
-    found = {}
-    for name in ("vlo_trip", "vhi_trip"):
-        match = re.search(rf"(?im)^\s*{name}\s*=\s*([-+0-9.eE]+)", text)
-        if not match:
-            raise BenchError(f"{name} missing from the window sweep")
-        found[name] = float(match.group(1))
-    if not found["vlo_trip"] < found["vhi_trip"]:
-        raise BenchError(f"window is reversed: {found}")
-    return found["vlo_trip"], found["vhi_trip"]
-
 
 def band_delays(setting, band, vlo, vhi):
     """Rising tap 0 to tap 16 delay of one band on a vctrl grid from Vhi down to Vlo.
@@ -265,8 +223,11 @@ def phase_error(setting, plans, locks):
 
 
 def main():
-    setting = Setting()
-    vlo, vhi = window_limits(setting)
+    if "SIGNOFF_DIR" not in os.environ:
+        raise BenchError("run by signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD")
+    setting = ngspice.Setting()
+    setting.require_cells(["refbuf", "vcdl", "vbias", "pfd", "cpump", "vwin"])
+    vlo, vhi = ngspice.window(setting, "window")
     table = {}
 
     plans = {}

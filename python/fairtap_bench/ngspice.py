@@ -53,6 +53,15 @@ class Setting:
             (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
         self.includes = []
 
+    def require_cells(self, names):
+        """Fail unless the netlist defines every named cell."""
+        if not self.netlist.is_file():
+            raise BenchError(f"cannot read {self.netlist}")
+        cells = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", self.netlist.read_text()))
+        missing = set(names) - cells
+        if missing:
+            raise BenchError(f"netlist lacks {', '.join(sorted(missing))}")
+
     def write_netlist(self, blocks, behavioural=()):
         """Outside the tool, gather the cells: transistors, or behavioural stand-ins where asked."""
         parts = []
@@ -108,3 +117,18 @@ def measures(log, names):
             raise BenchError(f"measure {name} is missing from the log")
         found[name] = float(match.group(1))
     return found
+
+
+def window(setting, name):
+    """Vlo and Vhi of vwin, from a DC sweep of its input."""
+    vdd = setting.vdd
+    body = [f"vdd vdd 0 {vdd}",
+            "vctrl vc 0 0",
+            "xwin vc vlow vhigh vdd 0 vwin",
+            f".dc vctrl 0 {vdd} 1m",
+            f".meas dc vlo find v(vc) when v(vlow)={vdd / 2} fall=1",
+            f".meas dc vhi find v(vc) when v(vhigh)={vdd / 2} rise=1"]
+    values = measures(run(setting, name, "\n".join(body)), ["vlo", "vhi"])
+    if not 0 < values["vlo"] < values["vhi"] < vdd:
+        raise BenchError(f"vwin thresholds out of order: {values}")
+    return values["vlo"], values["vhi"]
