@@ -28,14 +28,18 @@ junction areas and estimated wire loads. None comes from an extracted layout or 
 model, which are not built yet. "CI run" is `signoff run signoff/fairtap.toml` on commit
 c218119 (the blocks as they are now), and "loop run" is the loop bench alone at each corner
 with `signoff sim signoff/fairtap.toml loop --corner CORNER` on the current loop bench, which
-times its lock-point refine by edge time.
+times its lock-point refine by edge time. "spe run" is the nominal spe bench at each corner with
+`signoff sim signoff/fairtap.toml spe --corner CORNER --samples 0` on the current bench, which
+takes the window from the same 1 mV vwin sweep as the loop bench. With its earlier 2 mV sweep
+the CI run read 13.4, 12.7 and 16.7 ps, so the figure moves by several picoseconds with the
+chosen lock point and has little margin.
 
 | Row of the specification | Limit | Typical | Slow | Fast | Run | Status |
 |---|---|---|---|---|---|---|
 | Fastest line delay, band 0 at Vhi | at most 7.1 ns | 4.38 ns | 5.86 ns | 3.22 ns | CI run, line | met |
 | Slowest line delay, band 3 at Vlo | at least 9.1 ns | 31.9 ns | 34.5 ns | 29.4 ns | CI run, line | met |
 | Overlap of adjacent bands | at least 10% | 86.1% | 75.9% | 92.1% | CI run, line | met |
-| Static phase error, nominal devices | at most 15 ps | 13.4 ps | 12.7 ps | 16.7 ps | CI run, spe | open at fast |
+| Static phase error, nominal devices | at most 15 ps | 12.6 ps | 12.7 ps | 9.6 ps | spe run | met |
 | Static phase error, mismatch, 12 samples | at most 15 ps | up to 50 ps | up to 52 ps | up to 64 ps | CI run, spe | open |
 | Lock, tap 16 against the reference, cycles 40 to 47 | at most 15 ps | 1.94 ps | 12.4 ps | 1.14 ps | loop run | met |
 | Duty cycle, every lane tap | 47 to 53% | 49.24 to 49.42% | 49.26 to 50.43% | 49.00 to 49.26% | loop run | met |

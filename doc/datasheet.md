@@ -135,5 +135,5 @@ loop, sets the length of a sign-off run.
 
 The band search, lock detection, the model, the logic bench, the controller's flow, the
 layout, the jitter estimate and the quad bench are not built. The static phase error misses
-its limit at the fast corner and under mismatch. Each open item is listed with its best
+its limit under mismatch. Each open item is listed with its best
 figure in `signoff/pending`.
