@@ -125,6 +125,10 @@ cycles (16.3 ps against 15). The refine now pairs edges by time and starts the r
 of the specification uses, so the reset bench's goals found no figures and failed the run. The
 reset bench is checked by the project's own test (`tests/reset_bench.py`) instead.
 
+**Logic bench dropped with those goals.** The same edit removed the `logic` bench, which runs
+the controller's Icarus reset test, so the row logic_reset_unknowns found no bench and failed
+the next CI run. The bench is back in the sign-off configuration.
+
 **Co-simulated controller parked the line at start.** A reset at time zero raises park and pulls
 vctrl to VDD, which destroys the preset. The loop bench starts the controller from preset
 register contents in the co-simulation wrapper (manual mode, its band, park and arm low), and
