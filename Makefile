@@ -47,7 +47,6 @@ plots: tuning
 # Tests
 own-tests: cosim
 	$(PYTHON) -m pytest -q tests
-	tests/logic/run.sh
 	$(PYTHON) tests/reset_bench.py
 
 signoff: cosim

@@ -57,8 +57,11 @@ part that will carry it where that part is not built yet (listed in
      - clk_half divides the squared reference, and reset raises park and clears
        arm asynchronously.
      - ``tests/logic`` reset test (park high and arm low during reset with no
-       clock edge) and ``bench/reset_park.sp`` (clk_half keeps running from the
-       reference with vctrl at 0 V, park rises without a clock edge).
+       clock edge), run as the sign-off bench ``logic`` for the row
+       logic_reset_unknowns, and ``bench/reset_park.sp`` (clk_half keeps running
+       from the reference with vctrl at 0 V, park rises without a clock edge),
+       whose goals ``signoff run`` leaves unmeasured (listed as the tool's) and
+       ``tests/reset_bench.py`` holds.
    * - R6
      - Step at cycle 48 with lock judged over cycles 64 to 71: at beta 0.077 the step
        leaves 25.6 ps at cycle 65.
@@ -72,9 +75,9 @@ part that will carry it where that part is not built yet (listed in
      - Mismatch spacing on a lighter quad bench; full loop at the three corners;
        each bench's time measured.
      - CPU time of each bench from the CI run, in the datasheet's run-time table:
-       loop 27 to 31 CPU minutes a corner, spe 8.4 minutes a run, a whole sign-off
-       run 60 minutes on eight cores. The loop just passes 30 minutes, so the
-       specification's split is planned with the model (listed).
+       loop 24 to 33 CPU minutes a corner, spe 4 to 7 minutes a run, a whole CI
+       run 61 minutes on eight cores. The loop passes 30 minutes at the slow and
+       fast corners, so the specification's split is planned with the model (listed).
    * - R8
      - A fixed-inverter reset delay sized for the fast corner is about 265 ps at the
        slow corner, so the pump term grows to 8 ps and the static phase error to

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Runs the reset bench at the typical corner and holds its figures to the controller's reset behaviour."""
+"""Runs the reset bench at the typical corner and holds its figures to the controller's reset behaviour.
+
+It stands in for the reset goals of the sign-off configuration, which 'signoff run' leaves
+unmeasured because no row of the specification uses the bench; its bounds are those goals'.
+"""
 import shutil
 import subprocess
 import sys

@@ -25,32 +25,28 @@ stage's timing error dies at the next reference edge.
 
 Every figure comes from schematic simulation in ngspice of the blocks in `spice/`, with
 junction areas and estimated wire loads. None comes from an extracted layout or from the
-model, which are not built yet. "CI run" is `signoff run signoff/fairtap.toml` on commit
-c218119 (the blocks as they are now), and "loop run" is the loop bench alone at each corner
-with `signoff sim signoff/fairtap.toml loop --corner CORNER` on the current loop bench, which
-times its lock-point refine by edge time. "spe run" is the nominal spe bench at each corner with
-`signoff sim signoff/fairtap.toml spe --corner CORNER --samples 0` on the current bench, which
-takes the window from the same 1 mV vwin sweep as the loop bench. With its earlier 2 mV sweep
-the CI run read 13.4, 12.7 and 16.7 ps, so the figure moves by several picoseconds with the
-chosen lock point and has little margin.
+model, which are not built yet. "CI run" is the whole `.ci/run` on a clean clone of commit
+4573b80, whose `signoff run signoff/fairtap.toml` made every figure in the table. The nominal
+static phase error moves by several picoseconds with the chosen lock point: an earlier CI run,
+whose window sweep took 2 mV steps, read 13.4, 12.7 and 16.7 ps, so that row has little margin.
 
 | Row of the specification | Limit | Typical | Slow | Fast | Run | Status |
 |---|---|---|---|---|---|---|
 | Fastest line delay, band 0 at Vhi | at most 7.1 ns | 4.38 ns | 5.86 ns | 3.22 ns | CI run, line | met |
 | Slowest line delay, band 3 at Vlo | at least 9.1 ns | 31.9 ns | 34.5 ns | 29.4 ns | CI run, line | met |
 | Overlap of adjacent bands | at least 10% | 86.1% | 75.9% | 92.1% | CI run, line | met |
-| Static phase error, nominal devices | at most 15 ps | 12.6 ps | 12.7 ps | 9.6 ps | spe run | met |
-| Static phase error, mismatch, 12 samples | at most 15 ps | up to 50 ps | up to 52 ps | up to 64 ps | CI run, spe | open |
-| Lock, tap 16 against the reference, cycles 40 to 47 | at most 15 ps | 1.94 ps | 12.4 ps | 1.14 ps | loop run | met |
-| Duty cycle, every lane tap | 47 to 53% | 49.24 to 49.42% | 49.26 to 50.43% | 49.00 to 49.26% | loop run | met |
-| Spacing error, farthest lane, nominal devices | at most 30 ps | 1.8 ps | 12.2 ps | 1.6 ps | loop run | met |
-| Power | at most 12 mW | 3.55 mW | | | loop run | met |
+| Static phase error, nominal devices | at most 15 ps | 12.6 ps | 12.7 ps | 9.6 ps | CI run, spe | met |
+| Static phase error, mismatch, 12 samples | at most 15 ps | 10.2 to 47.0 ps, 6 of 12 with no zero | 11.1 to 51.7 ps, 4 of 12 with no zero | 12.9 to 71.7 ps, 2 of 12 with no zero | CI run, spe | open |
+| Lock, tap 16 against the reference, cycles 40 to 47 | at most 15 ps | 1.94 ps | 12.4 ps | 1.14 ps | CI run, loop | met |
+| Duty cycle, every lane tap | 47 to 53% | 49.24 to 49.42% | 49.26 to 50.43% | 49.00 to 49.26% | CI run, loop | met |
+| Spacing error, farthest lane, nominal devices | at most 30 ps | 1.8 ps | 12.2 ps | 1.6 ps | CI run, loop | met |
+| Power | at most 12 mW | 3.55 mW | | | CI run, loop | met |
 | Spacing error, mismatch | at most 30 ps | | | | quad bench | not built |
 | Loop bandwidth, cold start, model agreement | | | | | model | not built |
 | Random jitter | at most 10 ps rms | | | | jitter estimate | not built |
 | Controller reset, unknown outputs | 0 | 0 | | | CI run, logic | met |
 
-The loop run starts in manual mode with tap 16 late by 87 ps (typical), 71 ps (slow) and 69 ps
+The loop bench starts in manual mode with tap 16 late by 87 ps (typical), 71 ps (slow) and 69 ps
 (fast), settles, is judged over reference cycles 40 to 47, and takes a 100 ps reference step
 at cycle 48. Its fitted per-cycle loop gain is 0.157 at typical, 0.120 at slow and 0.198 at
 fast. The loop locks in band 1 at typical, band 0 at slow and band 2 at fast.
@@ -67,7 +63,7 @@ ngspice 45, Verilator, Icarus Verilog and `signoff` on the path:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the co-simulated controller and runs the closed loop on transistors at the typical corner, printing the lock figures (about 28 CPU minutes). |
+| `make loop` | Builds the co-simulated controller and runs the closed loop on transistors at the typical corner, printing the lock figures (about 25 CPU minutes). |
 | `make test` | Runs the project's own tests, then `signoff run signoff/fairtap.toml` whole, then prints the open items in `signoff/pending`. This is what CI runs. |
 
 `make loop CORNER=slow` runs another corner, and `make line` or `make spe` run one sign-off
@@ -76,10 +72,11 @@ analog block replaced by a behavioural model from `spice/behavioural/`; its figu
 behavioural, never a row's. `make plots` redraws the plots in `doc/plots/` (it needs
 matplotlib) from the tuning sweep and the loop run of `make loop`.
 
-A whole `make test` took 60 minutes on eight cores (311 CPU minutes), most of it in the 39
-static phase error runs of about 8.4 CPU minutes each and the three loop runs of 27 to 31 CPU
-minutes. The loop runs just pass the 30 minutes after which the specification splits the
-closed-loop run, and that split is planned with the model.
+The CI run took 61 minutes on eight cores (294 CPU minutes), most of it in the 39 static phase
+error runs (4.0 to 7.3 CPU minutes each for the 27 that reached a value) and the three loop
+runs of 24.4, 30.0 and 32.8 CPU minutes (typical, slow, fast). The loop passes the 30 minutes
+after which the specification splits the closed-loop run, and that split is planned with the
+model.
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine. It
 judges every bench against the locked limits in `signoff/fairtap.limits.toml`. Only a

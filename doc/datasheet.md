@@ -87,15 +87,16 @@ window at 0.855 to 1.154 V here.
 
 ### Closed loop
 
-From the loop bench at each corner (`signoff sim signoff/fairtap.toml loop --corner CORNER`).
+From the loop bench in the CI run on commit 4573b80 (`signoff run`, every analog block as
+transistors).
 Kd is the line's delay gain at the lock point and beta the per-cycle loop gain fitted to the
 decay of the preset error.
 
 | Corner | Band | Window (V) | Lock vctrl (V) | Kd (ns/V) | beta | Power (mW) | CPU (min) |
 |---|---|---|---|---|---|---|---|
-| typical | 1 | 0.855 to 1.154 | 1.027 | 26.5 | 0.157 | 3.55 | 27.5 |
-| slow | 0 | 0.855 to 1.125 | 0.989 | 25.4 | 0.120 | 3.18 | 30.9 |
-| fast | 2 | 0.853 to 1.181 | 1.019 | 35.9 | 0.198 | 3.95 | 31.0 |
+| typical | 1 | 0.855 to 1.154 | 1.027 | 26.5 | 0.157 | 3.55 | 24.4 |
+| slow | 0 | 0.855 to 1.125 | 0.989 | 25.4 | 0.120 | 3.18 | 30.0 |
+| fast | 2 | 0.853 to 1.181 | 1.019 | 35.9 | 0.198 | 3.95 | 32.8 |
 
 ### Blocks
 
@@ -118,18 +119,19 @@ the combiner and trunks.
 
 ### Run time
 
-CPU time of each bench, from the CI run of `make test` on eight cores (60 minutes wall, 311
-CPU minutes) and from the loop runs above.
+CPU time of each bench as the benches print it. Loop and spe are from the CI run on commit
+4573b80 (61 minutes wall and 294 CPU minutes on eight cores); line and logic print no time of
+their own and are from the CI run on commit c218119, which timed each run.
 
 | Bench | Runs per sign-off | CPU per run |
 |---|---|---|
-| loop | 3 (one per corner) | 27 to 31 min |
-| spe | 39 (12 mismatch samples and one nominal run per corner) | 8.3 to 8.5 min |
+| loop | 3 (one per corner) | 24.4 to 32.8 min |
+| spe | 39 (12 mismatch samples and one nominal run per corner) | 4.0 to 7.3 min (the 27 runs that reached a value; the other 12 stop early) |
 | line | 3 | 2.2 min |
 | logic (reset test) | 1 | under 0.1 min |
 
-The static phase error bench is 17 times the half minute first planned for it, so it, not the
-loop, sets the length of a sign-off run.
+The static phase error bench is 8 to 15 times the half minute first planned for it, and with
+39 runs it takes about half of a sign-off run's CPU time.
 
 ## Limitations
 

@@ -73,10 +73,10 @@ differently. The stack is now split, in opposite order on each side.
 **Park too slow.** At w = 2 it took 120 ns to pull the filter to 95% of VDD, so it is w = 4
 (60 ns).
 
-**Static phase error under mismatch far over its limit.** The mismatch run reads up to 64 ps,
-and 13 of 36 samples put the zero beyond the swept 30 ps. In one sample the minimum-size pfdbuf
-buffers on taps 0 and 16 alone differed by 67 ps, because their first inverters switch on
-starved edges of about 300 ps. Not fixed yet; the buffers need larger devices, which load every
+**Static phase error under mismatch far over its limit.** The mismatch run of the CI run on
+commit c218119 read up to 64 ps, and 13 of 36 samples put the zero beyond the swept 30 ps. In
+one sample the minimum-size pfdbuf buffers on taps 0 and 16 alone differed by 67 ps, because
+their first inverters switch on starved edges of about 300 ps. Not fixed yet; the buffers need larger devices, which load every
 tap.
 
 ## Reference path and samplers
@@ -123,7 +123,9 @@ cycles (16.3 ps against 15). The refine now pairs edges by time and starts the r
 
 **Goals on the reset bench were never measured.** `signoff run` runs only the benches that a row
 of the specification uses, so the reset bench's goals found no figures and failed the run. The
-reset bench is checked by the project's own test (`tests/reset_bench.py`) instead.
+goals stay in the sign-off configuration and stand open on the pending list with a reason marked
+as the tool's; `tests/reset_bench.py` runs the bench with `signoff sim` and holds the same bounds
+meanwhile.
 
 **Logic bench dropped with those goals.** The same edit removed the `logic` bench, which runs
 the controller's Icarus reset test, so the row logic_reset_unknowns found no bench and failed
