@@ -76,7 +76,8 @@ part that will carry it where that part is not built yet (listed in
        each bench's time measured.
      - CPU time of each bench from the CI run, in the datasheet's run-time table:
        loop 24 to 33 CPU minutes a corner, spe 4 to 7 minutes a run, a whole CI
-       run 61 minutes on eight cores. The loop passes 30 minutes at the slow and
+       run 61 minutes on eight cores (the next CI run, with loop runs starting
+       late under load: loop 37 to 48, spe 7 to 11, 89 minutes). The loop passes 30 minutes at the slow and
        fast corners, so the specification's split is planned with the model (listed).
    * - R8
      - A fixed-inverter reset delay sized for the fast corner is about 265 ps at the

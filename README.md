@@ -74,7 +74,10 @@ matplotlib) from the tuning sweep and the loop run of `make loop`.
 
 The CI run took 61 minutes on eight cores (294 CPU minutes), most of it in the 39 static phase
 error runs (4.0 to 7.3 CPU minutes each for the 27 that reached a value) and the three loop
-runs of 24.4, 30.0 and 32.8 CPU minutes (typical, slow, fast). The loop passes the 30 minutes
+runs of 24.4, 30.0 and 32.8 CPU minutes (typical, slow, fast). The CI run on the next commit,
+e1f1015, with the same circuits and benches and the same figures, took 89 minutes (425 CPU
+minutes): its loop runs started after the spe runs and read 37.3, 43.0 and 48.1 CPU minutes, and
+its spe runs 7.0 to 10.9, so CPU time moves by half with the load on the machine. The loop passes the 30 minutes
 after which the specification splits the closed-loop run, and that split is planned with the
 model.
 

@@ -125,10 +125,14 @@ their own and are from the CI run on commit c218119, which timed each run.
 
 | Bench | Runs per sign-off | CPU per run |
 |---|---|---|
-| loop | 3 (one per corner) | 24.4 to 32.8 min |
-| spe | 39 (12 mismatch samples and one nominal run per corner) | 4.0 to 7.3 min (the 27 runs that reached a value; the other 12 stop early) |
+| loop | 3 (one per corner) | 24.4 to 32.8 min (37.3 to 48.1 in the CI run on e1f1015) |
+| spe | 39 (12 mismatch samples and one nominal run per corner) | 4.0 to 7.3 min (7.0 to 10.9 in the CI run on e1f1015); the 27 runs that reached a value, the other 12 stop early |
 | line | 3 | 2.2 min |
 | logic (reset test) | 1 | under 0.1 min |
+
+The CI run on commit e1f1015, with the same circuits, benches and figures, took 89 minutes
+wall and 425 CPU minutes: its loop runs started after the spe runs had taken the cores, and
+every run's CPU time rose by about half under that load.
 
 The static phase error bench is 8 to 15 times the half minute first planned for it, and with
 39 runs it takes about half of a sign-off run's CPU time.
