@@ -15,7 +15,7 @@ evctrl vctrl 0 vol='v(xwin.vlo_ref) + v(level)*(v(xwin.vhi_ref) - v(xwin.vlo_ref
 
 * cells
 xbias vctrl vbp istarve vdd 0 vbias
-xwin vctrl vlow vhigh vdd 0 vwin
+xwin vctrl vlow vhigh vguard vdd 0 vwin
 xline ref_sq vctrl vbp band0 band1
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17

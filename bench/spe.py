@@ -62,7 +62,7 @@ def system(tag, band, vdd, reference, vctrl, arm):
         f"xline{tag} sq{tag} vl{tag} vbp{tag} b0{tag} b1{tag} {nodes('tap', 0, 17)} {nodes('mid', 1, 17)} "
         f"{nodes('tb', 0, 17)} {nodes('pb', 0, 17)} vdd 0 vcdl",
         f"xbias{tag} vl{tag} vbp{tag} ist{tag} vdd 0 vbias",
-        f"xpfd{tag} pb{tag}_0 pb{tag}_16 pb{tag}_8 arm{tag} vc{tag} vbp{tag} up{tag} upb{tag} dn{tag} dnb{tag} "
+        f"xpfd{tag} pb{tag}_0 pb{tag}_16 pb{tag}_8 arm{tag} vc{tag} up{tag} upb{tag} dn{tag} dnb{tag} "
         "vdd 0 pfd",
         f"xpump{tag} up{tag} upb{tag} dn{tag} dnb{tag} ist{tag} b0{tag} b1{tag} 0 vc{tag} vdd 0 cpump",
         f"vvc{tag} vc{tag} 0 {vctrl}",

@@ -1,5 +1,5 @@
 * fairtap top level: every analog block, logic outside
-.subckt fairtap ref_in band0 band1 park arm clk_half vlow vhigh s4 s6 s10 s15 s17
+.subckt fairtap ref_in band0 band1 park arm clk_half vlow vhigh vguard s4 s6 s10 s15 s17
 + lane0_ph0 lane0_ph1 lane0_ph2 lane0_ph3 lane1_ph0 lane1_ph1 lane1_ph2 lane1_ph3 lane2_ph0 lane2_ph1 lane2_ph2 lane2_ph3 lane3_ph0 lane3_ph1 lane3_ph2 lane3_ph3 VDD VSS
 
 xrefbuf ref_in ref_sq VDD VSS refbuf
@@ -15,9 +15,9 @@ xline ref_sq vctrl vbp band0 band1
 xbias vctrl vbp istarve VDD VSS vbias
 
 * loop
-xpfd pfdbuf0 pfdbuf16 pfdbuf8 arm vctrl vbp up upb dn dnb VDD VSS pfd
+xpfd pfdbuf0 pfdbuf16 pfdbuf8 arm vctrl up upb dn dnb VDD VSS pfd
 xpump up upb dn dnb istarve band0 band1 park vctrl VDD VSS cpump
-xwin vctrl vlow vhigh VDD VSS vwin
+xwin vctrl vlow vhigh vguard VDD VSS vwin
 xsamp tapbuf0 tapbuf4 tapbuf6 tapbuf10 tapbuf15 tapbuf17 s4 s6 s10 s15 s17 VDD VSS tapsamp
 
 * wire estimates
@@ -52,6 +52,7 @@ cwpark park VSS 20f
 cwarm arm VSS 20f
 cwlow vlow VSS 20f
 cwhigh vhigh VSS 20f
+cwguard vguard VSS 20f
 cws4 s4 VSS 20f
 cws6 s6 VSS 20f
 cws10 s10 VSS 20f

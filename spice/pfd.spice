@@ -52,7 +52,13 @@ xmp out in ps VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=4.58
 xmn out in ns VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
 .ends pfd_starved
 
-.subckt pfd pfdbuf0 pfdbuf16 pfdbuf8 arm vctrl vbp up upb dn dnb VDD VSS
+.subckt pfd pfdbuf0 pfdbuf16 pfdbuf8 arm vctrl up upb dn dnb VDD VSS
+
+* reset delay bias
+* A copy of the vbias replica, so the reset inverters sit at the line's starve current density
+* without touching the line's vbp. Their switching kicked vbp every cycle when they shared it.
+xbrn vbpd vctrl VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xbrp vbpd vbpd VDD VDD sky130_fd_pr__pfet_01v8 w=2.25 l=0.3 as=0.6525 ad=0.6525 ps=5.08 pd=5.08
 
 * arming
 * arm low clears the arming flip-flop at once, and its qb (disarm) then holds both detector
@@ -79,8 +85,8 @@ xrn1 both upqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218
 xrn2 both dnqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * reset delay
-xdel1 both bothb vctrl vbp VDD VSS pfd_starved
-xdel2 bothb reset vctrl vbp VDD VSS pfd_starved
+xdel1 both bothb vctrl vbpd VDD VSS pfd_starved
+xdel2 bothb reset vctrl vbpd VDD VSS pfd_starved
 
 * pump drive
 * The down side enters its drive through one more inverter and takes dn from the transmission

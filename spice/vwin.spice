@@ -1,13 +1,16 @@
 * vwin: window comparator on vctrl with threshold-referenced limits
 
-.subckt vwin vctrl vlow vhigh VDD VSS
+.subckt vwin vctrl vlow vhigh vguard VDD VSS
 
 * window references
 * A starve-type diode (nfet_01v8, l=0.3) at about 9 uA sits 0.25 V above its threshold and gives vlo_ref.
 * The step resistor adds 0.3 V on the same current for vhi_ref, so both limits move with the threshold.
 * xhigh_po at w=0.35: l=9.4 is about 69 kohm and l=4.3 about 32 kohm
 xrtop VDD vhi_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=9.4
-xrstep vhi_ref vlo_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4.3
+* The band search accepts a band only above vgd_ref, about 50 mV over Vlo, so a lock point
+* keeps room for supply and temperature drift before vlow drops lock.
+xrstep vhi_ref vgd_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3.55
+xrguard vgd_ref vlo_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.75
 * minimum width keeps the reference current low for 0.25 V of overdrive
 xdref vlo_ref vlo_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
@@ -30,6 +33,19 @@ xlip1 lo3 lo2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 
 xlin3 lo3 lo2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xlip2 vlow lo3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
 xlin4 vlow lo3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* guard comparator, sizes as the low one
+xgtail gtail vlo_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgin1 gd1 vctrl gtail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xgin2 go1 vgd_ref gtail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xgld gd1 gd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xgmr go1 gd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xgcsp go2 go1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xgcsn go2 vlo_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgip1 go3 go2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+xgin3 go3 go2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgip2 vguard go3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+xgin4 vguard go3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * high comparator, sizes as the low one
 * one output inverter, because vhigh is the complement of the second-stage output

@@ -30,7 +30,7 @@ def line_instance(suffix, band, vctrl, real_loads=False):
         f"xcomb{suffix} {' '.join(f't{k}{suffix}' for k in range(17))}",
         f"+ {mids} {phases} vdd 0 combiner",
         *(f"cph{p}{suffix} ph{p}{suffix} 0 50f" for p in range(4)),
-        f"xpfd{suffix} pb0{suffix} pb16{suffix} pb8{suffix} vdd {vctrl} vbp{suffix} up{suffix} upb{suffix} "
+        f"xpfd{suffix} pb0{suffix} pb16{suffix} pb8{suffix} vdd {vctrl} up{suffix} upb{suffix} "
         f"dn{suffix} dnb{suffix} vdd 0 pfd",
         f"xpump{suffix} up{suffix} upb{suffix} dn{suffix} dnb{suffix} is{suffix} {bits[0]} {bits[1]} 0 "
         f"{vctrl} vdd 0 cpump",

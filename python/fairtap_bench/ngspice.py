@@ -124,10 +124,11 @@ def window(setting, name):
     vdd = setting.vdd
     body = [f"vdd vdd 0 {vdd}",
             "vctrl vc 0 0",
-            "xwin vc vlow vhigh vdd 0 vwin",
+            "xwin vc vlow vhigh vguard vdd 0 vwin",
             f".dc vctrl 0 {vdd} 1m",
             f".meas dc vlo find v(vc) when v(vlow)={vdd / 2} fall=1",
-            f".meas dc vhi find v(vc) when v(vhigh)={vdd / 2} rise=1"]
+            f".meas dc vhi find v(vc) when v(vhigh)={vdd / 2} rise=1",
+            f".meas dc vgd find v(vc) when v(vguard)={vdd / 2} fall=1"]
     values = measures(run(setting, name, "\n".join(body)), ["vlo", "vhi"])
     if not 0 < values["vlo"] < values["vhi"] < vdd:
         raise BenchError(f"vwin thresholds out of order: {values}")

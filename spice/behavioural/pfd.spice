@@ -1,5 +1,5 @@
 * pfd, behavioural: XSPICE flip-flops with a 150 ps reset delay and arming on tap 8
-.subckt pfd pfdbuf0 pfdbuf16 pfdbuf8 arm vctrl vbp up upb dn dnb VDD VSS
+.subckt pfd pfdbuf0 pfdbuf16 pfdbuf8 arm vctrl up upb dn dnb VDD VSS
 ain [pfdbuf0 pfdbuf16 pfdbuf8 arm] [dref dfb dclk8 darm] pfd_adc
 ahigh dhigh pfd_high
 aarm dhigh dclk8 null darmclr darmed dnarmed pfd_dff
