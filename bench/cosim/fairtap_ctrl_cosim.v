@@ -4,14 +4,14 @@ module fairtap_ctrl_cosim #(
     parameter int unsigned PRESET      = 0,
     parameter int unsigned PRESET_CTRL = 0
 ) (
-    input  logic [19:0] inputs,
+    input  logic [20:0] inputs,
     output logic [13:0] outputs
 );
 
     localparam bit [7:0] CTRL_VALUE = 8'(PRESET_CTRL);
 
     // Bit map
-    // The d_cosim shim hands out each vector MSB first, so a deck lists s17
+    // The d_cosim shim hands out each vector MSB first, so a deck lists vguard
     // first and clk_half last on the input side, and rdata[7] first and
     // band[0] last on the output side.
 
@@ -28,6 +28,7 @@ module fairtap_ctrl_cosim #(
         .s10      (inputs[17]),
         .s15      (inputs[18]),
         .s17      (inputs[19]),
+        .vguard   (inputs[20]),
         .band     (outputs[1:0]),
         .park     (outputs[2]),
         .arm      (outputs[3]),
@@ -38,7 +39,7 @@ module fairtap_ctrl_cosim #(
 
     // Start state
     // The Verilated model has no unknown state and sees no edge at time zero,
-    // so we load the flip-flops here. Without PRESET they take their reset
+    // so we load every flip-flop here. Without PRESET they take their reset
     // values, as a power-on reset held from time zero would leave them.
     //
     // With PRESET the loop bench starts near lock and must not see a reset,
@@ -61,8 +62,14 @@ module fairtap_ctrl_cosim #(
         controller.lock_count_q   = 5'd31;
         controller.unlock_count_q = 3'd3;
 
-        controller.state_q      = controller.STATE_IDLE;
-        controller.park_count_q = '0;
+        controller.good_count_q = '0;
+        controller.bad_count_q  = '0;
+
+        controller.state_q       = controller.STATE_IDLE;
+        controller.park_count_q  = '0;
+        controller.trial_count_q = '0;
+        controller.vlow_before_q = 1'b0;
+        controller.vhigh_gap_q   = 1'b0;
 
         controller.band_q       = PRESET_ON && CTRL_VALUE[2] ? CTRL_VALUE[4:3] : 2'd0;
         controller.park_q       = !PRESET_ON;

@@ -21,6 +21,7 @@ module fairtap_ctrl_reset_tb;
     logic       we;
     logic       vlow;
     logic       vhigh;
+    logic       vguard;
     logic       s4;
     logic       s6;
     logic       s10;
@@ -51,7 +52,7 @@ module fairtap_ctrl_reset_tb;
     always begin
         #3.1;
         if (analog_toggling)
-            {s17, s15, s10, s6, s4, vhigh, vlow} = 7'($urandom);
+            {vguard, s17, s15, s10, s6, s4, vhigh, vlow} = 8'($urandom);
     end
 
     // Checks
@@ -155,7 +156,7 @@ module fairtap_ctrl_reset_tb;
         logic [7:0] value;
 
         {clk_half, rst_n, addr, wdata, we} = 'x;
-        {vlow, vhigh, s4, s6, s10, s15, s17} = 'x;
+        {vlow, vhigh, vguard, s4, s6, s10, s15, s17} = 'x;
 
         // Reset with no clock and unknown inputs
         #20;
@@ -182,7 +183,7 @@ module fairtap_ctrl_reset_tb;
 
         // Release
         analog_toggling = 0;
-        {vlow, vhigh, s4, s6, s10, s15, s17} = '0;
+        {vlow, vhigh, vguard, s4, s6, s10, s15, s17} = '0;
         {addr, wdata, we} = '0;
         @(negedge clk_half);
         rst_n = 1'b1;
@@ -243,6 +244,27 @@ module fairtap_ctrl_reset_tb;
         // Enable from idle
         write_register(2'd0, 8'h03);
         check_start_sequence("enable from idle");
+
+        // Reset out of cal_fail
+        // A vlow that never clears rejects all four bands, two edges into each trial.
+        vlow = 1'b1;
+        repeat (40) next_edge();
+        check(park === 1'b1 && arm === 1'b0 && cal_fail === 1'b1 && band === 2'd3,
+              $sformatf("band search with vlow held: band %b park %b arm %b cal_fail %b, expected 11 1 0 1",
+                        band, park, arm, cal_fail));
+        @(negedge clk_half);
+        rst_n = 1'b0;
+        #0.5;
+        check_parked("reset in cal_fail");
+        check(cal_fail === 1'b0 && band === 2'd0 && lock === 1'b0,
+              $sformatf("reset in cal_fail: band %b lock %b cal_fail %b, expected 00 0 0", band, lock, cal_fail));
+        peek_register(2'd1, {STATE_IDLE, 5'b0}, "STATUS after reset in cal_fail");
+        count_unknowns("reset in cal_fail");
+        vlow = 1'b0;
+        repeat (2) @(negedge clk_half);
+        rst_n = 1'b1;
+        repeat (3) next_edge();
+        check_line(2'd0, 1'b1, 1'b0, "disabled after reset in cal_fail");
 
         // Reset while armed with the clock stopped
         write_register(2'd0, 8'h0D);
