@@ -9,7 +9,7 @@ BANDS := 0 1 2 3
 # CTRL for the loop bench: enable, manual, band in bits 4:3
 loop_ctrl = $(shell echo $$(( 0x05 | ($(1) << 3) )))
 
-.PHONY: all cosim test own-tests signoff pending loop loop-behavioural line spe tuning plots clean
+.PHONY: all cosim test own-tests signoff pending loop loop-behavioural line spe model logic tuning plots clean lag spur
 
 all: cosim
 
@@ -26,16 +26,21 @@ $(COSIM)/fairtap_ctrl.so: rtl/fairtap_ctrl.sv bench/cosim/fairtap_ctrl_cosim.v s
 $(COSIM)/fairtap_ctrl_manual.so: rtl/fairtap_ctrl.sv bench/cosim/fairtap_ctrl_cosim.v scripts/build_cosim.sh
 	scripts/build_cosim.sh $(COSIM) fairtap_ctrl_manual 1 5
 
-# Main job: the closed loop on transistors at one corner
+# Main job: the closed loop at one corner, split at slow and fast, and the model on the same step
 loop: cosim
-	$(PYTHON) bench/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)
+	$(PYTHON) bench/model.py --bench loop --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)
 
-# The same loop with every analog block behavioural
+# The same loop with every analog block behavioural, the line on the model's typical test parameters
 loop-behavioural: cosim
-	$(PYTHON) bench/loop.py --corner typical --behavioural all --dir $(BUILD)/loop/behavioural
+	PYTHONPATH=python $(PYTHON) -m fairtap_bench.closedloop --behavioural all \
+		--params tests/cases/model_typical.params --dir $(BUILD)/loop/behavioural
 
-line spe:
+line spe model lag spur:
 	signoff sim signoff/fairtap.toml $@ --corner $(CORNER)
+
+# Controller tests and the logic bench around the model, in Icarus
+logic:
+	bash bench/logic/run.sh
 
 # Datasheet plots, from the tuning sweep and the typical loop run of 'make loop'
 tuning:
@@ -47,7 +52,6 @@ plots: tuning
 # Tests
 own-tests: cosim
 	$(PYTHON) -m pytest -q tests
-	$(PYTHON) tests/reset_bench.py
 
 signoff: cosim
 	signoff run signoff/fairtap.toml

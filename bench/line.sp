@@ -11,7 +11,8 @@ rref src ref_sq 50
 vband0 band0 0 0
 vband1 band1 0 0
 vlevel level 0 0
-evctrl vctrl 0 vol='v(xwin.vlo_ref) + v(level)*(v(xwin.vhi_ref) - v(xwin.vlo_ref))'
+vguardlevel guardlevel 0 0
+evctrl vctrl 0 vol='v(xwin.vlo_ref) + v(level)*(v(xwin.vhi_ref) - v(xwin.vlo_ref)) + v(guardlevel)*(v(xwin.vgd_ref) - v(xwin.vlo_ref))'
 
 * cells
 xbias vctrl vbp istarve vdd 0 vbias
@@ -122,35 +123,50 @@ set noaskquit
 let half = @vdd[dc]/2
 let lo_delay = vector(4)
 let hi_delay = vector(4)
+let guard_delay = vector(4)
 let stages = vector(16)
 let spread = 0
 let failed = 0
 let window_lo_v = -1
 let window_hi_v = -1
+let window_guard_v = -1
 
-* every band at both window limits
+* every band at both window limits and at the band search's guard
 let band = 0
 while band < 4
   let bit0 = 2*half*(band - 2*floor(band/2))
   let bit1 = 2*half*floor(band/2)
   alter vband0 dc = $&bit0
   alter vband1 dc = $&bit1
-  let level = 0
-  while level < 2
-    alter vlevel dc = $&level
-    if level = 0
-      tran 20p 110n
+  * The loop index must not share a name with a node, or after each tran the node's vector is read instead.
+  let point = 0
+  while point < 3
+    if point = 2
+      alter vlevel dc = 0
+      alter vguardlevel dc = 1
     else
+      alter vlevel dc = $&point
+      alter vguardlevel dc = 0
+    end
+    if point = 0
+      tran 20p 110n
+    end
+    if point = 1
       tran 20p 45n
+    end
+    if point = 2
+      tran 20p 80n
     end
 
     * window limits
     if band = 0
-      if level = 0
+      if point = 0
         meas tran vlo_ref find v(xwin.vlo_ref) at=1n
         meas tran vhi_ref find v(xwin.vhi_ref) at=1n
+        meas tran vgd_ref find v(xwin.vgd_ref) at=1n
         let window_lo_v = vlo_ref
         let window_hi_v = vhi_ref
+        let window_guard_v = vgd_ref
       end
     end
 
@@ -160,10 +176,14 @@ while band < 4
     if line < 0
       let failed = failed + 1
     end
-    if level = 0
+    if point = 0
       let lo_delay[band] = line
-    else
+    end
+    if point = 1
       let hi_delay[band] = line
+    end
+    if point = 2
+      let guard_delay[band] = line
     end
 
     * stage delays, rising edges
@@ -225,7 +245,7 @@ while band < 4
     end
 
     destroy all
-    let level = level + 1
+    let point = point + 1
   end
   let band = band + 1
 end
@@ -235,6 +255,9 @@ if window_lo_v < 0
   let failed = failed + 1
 end
 if window_hi_v < 0
+  let failed = failed + 1
+end
+if window_guard_v < 0
   let failed = failed + 1
 end
 if failed > 0
@@ -263,8 +286,34 @@ else
     echo "overlap_pct = $&overlap_pct"
     let pair = pair + 1
   end
+
+  * The band search rejects a band whose lock point lies below the guard, so the next band
+  * must reach that delay below Vhi.
+  let pair = 0
+  while pair < 3
+    let upper = pair + 1
+    let top = guard_delay[pair]
+    if guard_delay[upper] < top
+      let top = guard_delay[upper]
+    end
+    let bottom = hi_delay[pair]
+    if hi_delay[upper] > bottom
+      let bottom = hi_delay[upper]
+    end
+    let narrow = lo_delay[pair] - hi_delay[pair]
+    if lo_delay[upper] - hi_delay[upper] < narrow
+      let narrow = lo_delay[upper] - hi_delay[upper]
+    end
+    let guard_overlap_pct = 100*(top - bottom)/narrow
+    echo "guard_overlap_pct = $&guard_overlap_pct"
+    let pair = pair + 1
+  end
+  let delay_max_guard_ns = guard_delay[3]*1e9
+  echo "delay_max_guard_ns = $&delay_max_guard_ns"
+
   echo "window_lo_v = $&window_lo_v"
   echo "window_hi_v = $&window_hi_v"
+  echo "window_guard_v = $&window_guard_v"
   let stage_spread_ps = spread*1e12
   echo "stage_spread_ps = $&stage_spread_ps"
   let delay_b0_lo_ns = lo_delay[0]*1e9

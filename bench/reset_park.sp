@@ -14,25 +14,52 @@ xdiv ref_sq clk_half vdd 0 clkdiv
 
 * dead line
 * The loop filter starts discharged, so every starve device of the line is off until park pulls vctrl up.
+xpfd pfdbuf0 pfdbuf16 pfdbuf8 arm vctrl up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb istarve band0 band1 park vctrl vdd 0 cpump
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
 .ic v(vctrl)=0
 xbias vctrl vbp istarve vdd 0 vbias
+xwin vctrl vlow vhigh vguard vdd 0 vwin
 xline ref_sq vctrl vbp band0 band1
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17
 + mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 mid12 mid13 mid14 mid15 mid16 mid17
 + tapbuf0 tapbuf1 tapbuf2 tapbuf3 tapbuf4 tapbuf5 tapbuf6 tapbuf7 tapbuf8 tapbuf9 tapbuf10 tapbuf11 tapbuf12 tapbuf13 tapbuf14 tapbuf15 tapbuf16 tapbuf17
 + pfdbuf0 pfdbuf1 pfdbuf2 pfdbuf3 pfdbuf4 pfdbuf5 pfdbuf6 pfdbuf7 pfdbuf8 pfdbuf9 pfdbuf10 pfdbuf11 pfdbuf12 pfdbuf13 pfdbuf14 pfdbuf15 pfdbuf16 pfdbuf17
 + vdd 0 vcdl
+xsamp tapbuf0 tapbuf4 tapbuf5 tapbuf11 tapbuf15 tapbuf17 s4 s5 s11 s15 s17 vdd 0 tapsamp
+
+* wire estimates, as in the top level
+cwref ref_sq 0 6f
+cwpfd0 pfdbuf0 0 15f
+cwpfd16 pfdbuf16 0 15f
+cwpfd8 pfdbuf8 0 3f
+cwsamp0 tapbuf0 0 15f
+cwsamp4 tapbuf4 0 15f
+cwsamp5 tapbuf5 0 15f
+cwsamp11 tapbuf11 0 15f
+cwsamp15 tapbuf15 0 15f
+cwsamp17 tapbuf17 0 15f
+cwvctrl vctrl 0 30f
+cwvbp vbp 0 30f
+cwistarve istarve 0 10f
+cwup up 0 4f
+cwupb upb 0 4f
+cwdn dn 0 4f
+cwdnb dnb 0 4f
+cwband0 band0 0 20f
+cwband1 band1 0 20f
+cwlow vlow 0 20f
+cwhigh vhigh 0 20f
+cwguard vguard 0 20f
+cws4 s4 0 20f
+cws5 s5 0 20f
+cws11 s11 0 20f
+cws15 s15 0 20f
+cws17 s17 0 20f
 
 * logic clock load
 xclkp clk_buf clk_half vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xclkn clk_buf clk_half 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* wire estimate
-cclk_wire clk_half 0 10f
+cwhalf clk_half 0 20f
 
 * reset from the SoC, asserted at 203 ns
 vrst rst_src 0 pwl(0 {vdd} 203n {vdd} 203.2n 0)
@@ -40,15 +67,17 @@ rrst rst_src rst_n 1k
 * wire estimate
 crst_wire rst_n 0 5f
 
-* logic inputs that this test holds low
+* register port, idle
 vtie tie_src 0 0
 
 * controller
 * The library is the preset build in manual mode, band 0 (scripts/build_cosim.sh build/cosim fairtap_ctrl_manual 1 5),
 * so park is low and arm rises at the first clk_half edge without any reset.
-abridge_in [clk_half rst_n tie_src] [clk_d rst_d tie_d] bridge_in
+abridge_in [clk_half rst_n tie_src vlow vhigh vguard s4 s5 s11 s15 s17]
++ [clk_d rst_d tie_d vlow_d vhigh_d vguard_d s4_d s5_d s11_d s15_d s17_d] bridge_in
 .model bridge_in adc_bridge in_low=0.8 in_high=1.0 rise_delay=10p fall_delay=10p
-actrl [tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d rst_d clk_d]
+
+actrl [vguard_d s17_d s15_d s11_d s5_d s4_d vhigh_d vlow_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d tie_d rst_d clk_d]
 + [rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0 cal_fail_d lock_d arm_d park_d band1_d band0_d] ctrl
 .model ctrl d_cosim simulation="$ROOT/build/cosim/fairtap_ctrl_manual.so" delay=100p
 abridge_out [arm_d park_d band1_d band0_d] [arm_l park_l band1_l band0_l] bridge_out
@@ -72,9 +101,8 @@ xband1p1 band1_b band1_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436
 xband1n1 band1_b band1_l 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xband1p2 band1 band1_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
 xband1n2 band1 band1_b 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-* wire estimates for park and arm, whose receivers are not in this deck
-cpark_wire park 0 10f
-carm_wire arm 0 10f
+cwpark park 0 20f
+cwarm arm 0 20f
 
 .option method=trap
 

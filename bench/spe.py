@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Static phase error of the detector and pump, run on the line's own gain."""
+"""Static phase error of the detector path, with the line's lock point and gain."""
 
 import os
 import resource
@@ -13,15 +13,19 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from fairtap_bench import ngspice  # noqa: E402
 from fairtap_bench.ngspice import BenchError  # noqa: E402
-from fairtap_meas import (MeasurementError, crossings, cycle_charges, cycle_offsets, edge_delays,  # noqa: E402
-                          fitted_lock_voltage, net_charge, read_wrdata, static_phase_error)
+from fairtap_meas import (MeasurementError, crossings, cycle_charges, cycle_offsets,  # noqa: E402
+                          fitted_lock_voltage, net_charge, read_wrdata)
+from fairtap_meas.detector import ZeroOutside, charge_zero, following_delays  # noqa: E402
 
 FREQUENCIES_MHZ = (110, 125, 140)
-OFFSETS_PS = (-30, -15, 0, 15, 30)
-REFINE_STEP_V = 0.008
+OFFSETS_PS = (-36, -24, -12, 0, 12, 24, 36)
+FIT_WIDTH_PS = 30
+GRID_POINTS = 5
+STAGES = 16
 EDGE_S = 200e-12
 SOURCE_OHMS = 50
-MAX_STEP_S = 50e-12
+CAPACITANCE_STEP_V = 0.008
+COMBINER_GATE = "sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26"
 
 
 # Deck pieces
@@ -30,12 +34,8 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
-def reference_points(rises, vdd, high):
-    """A clock that starts high, rises at each listed time and stays high for a fixed time, with real edges.
-
-    A fixed high time keeps the falling edge's place the same for every cycle when the period
-    is stepped, rather than moving it with the duty.
-    """
+def clock_points(rises, vdd, high):
+    """A clock that starts high and rises at each listed time, high for a fixed time after each rise."""
     points = [(0.0, vdd)]
     for index, rise in enumerate(rises):
         fall = rises[index - 1] + high if index else rise - high
@@ -43,183 +43,169 @@ def reference_points(rises, vdd, high):
     return points
 
 
-def system(tag, band, vdd, reference, vctrl, arm):
-    """Reference buffer, line, bias, detector and pump, with vctrl held by a bench source.
+def reference(name, rises, vdd, high):
+    """Bench source through its own impedance into a reference buffer; returns the lines and ref_sq."""
+    return [f"v{name} s{name} 0 {pwl(clock_points(rises, vdd, high))}",
+            f"r{name} s{name} i{name} {SOURCE_OHMS}",
+            f"xrb{name} i{name} q{name} vdd 0 refbuf",
+            f"cw{name} q{name} 0 6f"], f"q{name}"
 
-    The line and bias take vctrl through a separate follower, so the source's current is the
-    pump's alone and carries none of the line's gate coupling.
-    """
-    def nodes(prefix, first, last):
-        return " ".join(f"{prefix}{tag}_{index}" for index in range(first, last + 1))
 
-    bits = [vdd if band & 1 else 0.0, vdd if band & 2 else 0.0]
-    lines = [
-        f"vref{tag} src{tag} 0 {reference}",
-        f"rref{tag} src{tag} in{tag} {SOURCE_OHMS}",
-        f"xrefbuf{tag} in{tag} sq{tag} vdd 0 refbuf",
-        f"vb0{tag} b0{tag} 0 {bits[0]}",
-        f"vb1{tag} b1{tag} 0 {bits[1]}",
-        f"xline{tag} sq{tag} vl{tag} vbp{tag} b0{tag} b1{tag} {nodes('tap', 0, 17)} {nodes('mid', 1, 17)} "
-        f"{nodes('tb', 0, 17)} {nodes('pb', 0, 17)} vdd 0 vcdl",
-        f"xbias{tag} vl{tag} vbp{tag} ist{tag} vdd 0 vbias",
-        f"xpfd{tag} pb{tag}_0 pb{tag}_16 pb{tag}_8 arm{tag} vc{tag} up{tag} upb{tag} dn{tag} dnb{tag} "
-        "vdd 0 pfd",
-        f"xpump{tag} up{tag} upb{tag} dn{tag} dnb{tag} ist{tag} b0{tag} b1{tag} 0 vc{tag} vdd 0 cpump",
-        f"vvc{tag} vc{tag} 0 {vctrl}",
-        f"evl{tag} vl{tag} 0 vc{tag} 0 1",
-        f"varm{tag} arm{tag} 0 {arm}",
-    ]
-
-    # Combiner stand-in: two stack gates on every tap and mid node that the combiner reads.
-    for node in [f"tap{tag}_{index}" for index in range(17)] + [f"mid{tag}_{index}" for index in range(1, 18)]:
-        for side in "ab":
-            lines.append(f"xload{side}_{node} 0 {node} 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 "
-                         "as=0.2436 ad=0.2436 ps=2.42 pd=2.42")
+def stages(names, first_input, vctrl, vbp, bits):
+    """Line stages in series, each named by its tap, with two combiner stack gates on every tap and mid node."""
+    lines, node = [], first_input
+    for name in names:
+        lines.append(f"xs{name} {node} m{name} t{name} tb{name} pb{name} {vctrl} {vbp} {bits} vdd 0 vcdl_stage")
+        for side in "sr":
+            lines += [f"xg{side}t{name} 0 t{name} 0 0 {COMBINER_GATE}",
+                      f"xg{side}m{name} 0 m{name} 0 0 {COMBINER_GATE}"]
+        node = f"t{name}"
     return lines
 
 
-def run(setting, name, body, control):
-    text = (f".option klu\nvdd vdd 0 {setting.vdd}\n" + "\n".join(body) +
+def band_bits(band, vdd):
+    return [vdd if band & 1 else 0.0, vdd if band & 2 else 0.0]
+
+
+def run(setting, name, body, stop, vectors, max_step, options=""):
+    control = (f"tran 5p {stop:.6e} 0 {max_step:.3e}\n"
+               f"wrdata {name}.txt {' '.join(vectors)}")
+    text = (f".option klu {options}\nvdd vdd 0 {setting.vdd}\n" + "\n".join(body) +
             f"\n.control\nset wr_singlescale\nset wr_vecnames\n{control}\n.endc")
-    return ngspice.run(setting, name, text, title=f"spe {name}", strict=True)
+    ngspice.run(setting, name, text, title=f"spe {name}", strict=True)
+    return read_wrdata(setting.folder / f"{name}.txt", vectors)
 
 
-# Steps
+# Line gain
 
-def band_delays(setting, band, vlo, vhi):
-    """Rising tap 0 to tap 16 delay of one band on a vctrl grid from Vhi down to Vlo.
+def band_delays(setting, band, grid):
+    """Line delay of one band on a vctrl grid from Vhi down to Vlo, as sixteen times a stage's.
 
-    One rising edge per step, at a slow enough rate that a delay up to half the step is timed
-    cleanly. Steps run from fast to slow, so a slow falling edge only follows a step whose
-    rising edge was already beyond reach.
+    Four stages run from a reference buffer, and the two middle ones, driven and loaded by
+    starved stages as in the line, are timed on rising edges. vctrl steps once a rising edge
+    has passed, and each level gets one edge.
     """
-    grid = np.linspace(vhi, vlo, 6)
-    step = 25e-9
-    settle = 6e-9
-    rises = step / 2 + 2e-9 + step * np.arange(grid.size + 1)
-    points = [(0.0, grid[0])]
+    step = 24e-9
+    rises = 4e-9 + step * np.arange(grid.size)
+    levels = [(0.0, grid[0])]
     for index in range(1, grid.size):
-        switch = rises[index] - settle / 2
-        points += [(switch, grid[index - 1]), (switch + 1e-9, grid[index])]
+        switch = rises[index] - step / 4
+        levels += [(switch, grid[index - 1]), (switch + 1e-9, grid[index])]
 
-    body = system(f"b{band}", band, setting.vdd, pwl(reference_points(rises, setting.vdd, step / 2)), pwl(points), 0)
-    names = [f"v(tapb{band}_{index})" for index in (0, 16)]
-    control = (f"tran 5p {rises[-1]:.6e} 0 {MAX_STEP_S:.3e}\n"
-               f"wrdata band{band}.txt {' '.join(names)}")
-    run(setting, f"band{band}", body, control)
-    t, waves = read_wrdata(setting.folder / f"band{band}.txt", names)
+    bits = band_bits(band, setting.vdd)
+    body, ref_sq = reference("r", rises, setting.vdd, step / 2)
+    body += [f"vc vc 0 {pwl(levels)}",
+             f"vb0 b0 0 {bits[0]}",
+             f"vb1 b1 0 {bits[1]}",
+             "xbias vc vbp ist vdd 0 vbias",
+             "cwvbp vbp 0 30f",
+             "xdio ist ist 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58",
+             *stages(["0", "1", "2", "3"], ref_sq, "vc", "vbp", "b0 b1")]
+    vectors = ["v(t0)", "v(t2)"]
+    t, waves = run(setting, f"band{band}", body, rises[-1] + step * 0.45, vectors, 50e-12)
 
-    tap0 = crossings(t, waves[f"v(tapb{band}_0)"], setting.vdd / 2, "rise")
-    tap16 = crossings(t, waves[f"v(tapb{band}_16)"], setting.vdd / 2, "rise")
-    delays = []
-    for index in range(grid.size):
-        launch = tap0[(tap0 > rises[index] - settle / 2) & (tap0 < rises[index + 1] - settle / 2)]
-        if launch.size != 1:
-            raise MeasurementError(f"band {band}, step {index}: {launch.size} tap 0 rises")
-        arrival = tap16[(tap16 > launch[0]) & (tap16 < launch[0] + step / 2)]
-        if arrival.size and (not delays or np.isfinite(delays[-1])):
-            delays.append(arrival[0] - launch[0])
-        else:
-            delays.append(np.inf)
-    return grid, np.array(delays)
+    first = crossings(t, waves["v(t0)"], setting.vdd / 2, "rise")
+    third = crossings(t, waves["v(t2)"], setting.vdd / 2, "rise")
+    if first.size != grid.size:
+        raise MeasurementError(f"band {band}: {first.size} rises of the first stage for {grid.size} levels")
+    return STAGES * following_delays(first, third, step / 2) / 2
 
 
-def choose_band(setting, vlo, vhi, table, period):
-    """The sequencer's choice: the first band whose delay at Vlo reaches the period.
+def choose_band(setting, grid, table, period):
+    """The sequencer's choice, the first band whose delay at Vlo reaches the period, with its lock point and gain.
 
     Bands are simulated only as far as the choice needs them.
     """
     for band in range(4):
         if band not in table:
-            table[band] = band_delays(setting, band, vlo, vhi)
-        grid, delays = table[band]
+            table[band] = band_delays(setting, band, grid)
+        delays = table[band]
         if delays[-1] >= period:
-            usable = np.isfinite(delays)
-            if not np.any(usable & (delays <= period)):
+            if delays[0] > period:
                 raise BenchError(f"band {band} cannot reach {period * 1e9:.3f} ns inside the window")
-            vctrl, _ = fitted_lock_voltage(grid[usable], delays[usable], period)
-            return band, vctrl
+            vlock, gain = fitted_lock_voltage(grid, delays, period)
+            return band, vlock, gain
     raise BenchError(f"no band reaches {period * 1e9:.3f} ns at Vlo")
 
 
-def refine(setting, plans):
-    """Delay at three vctrl values around each estimate, on the very devices of the final run."""
-    body, names, layout = [], [], {}
-    for tag, (band, period, estimate) in plans.items():
-        levels = estimate + REFINE_STEP_V * np.array([1, 0, -1])
-        per_level = 4
-        rises = period * (1 + np.arange(per_level * levels.size + 2))
-        points = [(0.0, levels[0])]
-        for index in range(1, levels.size):
-            switch = rises[per_level * index] - period / 2
-            points += [(switch, levels[index - 1]), (switch + 0.5e-9, levels[index])]
-        body += system(tag, band, setting.vdd, pwl(reference_points(rises[:-1], setting.vdd, period / 2)), pwl(points),
-                       0)
-        names += [f"v(tap{tag}_0)", f"v(tap{tag}_16)", f"i(vvc{tag})"]
-        layout[tag] = (levels, per_level, rises)
-    stop = max(rises[-1] for _, _, rises in layout.values())
-    run(setting, "refine", body, f"tran 5p {stop:.6e} 0 {MAX_STEP_S:.3e}\nwrdata refine.txt {' '.join(names)}")
-    t, waves = read_wrdata(setting.folder / "refine.txt", names)
+# Detector path
 
-    results = {}
-    for tag, (band, period, _) in plans.items():
-        levels, per_level, rises = layout[tag]
-        tap0 = crossings(t, waves[f"v(tap{tag}_0)"], setting.vdd / 2, "rise")
-        tap16 = crossings(t, waves[f"v(tap{tag}_16)"], setting.vdd / 2, "rise")
-        # The last listed rise only bounds the run, so the reference stays high from the one before.
-        if tap0.size != rises.size - 1:
-            raise MeasurementError(f"{tag}: {tap0.size} tap 0 rises for {rises.size - 1} reference rises")
-        delays = edge_delays(tap0[:per_level * levels.size], tap16, period)
+def detector_path(setting, name, band, period, vlock, shift):
+    """Tap 0 and tap 16 from starved stages into the detector and pump, with vctrl held at the lock point.
 
-        # A level's last launch is still in flight at the next switch, so its second and third are used.
-        level_delay = [np.mean(delays[per_level * index + 1: per_level * index + 3]) for index in range(levels.size)]
-        vlock, gain = fitted_lock_voltage(levels, level_delay, period)
+    Tap 0 comes from stage 0 behind its own reference buffer, loaded by stages 1 and 2. Tap 16
+    comes from stage 16, driven by stage 15, which a third stage starts from a second reference,
+    and loaded by stage 17. A third reference drives the stage whose buffer arms the detector,
+    half a period after tap 0. The second reference leads by two stage delays less than a period,
+    plus the swept offset.
+    """
+    vdd = setting.vdd
+    idle, warm = 1, 1
+    offsets = np.array([OFFSETS_PS[0]] * (idle + warm) + list(OFFSETS_PS) + [OFFSETS_PS[-1]]) + shift
+    offsets = offsets * 1e-12
 
-        # Capacitance on vctrl, from the charge of the first level step, with the pump idle.
-        switch_cycle = per_level
-        charge = net_charge(t, waves[f"i(vvc{tag})"], (tap0[switch_cycle - 2] + tap0[switch_cycle - 1]) / 2,
-                            (tap0[switch_cycle + 1] + tap0[switch_cycle + 2]) / 2)
-        capacitance = -charge / (levels[1] - levels[0])
-        results[tag] = (vlock, gain, capacitance, level_delay)
-    return results
+    # Cycle k of tap 0 follows reference rise k, and tap 16 of the second reference's rise k - 1
+    rises = period * (1 + np.arange(offsets.size))
+    feedback = rises[:-1] + period * (1 - 2 / STAGES) + offsets[1:]
+    bits = band_bits(band, vdd)
+    arming = rises[idle - 1] + period / 4
+    start = vlock + CAPACITANCE_STEP_V
+    body = [f"vline vline 0 {vlock:.6f}",
+            f"vvc vc 0 {pwl([(0.0, start), (0.3 * period, start), (0.3 * period + 0.5e-9, vlock)])}",
+            f"vb0 b0 0 {bits[0]}",
+            f"vb1 b1 0 {bits[1]}",
+            f"varm arm 0 {pwl([(0.0, 0.0), (arming, 0.0), (arming + EDGE_S, vdd)])}",
+            "xbias vline vbp ist vdd 0 vbias",
+            "cwvbp vbp 0 30f",
+            "cwist ist 0 10f"]
+    for tag, times, stage_names in (("a", rises, ("0", "1", "2")), ("b", feedback, ("14", "15", "16", "17")),
+                                    ("c", rises + period / 2, ("8",))):
+        lines, ref_sq = reference(tag, times, vdd, period / 2)
+        body += lines + stages(stage_names, ref_sq, "vline", "vbp", "b0 b1")
+    body += ["cwpfd0 pb0 0 15f", "cwpfd16 pb16 0 15f", "cwpfd8 pb8 0 3f",
+             "xpfd pb0 pb16 pb8 arm vc up upb dn dnb vdd 0 pfd",
+             "xpump up upb dn dnb ist b0 b1 0 vc vdd 0 cpump",
+             *(f"cw{node} {node} 0 4f" for node in ("up", "upb", "dn", "dnb"))]
+
+    vectors = ["v(t0)", "v(t16)", "v(pb0)", "v(pb16)", "i(vvc)"]
+    # The default charge tolerance of 10 fC let the steps across a pump pulse grow to the
+    # maximum, which moved the zero by several picoseconds. At 0.01 fC the zero stays within
+    # 0.3 ps of a run with 5 ps steps, and the quiet part of the cycle takes long steps.
+    t, waves = run(setting, name, body, rises[-1] + period / 2, vectors, 200e-12, "chgtol=1e-17")
+    tap0 = crossings(t, waves["v(t0)"], vdd / 2, "rise")
+    tap16 = crossings(t, waves["v(t16)"], vdd / 2, "rise")
+    if tap0.size != rises.size:
+        raise MeasurementError(f"{name}: {tap0.size} tap 0 rises for {rises.size} reference rises")
+
+    # One cycle per offset is enough, because the replica node carries well under 0.1 fC from one
+    # cycle into the next.
+    cycles = list(range(idle + warm, idle + warm + len(OFFSETS_PS)))
+    measured = cycle_offsets(tap0, tap16, cycles)
+    charges = cycle_charges(t, waves["i(vvc)"], tap0, cycles)
+
+    # Buffer skew, pfdbuf16 behind tap 16 less pfdbuf0 behind tap 0
+    late0 = following_delays(tap0[cycles], crossings(t, waves["v(pb0)"], vdd / 2, "rise"), period / 4)
+    late16 = following_delays(tap0[cycles] + measured, crossings(t, waves["v(pb16)"], vdd / 2, "rise"), period / 4)
+    capacitance = net_charge(t, waves["i(vvc)"], 0.1 * period, 0.45 * period) / CAPACITANCE_STEP_V
+    return measured, charges, float(np.mean(late16 - late0)), capacitance
 
 
-def phase_error(setting, plans, locks):
-    """Net pump charge per cycle against tap 16's offset, with vctrl held at the lock voltage."""
-    # The first cycle after each step is skipped. The pump's replica node carries a little of the
-    # previous cycle's imbalance into it.
-    warm, per_offset, skipped = 4, 3, 1
-    body, names, layout = [], [], {}
-    for tag, (band, period, _) in plans.items():
-        vlock = locks[tag][0]
-        periods = [period] * warm
-        for offset in OFFSETS_PS:
-            periods += [period - offset * 1e-12] * per_offset
-        periods += [period, period]
-        rises = np.cumsum(periods)
-        arm = pwl([(0.0, 0.0), (rises[0] + period / 4, 0.0), (rises[0] + period / 4 + EDGE_S, setting.vdd)])
-        body += system(tag, band, setting.vdd, pwl(reference_points(rises[:-1], setting.vdd, period / 2)),
-                       f"dc {vlock:.6f}", arm)
-        names += [f"v(tap{tag}_0)", f"v(tap{tag}_16)", f"i(vvc{tag})"]
-        layout[tag] = rises
-    stop = max(rises[-1] for rises in layout.values())
-    run(setting, "phase", body, f"tran 5p {stop:.6e} 0 {MAX_STEP_S:.3e}\nwrdata phase.txt {' '.join(names)}")
-    t, waves = read_wrdata(setting.folder / "phase.txt", names)
+def static_phase_error(setting, frequency, band, vlock, shift):
+    """Zero of the charge, swept once more around its estimate when it falls outside the first sweep.
 
-    results = {}
-    for tag in plans:
-        rises = layout[tag]
-        tap0 = crossings(t, waves[f"v(tap{tag}_0)"], setting.vdd / 2, "rise")
-        tap16 = crossings(t, waves[f"v(tap{tag}_16)"], setting.vdd / 2, "rise")
-        if tap0.size != rises.size - 1:
-            raise MeasurementError(f"{tag}: {tap0.size} tap 0 rises for {rises.size - 1} reference rises")
-        cycles = [warm + per_offset * step + index for step in range(len(OFFSETS_PS))
-                  for index in range(skipped, per_offset)]
-        offsets = cycle_offsets(tap0, tap16, cycles)
-        charges = cycle_charges(t, waves[f"i(vvc{tag})"], tap0, cycles)
-        error, current = static_phase_error(offsets, charges)
-        results[tag] = (error, current, offsets, charges)
-    return results
+    shift (ps) centres the first sweep, and the one that found the zero is returned with it.
+    """
+    period = 1e-6 / frequency
+    for attempt in range(2):
+        measured, charges, skew, capacitance = detector_path(setting, f"f{frequency}_{attempt}", band, period,
+                                                             vlock, shift)
+        try:
+            zero, current = charge_zero(measured, charges, FIT_WIDTH_PS * 1e-12)
+            return zero, current, skew, capacitance, measured, charges, shift
+        except ZeroOutside as outside:
+            print(f"{frequency} MHz: {outside}", file=sys.stderr)
+            shift += round((outside.estimate - np.mean(measured)) * 1e12)
+    raise BenchError(f"{frequency} MHz: the charge has no zero inside the swept offsets, twice")
 
 
 def main():
@@ -228,38 +214,33 @@ def main():
     setting = ngspice.Setting()
     setting.require_cells(["refbuf", "vcdl", "vbias", "pfd", "cpump", "vwin"])
     vlo, vhi = ngspice.window(setting, "window")
+    grid = np.linspace(vhi, vlo, GRID_POINTS)
     table = {}
+    shift, previous = 0, FREQUENCIES_MHZ[0]
 
-    plans = {}
     for frequency in FREQUENCIES_MHZ:
-        period = 1e-6 / frequency
-        band, estimate = choose_band(setting, vlo, vhi, table, period)
-        plans[f"f{frequency}"] = (band, period, estimate)
-
-    locks = refine(setting, plans)
-    errors = phase_error(setting, plans, locks)
-
-    print(f"vlo_v = {vlo:.4f}", file=sys.stderr)
-    print(f"vhi_v = {vhi:.4f}", file=sys.stderr)
-    for band, (grid, delays) in sorted(table.items()):
-        row = " ".join(f"{delay * 1e9:6.2f}" for delay in delays)
-        print(f"band {band} delay (ns) at vctrl {' '.join(f'{v:.3f}' for v in grid)}: {row}", file=sys.stderr)
-    for frequency in FREQUENCIES_MHZ:
-        tag = f"f{frequency}"
-        band, period, _ = plans[tag]
-        vlock, gain, capacitance, _ = locks[tag]
-        error, current, offsets, charges = errors[tag]
-        beta = gain * current / capacitance
-        print(f"{frequency} MHz band {band}: offsets (ps) {np.round(np.array(offsets) * 1e12, 2).tolist()}, "
-              f"charge (fC) {np.round(np.array(charges) * 1e15, 3).tolist()}", file=sys.stderr)
-        print(f"spe_ps = {abs(error) * 1e12:.3f}")
-        print(f"spe_signed_ps = {error * 1e12:.3f}")
+        band, vlock, gain = choose_band(setting, grid, table, 1e-6 / frequency)
+        # Mismatch moves tap 16 by up to a hundred picoseconds against the nominal two stage delays,
+        # and much the same at every frequency, so each sweep starts where the last one found its zero.
+        zero, current, skew, capacitance, measured, charges, found = static_phase_error(
+            setting, frequency, band, vlock, round(shift * previous / frequency))
+        shift, previous = found, frequency
+        print(f"{frequency} MHz band {band}: offsets (ps) {np.round(measured * 1e12, 2).tolist()}, "
+              f"charge (fC) {np.round(charges * 1e15, 3).tolist()}, buffer skew {skew * 1e12:.2f} ps",
+              file=sys.stderr)
+        print(f"spe_ps = {abs(zero) * 1e12:.3f}")
+        print(f"spe_signed_ps = {zero * 1e12:.3f}")
         print(f"vlock_v = {vlock:.4f}")
         print(f"kd_ns_per_v = {gain * 1e9:.3f}")
         print(f"icp_ua = {current * 1e6:.3f}")
         print(f"cvctrl_pf = {capacitance * 1e12:.3f}")
-        print(f"beta = {beta:.4f}")
+        print(f"beta = {gain * current / capacitance:.4f}")
         print(f"band = {band}")
+    print(f"vlo_v = {vlo:.4f}", file=sys.stderr)
+    print(f"vhi_v = {vhi:.4f}", file=sys.stderr)
+    for band, delays in sorted(table.items()):
+        print(f"band {band} delay (ns) at vctrl {' '.join(f'{v:.3f}' for v in grid)}: "
+              f"{' '.join(f'{delay * 1e9:6.2f}' for delay in delays)}", file=sys.stderr)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 

@@ -21,10 +21,10 @@ vd40_0 d40_src0 0 pulse(0 {vdd} 1n 100p 100p 3.1n 8n)
 rd40_0 d40_src0 d40_tapbuf0 4.7k
 vd40_4 d40_src4 0 pulse(0 {vdd} 3n 100p 100p 3.1n 8n)
 rd40_4 d40_src4 d40_tapbuf4 4.7k
-vd40_6 d40_src6 0 pulse(0 {vdd} 4n 100p 100p 3.1n 8n)
-rd40_6 d40_src6 d40_tapbuf6 4.7k
-vd40_10 d40_src10 0 pulse(0 {vdd} 6n 100p 100p 3.1n 8n)
-rd40_10 d40_src10 d40_tapbuf10 4.7k
+vd40_5 d40_src5 0 pulse(0 {vdd} 3.5n 100p 100p 3.1n 8n)
+rd40_5 d40_src5 d40_tapbuf5 4.7k
+vd40_11 d40_src11 0 pulse(0 {vdd} 6.5n 100p 100p 3.1n 8n)
+rd40_11 d40_src11 d40_tapbuf11 4.7k
 vd40_15 d40_src15 0 pulse(0 {vdd} 8.5n 100p 100p 3.1n 8n)
 rd40_15 d40_src15 d40_tapbuf15 4.7k
 vd40_17 d40_src17 0 pulse(0 {vdd} 9.5n 100p 100p 3.1n 8n)
@@ -34,10 +34,10 @@ vd60_0 d60_src0 0 pulse(0 {vdd} 1n 100p 100p 4.7n 8n)
 rd60_0 d60_src0 d60_tapbuf0 4.7k
 vd60_4 d60_src4 0 pulse(0 {vdd} 3n 100p 100p 4.7n 8n)
 rd60_4 d60_src4 d60_tapbuf4 4.7k
-vd60_6 d60_src6 0 pulse(0 {vdd} 4n 100p 100p 4.7n 8n)
-rd60_6 d60_src6 d60_tapbuf6 4.7k
-vd60_10 d60_src10 0 pulse(0 {vdd} 6n 100p 100p 4.7n 8n)
-rd60_10 d60_src10 d60_tapbuf10 4.7k
+vd60_5 d60_src5 0 pulse(0 {vdd} 3.5n 100p 100p 4.7n 8n)
+rd60_5 d60_src5 d60_tapbuf5 4.7k
+vd60_11 d60_src11 0 pulse(0 {vdd} 6.5n 100p 100p 4.7n 8n)
+rd60_11 d60_src11 d60_tapbuf11 4.7k
 vd60_15 d60_src15 0 pulse(0 {vdd} 8.5n 100p 100p 4.7n 8n)
 rd60_15 d60_src15 d60_tapbuf15 4.7k
 vd60_17 d60_src17 0 pulse(0 {vdd} 9.5n 100p 100p 4.7n 8n)
@@ -48,30 +48,30 @@ vt_0 t_src0 0 pulse(0 {vdd} 1n 100p 100p 3.9n 8n)
 rt_0 t_src0 t_tapbuf0 4.7k
 vt_d t_srcd 0 pulse(0 {vdd} 5n 100p 100p 7.9n 16n)
 rt_4 t_srcd t_tapbuf4 4.7k
-rt_6 t_srcd t_tapbuf6 4.7k
-rt_10 t_srcd t_tapbuf10 4.7k
+rt_5 t_srcd t_tapbuf5 4.7k
+rt_11 t_srcd t_tapbuf11 4.7k
 rt_15 t_srcd t_tapbuf15 4.7k
 rt_17 t_srcd t_tapbuf17 4.7k
 
 * samplers
-xd40 d40_tapbuf0 d40_tapbuf4 d40_tapbuf6 d40_tapbuf10 d40_tapbuf15 d40_tapbuf17 d40_s4 d40_s6 d40_s10 d40_s15 d40_s17 vdd40 0 tapsamp
-xd60 d60_tapbuf0 d60_tapbuf4 d60_tapbuf6 d60_tapbuf10 d60_tapbuf15 d60_tapbuf17 d60_s4 d60_s6 d60_s10 d60_s15 d60_s17 vdd60 0 tapsamp
-xt t_tapbuf0 t_tapbuf4 t_tapbuf6 t_tapbuf10 t_tapbuf15 t_tapbuf17 t_s4 t_s6 t_s10 t_s15 t_s17 vddt 0 tapsamp
+xd40 d40_tapbuf0 d40_tapbuf4 d40_tapbuf5 d40_tapbuf11 d40_tapbuf15 d40_tapbuf17 d40_s4 d40_s5 d40_s11 d40_s15 d40_s17 vdd40 0 tapsamp
+xd60 d60_tapbuf0 d60_tapbuf4 d60_tapbuf5 d60_tapbuf11 d60_tapbuf15 d60_tapbuf17 d60_s4 d60_s5 d60_s11 d60_s15 d60_s17 vdd60 0 tapsamp
+xt t_tapbuf0 t_tapbuf4 t_tapbuf5 t_tapbuf11 t_tapbuf15 t_tapbuf17 t_s4 t_s5 t_s11 t_s15 t_s17 vddt 0 tapsamp
 
 * loads
 xld40_4 d40_s4 vddl 0 sync_load
-xld40_6 d40_s6 vddl 0 sync_load
-xld40_10 d40_s10 vddl 0 sync_load
+xld40_5 d40_s5 vddl 0 sync_load
+xld40_11 d40_s11 vddl 0 sync_load
 xld40_15 d40_s15 vddl 0 sync_load
 xld40_17 d40_s17 vddl 0 sync_load
 xld60_4 d60_s4 vddl 0 sync_load
-xld60_6 d60_s6 vddl 0 sync_load
-xld60_10 d60_s10 vddl 0 sync_load
+xld60_5 d60_s5 vddl 0 sync_load
+xld60_11 d60_s11 vddl 0 sync_load
 xld60_15 d60_s15 vddl 0 sync_load
 xld60_17 d60_s17 vddl 0 sync_load
 xlt_4 t_s4 vddl 0 sync_load
-xlt_6 t_s6 vddl 0 sync_load
-xlt_10 t_s10 vddl 0 sync_load
+xlt_5 t_s5 vddl 0 sync_load
+xlt_11 t_s11 vddl 0 sync_load
 xlt_15 t_s15 vddl 0 sync_load
 xlt_17 t_s17 vddl 0 sync_load
 
@@ -83,12 +83,12 @@ xlt_17 t_s17 vddl 0 sync_load
 .meas tran d40_s4_max max v(d40_s4) from=18n to=60n
 .meas tran d40_s4_min min v(d40_s4) from=18n to=60n
 .meas tran s4_40 param='d40_s4_min > vdd/2 ? 1 : (d40_s4_max < vdd/2 ? 0 : 0.5)'
-.meas tran d40_s6_max max v(d40_s6) from=18n to=60n
-.meas tran d40_s6_min min v(d40_s6) from=18n to=60n
-.meas tran s6_40 param='d40_s6_min > vdd/2 ? 1 : (d40_s6_max < vdd/2 ? 0 : 0.5)'
-.meas tran d40_s10_max max v(d40_s10) from=18n to=60n
-.meas tran d40_s10_min min v(d40_s10) from=18n to=60n
-.meas tran s10_40 param='d40_s10_min > vdd/2 ? 1 : (d40_s10_max < vdd/2 ? 0 : 0.5)'
+.meas tran d40_s5_max max v(d40_s5) from=18n to=60n
+.meas tran d40_s5_min min v(d40_s5) from=18n to=60n
+.meas tran s5_40 param='d40_s5_min > vdd/2 ? 1 : (d40_s5_max < vdd/2 ? 0 : 0.5)'
+.meas tran d40_s11_max max v(d40_s11) from=18n to=60n
+.meas tran d40_s11_min min v(d40_s11) from=18n to=60n
+.meas tran s11_40 param='d40_s11_min > vdd/2 ? 1 : (d40_s11_max < vdd/2 ? 0 : 0.5)'
 .meas tran d40_s15_max max v(d40_s15) from=18n to=60n
 .meas tran d40_s15_min min v(d40_s15) from=18n to=60n
 .meas tran s15_40 param='d40_s15_min > vdd/2 ? 1 : (d40_s15_max < vdd/2 ? 0 : 0.5)'
@@ -98,12 +98,12 @@ xlt_17 t_s17 vddl 0 sync_load
 .meas tran d60_s4_max max v(d60_s4) from=18n to=60n
 .meas tran d60_s4_min min v(d60_s4) from=18n to=60n
 .meas tran s4_60 param='d60_s4_min > vdd/2 ? 1 : (d60_s4_max < vdd/2 ? 0 : 0.5)'
-.meas tran d60_s6_max max v(d60_s6) from=18n to=60n
-.meas tran d60_s6_min min v(d60_s6) from=18n to=60n
-.meas tran s6_60 param='d60_s6_min > vdd/2 ? 1 : (d60_s6_max < vdd/2 ? 0 : 0.5)'
-.meas tran d60_s10_max max v(d60_s10) from=18n to=60n
-.meas tran d60_s10_min min v(d60_s10) from=18n to=60n
-.meas tran s10_60 param='d60_s10_min > vdd/2 ? 1 : (d60_s10_max < vdd/2 ? 0 : 0.5)'
+.meas tran d60_s5_max max v(d60_s5) from=18n to=60n
+.meas tran d60_s5_min min v(d60_s5) from=18n to=60n
+.meas tran s5_60 param='d60_s5_min > vdd/2 ? 1 : (d60_s5_max < vdd/2 ? 0 : 0.5)'
+.meas tran d60_s11_max max v(d60_s11) from=18n to=60n
+.meas tran d60_s11_min min v(d60_s11) from=18n to=60n
+.meas tran s11_60 param='d60_s11_min > vdd/2 ? 1 : (d60_s11_max < vdd/2 ? 0 : 0.5)'
 .meas tran d60_s15_max max v(d60_s15) from=18n to=60n
 .meas tran d60_s15_min min v(d60_s15) from=18n to=60n
 .meas tran s15_60 param='d60_s15_min > vdd/2 ? 1 : (d60_s15_max < vdd/2 ? 0 : 0.5)'
@@ -111,10 +111,15 @@ xlt_17 t_s17 vddl 0 sync_load
 .meas tran d60_s17_min min v(d60_s17) from=18n to=60n
 .meas tran s17_60 param='d60_s17_min > vdd/2 ? 1 : (d60_s17_max < vdd/2 ? 0 : 0.5)'
 
-* clock to output, s10 of the toggling sampler
+* 1 when both samplers read the lock pattern s4 = 0, s5 = 0, s11 = 1, s15 = 1, s17 = 0
+.meas tran pattern_40 param='s4_40 == 0 ? (s5_40 == 0 ? (s11_40 == 1 ? (s15_40 == 1 ? (s17_40 == 0 ? 1 : 0) : 0) : 0) : 0) : 0'
+.meas tran pattern_60 param='s4_60 == 0 ? (s5_60 == 0 ? (s11_60 == 1 ? (s15_60 == 1 ? (s17_60 == 0 ? 1 : 0) : 0) : 0) : 0) : 0'
+.meas tran pattern_ok param='pattern_40 * pattern_60'
+
+* clock to output, s11 of the toggling sampler
 * data is high at the 9 ns edge and low at the 17 ns edge
-.meas tran tcq_r trig v(t_tapbuf0) val={vdd/2} td=8.5n rise=1 targ v(t_s10) val={vdd/2} td=8.5n rise=1
-.meas tran tcq_f trig v(t_tapbuf0) val={vdd/2} td=16.5n rise=1 targ v(t_s10) val={vdd/2} td=16.5n fall=1
+.meas tran tcq_r trig v(t_tapbuf0) val={vdd/2} td=8.5n rise=1 targ v(t_s11) val={vdd/2} td=8.5n rise=1
+.meas tran tcq_f trig v(t_tapbuf0) val={vdd/2} td=16.5n rise=1 targ v(t_s11) val={vdd/2} td=16.5n fall=1
 .meas tran tcq_rise_ps param='tcq_r*1e12'
 .meas tran tcq_fall_ps param='tcq_f*1e12'
 

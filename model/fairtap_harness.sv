@@ -36,8 +36,8 @@ module fairtap_harness;
     logic       vhigh;
     logic       vguard;
     logic       s4;
-    logic       s6;
-    logic       s10;
+    logic       s5;
+    logic       s11;
     logic       s15;
     logic       s17;
     logic [3:0] phase;
@@ -79,8 +79,8 @@ module fairtap_harness;
         .vhigh       (vhigh),
         .vguard      (vguard),
         .s4          (s4),
-        .s6          (s6),
-        .s10         (s10),
+        .s5          (s5),
+        .s11         (s11),
         .s15         (s15),
         .s17         (s17),
         .phase       (phase),
@@ -101,8 +101,8 @@ module fairtap_harness;
         .vhigh    (vhigh),
         .vguard   (vguard),
         .s4       (s4),
-        .s6       (s6),
-        .s10      (s10),
+        .s5       (s5),
+        .s11      (s11),
         .s15      (s15),
         .s17      (s17),
         .band     (ctrl_band),

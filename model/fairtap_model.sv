@@ -16,8 +16,8 @@ module fairtap_model
     output logic       vhigh,
     output logic       vguard,
     output logic       s4,
-    output logic       s6,
-    output logic       s10,
+    output logic       s5,
+    output logic       s11,
     output logic       s15,
     output logic       s17,
     output logic [3:0] phase,
@@ -82,8 +82,8 @@ module fairtap_model
     fairtap_tapsamp tapsamp (
         .tap (tap),
         .s4  (s4),
-        .s6  (s6),
-        .s10 (s10),
+        .s5  (s5),
+        .s11 (s11),
         .s15 (s15),
         .s17 (s17)
     );

@@ -59,6 +59,7 @@ module fairtap_model_tb;
     task automatic run_coldstart();
         real release_time;
         bit  locked;
+        int  first;
 
         harness.reference.hold(0);
         harness.model.restart(0);
@@ -70,13 +71,21 @@ module fairtap_model_tb;
         repeat (3) @(posedge harness.clk_half);
         harness.write_register(harness.ADDR_CTRL, harness.ENABLE | harness.AUTO_RELOCK);
 
+        first = harness.reference.cycles;
         harness.wait_lock(LOCK_CYCLES, locked);
-        if (harness.cal_fail === 1)
-            $fatal(1, "cold start at %.1f MHz: cal_fail after %.3f us in band %0d", harness.fref / 1e6,
-                   ($realtime - release_time) * 1e6, harness.band);
-        if (!locked)
-            $fatal(1, "cold start at %.1f MHz: no lock within %0d reference cycles of reset release",
-                   harness.fref / 1e6, LOCK_CYCLES);
+
+        // A start that fails reports the whole bound as its time, so the figure fails the
+        // row rather than stopping the bench.
+        if (!locked) begin
+            if (harness.cal_fail === 1)
+                $display("cold start at %.1f MHz: cal_fail after %.3f us in band %0d", harness.fref / 1e6,
+                         ($realtime - release_time) * 1e6, harness.band);
+            else
+                $display("cold start at %.1f MHz: no lock within %0d reference cycles of reset release",
+                         harness.fref / 1e6, LOCK_CYCLES);
+            wait (harness.reference.cycles >= first + LOCK_CYCLES);
+        end
+        $display("coldstart_locked = %0d", locked);
         $display("coldstart_band = %0d", harness.band);
         $display("coldstart_vctrl_v = %.4f", harness.vctrl);
         $display("coldstart_us = %.4f", ($realtime - release_time) * 1e6);

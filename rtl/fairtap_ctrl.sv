@@ -21,8 +21,8 @@ module fairtap_ctrl (
     input  logic       vhigh,
     input  logic       vguard,
     input  logic       s4,
-    input  logic       s6,
-    input  logic       s10,
+    input  logic       s5,
+    input  logic       s11,
     input  logic       s15,
     input  logic       s17,
 
@@ -83,7 +83,7 @@ module fairtap_ctrl (
     logic [7:0] sync_meta_q;
     logic [7:0] sync_q;
 
-    assign async_in = {vguard, s17, s15, s10, s6, s4, vhigh, vlow};
+    assign async_in = {vguard, s17, s15, s11, s5, s4, vhigh, vlow};
 
     always_ff @(posedge clk_half or negedge reset_n) begin
         if (!reset_n) begin

@@ -63,18 +63,25 @@ xrsink ndr istarve nb0 nb1 band00 VDD VSS cpump_sink
 * replica amplifier
 * Low-threshold input pair, so the tail keeps its headroom with vctrl at 0.6 V.
 * Two-unit tail, a fifth of istarve.
+* Pair and loads at l=2 and four times the area of l=1 devices, for less offset. An offset
+* leaves vrep off vctrl, and each source's drain then shares charge with the loop capacitor
+* whenever it is steered.
 xat tail istarve VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xain1 amid vrep tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xain2 vpu vctrl tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xain1 amid vrep tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xain2 vpu vctrl tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * Low-threshold loads at the current density of the up source, so amid sits at vpu and the
 * pair has no systematic offset. The kit's standard PMOS here left the pair in triode at 1.2 V.
-xald1 amid amid VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 as=0.435 ad=0.435 ps=4.58 pd=4.58
-xald2 vpu amid VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 as=0.435 ad=0.435 ps=4.58 pd=4.58
+xald1 amid amid VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xald2 vpu amid VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58
 * Miller capacitor across the up source, the only compensation of the replica loop
 xcc vpu vrep sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* loop filter, 7.8 pF on vctrl in the typical testbench
-xcf vctrl VSS sky130_fd_pr__cap_mim_m3_1 w=62 l=62
+* loop filter
+* About 5 pF, for 5.3 pF on vctrl with the line's gates. At 7.8 pF the model bench read beta
+* down to 0.055 at the top of the window (slow, band 0), under the 0.082 that 1.5 MHz needs at
+* 110 MHz, while the largest beta (fast, band 0, Vlo) was 0.19, so the whole spread fits only
+* about 1.54 times higher.
+xcf vctrl VSS sky130_fd_pr__cap_mim_m3_1 w=49.4 l=49.4
 
 * park
 * w=4 for the pull from 0 V to near VDD within about 100 ns (w=2 took 120 ns to 95% at tt).

@@ -1,5 +1,5 @@
 * fairtap top level: every analog block, logic outside
-.subckt fairtap ref_in band0 band1 park arm clk_half vlow vhigh vguard s4 s6 s10 s15 s17
+.subckt fairtap ref_in band0 band1 park arm clk_half vlow vhigh vguard s4 s5 s11 s15 s17
 + lane0_ph0 lane0_ph1 lane0_ph2 lane0_ph3 lane1_ph0 lane1_ph1 lane1_ph2 lane1_ph3 lane2_ph0 lane2_ph1 lane2_ph2 lane2_ph3 lane3_ph0 lane3_ph1 lane3_ph2 lane3_ph3 VDD VSS
 
 xrefbuf ref_in ref_sq VDD VSS refbuf
@@ -18,7 +18,7 @@ xbias vctrl vbp istarve VDD VSS vbias
 xpfd pfdbuf0 pfdbuf16 pfdbuf8 arm vctrl up upb dn dnb VDD VSS pfd
 xpump up upb dn dnb istarve band0 band1 park vctrl VDD VSS cpump
 xwin vctrl vlow vhigh vguard VDD VSS vwin
-xsamp tapbuf0 tapbuf4 tapbuf6 tapbuf10 tapbuf15 tapbuf17 s4 s6 s10 s15 s17 VDD VSS tapsamp
+xsamp tapbuf0 tapbuf4 tapbuf5 tapbuf11 tapbuf15 tapbuf17 s4 s5 s11 s15 s17 VDD VSS tapsamp
 
 * wire estimates
 * Routes between blocks at about 0.2 fF/um. pfdbuf0 and pfdbuf16 come from the two ends of the line to a
@@ -30,8 +30,8 @@ cwpfd16 pfdbuf16 VSS 15f
 cwpfd8 pfdbuf8 VSS 3f
 cwsamp0 tapbuf0 VSS 15f
 cwsamp4 tapbuf4 VSS 15f
-cwsamp6 tapbuf6 VSS 15f
-cwsamp10 tapbuf10 VSS 15f
+cwsamp5 tapbuf5 VSS 15f
+cwsamp11 tapbuf11 VSS 15f
 cwsamp15 tapbuf15 VSS 15f
 cwsamp17 tapbuf17 VSS 15f
 cwvctrl vctrl VSS 30f
@@ -54,8 +54,8 @@ cwlow vlow VSS 20f
 cwhigh vhigh VSS 20f
 cwguard vguard VSS 20f
 cws4 s4 VSS 20f
-cws6 s6 VSS 20f
-cws10 s10 VSS 20f
+cws5 s5 VSS 20f
+cws11 s11 VSS 20f
 cws15 s15 VSS 20f
 cws17 s17 VSS 20f
 

@@ -34,11 +34,16 @@ xnk q s VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 p
 
 .ends tapsamp_dff
 
-.subckt tapsamp tapbuf0 tapbuf4 tapbuf6 tapbuf10 tapbuf15 tapbuf17 s4 s6 s10 s15 s17 VDD VSS
+* Taps 5 and 11 are sampled rather than 6 and 10. At 40% and 60% reference duty the falls of taps 10 and 6
+* come only 200 ps (0.4 stage) from tap 0, and on the line at lock the fall of tap 10 came 16 ps after tap 0
+* at the slow corner, because falling edges run faster than rising ones and tapbuf0 is the most loaded
+* buffer. Taps 5 and 11 leave 700 ps at those duties, and with the line at two or three periods at least
+* one of them reads the opposite of its lock value for any duty from 40 to 60%.
+.subckt tapsamp tapbuf0 tapbuf4 tapbuf5 tapbuf11 tapbuf15 tapbuf17 s4 s5 s11 s15 s17 VDD VSS
 * tapbuf0 carries all five clock inputs (about 14 fF), every other pin one data input
 xs4 tapbuf4 tapbuf0 s4 VDD VSS tapsamp_dff
-xs6 tapbuf6 tapbuf0 s6 VDD VSS tapsamp_dff
-xs10 tapbuf10 tapbuf0 s10 VDD VSS tapsamp_dff
+xs5 tapbuf5 tapbuf0 s5 VDD VSS tapsamp_dff
+xs11 tapbuf11 tapbuf0 s11 VDD VSS tapsamp_dff
 xs15 tapbuf15 tapbuf0 s15 VDD VSS tapsamp_dff
 xs17 tapbuf17 tapbuf0 s17 VDD VSS tapsamp_dff
 .ends tapsamp

@@ -29,22 +29,30 @@ xsw2 bot2 band1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.
 cwmid mid VSS 2f
 cwout out VSS 2f
 
-* second inverter, sizes as the first
-xsn2 nsrc2 vctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xsp2 psrc2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=5.28 l=0.3 as=1.531 ad=1.531 ps=11.14 pd=11.14
-xmn2 out mid nsrc2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xmp2 out mid psrc2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* second inverter
+* Starve devices 3.5 times the first inverter's, because the tap carries about that much more
+* load than mid, most of it the two tap buffers. Rising tap slope and stage delay then stay near
+* those of minimum buffers (3.9 V/ns and 603 ps against 3.6 V/ns and 557 ps, typical, vctrl 1.0 V).
+* Switches at twice the first inverter's, so the starve devices still set the current.
+xsn2 nsrc2 vctrl VSS VSS sky130_fd_pr__nfet_01v8 w=5.25 l=0.3 as=1.523 ad=1.523 ps=11.08 pd=11.08
+xsp2 psrc2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=18.48 l=0.3 as=5.359 ad=5.359 ps=37.54 pd=37.54
+xmn2 out mid nsrc2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xmp2 out mid psrc2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * tap buffers
-* minimum inverters with the PMOS at twice the NMOS width, both buffers identical so that every tap carries the same load
-xtn1 tapb out VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtp1 tapb out VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
-xtn2 tapbuf tapb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtp2 tapbuf tapb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
-xfn1 pfdb out VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xfp1 pfdb out VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
-xfn2 pfdbuf pfdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xfp2 pfdbuf pfdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
+* Both buffers identical, so that every tap carries the same load. The detector compares pfdbuf0
+* with pfdbuf16, and a tap edge of under 4 V/ns turns the first inverter's threshold mismatch into
+* skew: minimum inverters gave 20 ps rms per buffer with the kit's mismatch models. At l=0.3 and
+* four times the width it is 2.2 ps rms (40 mismatch samples on a typical tap edge).
+xtn1 tapb out VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xtp1 tapb out VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.3 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+* second inverters sharpen the edge into 15 fF of route and a flip-flop clock
+xtn2 tapbuf tapb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xtp2 tapbuf tapb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+xfn1 pfdb out VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xfp1 pfdb out VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.3 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+xfn2 pfdbuf pfdb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xfp2 pfdbuf pfdb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
 .ends vcdl_stage
 
 .subckt vcdl ref_sq vctrl vbp band0 band1

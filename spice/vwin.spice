@@ -9,6 +9,9 @@
 xrtop VDD vhi_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=9.4
 * The band search accepts a band only above vgd_ref, about 50 mV over Vlo, so a lock point
 * keeps room for supply and temperature drift before vlow drops lock.
+* A 5% supply rise with 50 C of heating after lock moved a lock point down by up to 19 mV against Vlo
+* (typical, band 0, -23 C and 1.71 V to 27 C and 1.80 V; 17 mV in band 3), 16 mV at slow and 13 mV at
+* fast. The guard is 45 to 56 mV over corners and supply, so it covers that twice.
 xrstep vhi_ref vgd_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3.55
 xrguard vgd_ref vlo_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.75
 * minimum width keeps the reference current low for 0.25 V of overdrive

@@ -34,5 +34,5 @@ def line_instance(suffix, band, vctrl, real_loads=False):
         f"dn{suffix} dnb{suffix} vdd 0 pfd",
         f"xpump{suffix} up{suffix} upb{suffix} dn{suffix} dnb{suffix} is{suffix} {bits[0]} {bits[1]} 0 "
         f"{vctrl} vdd 0 cpump",
-        f"xsamp{suffix} tb0{suffix} tb4{suffix} tb6{suffix} tb10{suffix} tb15{suffix} tb17{suffix} "
-        f"s4{suffix} s6{suffix} s10{suffix} s15{suffix} s17{suffix} vdd 0 tapsamp"]
+        f"xsamp{suffix} tb0{suffix} tb4{suffix} tb5{suffix} tb11{suffix} tb15{suffix} tb17{suffix} "
+        f"s4{suffix} s5{suffix} s11{suffix} s15{suffix} s17{suffix} vdd 0 tapsamp"]

@@ -30,7 +30,7 @@ class Setting:
 
     def __init__(self, folder=None, corner="typical"):
         if "SIGNOFF_DIR" in os.environ:
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
@@ -40,7 +40,8 @@ class Setting:
             if corner not in CORNERS:
                 raise BenchError(f"unknown corner {corner}")
             values = CORNERS[corner]
-            self.folder = Path(folder or ROOT / "build" / "bench" / corner)
+            # ngspice runs inside the folder, so a relative deck path would be looked up twice
+            self.folder = Path(folder or ROOT / "build" / "bench" / corner).resolve()
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header = self.folder / "header.spice"
             kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"

@@ -23,8 +23,8 @@ module fairtap_ctrl_reset_tb;
     logic       vhigh;
     logic       vguard;
     logic       s4;
-    logic       s6;
-    logic       s10;
+    logic       s5;
+    logic       s11;
     logic       s15;
     logic       s17;
 
@@ -52,7 +52,7 @@ module fairtap_ctrl_reset_tb;
     always begin
         #3.1;
         if (analog_toggling)
-            {vguard, s17, s15, s10, s6, s4, vhigh, vlow} = 8'($urandom);
+            {vguard, s17, s15, s11, s5, s4, vhigh, vlow} = 8'($urandom);
     end
 
     // Checks
@@ -156,7 +156,7 @@ module fairtap_ctrl_reset_tb;
         logic [7:0] value;
 
         {clk_half, rst_n, addr, wdata, we} = 'x;
-        {vlow, vhigh, vguard, s4, s6, s10, s15, s17} = 'x;
+        {vlow, vhigh, vguard, s4, s5, s11, s15, s17} = 'x;
 
         // Reset with no clock and unknown inputs
         #20;
@@ -183,7 +183,7 @@ module fairtap_ctrl_reset_tb;
 
         // Release
         analog_toggling = 0;
-        {vlow, vhigh, vguard, s4, s6, s10, s15, s17} = '0;
+        {vlow, vhigh, vguard, s4, s5, s11, s15, s17} = '0;
         {addr, wdata, we} = '0;
         @(negedge clk_half);
         rst_n = 1'b1;

@@ -25,8 +25,8 @@ module fairtap_ctrl_sequence_tb;
     logic       vhigh;
     logic       vguard;
     logic       s4;
-    logic       s6;
-    logic       s10;
+    logic       s5;
+    logic       s11;
     logic       s15;
     logic       s17;
 
@@ -93,7 +93,7 @@ module fairtap_ctrl_sequence_tb;
     // Every input changes 1 ns after an edge and is sampled by the next one. The
     // controller acts on a sample two edges after it is taken.
     task automatic set_pattern(input bit good);
-        {s17, s15, s10, s6, s4} = good ? 5'b01100 : 5'b00100;
+        {s17, s15, s11, s5, s4} = good ? 5'b01100 : 5'b00100;
     endtask
 
     task automatic write_register(input logic [1:0] address, input logic [7:0] value);

@@ -15,12 +15,21 @@ for test in reset sequence; do
         "$root/tests/logic/fairtap_ctrl_${test}_tb.sv" "$root/rtl/fairtap_ctrl.sv"
 done
 
-# A run that stops early prints no counts, so every count is required
+# The counts are figures that the sign-off rows judge. A run that stops early prints no
+# counts, so a missing count fails the script; a non-zero count alone does not, so that a
+# fault shows as a failed row rather than a crash.
 status=0
 vvp -n "$workdir/reset.vvp" | tee "$workdir/reset.log" || status=$?
 vvp -n "$workdir/sequence.vvp" | tee "$workdir/sequence.log" || status=$?
 
-grep -qx 'reset_unknowns = 0' "$workdir/reset.log" || status=1
-grep -qx 'reset_failures = 0' "$workdir/reset.log" || status=1
-grep -qx 'sequence_errors = 0' "$workdir/sequence.log" || status=1
+grep -Eqx 'reset_unknowns = [0-9]+' "$workdir/reset.log" || status=1
+grep -Eqx 'reset_failures = [0-9]+' "$workdir/reset.log" || status=1
+grep -Eqx 'sequence_errors = [0-9]+' "$workdir/sequence.log" || status=1
+
+# Outside the sign-off tool every count must be zero
+if [ -z "${SIGNOFF_DIR:-}" ]; then
+    for count in reset_unknowns reset_failures sequence_errors; do
+        grep -qx "$count = 0" "$workdir"/*.log || status=1
+    done
+fi
 exit $status

@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+"""Model bench: every block measured at the corner, the model fitted and run; with --bench loop, the transistor loop too."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from fairtap_bench.characterise import CELLS, characterise, write_params  # noqa: E402
+from fairtap_bench.ngspice import BenchError, Setting  # noqa: E402
+from fairtap_meas import MeasurementError  # noqa: E402
+
+COLDSTART_MHZ = (110, 125, 140)
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
+
+
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
+
+
+def compile_model(folder):
+    """Icarus build of the model, its testbench and the controller."""
+    program = folder / "model.vvp"
+    command = ["iverilog", "-g2012", "-s", "fairtap_model_tb", "-o", str(program), "-f", "model/sources.f",
+               "model/fairtap_model_tb.sv"]
+    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "model_build.log").write_text(done.stdout)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed on the model; see {folder / 'model_build.log'}")
+    return program
+
+
+def run_model(program, params, name, expected, options=()):
+    """One run of the model; its figures as {name: [values]}. A failed run or a missing figure raises."""
+    command = ["vvp", "-n", str(program), f"+params={params}", f"+run={name}", *options]
+    done = subprocess.run(command, cwd=params.parent, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = params.parent / f"model_{name}{''.join(option.replace('+', '_').replace('=', '') for option in options)}.log"
+    log.write_text(done.stdout)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(FATAL|ERROR)\b", done.stdout):
+        raise BenchError(f"model run {name} {' '.join(options)} failed; see {log}")
+    found = {}
+    for key, value in FIGURE.findall(done.stdout):
+        found.setdefault(key, []).append(float(value))
+    missing = [key for key in expected if key not in found]
+    if missing:
+        raise BenchError(f"model run {name} printed no {', '.join(missing)}; see {log}")
+    return found
+
+
+def model_bench(setting):
+    values = characterise(setting)
+    params = setting.folder / "model.params"
+    write_params(values, params)
+    report = values["report"]
+
+    # Fitted parameters worth reading
+    for frequency, point in report["lock_points"].items():
+        print(f"{frequency} MHz: band {point['band']}, vctrl {point['vctrl']:.4f} V, "
+              f"Icp {point['icp'] * 1e6:.2f} uA", file=sys.stderr)
+        print(f"kd_ns_per_v = {point['kd'] * 1e9:.3f}")
+        print(f"beta = {point['beta']:.4f}")
+    print(f"bias_tau_ns = {values['bias_tau'] * 1e9:.3f}")
+    print(f"pfd_reset_ps = {values['pfd_reset'] * 1e12:.2f}")
+    print(f"pfd_offset_ps = {values['pfd_offset'] * 1e12:.2f}")
+    print(f"cf_pf = {values['cf'] * 1e12:.3f}")
+    print(f"vstop_v = {values['vstop']:.4f}")
+    print(f"band3_passes_at_vlo = {int(report['passes_at_vlo'])}")
+    shares = " and ".join(f"{share:.4f}" for share in report["lag_shares"])
+    print(f"share of a vctrl step still to come a quarter and a whole period after it: {shares}", file=sys.stderr)
+    for band, measured in report["measured"].items():
+        print(f"band {band} at {' '.join(f'{level:.3f}' for level in measured['levels'])} V: "
+              f"rise {' '.join(f'{delay * 1e9:.3f}' for delay in measured['rise'])} ns, "
+              f"fall {' '.join(f'{delay * 1e9:.3f}' for delay in measured['fall'])} ns", file=sys.stderr)
+    print(f"characterisation_cpu_min = {cpu_minutes():.2f}", flush=True)
+
+    # Model runs
+    program = compile_model(setting.folder)
+    bandwidth = run_model(program, params, "bandwidth", ["bw_mhz", "beta_min", "beta_max"])
+    if len(bandwidth["bw_mhz"]) != 2:
+        raise BenchError(f"the bandwidth run printed {len(bandwidth['bw_mhz'])} bw_mhz figures, expected 2")
+    for figure in bandwidth["bw_mhz"]:
+        print(f"bw_mhz = {figure:.4f}")
+    print(f"beta_min = {bandwidth['beta_min'][0]:.4f}")
+    print(f"beta_max = {bandwidth['beta_max'][0]:.4f}")
+
+    starts = [run_model(program, params, "coldstart", ["coldstart_us", "coldstart_locked"], [f"+fref_mhz={frequency}"])
+              for frequency in COLDSTART_MHZ]
+    for frequency, start in zip(COLDSTART_MHZ, starts):
+        print(f"cold start at {frequency} MHz: {start['coldstart_us'][0]:.3f} us, "
+              f"locked {start['coldstart_locked'][0]:.0f}", file=sys.stderr)
+    print(f"coldstart_us = {max(start['coldstart_us'][0] for start in starts):.4f}")
+    print(f"coldstart_locked = {min(start['coldstart_locked'][0] for start in starts):.0f}")
+
+    checks = run_model(program, params, "assertions", ["assert_failures", "assert_checks"])
+    print(f"assert_failures = {checks['assert_failures'][0]:.0f}")
+    print(f"assert_checks = {checks['assert_checks'][0]:.0f}", flush=True)
+    return params
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", choices=["model", "loop"], default="model")
+    parser.add_argument("--corner", default="typical", help="corner outside signoff")
+    parser.add_argument("--dir", help="run folder outside signoff")
+    options = parser.parse_args()
+
+    if "SIGNOFF_DIR" in os.environ:
+        setting = Setting()
+    else:
+        folder = Path(options.dir or ROOT / "build" / options.bench / options.corner).resolve()
+        setting = Setting(folder, options.corner)
+        setting.write_netlist(CELLS)
+
+    params = model_bench(setting)
+    if options.bench == "loop":
+        from fairtap_bench import closedloop
+        closedloop.run(setting, closedloop.load_params(params), params_file=params)
+    print(f"cpu_min = {cpu_minutes():.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasurementError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

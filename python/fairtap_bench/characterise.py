@@ -1,0 +1,554 @@
+"""Every parameter of the model's file, measured on the blocks at one corner."""
+
+import re
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from fairtap_meas import (MeasurementError, crossings, cycle_charges, cycle_offsets, exponential_time_constant,
+                          fit_delay, fitted_delay, fitted_gain, fitted_voltage, lag_time_constant, net_charge,
+                          paired_delays, read_wrdata, static_phase_error, stop_level)
+
+from . import ngspice
+from .ngspice import ROOT, BenchError
+
+CELLS = ["refbuf", "clkdiv", "vcdl", "vbias", "pfd", "cpump", "vwin", "tapsamp", "combiner", "spine"]
+BANDS = (0, 1, 2, 3)
+WORKERS = 2
+
+# Timing of the transients
+PERIOD = 8e-9
+MAX_STEP = PERIOD / 50
+EDGE = 200e-12
+SOURCE_OHMS = 50
+SETTLE = 20e-9
+
+# Line levels and the written grid
+LINE_LEVELS = 5
+LEVEL_MARGIN_V = 0.05
+STOP_PROBES_V = (0.0, 0.025, 0.05)
+STOP_WAIT = 90e-9
+GRID_POINTS = 20
+LAG_STEP_V = 0.02
+LAG_DELAYS = (PERIOD / 4, PERIOD)
+
+# Pump and detector
+PUMP_LEVELS = 14
+PUMP_WIDTHS = (0.2e-9, 0.4e-9)
+EDGE_PUMP = 50e-12
+PUMP_SETTLE = 15e-9
+OFFSETS_PS = (-30, -15, 0, 15, 30)
+PARK_TIME = 400e-9
+
+FREQUENCIES_MHZ = (110, 125, 140)
+
+
+# Deck pieces
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+
+
+def bits(band, vdd):
+    return [vdd if band & 1 else 0.0, vdd if band & 2 else 0.0]
+
+
+def _drop_instances(text, names):
+    kept, dropping = [], False
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        words = line.split()
+        dropping = bool(words) and words[0].lower() in names
+        if not dropping:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def probe_top(folder):
+    """The top level with vctrl as its first pin, and the spine, tapsamp and vwin left off.
+
+    Those three only load outputs that the line's timing never sees. Each phase keeps the
+    spine's root inverter as its load, copied from the spine's own netlist, and every other
+    wire estimate of the top stays.
+    """
+    top = (ROOT / "spice" / "fairtap.spice").read_text()
+    spine = (ROOT / "spice" / "spine.spice").read_text()
+    if not re.search(r"(?im)^\.subckt fairtap\s", top):
+        raise BenchError("spice/fairtap.spice has no fairtap subcircuit")
+    top = re.sub(r"(?im)^\.subckt fairtap\s", ".subckt fairtap_probe vctrl ", top, count=1)
+    top = _drop_instances(top, {"xspine", "xsamp", "xwin"})
+
+    roots = []
+    for line in spine.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].lower().startswith("x") and re.fullmatch(r"ph[0-3]", words[2]):
+            roots.append(" ".join([f"{words[0]}_load", f"spine_{words[2]}", *words[2:]]))
+    if len(roots) < 8:
+        raise BenchError(f"found {len(roots)} spine input devices on ph0 to ph3, expected two a phase")
+    top = re.sub(r"(?im)^\.ends\b", "\n".join(["* spine inputs", *roots, ".ends"]), top, count=1)
+
+    path = folder / "fairtap_probe.spice"
+    path.write_text(top)
+    return path
+
+
+def top_instance(name, vctrl, ref_in, band_nodes, park, arm):
+    # The outputs of the blocks left off would float, so they are grounded
+    unused = " ".join(["0"] * 24)
+    return f"x{name} {vctrl} {ref_in} {band_nodes[0]} {band_nodes[1]} {park} {arm} {name}_half {unused} vdd 0 fairtap_probe"
+
+
+def transient(setting, name, body, probes, stop, max_step=MAX_STEP):
+    """Run a transient deck and return its time and waves."""
+    text = "\n".join([f"vdd vdd 0 {setting.vdd}", *body, ".option klu method=trap",
+                      ".control", "set wr_singlescale", "set wr_vecnames",
+                      f"tran {max_step / 10:.4e} {stop:.6e} 0 {max_step:.4e}",
+                      f"wrdata {name}.txt {' '.join(probes)}", ".endc"])
+    ngspice.run(setting, name, text, title=f"characterise {name}")
+    return read_wrdata(setting.folder / f"{name}.txt", probes)
+
+
+# Window comparator
+
+def window(setting):
+    """Vlo, Vguard and Vhi of vwin, from a DC sweep of its input."""
+    vdd = setting.vdd
+    body = [f"vdd vdd 0 {vdd}",
+            "vctrl vc 0 0",
+            "xwin vc vlow vhigh vguard vdd 0 vwin",
+            f".dc vctrl 0 {vdd} 1m",
+            f".meas dc vlo find v(vc) when v(vlow)={vdd / 2} fall=1",
+            f".meas dc vguard find v(vc) when v(vguard)={vdd / 2} fall=1",
+            f".meas dc vhi find v(vc) when v(vhigh)={vdd / 2} rise=1"]
+    log = ngspice.run(setting, "window", "\n".join(body), title="characterise window")
+    values = ngspice.measures(log, ["vlo", "vguard", "vhi"])
+    if not 0 < values["vlo"] < values["vguard"] < values["vhi"] < vdd:
+        raise BenchError(f"vwin thresholds out of order: {values}")
+    return values
+
+
+# Line
+
+def expected_delay(band, vctrl, window_volts):
+    """A generous guess of the delay, only to size each level's wait.
+
+    Every edge is checked against its window afterwards, so a guess that is short fails loudly.
+    """
+    divergence = window_volts["vlo"] - 0.22
+    reach = (window_volts["vhi"] - divergence) / (vctrl - divergence)
+    return 6.5e-9 * (1 + 0.35 * band) * reach ** 1.8 * 1.25
+
+
+def line_run(setting, band, levels, window_volts, lag=None, probes=()):
+    """Rising and falling delays of one band at each level, with every block around the line.
+
+    One pulse a level, a whole 125 MHz period wide, once the level has settled. The pulse
+    shrinks along a slow line, and at the fast corner band 3 swallows a half-period pulse at
+    Vlo, so the timed pulses are wider than the reference's. With lag given as (vctrl before,
+    vctrl after), the run goes on with a small step of vctrl and a pulse a quarter period after
+    it, then the step back and a pulse a period after that. Probe levels come last, with pulses
+    half a period wide as the reference gives, and only record whether one reaches tap 16.
+    """
+    vdd = setting.vdd
+    tag = f"line{band}"
+    schedule = [(level, SETTLE, "level") for level in levels]
+    if lag:
+        before, after = lag
+        schedule += [(before, SETTLE, "lag"), (after, LAG_DELAYS[0], "lag"), (after, SETTLE, "lag"),
+                     (before, LAG_DELAYS[1], "lag")]
+    schedule += [(level, SETTLE, "probe") for level in probes]
+
+    # The reference starts high, so switched-off band capacitors settle before the first timed edge
+    reference = [(0.0, vdd), (2e-9, vdd), (2e-9 + EDGE, 0.0)]
+    control = [(0.0, schedule[0][0])]
+    time = 2e-9 + EDGE
+    starts, spans, switches = [], [], []
+    for index, (level, wait, kind) in enumerate(schedule):
+        if index:
+            control += [(time, schedule[index - 1][0]), (time + 1e-9, level)]
+        switches.append(time + 0.5e-9)
+        rise = time + wait
+        high = PERIOD / 2 if kind == "probe" else PERIOD
+        reference += [(rise, 0.0), (rise + EDGE, vdd), (rise + high, vdd), (rise + high + EDGE, 0.0)]
+        span = high + (STOP_WAIT if kind == "probe" else expected_delay(band, level, window_volts)) + 2e-9
+        starts.append(rise)
+        spans.append(span)
+        time = rise + span
+
+    body = [f"vref{tag} src{tag} 0 {pwl(reference)}",
+            f"rref{tag} src{tag} in{tag} {SOURCE_OHMS}",
+            f"vvc{tag} vc{tag} 0 {pwl(control)}",
+            *(f"vb{bit}{tag} b{bit}{tag} 0 {value}" for bit, value in enumerate(bits(band, vdd))),
+            top_instance(tag, f"vc{tag}", f"in{tag}", (f"b0{tag}", f"b1{tag}"), "0", "0")]
+    nodes = {"in": f"v(in{tag})", "ref_sq": f"v(x{tag}.ref_sq)", "half": f"v({tag}_half)",
+             "ph0": f"v(x{tag}.ph0)", **{f"tap{k}": f"v(x{tag}.tap{k})" for k in range(0, 17, 2)}}
+    t, waves = transient(setting, tag, body, list(nodes.values()), time)
+
+    half = vdd / 2
+    edges = {name: (crossings(t, waves[probe], half, "rise"), crossings(t, waves[probe], half, "fall"))
+             for name, probe in nodes.items()}
+    try:
+        measured = _line_edges(edges, schedule, starts, spans)
+    except MeasurementError as error:
+        raise MeasurementError(f"band {band}: {error}") from None
+    timed = [index for index, (_, _, kind) in enumerate(schedule) if kind != "probe"]
+    measured["levels"] = np.array([schedule[index][0] for index in timed])
+    measured["elapsed"] = np.array(starts)[timed] + EDGE / 2 - np.array(switches)[timed]
+    return measured
+
+
+def _line_edges(edges, schedule, starts, spans):
+    results = {"rise": [], "fall": [], "refbuf_rise": [], "refbuf_fall": [], "clkdiv": [], "set": [], "reset": []}
+    passes = []
+    toggles = np.sort(np.concatenate(edges["half"]))
+    for (level, _, kind), start, span in zip(schedule, starts, spans):
+        pulse = ([start], span)
+        if kind == "probe":
+            arrived = edges["tap16"][0]
+            passes.append((level, bool(np.any((arrived > start) & (arrived < start + span)))))
+            continue
+        results["rise"].append(paired_delays(edges["tap0"][0], edges["tap16"][0], *pulse)[0])
+        results["fall"].append(paired_delays(edges["tap0"][1], edges["tap16"][1], *pulse)[0])
+        results["refbuf_rise"].append(paired_delays(edges["in"][0], edges["ref_sq"][0], *pulse)[0])
+        results["refbuf_fall"].append(paired_delays(edges["in"][1], edges["ref_sq"][1], *pulse)[0])
+        results["clkdiv"].append(paired_delays(edges["ref_sq"][0], toggles, *pulse)[0])
+
+        # Phase 0 is set by the rise of taps 4, 8 and 12 and reset by that of taps 2, 6, 10 and 14.
+        # Tap 0 is left out, because after a long pause phase 0 may already be set when it rises.
+        for name, taps, phase in (("set", (4, 8, 12), edges["ph0"][0]), ("reset", (2, 6, 10, 14), edges["ph0"][1])):
+            for tap in taps:
+                launch = edges[f"tap{tap}"][0]
+                launch = launch[(launch >= start) & (launch < start + span)]
+                if launch.size != 1:
+                    raise MeasurementError(f"tap {tap} rises {launch.size} times after {start:.6g} s")
+                follow = edges[f"tap{tap + 2}"][0]
+                follow = follow[follow > launch[0]]
+                if follow.size == 0:
+                    raise MeasurementError(f"tap {tap + 2} never follows tap {tap} after {start:.6g} s")
+                results[name].append(paired_delays(launch, phase, launch, follow[0] - launch[0])[0])
+
+    measured = {name: np.array(values) for name, values in results.items()}
+    measured["passes"] = passes
+    return measured
+
+
+def lag(measured):
+    """bias_tau from the two small steps at the end of a line run."""
+    before, first, after, second = measured["rise"][-4:]
+    if abs(after - before) < 10e-12:
+        raise MeasurementError(f"the lag step moved the delay by only {(after - before) * 1e12:.2f} ps")
+    shares = [(first - after) / (before - after), (second - before) / (after - before)]
+    elapsed = measured["elapsed"][[-3, -1]]
+    return lag_time_constant(elapsed, shares), shares
+
+
+# Pump
+
+def pump_levels(window_volts):
+    # The grid never starts below the lowest stop probe, 50 mV under Vlo
+    return np.linspace(window_volts["vlo"] - 0.1, window_volts["vhi"] + 0.1, PUMP_LEVELS)
+
+
+def pump_run(setting, levels):
+    """Up and down current of every band at each level, with vctrl held and the switches driven by bench sources.
+
+    Each current is the extra charge of a long pulse over a short one, divided by the extra
+    width, so the charge of switching drops out. The two widths bracket the detector's own
+    pulse (0.23 to 0.33 ns at zero error), because the current still moves during a pulse while
+    the replica loop answers through its Miller capacitor. Pulses of 0.3 and 1 ns read up to a
+    fifth higher.
+    """
+    vdd = setting.vdd
+    short, long = PUMP_WIDTHS
+    pitch = long + 4e-9
+    order = [("up", short), ("up", long), ("dn", short), ("dn", long)]
+    drive = {"up": [(0.0, 0.0)], "dn": [(0.0, 0.0)]}
+    control = [(0.0, levels[0])]
+    windows = []
+    time = 1e-9
+    for index, level in enumerate(levels):
+        if index:
+            control += [(time, levels[index - 1]), (time + 1e-9, level)]
+        start = time + PUMP_SETTLE
+        for slot, (side, width) in enumerate(order):
+            on = start + slot * pitch
+            drive[side] += [(on, 0.0), (on + EDGE_PUMP, vdd), (on + width, vdd), (on + width + EDGE_PUMP, 0.0)]
+            windows.append((index, side, width, on - 0.5e-9, on + pitch - 0.5e-9))
+        time = start + len(order) * pitch
+    inverse = {side: [(moment, vdd - value) for moment, value in points] for side, points in drive.items()}
+
+    body = [f"vup up 0 {pwl(drive['up'])}", f"vupb upb 0 {pwl(inverse['up'])}",
+            f"vdn dn 0 {pwl(drive['dn'])}", f"vdnb dnb 0 {pwl(inverse['dn'])}"]
+    for band in BANDS:
+        band_bits = bits(band, vdd)
+        body += [f"vvc{band} vc{band} 0 {pwl(control)}",
+                 f"vb0_{band} b0_{band} 0 {band_bits[0]}",
+                 f"vb1_{band} b1_{band} 0 {band_bits[1]}",
+                 f"xbias{band} vc{band} vbp{band} ist{band} vdd 0 vbias",
+                 f"xpump{band} up upb dn dnb ist{band} b0_{band} b1_{band} 0 vc{band} vdd 0 cpump"]
+    probes = [f"i(vvc{band})" for band in BANDS]
+    t, waves = transient(setting, "pump", body, probes, time)
+
+    # Up charges vctrl, which a holding source reads as positive current
+    charges = {}
+    for index, side, width, begin, end in windows:
+        for band in BANDS:
+            charges[index, side, width, band] = net_charge(t, waves[f"i(vvc{band})"], begin, end)
+    currents = {(side, band): np.zeros(len(levels)) for side in ("up", "dn") for band in BANDS}
+    for index in range(len(levels)):
+        for band in BANDS:
+            for side, sign in (("up", 1), ("dn", -1)):
+                extra = charges[index, side, long, band] - charges[index, side, short, band]
+                current = sign * extra / (long - short)
+                if current <= 0:
+                    raise MeasurementError(f"band {band} {side} current at {levels[index]:.3f} V is {current:.3g} A")
+                currents[side, band][index] = current
+    return currents
+
+
+# Detector
+
+def detector_run(setting, band, vctrl):
+    """Net pump charge and pulse widths per cycle against tap 16's offset, at vctrl held.
+
+    Tap 0, tap 8 and tap 16 are bench edges, each through a real line stage loaded by the next
+    stage, so the detector sees real pfdbuf edges. The stages run from their own copy of vctrl
+    so that the pump's source reads the pump and detector alone. Each stand-in stage has its own
+    vbias, because on one shared vbp node the kicks of tap 0 and tap 16 moved each other by
+    several picoseconds, which a whole line's vbp does not see. Picoseconds count here, so the
+    step is 200 a cycle.
+    """
+    vdd = setting.vdd
+    warm, per_offset, skipped = 4, 3, 1
+    periods = [PERIOD] * warm
+    for offset in OFFSETS_PS:
+        periods += [PERIOD - offset * 1e-12] * per_offset
+    periods += [PERIOD, PERIOD]
+    rises = 2e-9 + np.cumsum(periods)
+
+    def clock(times):
+        points = [(0.0, 0.0)]
+        for moment in times:
+            points += [(moment, 0.0), (moment + EDGE, vdd), (moment + PERIOD / 2, vdd), (moment + PERIOD / 2 + EDGE, 0.0)]
+        return pwl(points)
+
+    # Tap 16 of cycle k comes one nominal period after its tap 0 and is compared with tap 0 of cycle k + 1
+    band_bits = bits(band, vdd)
+    body = [f"vt0 s0 0 {clock(rises[:-1])}", f"vt16 s16 0 {clock(rises[:-2] + PERIOD)}",
+            f"vt8 s8 0 {clock(rises[:-1] + PERIOD / 2)}",
+            f"vvl vl 0 {vctrl:.6f}", f"vvc vc 0 {vctrl:.6f}",
+            f"vb0 b0 0 {band_bits[0]}", f"vb1 b1 0 {band_bits[1]}",
+            f"varm arm 0 {pwl([(0.0, 0.0), (rises[0] + PERIOD / 4, 0.0), (rises[0] + PERIOD / 4 + EDGE, vdd)])}"]
+    for tap in (0, 8, 16):
+        body += [f"rs{tap} s{tap} in{tap} {SOURCE_OHMS}",
+                 f"xlinebias{tap} vl vbpl{tap} istl{tap} vdd 0 vbias",
+                 f"xdiode{tap} istl{tap} istl{tap} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58",
+                 f"xstage{tap} in{tap} mid{tap} tap{tap} tb{tap} pb{tap} vl vbpl{tap} b0 b1 vdd 0 vcdl_stage",
+                 f"xnext{tap} tap{tap} nmid{tap} ntap{tap} ntb{tap} npb{tap} vl vbpl{tap} b0 b1 vdd 0 vcdl_stage"]
+    body += ["cwpfd0 pb0 0 15f", "cwpfd16 pb16 0 15f", "cwpfd8 pb8 0 3f",
+             "cwup up 0 4f", "cwupb upb 0 4f", "cwdn dn 0 4f", "cwdnb dnb 0 4f",
+             "xpfd pb0 pb16 pb8 arm vc up upb dn dnb vdd 0 pfd",
+             "xbias vc vbp ist vdd 0 vbias",
+             "xpump up upb dn dnb ist b0 b1 0 vc vdd 0 cpump"]
+    probes = ["v(tap0)", "v(tap16)", "v(up)", "v(dn)", "i(vvc)"]
+    t, waves = transient(setting, "detector", body, probes, rises[-1], max_step=PERIOD / 200)
+
+    half = vdd / 2
+    tap0 = crossings(t, waves["v(tap0)"], half, "rise")
+    tap16 = crossings(t, waves["v(tap16)"], half, "rise")
+    if tap0.size != rises.size - 1:
+        raise MeasurementError(f"detector: {tap0.size} tap 0 rises for {rises.size - 1} reference edges")
+    cycles = [warm + per_offset * step + index for step in range(len(OFFSETS_PS)) for index in range(skipped, per_offset)]
+    offsets = cycle_offsets(tap0, tap16, cycles)
+    charges = cycle_charges(t, waves["i(vvc)"], tap0, cycles)
+    offset, current = static_phase_error(offsets, charges)
+
+    widths = {}
+    for side in ("up", "dn"):
+        rises_side = crossings(t, waves[f"v({side})"], half, "rise")
+        falls_side = crossings(t, waves[f"v({side})"], half, "fall")
+        found = []
+        for cycle in cycles:
+            begin, end = (tap0[cycle - 1] + tap0[cycle]) / 2, (tap0[cycle] + tap0[cycle + 1]) / 2
+            on = rises_side[(rises_side > begin) & (rises_side < end)]
+            if on.size != 1:
+                raise MeasurementError(f"detector: {on.size} {side} pulses in cycle {cycle}")
+            off = falls_side[falls_side > on[0]]
+            if off.size == 0 or off[0] > end:
+                raise MeasurementError(f"detector: the {side} pulse of cycle {cycle} does not end in its cycle")
+            found.append(off[0] - on[0])
+        widths[side] = np.polyval(np.polyfit(offsets, found, 1), 0.0)
+        slope = np.polyfit(offsets, found, 1)[0]
+        if (side == "up") != (slope > 0):
+            raise MeasurementError(f"detector: the {side} pulse width moves the wrong way with tap 16's offset")
+    return {"offset": offset, "current": current, "reset": (widths["up"] + widths["dn"]) / 2,
+            "offsets": offsets, "charges": charges}
+
+
+# vctrl node
+
+def cluster(name, vctrl, vdd, park):
+    """Everything on vctrl: the top level without the spine and sampler, and vwin."""
+    return [f"vref{name} ref{name} 0 {vdd}",
+            f"rref{name} ref{name} in{name} {SOURCE_OHMS}",
+            top_instance(name, vctrl, f"in{name}", ("0", "0"), park, "0"),
+            f"xwin{name} {vctrl} {name}_wlow {name}_whigh {name}_wguard vdd 0 vwin"]
+
+
+def vctrl_node(setting, vctrl):
+    """Net leakage into vctrl (operating point) and its capacitance (1 MHz AC), pump idle and park off."""
+    body = [f"vdd vdd 0 {setting.vdd}", f"vhold vh 0 dc {vctrl:.6f} ac 1", *cluster("held", "vh", setting.vdd, "0"),
+            ".control", "op", "let leak = i(vhold)", "print leak",
+            "ac lin 1 1meg 1meg", "let cf = abs(imag(i(vhold))) / (2 * pi * 1e6)", "print cf", ".endc"]
+    log = ngspice.run(setting, "vctrl", "\n".join(body), title="characterise vctrl")
+    values = ngspice.measures(log, ["leak", "cf"])
+    if not 1e-12 < values["cf"] < 1e-10:
+        raise MeasurementError(f"capacitance on vctrl of {values['cf']:.4g} F is not plausible")
+    return values
+
+
+def park_run(setting):
+    """Time constant of vctrl's rise from 0 V with park asserted, fitted from 10% to 90% of the supply.
+
+    Nothing switches but the park device and vwin, so a 2 ns step is used here.
+    """
+    vdd = setting.vdd
+    body = [*cluster("park", "vp", vdd, "vdd"), ".ic v(vp)=0"]
+    t, waves = transient(setting, "park", body, ["v(vp)"], PARK_TIME, max_step=2e-9)
+    if waves["v(vp)"][-1] < 0.95 * vdd:
+        raise MeasurementError(f"park left vctrl at {waves['v(vp)'][-1]:.3f} V after {PARK_TIME * 1e9:.0f} ns")
+    return exponential_time_constant(t, waves["v(vp)"], vdd, 0.1 * vdd, 0.9 * vdd)
+
+
+# Whole characterisation
+
+def lock_point(fits, window_volts, period):
+    """Band and vctrl of lock, as the band search finds them: the first band that reaches the period above Vguard."""
+    for band in BANDS:
+        if fitted_delay(fits[band], window_volts["vguard"]) >= period:
+            vctrl = fitted_voltage(fits[band], period)
+            if vctrl > window_volts["vhi"]:
+                raise MeasurementError(f"band {band} locks {period * 1e9:.3f} ns above Vhi")
+            return band, vctrl
+    raise MeasurementError(f"no band reaches {period * 1e9:.3f} ns above Vguard")
+
+
+def characterise(setting):
+    """Every parameter of the model's file at the setting's corner, as a dict of name to value or list."""
+    setting.require_cells(CELLS)
+    setting.includes.append(probe_top(setting.folder))
+    window_volts = window(setting)
+    vdd = setting.vdd
+    middle = (window_volts["vlo"] + window_volts["vhi"]) / 2
+    levels = np.linspace(window_volts["vhi"] + LEVEL_MARGIN_V, window_volts["vlo"], LINE_LEVELS)
+    probes = [window_volts["vlo"] - drop for drop in STOP_PROBES_V]
+    steps = (middle + LAG_STEP_V / 2, middle - LAG_STEP_V / 2)
+    levels_pump = pump_levels(window_volts)
+
+    # Band 0 carries the lag steps because its edges are the cheapest to simulate
+    pool = ThreadPoolExecutor(WORKERS)
+    try:
+        lines = {band: pool.submit(line_run, setting, band, levels, window_volts, steps if band == 0 else None,
+                                   probes if band == 3 else ()) for band in (0, 3, 1, 2)}
+        pump = pool.submit(pump_run, setting, levels_pump)
+        node = pool.submit(vctrl_node, setting, middle)
+        park = pool.submit(park_run, setting)
+        lines = {band: future.result() for band, future in lines.items()}
+
+        rise_fits = {band: fit_delay(lines[band]["levels"][:LINE_LEVELS], lines[band]["rise"][:LINE_LEVELS])
+                     for band in BANDS}
+        fall_fits = {band: fit_delay(lines[band]["levels"][:LINE_LEVELS], lines[band]["fall"][:LINE_LEVELS])
+                     for band in BANDS}
+        band_125, vlock_125 = lock_point(rise_fits, window_volts, PERIOD)
+        detector = pool.submit(detector_run, setting, band_125, vlock_125)
+        currents = pump.result()
+        node_values = node.result()
+        park_tau = park.result()
+        detector_values = detector.result()
+    finally:
+        # A failed run leaves the others queued, and they are dropped
+        pool.shutdown(wait=True, cancel_futures=True)
+
+    # The slowest band stops first, so from vstop down no band is taken to pass edges
+    vstop = stop_level(lines[3]["passes"], levels[-1])
+    grid = np.linspace(vstop, window_volts["vhi"] + LEVEL_MARGIN_V, GRID_POINTS)
+    if grid[0] < levels_pump[0]:
+        raise MeasurementError(f"vstop {vstop:.3f} V lies below the lowest pump level {levels_pump[0]:.3f} V")
+
+    bias_tau, shares = lag(lines[0])
+    nearest = int(np.argmin(np.abs(levels - vlock_125)))
+    values = {
+        "corner": setting.corner or "unnamed",
+        "vdd": vdd,
+        "vlo": window_volts["vlo"],
+        "vguard": window_volts["vguard"],
+        "vhi": window_volts["vhi"],
+        "grid": grid,
+        **{f"line_rise_b{band}": fitted_delay(rise_fits[band], grid) for band in BANDS},
+        **{f"line_fall_b{band}": fitted_delay(fall_fits[band], grid) for band in BANDS},
+        "vstop": vstop,
+        "refbuf_rise": float(np.median(np.concatenate([lines[band]["refbuf_rise"] for band in BANDS]))),
+        "refbuf_fall": float(np.median(np.concatenate([lines[band]["refbuf_fall"] for band in BANDS]))),
+        **{f"icp_up_b{band}": np.interp(grid, levels_pump, currents["up", band]) for band in BANDS},
+        **{f"icp_dn_b{band}": np.interp(grid, levels_pump, currents["dn", band]) for band in BANDS},
+        "cf": node_values["cf"],
+        "leak": node_values["leak"],
+        "park_tau": park_tau,
+        "bias_tau": bias_tau,
+        "pfd_reset": detector_values["reset"],
+        "pfd_offset": detector_values["offset"],
+        "comb_set": float(np.mean(lines[band_125]["set"][3 * nearest:3 * nearest + 3])),
+        "comb_reset": float(np.mean(lines[band_125]["reset"][4 * nearest:4 * nearest + 4])),
+        "clkdiv_delay": float(np.median(np.concatenate([lines[band]["clkdiv"] for band in BANDS]))),
+    }
+
+    # Figures for the log, not for the file
+    report = {"lag_shares": shares, "detector_icp": detector_values["current"], "lock_points": {},
+              "passes_at_vlo": dict(lines[3]["passes"])[probes[0]]}
+    for frequency in FREQUENCIES_MHZ:
+        period = 1e-6 / frequency
+        band, vlock = lock_point(rise_fits, window_volts, period)
+        gain = float(fitted_gain(rise_fits[band], vlock))
+        icp = float((np.interp(vlock, levels_pump, currents["up", band]) +
+                     np.interp(vlock, levels_pump, currents["dn", band])) / 2)
+        report["lock_points"][frequency] = dict(band=band, vctrl=vlock, kd=gain, icp=icp,
+                                                beta=gain * icp / node_values["cf"])
+    report["measured"] = {band: {"levels": lines[band]["levels"], "rise": lines[band]["rise"],
+                                 "fall": lines[band]["fall"]} for band in BANDS}
+    values["report"] = report
+    return values
+
+
+# Parameter file
+
+NAMES = (["corner", "vdd", "vlo", "vguard", "vhi", "grid"] + [f"line_rise_b{band}" for band in BANDS] +
+         [f"line_fall_b{band}" for band in BANDS] + ["vstop", "refbuf_rise", "refbuf_fall"] +
+         [f"icp_up_b{band}" for band in BANDS] + [f"icp_dn_b{band}" for band in BANDS] +
+         ["cf", "leak", "park_tau", "bias_tau", "pfd_reset", "pfd_offset", "comb_set", "comb_reset", "clkdiv_delay"])
+
+
+def write_params(values, path):
+    """Write the model's parameter file: one name a line with its values in SI units."""
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise BenchError(f"parameters missing: {', '.join(missing)}")
+    count = len(values["grid"])
+    lines = [f"# fairtap model parameters, corner {values['corner']}, measured by python/fairtap_bench/characterise.py"]
+    for name in NAMES:
+        value = values[name]
+        if name == "corner":
+            if not re.fullmatch(r"\S+", str(value)):
+                raise BenchError(f"corner name {value!r} is not one word")
+            lines.append(f"corner {value}")
+            continue
+        numbers = np.atleast_1d(np.asarray(value, dtype=float))
+        if not np.all(np.isfinite(numbers)):
+            raise BenchError(f"{name} holds a value that is not finite")
+        expected = count if name == "grid" or name.startswith(("line_", "icp_")) else 1
+        if numbers.size != expected:
+            raise BenchError(f"{name} has {numbers.size} values, expected {expected}")
+        lines.append(f"{name} " + " ".join(f"{number:.6e}" for number in numbers))
+    path.write_text("\n".join(lines) + "\n")

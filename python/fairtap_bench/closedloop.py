@@ -1,0 +1,550 @@
+"""Closed loop at one corner: settling from a preset error, a reference step, and the model on the same step."""
+
+import copy
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from fairtap_meas import (MeasurementError, NotBracketed, average_power, correction, crossings, cycle_errors,
+                          duty_cycles, edges_per_cycle, lane_boundaries, lane_window, largest_magnitude,
+                          lock_error, loop_beta, pick_band, read_wrdata, spacing_errors, step_agreement, step_beta,
+                          step_response, table_lock)
+
+from .ngspice import ROOT, BenchError, measures
+from .ngspice import run as simulate
+
+BLOCKS = ["refbuf", "clkdiv", "vcdl", "vbias", "pfd", "cpump", "vwin", "tapsamp", "combiner", "spine"]
+FITTED = ["vcdl", "clkdiv"]
+LANES = [f"lane{lane}_ph{phase}" for lane in range(4) for phase in range(4)]
+SAVED = ["v(ref_in)", "v(xtop.tap0)", "v(xtop.tap16)", "v(xtop.vctrl)", "i(vdd)"] + [f"v({lane})" for lane in LANES]
+
+FREQUENCY = 125e6
+CYCLES = 72
+JUDGED = (40, 47)
+STEP_CYCLE = 48
+STEP = 100e-12
+PRESET = 100e-12
+DECAY = (1, 12)
+CHECK_CYCLES = 10
+# The first tap 16 edge after the DC start is slow, so checks start on the second cycle
+CHECK_FIRST = 2
+CHECK_PRESET = 60e-12
+EDGE = 200e-12
+SOURCE_OHMS = 50
+MAX_STEP = 10e-12
+# The fitted line is exact at twice the step, which saves a third of the settling run's time
+FITTED_MAX_STEP = 20e-12
+
+# Transistor corners that take the whole 72-cycle loop; the others take the split
+WHOLE_LOOP_CORNERS = ("typical",)
+
+
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
+
+
+# Parameters
+
+def vector(params, name):
+    if name not in params:
+        raise BenchError(f"parameter {name} is missing")
+    values = np.atleast_1d(np.asarray(params[name], dtype=float))
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise BenchError(f"parameter {name} is not a list of numbers: {params[name]!r}")
+    return values
+
+
+def scalar(params, name):
+    values = vector(params, name)
+    if values.size != 1:
+        raise BenchError(f"parameter {name} takes one value, got {values.size}")
+    return float(values[0])
+
+
+def load_params(path):
+    """The parameter file as a dict of name to value (float) or values (list); anything unreadable raises."""
+    params = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read parameter file {path}: {error.strerror or error}") from None
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) < 2 or fields[0] in params:
+            raise BenchError(f"{path}, line {number}: expected a new name and its values, got {line.strip()!r}")
+        if fields[0] == "corner":
+            params["corner"] = fields[1]
+            continue
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise BenchError(f"{path}, line {number}: values of {fields[0]} are not numbers") from None
+        params[fields[0]] = values[0] if len(values) == 1 else values
+    return params
+
+
+def operating_point(params, period):
+    """Window, band, lock vctrl and delay gain of the rising-edge tables, as the model will see them."""
+    levels = (scalar(params, "vguard"), scalar(params, "vhi"))
+    grid = vector(params, "grid")
+    locks = {}
+    for band in range(4):
+        try:
+            locks[band] = table_lock(grid, vector(params, f"line_rise_b{band}"), period)
+        except NotBracketed:
+            continue
+    band = pick_band(levels, {band: volts for band, (volts, _) in locks.items()})
+    locked, gain = locks[band]
+    return dict(vlo=scalar(params, "vlo"), vhi=levels[1], band=band, vlock=locked, kd=gain)
+
+
+# Fitted line and divider
+
+def pwl_table(grid, delays):
+    return ", ".join(f"{volts:.5f}, {delay * 1e9:.5f}" for volts, delay in zip(grid, delays))
+
+
+def control_subckt(params):
+    """vcdl_fit_control and the divider delay for the behavioural line and clkdiv, from the corner's parameters."""
+    grid = vector(params, "grid")
+    lag = scalar(params, "bias_tau")
+    if lag < 0:
+        raise BenchError(f"bias_tau is negative ({lag:.4g} s)")
+    lines = [f".param clkdiv_fit_delay={scalar(params, 'clkdiv_delay'):.5e}",
+             ".subckt vcdl_fit_control vctrl band0 band1 rise fall VDD VSS"]
+    if lag > 0:
+        # The lag is built on a 1 pF node, so its current is (vctrl - node) / tau in pF
+        lines += [f"blag VSS effective i = 1p*(v(vctrl) - v(effective))/{lag:.5e}",
+                  "clag effective VSS 1p"]
+    else:
+        lines.append("blag effective VSS v = v(vctrl)")
+
+    # Band weights from the band inputs, which swing rail to rail
+    weights = ["(1 - v(b0))*(1 - v(b1))", "v(b0)*(1 - v(b1))", "(1 - v(b0))*v(b1)", "v(b0)*v(b1)"]
+    lines += ["bb0 b0 VSS v = min(max(v(band0)/v(VDD), 0), 1)",
+              "bb1 b1 VSS v = min(max(v(band1)/v(VDD), 0), 1)"]
+    # ngspice's pwl extrapolates, so vctrl is held inside the grid as the model holds it
+    lines.append(f"bheld held VSS v = min(max(v(effective), {grid[0]:.5f}), {grid[-1]:.5f})")
+    for edge in ("rise", "fall"):
+        terms = [f"{weights[band]}*pwl(v(held), {pwl_table(grid, vector(params, f'line_{edge}_b{band}'))})"
+                 for band in range(4)]
+        lines.append(f"b{edge} {edge} VSS v = " + "\n+ + ".join(terms))
+    lines.append(".ends vcdl_fit_control")
+    return "\n".join(lines) + "\n"
+
+
+def drop_subckts(text, names):
+    """The netlist text without the definitions of the named subcircuits."""
+    kept, skipping = [], None
+    for line in text.splitlines():
+        fields = line.split()
+        if skipping is None and len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() in names:
+            skipping = fields[1].lower()
+            continue
+        if skipping is not None:
+            if fields and fields[0].lower() == ".ends":
+                skipping = None
+            continue
+        kept.append(line)
+    if skipping is not None:
+        raise BenchError(f"subcircuit {skipping} has no .ends")
+    return "\n".join(kept) + "\n"
+
+
+def fitted_setting(setting, params, blocks=FITTED):
+    """A copy of the setting whose netlist has behavioural blocks in place of the transistor ones.
+
+    The line and divider take the corner's parameters. The other behavioural blocks are plain
+    stand-ins, which only the all-behavioural loop uses.
+    """
+    setting.require_cells(BLOCKS)
+    unknown = set(blocks) - set(BLOCKS)
+    if unknown:
+        raise BenchError(f"no such block: {sorted(unknown)}")
+    text = drop_subckts(setting.netlist.read_text(), blocks)
+    left = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text))
+    if left & set(blocks):
+        raise BenchError(f"netlist still defines {sorted(left & set(blocks))}")
+    parts = [control_subckt(params), text]
+    parts += [(ROOT / "spice" / "behavioural" / f"{block}.spice").read_text() for block in blocks]
+    # Behavioural current-source nodes need a shunt, or the time step collapses
+    parts.append(".option rshunt=1e10")
+    fitted = copy.copy(setting)
+    fitted.netlist = setting.folder / "cells_fitted.spice"
+    fitted.netlist.write_text("\n".join(parts))
+    fitted.includes = list(setting.includes)
+    return fitted
+
+
+FIT_TOLERANCE = 5e-12
+
+
+def check_fit(setting, params, point):
+    """Tap 0 to tap 16 delay of the fitted line at the lock point against its tables, rise and fall; a miss raises."""
+    vdd, band = setting.vdd, point["band"]
+    period = 4 / FREQUENCY
+    taps = " ".join(f"t{k}" for k in range(18))
+    mids = " ".join(f"m{k}" for k in range(1, 18))
+    buffers = " ".join(f"tb{k}" for k in range(18))
+    detector = " ".join(f"pb{k}" for k in range(18))
+    bits = [vdd if band & 1 else 0, vdd if band & 2 else 0]
+    body = [control_subckt(params),
+            (ROOT / "spice" / "behavioural" / "vcdl.spice").read_text(),
+            f"vdd vdd 0 {vdd}",
+            f"vb0 b0 0 {bits[0]}",
+            f"vb1 b1 0 {bits[1]}",
+            f"vctrl vc 0 {point['vlock']:.6f}",
+            f"vsq sq 0 pulse({vdd} 0 1n {EDGE / 2} {EDGE / 2} {period / 2} {period})",
+            f"xline sq vc vbp b0 b1 {taps} {mids} {buffers} {detector} vdd 0 vcdl",
+            f".meas tran rise trig v(t0) val={vdd / 2} rise=1 targ v(t16) val={vdd / 2} rise=1",
+            f".meas tran fall trig v(t0) val={vdd / 2} fall=2 targ v(t16) val={vdd / 2} fall=2",
+            f".tran 10p {(1e-9 + 1.5 * period) * 1e9:.3f}n 0 {FITTED_MAX_STEP * 1e12:g}p"]
+    # The fitted line uses no device model, so the kit's library is left out
+    bare = copy.copy(setting)
+    bare.header = setting.folder / "loop_fit_header.spice"
+    bare.header.write_text(f".param vdd={vdd}\n")
+    bare.netlist = setting.folder / "loop_fit_cells.spice"
+    bare.netlist.write_text("* the fitted line is in the deck\n")
+    bare.includes = []
+    values = measures(simulate(bare, "loop_fit", "\n".join(body)), ["rise", "fall"])
+    grid = vector(params, "grid")
+    misses = {}
+    for edge in ("rise", "fall"):
+        table = float(np.interp(point["vlock"], grid, vector(params, f"line_{edge}_b{band}")))
+        misses[edge] = values[edge] - table
+        print(f"fit_{edge}_ps = {misses[edge] * 1e12:.3f}")
+    if max(abs(miss) for miss in misses.values()) > FIT_TOLERANCE:
+        raise BenchError(f"the fitted line misses its tables at the lock point by {misses} s")
+
+
+# Decks
+
+def reference_edges(period, cycles, step_cycle=None):
+    return [1e-9 + period / 2 + k * period + (STEP if step_cycle is not None and k >= step_cycle else 0)
+            for k in range(cycles + 2)]
+
+
+def reference_pwl(vdd, edges, high):
+    """PWL text for a reference whose rising edges sit at the given times.
+
+    The reference starts high and falls once before the first edge, so the line has seen
+    a whole pulse and its switched-off band capacitors have settled when timing starts.
+    """
+    fall = edges[0] - high
+    points = [(0.0, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    for start in edges:
+        points += [(start, 0.0), (start + EDGE, vdd), (start + high, vdd), (start + high + EDGE, 0.0)]
+    return " ".join(f"{time * 1e12:.3f}p {volts:.4g}" for time, volts in points)
+
+
+def loop_deck(setting, name, start_vctrl, edges, stop, library, max_step):
+    """The whole loop with the co-simulated controller in manual mode, vctrl starting at start_vctrl."""
+    vdd = setting.vdd
+    period = edges[1] - edges[0]
+    pins = ["ref_in", "band0", "band1", "park", "arm", "clk_half", "vlow", "vhigh", "vguard",
+            "s4", "s5", "s11", "s15", "s17"]
+    body = [f"vdd vdd 0 {vdd}",
+            f"vddl vddl 0 {vdd}",
+            f"vsrc src 0 pwl({reference_pwl(vdd, edges, period / 2)})",
+            f"rsrc src ref_in {SOURCE_OHMS}",
+            f"xtop {' '.join(pins)}",
+            f"+ {' '.join(LANES)} vdd 0 fairtap",
+            "",
+            "* controller, co-simulated",
+            "ain [clk_half vlow vhigh vguard s4 s5 s11 s15 s17] [dclk dlow dhigh dguard d4 d5 d11 d15 d17] loop_adc",
+            "alow dzero loop_low",
+            "ahigh done loop_high",
+            "* d_cosim takes each vector MSB first: vguard down to clk_half, rdata[7] down to band[0]",
+            "acosim [dguard d17 d15 d11 d5 d4 dhigh dlow dzero dzero dzero dzero dzero dzero dzero dzero dzero",
+            "+ dzero dzero done dclk]",
+            "+ [dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0 dcalfail dlock darm dpark dband1 dband0] loop_logic",
+            "aout [dband0 dband1 dpark darm] [lband0 lband1 lpark larm] loop_dac",
+            f".model loop_adc adc_bridge(in_low={vdd / 2 - 0.05} in_high={vdd / 2 + 0.05} rise_delay=1p fall_delay=1p)",
+            f".model loop_dac dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+            ".model loop_low d_pulldown(load=0)",
+            ".model loop_high d_pullup(load=0)",
+            f".model loop_logic d_cosim simulation=\"{library}\" delay=10p",
+            "",
+            "* logic output cells, on their own supply"]
+    for pin in ("band0", "band1", "park", "arm"):
+        body += [f"xp1{pin} n{pin} l{pin} vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+                 f"xn1{pin} n{pin} l{pin} 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15",
+                 f"xp2{pin} {pin} n{pin} vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+                 f"xn2{pin} {pin} n{pin} 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15"]
+    body += ["",
+             f".ic v(xtop.vctrl)={start_vctrl:.6f}",
+             ".option klu",
+             ".save " + " ".join(SAVED),
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             f"tran 5p {stop * 1e9:.3f}n 0 {max_step * 1e12:g}p",
+             f"wrdata {name}.dat " + " ".join(SAVED),
+             ".endc"]
+    return "\n".join(body)
+
+
+def run_loop(setting, name, start_vctrl, edges, stop, library, max_step=MAX_STEP):
+    simulate(setting, name, loop_deck(setting, name, start_vctrl, edges, stop, library, max_step))
+    return read_wrdata(setting.folder / f"{name}.dat", SAVED)
+
+
+# Figures
+
+def edge_lists(setting, time, waves):
+    half = setting.vdd / 2
+    tap0 = crossings(time, waves["v(xtop.tap0)"], half, "rise")
+    tap16 = crossings(time, waves["v(xtop.tap16)"], half, "rise")
+    # The error of reference cycle k is taken at its edge: tap 16 of cycle k-1 against tap 0 of cycle k
+    errors = np.concatenate(([np.nan], cycle_errors(tap0, tap16)))
+    return tap0, errors
+
+
+def lock_figures(setting, time, waves, period, power=True):
+    """Lock, decay, duty, spacing and, where asked, power over the judged cycles of a 72-cycle run."""
+    half = setting.vdd / 2
+    tap0, errors = edge_lists(setting, time, waves)
+    first, last = JUDGED
+    start, end = tap0[first], tap0[last + 1]
+    settled = float(np.mean(errors[first:last + 1]))
+    found = {
+        "lock_err_ps": [lock_error(errors[1:], first - 1, last - 1) * 1e12],
+        "preset_err_ps": [errors[1] * 1e12],
+        "beta": [loop_beta(errors[1:], DECAY[0] - 1, DECAY[1] - 1, settled)],
+    }
+    if power:
+        found["power_mw"] = [average_power(time, -waves["i(vdd)"], setting.vdd, start, end) * 1e3]
+
+    # Output cycles are judged in lane time, up to the last one that ends before the step reaches the lane
+    duties = []
+    for lane in LANES:
+        wave = waves[f"v({lane})"]
+        rises, falls = crossings(time, wave, half, "rise"), crossings(time, wave, half, "fall")
+        begin, finish = lane_window(rises, start, end, period)
+        duties += list(duty_cycles(rises, falls, begin, finish))
+    found["duty_pct"] = [min(duties), max(duties)]
+    farthest = [crossings(time, waves[f"v(lane3_ph{phase})"], half, "rise") for phase in range(4)]
+    begin, finish = lane_window(farthest[0], start, end, period)
+    found["spacing_err_ps"] = [largest_magnitude(spacing_errors(farthest, period / 16, begin, finish)) * 1e12]
+    return found, errors, settled
+
+
+def check_figures(setting, time, waves, period, first, last, corrected):
+    """Rising edges per reference cycle at the farthest lane over cycles first to last, and the correction of
+    the error over the first corrected cycles."""
+    half = setting.vdd / 2
+    tap0, errors = edge_lists(setting, time, waves)
+    if last + 1 >= tap0.size or last >= errors.size:
+        raise BenchError(f"the run ends before cycle {last} is complete")
+    counts = []
+    for phase in range(4):
+        rises = crossings(time, waves[f"v(lane3_ph{phase})"], half, "rise")
+        boundaries = lane_boundaries(tap0[:last + 2], rises, period, first)
+        if boundaries[-1] > time[-1]:
+            raise BenchError(f"lane 3 phase {phase} is not on record to the end of cycle {last}")
+        counts += list(edges_per_cycle(boundaries, rises))
+    final = first + corrected - 1
+    vctrl = np.interp(tap0[first:final + 1], time, waves["v(xtop.vctrl)"])
+    return {
+        "check_edges": [min(counts), max(counts)],
+        "check_correction": [correction(errors[first:final + 1], vctrl)],
+        "check_first_err_ps": [errors[first] * 1e12],
+        "check_last_err_ps": [errors[final] * 1e12],
+        "check_vctrl_mv": [(vctrl[-1] - vctrl[0]) * 1e3],
+    }
+
+
+# Model
+
+def model_step(setting, params_file, point, preset):
+    """Per-cycle error of the model's step run from the same band, lock vctrl and preset, as {cycle: seconds}."""
+    listing = ROOT / "model" / "sources.f"
+    testbench = ROOT / "model" / "fairtap_model_tb.sv"
+    for path in (listing, testbench):
+        if not path.is_file():
+            raise BenchError(f"missing model file {path}")
+    binary = setting.folder / "loop_model.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-s", "fairtap_model_tb", "-o", str(binary), "-f", str(listing),
+                            str(testbench)], cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (setting.folder / "loop_model_build.log").write_text(build.stdout)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog failed on the model; see {setting.folder / 'loop_model_build.log'}")
+
+    arguments = ["+run=step", f"+band={point['band']}", f"+vctrl={point['vlock']:.6f}",
+                 f"+preset_ps={preset * 1e12:.3f}", f"+cycles={CYCLES}", f"+step_cycle={STEP_CYCLE}",
+                 f"+step_ps={STEP * 1e12:.3f}", f"+params={Path(params_file).resolve()}", f"+fref_mhz={FREQUENCY / 1e6:g}"]
+    done = subprocess.run(["vvp", "-n", str(binary), *arguments], cwd=setting.folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = setting.folder / "loop_model.log"
+    log.write_text(done.stdout)
+    if done.returncode != 0 or re.search(r"(?im)^\s*(fatal|error)\b", done.stdout):
+        raise BenchError(f"the model's step run failed; see {log}")
+
+    errors = {}
+    for line in done.stdout.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "error_ps":
+            continue
+        try:
+            cycle, value = int(fields[1]), float(fields[2])
+        except (IndexError, ValueError):
+            raise BenchError(f"unreadable line in {log}: {line.strip()!r}") from None
+        if len(fields) != 3 or cycle in errors or not np.isfinite(value):
+            raise BenchError(f"unreadable line in {log}: {line.strip()!r}")
+        errors[cycle] = value * 1e-12
+    missing = [cycle for cycle in range(1, CYCLES) if cycle not in errors]
+    if missing:
+        raise BenchError(f"the model's step run gives no error for cycles {missing[:5]}; see {log}")
+    return errors
+
+
+def comparison(transistor_errors, model_errors):
+    """Agreement and fitted loop gains of the two step responses over cycles 48 to 71."""
+    first, last = JUDGED
+    model = np.array([model_errors[cycle] for cycle in range(1, CYCLES)])
+    transistors = np.asarray(transistor_errors[1:CYCLES], dtype=float)
+    responses = []
+    for errors in (transistors, model):
+        settled = float(np.mean(errors[first - 1:last]))
+        responses.append(step_response(errors, settled, STEP_CYCLE - 1, CYCLES - 2, STEP))
+    beta_tr, beta_model = step_beta(responses[0], STEP), step_beta(responses[1], STEP)
+    if beta_tr < 1e-3:
+        raise BenchError(f"the transistor loop shows no correction after the step (beta {beta_tr:.2g})")
+    return {
+        "agree_pct": [step_agreement(responses[1], responses[0], STEP)],
+        "beta_tr": [beta_tr],
+        "beta_model": [beta_model],
+        "beta_ratio": [beta_model / beta_tr],
+    }
+
+
+# Bench
+
+def report(found):
+    for name, values in found.items():
+        for value in values:
+            print(f"{name} = {value:.4f}", flush=True)
+
+
+def write_errors(path, errors):
+    with open(path, "w") as table:
+        table.write("cycle,error_ps\n")
+        for cycle, error in enumerate(errors):
+            if cycle:
+                table.write(f"{cycle},{error * 1e12:.3f}\n")
+
+
+def controller(cosim, band):
+    library = Path(cosim) / f"fairtap_loop_b{band}.so"
+    if not library.exists():
+        raise BenchError(f"missing co-simulated controller {library}; run 'make cosim' first")
+    return library
+
+
+def run(setting, params, params_file=None, cosim=None, behavioural=()):
+    """The loop bench at the setting's corner, on the parameters that the model bench measured there.
+
+    At the typical corner the whole loop runs on transistors for 72 cycles. At the other corners
+    the settling run takes the behavioural line and divider fitted to the parameters, and a
+    ten-cycle run on transistors alone, started in lock, checks the edge count and the sign of
+    the correction. The model then runs the same step, and the bench prints the comparison.
+    Blocks named in behavioural replace their transistor cells in one 72-cycle run at any corner,
+    whose figures are behavioural.
+    """
+    period = 1 / FREQUENCY
+    cosim = cosim or ROOT / "build" / "cosim"
+    point = operating_point(params, period)
+    print(f"vlo_v = {point['vlo']:.4f}")
+    print(f"vhi_v = {point['vhi']:.4f}")
+    print(f"band = {point['band']}")
+    print(f"vlock_v = {point['vlock']:.5f}")
+    print(f"kd_ns_per_v = {point['kd'] * 1e9:.3f}", flush=True)
+    library = controller(cosim, point["band"])
+    setting.includes = [*setting.includes, ROOT / "spice" / "fairtap.spice"]
+    whole = setting.corner in WHOLE_LOOP_CORNERS or bool(behavioural)
+
+    # Settling run and step
+    edges = reference_edges(period, CYCLES, STEP_CYCLE)
+    start = point["vlock"] - PRESET / point["kd"]
+    before = cpu_minutes()
+    if behavioural:
+        print(f"settling run: {', '.join(behavioural)} behavioural, 72 cycles; its figures are behavioural")
+        loop_setting = fitted_setting(setting, params, behavioural)
+    elif whole:
+        print("settling run: every block on transistors, 72 cycles")
+        loop_setting = setting
+    else:
+        check_fit(setting, params, point)
+        print("settling run: line and clkdiv behavioural, fitted at this corner, every other block on transistors, "
+              "72 cycles")
+        loop_setting = fitted_setting(setting, params)
+    step = MAX_STEP if loop_setting is setting else FITTED_MAX_STEP
+    time, waves = run_loop(loop_setting, "loop", start, edges, edges[CYCLES] + period / 2, library, step)
+    # A behavioural line draws no supply current, so power comes from transistor runs alone
+    found, errors, _ = lock_figures(setting, time, waves, period, power=loop_setting is setting)
+    write_errors(setting.folder / "loop_errors.csv", errors)
+    if whole:
+        found.update(check_figures(setting, time, waves, period, CHECK_FIRST, CYCLES - 2, CHECK_CYCLES))
+    found["loop_cpu_min"] = [cpu_minutes() - before]
+    report(found)
+
+    # Ten cycles on transistors from lock
+    if not whole:
+        print(f"check run: every block on transistors, {CHECK_CYCLES} cycles from lock with tap 16 "
+              f"{CHECK_PRESET * 1e12:.0f} ps late")
+        before = cpu_minutes()
+        last = CHECK_FIRST + CHECK_CYCLES - 1
+        edges_check = reference_edges(period, last)
+        start_check = point["vlock"] - CHECK_PRESET / point["kd"]
+        time, waves = run_loop(setting, "loop_check", start_check, edges_check, edges_check[last + 1] + period,
+                               library)
+        checked = check_figures(setting, time, waves, period, CHECK_FIRST, last, CHECK_CYCLES)
+        checked["check_cpu_min"] = [cpu_minutes() - before]
+        report(checked)
+
+    # Model on the same step
+    print("model: step run from the same band, lock vctrl and preset")
+    if params_file is None:
+        from .characterise import write_params
+        params_file = setting.folder / "loop_params.txt"
+        write_params(params, params_file)
+    model_errors = model_step(setting, params_file, point, PRESET)
+    report(comparison(errors, model_errors))
+
+
+def main():
+    """The loop outside the sign-off tool on a parameter file, for the all-behavioural loop while designing."""
+    import argparse
+    import sys
+
+    from .ngspice import Setting
+
+    parser = argparse.ArgumentParser(description=main.__doc__)
+    parser.add_argument("--params", required=True, help="model parameter file")
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--dir", help="run folder")
+    parser.add_argument("--behavioural", default="", help="blocks to run as behavioural models, or 'all'")
+    parser.add_argument("--cosim", default=str(ROOT / "build" / "cosim"), help="folder of the built controller")
+    options = parser.parse_args()
+
+    behavioural = BLOCKS if options.behavioural == "all" else [b for b in options.behavioural.split(",") if b]
+    try:
+        setting = Setting(options.dir, options.corner)
+        if setting.own_init:
+            setting.write_netlist(BLOCKS)
+        params_file = Path(options.params).resolve()
+        run(setting, load_params(params_file), params_file=params_file, cosim=options.cosim, behavioural=behavioural)
+    except (BenchError, MeasurementError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    print(f"cpu_min = {cpu_minutes():.2f}")
+
+
+if __name__ == "__main__":
+    main()

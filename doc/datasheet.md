@@ -31,9 +31,42 @@ nearly the same in every band. The loop filter is one 7.8 pF MIM capacitor.
 
 The controller runs from clk_half, which divides the squared reference, so it keeps
 running whatever the line does. Reset raises park, which pulls vctrl to VDD (the shortest
-delay), and clears arm, both without a clock edge. In manual mode the band comes from CTRL
-and the detector is armed without parking. The band search and lock detection are not in
-this version.
+delay), and clears arm, both without a clock edge.
+
+### Calibration and lock
+
+With enable set, the controller parks the line in band 0 for eight clk_half cycles and then
+drops park and arms the detector. This is a trial. The loop pulls vctrl down from VDD and
+adds delay until tap 16 meets the next reference edge. A band that cannot reach one period
+inside the window shows vlow, and two vlow samples in a row reject it: the controller moves
+to the next band and parks again. Because every trial starts at the shortest delay, the loop
+only ever adds delay and cannot settle at two or three periods.
+
+Lock is asserted after lock_count + 1 consecutive good samples (32 by default). A good
+sample reads s4 = 0, s6 = 0, s10 = 1, s15 = 1 and s17 = 0 with vlow and vhigh both low. The
+first two bits rule out a line at two or three periods, and the last two hold tap 16 within a
+stage of the reference. When a trial reaches lock the band is accepted only if vguard is low,
+that is, vctrl sits at least the guard above Vlo. A lock inside the guard rejects the band as
+vlow would, so a locked loop keeps room for supply and temperature drift before vlow drops it.
+
+The search ends with cal_fail, park asserted and arm low, in three cases:
+
+| Case | Detected by |
+|---|---|
+| Reference slower than band 3 covers | band 3 rejected |
+| Reference faster than band 0 reaches at Vhi | vhigh on all 64 samples from the 33rd to the 96th cycle of a band 0 trial |
+| No lock | 128 clk_half cycles in one trial |
+
+Once locked, unlock_count + 1 consecutive bad samples (4 by default), or one vlow or vhigh
+sample, drop lock and set lol_sticky. With auto_relock set the search restarts from band 0.
+Without it the loop stays armed in its band (the hold state) and lock returns by the same
+rule. A reference that stops leaves the detector pulling vctrl down and stops clk_half. When
+the reference returns the controller sees vlow and drops lock. While the reference is absent
+the lock output holds its last value, so the SoC must check it with its own clock.
+
+In manual mode the band comes from CTRL and the detector is armed at once without parking.
+Lock detection still runs, but there is no search and no cal_fail. The transistor loop bench
+uses this mode to start near lock.
 
 ## Pins
 
@@ -46,17 +79,21 @@ this version.
 | arm | in | Enables the detector, from the controller |
 | clk_half | out | Reference divided by two, the controller's clock |
 | vlow, vhigh | out | vctrl below Vlo, above Vhi |
+| vguard | out | vctrl below the band search's guard, Vlo plus about 50 mV |
 | s4, s6, s10, s15, s17 | out | Taps 4, 6, 10, 15 and 17 sampled at tap 0 |
 | VDD, VSS | supply | 1.8 V ± 5% |
 
 ## Registers
 
-The register port (addr[1:0], wdata[7:0], we, rdata[7:0]) is synchronous to clk_half.
+The register port (addr[1:0], wdata[7:0], we, rdata[7:0]) is synchronous to clk_half. Writes
+during reset and at the first two clk_half edges after its release are ignored. lol_sticky is
+cleared by a CTRL write with restart or by clearing enable, and cal_fail is left only the
+same two ways.
 
 | Address | Name | Bits |
 |---|---|---|
 | 0 | CTRL | 0 enable, 1 auto_relock, 2 manual, 4:3 manual_band, 5 restart (self-clearing) |
-| 1 | STATUS | 0 lock, 1 lol_sticky, 2 cal_fail, 4:3 band, 7:5 state (0 idle, 1 park, 2 trial, 3 manual) |
+| 1 | STATUS | 0 lock, 1 lol_sticky, 2 cal_fail, 4:3 band, 7:5 state (0 idle, 1 park, 2 trial, 3 manual, 4 locked, 5 hold, 6 fail) |
 | 2 | LOCKCFG | 4:0 lock_count (reset 31), 7:5 unlock_count (reset 3) |
 | 3 | ID | 0xD1 |
 
