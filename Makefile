@@ -9,7 +9,7 @@ BANDS := 0 1 2 3
 # CTRL for the loop bench: enable, manual, band in bits 4:3
 loop_ctrl = $(shell echo $$(( 0x05 | ($(1) << 3) )))
 
-.PHONY: all cosim test own-tests signoff pending loop loop-behavioural line spe model logic tuning plots clean lag spur
+.PHONY: all cosim test own-tests signoff pending loop loop-whole loop-behavioural line spe model logic tuning plots clean lag spur
 
 all: cosim
 
@@ -29,6 +29,10 @@ $(COSIM)/fairtap_ctrl_manual.so: rtl/fairtap_ctrl.sv bench/cosim/fairtap_ctrl_co
 # Main job: the closed loop at one corner, split at slow and fast, and the model on the same step
 loop: cosim
 	$(PYTHON) bench/model.py --bench loop --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)
+
+# The whole 72-cycle transistor loop at any corner, without the split (25 to 50 CPU minutes)
+loop-whole: cosim
+	$(PYTHON) bench/model.py --bench loop --whole --corner $(CORNER) --dir $(BUILD)/loop-whole/$(CORNER)
 
 # The same loop with every analog block behavioural, the line on the model's typical test parameters
 loop-behavioural: cosim

@@ -109,6 +109,8 @@ def main():
     parser.add_argument("--bench", choices=["model", "loop"], default="model")
     parser.add_argument("--corner", default="typical", help="corner outside signoff")
     parser.add_argument("--dir", help="run folder outside signoff")
+    parser.add_argument("--whole", action="store_true",
+                        help="the whole 72-cycle transistor loop at any corner, in place of the split")
     options = parser.parse_args()
 
     if "SIGNOFF_DIR" in os.environ:
@@ -121,7 +123,7 @@ def main():
     params = model_bench(setting)
     if options.bench == "loop":
         from fairtap_bench import closedloop
-        closedloop.run(setting, closedloop.load_params(params), params_file=params)
+        closedloop.run(setting, closedloop.load_params(params), params_file=params, whole=options.whole)
     print(f"cpu_min = {cpu_minutes():.2f}")
 
 

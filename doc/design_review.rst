@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each
 finding below was shown with a concrete failing case and the plan was changed.
 A second set of cases came from a later reading of the plan and the specification
-(S1 to S5). "Covered by" names the test or run that shows the finding fixed, or the
+(S1 to S5), and a third from the review of the first closed loop on transistors (L1 to
+L6). "Covered by" names the test or run that shows the finding fixed, or the
 part that will carry it where that part is not built yet (listed in
 ``signoff/pending``).
 
@@ -25,8 +26,9 @@ part that will carry it where that part is not built yet (listed in
      - Pump current mirrored from the line's starve current (istarve) with a
        band-scaled ratio, so beta moves as 1/Vov. Window Vthn + 0.25 V to
        Vthn + 0.55 V, made inside vwin.
-     - ``spe`` bench at all three corners (lock voltage and gain at 110, 125 and
-       140 MHz); the ``loop_bandwidth`` row once the model exists.
+     - ``loop_bandwidth`` row (``model`` bench, every band, both window ends, 110,
+       125 and 140 MHz, every corner). It missed at Vhi at typical and slow with
+       the 7.8 pF filter, which is now about 5 pF.
    * - R2
      - Manual mode, tap 16 preset 200 ps late: arming on tap 16 pairs it with the
        wrong reference edge and the loop runs towards two periods.
@@ -34,14 +36,17 @@ part that will carry it where that part is not built yet (listed in
      - An arming flip-flop clocked by tap 8 releases both detector flip-flops
        together.
      - ``loop`` bench, which starts with tap 16 late by about 100 ps in manual mode
-       and prints ``preset_err_ps``; model starts at two and three periods later.
+       and prints ``preset_err_ps``; the ``model`` bench's assertion run, which
+       starts the model at two and three periods (row model_assertions).
    * - R3
      - Manual arm between two and three periods settles at 3T, where s6, s10, s15
        and s17 read as at true lock.
      - serious
-     - Tap 4 is sampled too, and lock needs s4 = 0.
-     - Lock detection is not built yet; a logic-bench case with the model held at
-       3T will cover it.
+     - Tap 4 is sampled too, and lock needs s4 = 0 (the middle taps are now 5 and
+       11, see S5).
+     - Logic-bench case ``three_periods_manual`` (row logic_bench_failures), the
+       model's false-lock assertions (row model_assertions), and the planted fault
+       ``lock_pattern_without_s4``, which the logic bench catches.
    * - R4
      - The detector put about 4.4 fF on tap 16 only, lengthening stage 16 by about
        73 ps and the phase 3 to phase 0 spacing by about 69 ps.
@@ -56,12 +61,10 @@ part that will carry it where that part is not built yet (listed in
      - serious
      - clk_half divides the squared reference, and reset raises park and clears
        arm asynchronously.
-     - ``tests/logic`` reset test (park high and arm low during reset with no
-       clock edge), run as the sign-off bench ``logic`` for the row
-       logic_reset_unknowns, and ``bench/reset_park.sp`` (clk_half keeps running
-       from the reference with vctrl at 0 V, park rises without a clock edge),
-       whose goals ``signoff run`` leaves unmeasured (listed as the tool's) and
-       ``tests/reset_bench.py`` holds.
+     - ``tests/logic`` reset test (row logic_reset_unknowns); the ``reset`` bench
+       (rows reset_park_delay, reset_edges_before_park, reset_clk_half_running,
+       reset_dead_line and reset_park_vctrl); logic-bench cases
+       ``reference_dropout``, ``reference_10_mhz`` and ``power_up_0v``.
    * - R6
      - Step at cycle 48 with lock judged over cycles 64 to 71: at beta 0.077 the step
        leaves 25.6 ps at cycle 65.
@@ -91,7 +94,7 @@ part that will carry it where that part is not built yet (listed in
      - Beta bounds were a union: 0.07 at 110 MHz is 1.27 MHz.
      - minor
      - Beta between 0.082 and 0.302.
-     - ``loop_bandwidth`` row (model, not built yet).
+     - ``loop_bandwidth`` row (``model`` bench).
    * - R10
      - The duty budget left out phase 2's wrap through the next reference edge.
      - minor
@@ -109,7 +112,8 @@ part that will carry it where that part is not built yet (listed in
      - minor
      - Lock only while vlow and vhigh are low; vhigh persisting in band 0 sets
        cal_fail.
-     - Logic-bench case at 150 MHz (not built yet).
+     - Logic-bench case ``reference_above_band_0``, 1.15 times band 0's reach at
+       Vhi (cal_fail, never lock).
    * - S1
      - Start in lock with beta = 0.16 and step the reference by 100 ps: from the
        second compared cycle only the loop's own correction remains, so a model with
@@ -119,7 +123,8 @@ part that will carry it where that part is not built yet (listed in
      - Held for the plan. The loop bench prints the transistor loop's ``beta``,
        fitted to the decay of the preset error; the model must be compared with it
        within 20% as well as on the step.
-     - ``loop`` bench ``beta`` now; the comparison comes with the model (listed).
+     - Row loop_beta_ratio (model over transistors, 0.8 to 1.2, each fitted to the
+       response to the 100 ps step), beside model_agreement.
    * - S2
      - The band search keeps the first band where vlow stays low, and the same vlow
        drops lock. A loop locked 3 mV above Vlo loses lock when the supply falls
@@ -127,7 +132,11 @@ part that will carry it where that part is not built yet (listed in
      - serious
      - Held for the plan. The search must use thresholds inside Vlo and Vhi with a
        guard for drift after lock, and the band overlap must cover the guard.
-     - The band search (not built yet, listed with this rule).
+     - vwin's third comparator (vguard, Vlo plus 45 to 56 mV, 2.3 times the
+       worst drift measured for a 5% supply step and 50 C); the controller rejects
+       a band that locks with vguard high; rows band_guard_overlap and
+       band_search_slowest_delay (``line`` bench); the planted fault
+       ``vwin_guard_resistors_swapped`` (row cold_start).
    * - S3
      - The static phase error bench swept an offset at the detector inputs, so
        mismatch of pfdbuf0 and pfdbuf16 (about 8 ps for 30 mV at the taps' slope)
@@ -135,9 +144,12 @@ part that will carry it where that part is not built yet (listed in
      - serious
      - Held for the plan. The ``spe`` bench runs the real line, so the detector sees
        tap 0 and tap 16 through both pfdbuf buffers with starved edges, and the
-       offset is measured at the taps. Its mismatch run shows the minimum buffers
-       too small (67 ps of skew in one sample), so the row stays open.
-     - ``spe`` bench, 12 samples at each corner (listed as not met).
+       offset is measured at the taps. The minimum buffers gave about 28 ps rms of
+       skew, so both tap buffers now have four times wider first inverters at
+       l = 0.3 (2.2 ps rms each). The bench now runs the detector path alone, tap 0
+       and tap 16 from real starved stages through their own buffers.
+     - ``spe`` bench, 12 samples at each corner. Still over 15 ps after three
+       recorded attempts (listed with the best figure).
    * - S4
      - A 4 fF routing load on one tap moves its stage by tens of picoseconds, but
        the quad and loop benches would still run the schematic line.
@@ -153,8 +165,65 @@ part that will carry it where that part is not built yet (listed in
      - Held, and the first-cut line showed it: rising delay 30% longer than
        falling. The PMOS starve devices were trimmed so that rise and fall agree
        within 1% in band 0 and 7% in bands 1 to 3. The remaining 7% is still too
-       much for 40% reference duty, so a transistor check of the five tapsamp
-       outputs on the real line at 40% and 60% duty, and separate rising and
-       falling delays in the model, come with lock detection.
-     - ``tapsamp`` bench (pattern at 40% and 60% duty from ideal taps); the rest is
-       listed with lock detection and the model.
+       much for 40% reference duty: on the real line tap 10 fell only 16 ps after
+       tap 0 at the slow corner. tapsamp now reads taps 5 and 11 in place of 6 and
+       10, and the model keeps rising and falling delays per band.
+     - Rows lock_pattern and lock_pattern_margin (``lockpat`` bench: the real line
+       at its 125 MHz lock point, 40% and 60% duty, every corner, at least 150 ps);
+       row tapsamp_pattern (``tapsamp`` bench from ideal taps), which the planted
+       fault ``tapsamp_s17_from_tap15`` fails.
+   * - L1
+     - ``make loop`` on a fresh clone: the run folder went to ngspice as a relative
+       path, so ngspice looked for ``build/loop/typical/loop_window.sp`` inside
+       ``build/loop/typical``.
+     - serious
+     - Run folders are made absolute before any deck is written.
+     - ``tests/test_bench_setting.py`` runs a deck from a relative folder (it fails
+       on the old code).
+   * - L2
+     - The detector's starved reset inverters hung on the line's vbp and kicked it
+       every cycle.
+     - minor
+     - The reset delay has its own bias branch inside pfd, a copy of the vbias
+       replica.
+     - ``lag`` bench figure ``armed_idle_ps``: the line's delay with the detector
+       armed against idle differs by 0.002 to 0.006 ps (run with ``make lag``, not
+       in the sign-off run, figures in the datasheet).
+   * - L3
+     - After a 100 ps reference step vctrl fell 0.52 mV in the step cycle, a
+       13.8 ps correction, yet tap 16's error read +8.3, +11.1, +10.2 and
+       +7.6 ps: the line followed vctrl about a period late.
+     - serious
+     - Not removed. vbp settles in C·Vov/(2I), 2.6 ns with the committed line,
+       and the pump pulse comes 0.25 to 0.6 ns after tap 0 launches, so the first
+       edge sees 84 to 86% of a vctrl step at typical and slow. A faster mirror
+       does not fit the 0.1 mW of vbias. The model carries the lag as a measured
+       time constant, and its stages read the control as the edge reaches them.
+     - Rows model_agreement and loop_beta_ratio (model against transistors on the
+       step, cycle by cycle); ``lag`` bench (``make lag``).
+   * - L4
+     - At lock tap 16's error alternated between -1.9 and -1.2 ps on even and odd
+       cycles, a spur at half the reference.
+     - minor
+     - clkdiv's TSPC clock gates loaded ref_sq differently on alternate edges. Two
+       inverters inside clkdiv now drive its clock.
+     - ``spur`` bench: even-odd difference below 11 fs on tap 0 and tap 16 at every
+       corner (``make spur``, figures in the datasheet).
+   * - L5
+     - The reset bench's bounds stood as goals, which ``signoff run`` never
+       measured, with a stand-in test.
+     - minor
+     - The bounds are rows of the project's own, which makes the run include the
+       bench. The stand-in test is removed.
+     - Rows reset_park_delay, reset_edges_before_park, reset_clk_half_running,
+       reset_dead_line and reset_park_vctrl.
+   * - L6
+     - CI took 61 and 89 minutes on eight cores (294 and 425 CPU minutes), half of
+       it in the spe bench, and the loop bench characterised the line for 14 CPU
+       minutes before it started.
+     - serious
+     - The spe bench runs the detector path alone (1.4 to 3.5 CPU minutes a run
+       against 4 to 11), the loop takes its lock point from the model's
+       characterisation, and slow and fast use the specification's split. The lag
+       and spur benches stay out of the sign-off run.
+     - The CPU time of each bench from the CI run, in the datasheet.

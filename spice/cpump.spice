@@ -77,11 +77,10 @@ xald2 vpu amid VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 as=0.87 ad=0.87 ps=6.
 xcc vpu vrep sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * loop filter
-* About 5 pF, for 5.3 pF on vctrl with the line's gates. At 7.8 pF the model bench read beta
-* down to 0.055 at the top of the window (slow, band 0), under the 0.082 that 1.5 MHz needs at
-* 110 MHz, while the largest beta (fast, band 0, Vlo) was 0.19, so the whole spread fits only
-* about 1.54 times higher.
-xcf vctrl VSS sky130_fd_pr__cap_mim_m3_1 w=49.4 l=49.4
+* About 4.8 pF, for 5.1 pF on vctrl with the line's gates. With 7.8 pF the model bench read beta
+* down to 0.055 at Vhi (slow, band 0), under the 0.082 that 1.5 MHz needs at 110 MHz. The largest
+* beta sits at Vlo at the fast corner, so this value goes with vwin's Vlo at Vthn + 0.32 V.
+xcf vctrl VSS sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
 
 * park
 * w=4 for the pull from 0 V to near VDD within about 100 ns (w=2 took 120 ns to 95% at tt).

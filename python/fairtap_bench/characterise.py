@@ -1,6 +1,7 @@
 """Every parameter of the model's file, measured on the blocks at one corner."""
 
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -26,7 +27,7 @@ SETTLE = 20e-9
 # Line levels and the written grid
 LINE_LEVELS = 5
 LEVEL_MARGIN_V = 0.05
-STOP_PROBES_V = (0.0, 0.025, 0.05)
+STOP_PROBES_V = (0.0, 0.05, 0.1)
 STOP_WAIT = 90e-9
 GRID_POINTS = 20
 LAG_STEP_V = 0.02
@@ -248,7 +249,7 @@ def lag(measured):
 # Pump
 
 def pump_levels(window_volts):
-    # The grid never starts below the lowest stop probe, 50 mV under Vlo
+    # The grid never starts below the lowest stop probe, 100 mV under Vlo
     return np.linspace(window_volts["vlo"] - 0.1, window_volts["vhi"] + 0.1, PUMP_LEVELS)
 
 
@@ -426,14 +427,23 @@ def park_run(setting):
 # Whole characterisation
 
 def lock_point(fits, window_volts, period):
-    """Band and vctrl of lock, as the band search finds them: the first band that reaches the period above Vguard."""
-    for band in BANDS:
-        if fitted_delay(fits[band], window_volts["vguard"]) >= period:
-            vctrl = fitted_voltage(fits[band], period)
-            if vctrl > window_volts["vhi"]:
-                raise MeasurementError(f"band {band} locks {period * 1e9:.3f} ns above Vhi")
-            return band, vctrl
-    raise MeasurementError(f"no band reaches {period * 1e9:.3f} ns above Vguard")
+    """Band and vctrl of lock, as the band search finds them: the first band that reaches the period above Vguard.
+
+    The detector is measured at this point only. Where no band locks between Vguard and Vhi
+    we fall back to the first band that locks inside Vlo to Vhi, because a wrong guard is for
+    the model's band search to show, not a reason to stop measuring the blocks.
+    """
+    for floor in ("vguard", "vlo"):
+        for band in BANDS:
+            if fitted_delay(fits[band], window_volts[floor]) >= period:
+                vctrl = fitted_voltage(fits[band], period)
+                if vctrl <= window_volts["vhi"]:
+                    if floor != "vguard":
+                        print(f"no band locks {period * 1e9:.3f} ns between Vguard and Vhi; the detector is "
+                              f"measured in band {band} at {vctrl:.4f} V", file=sys.stderr)
+                    return band, vctrl
+                break
+    raise MeasurementError(f"no band locks {period * 1e9:.3f} ns inside the window")
 
 
 def characterise(setting):

@@ -447,7 +447,7 @@ def controller(cosim, band):
     return library
 
 
-def run(setting, params, params_file=None, cosim=None, behavioural=()):
+def run(setting, params, params_file=None, cosim=None, behavioural=(), whole=False):
     """The loop bench at the setting's corner, on the parameters that the model bench measured there.
 
     At the typical corner the whole loop runs on transistors for 72 cycles. At the other corners
@@ -455,7 +455,7 @@ def run(setting, params, params_file=None, cosim=None, behavioural=()):
     ten-cycle run on transistors alone, started in lock, checks the edge count and the sign of
     the correction. The model then runs the same step, and the bench prints the comparison.
     Blocks named in behavioural replace their transistor cells in one 72-cycle run at any corner,
-    whose figures are behavioural.
+    whose figures are behavioural, and whole asks for the whole transistor loop at any corner.
     """
     period = 1 / FREQUENCY
     cosim = cosim or ROOT / "build" / "cosim"
@@ -467,7 +467,7 @@ def run(setting, params, params_file=None, cosim=None, behavioural=()):
     print(f"kd_ns_per_v = {point['kd'] * 1e9:.3f}", flush=True)
     library = controller(cosim, point["band"])
     setting.includes = [*setting.includes, ROOT / "spice" / "fairtap.spice"]
-    whole = setting.corner in WHOLE_LOOP_CORNERS or bool(behavioural)
+    whole = whole or setting.corner in WHOLE_LOOP_CORNERS or bool(behavioural)
 
     # Settling run and step
     edges = reference_edges(period, CYCLES, STEP_CYCLE)

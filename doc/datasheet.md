@@ -15,8 +15,9 @@ comes from an extracted layout or from the model, which are not built yet.
 
 ## Operation
 
-The line's delay falls as vctrl rises. vwin makes its own window, Vlo = Vthn + 0.25 V and
-Vhi = Vthn + 0.55 V, from a diode-connected copy of the starve device, so the window follows
+The line's delay falls as vctrl rises. vwin makes its own window, Vlo = Vthn + 0.32 V and
+Vhi = Vthn + 0.55 V (about 0.92 and 1.15 V at the typical corner), from a diode-connected
+device of the starve device's type, so the window follows
 the NMOS threshold over process and temperature. Two band bits switch one and two units of
 MIM capacitance onto the first inverter of every stage. Band 0 is the fastest.
 
@@ -27,7 +28,7 @@ flip-flop clocked by tap 8 releases both detector flip-flops together, which pai
 edges correctly for any line delay below two periods. The pump's down current is a copy of
 the line's starve current (istarve) scaled by band, and a replica amplifier makes the up
 current equal at the present vctrl. This keeps the per-cycle loop gain beta = Kd·Icp/Cf
-nearly the same in every band. The loop filter is one 7.8 pF MIM capacitor.
+nearly the same in every band. The loop filter is one 4.8 pF MIM capacitor (5.1 pF on vctrl with the line's gates).
 
 The controller runs from clk_half, which divides the squared reference, so it keeps
 running whatever the line does. Reset raises park, which pulls vctrl to VDD (the shortest
@@ -43,9 +44,9 @@ to the next band and parks again. Because every trial starts at the shortest del
 only ever adds delay and cannot settle at two or three periods.
 
 Lock is asserted after lock_count + 1 consecutive good samples (32 by default). A good
-sample reads s4 = 0, s6 = 0, s10 = 1, s15 = 1 and s17 = 0 with vlow and vhigh both low. The
-first two bits rule out a line at two or three periods, and the last two hold tap 16 within a
-stage of the reference. When a trial reaches lock the band is accepted only if vguard is low,
+sample reads s4 = 0, s5 = 0, s11 = 1, s15 = 1 and s17 = 0 with vlow and vhigh both low. The
+samples of taps 4, 5 and 11 rule out a line at two or three periods for a reference duty of 40
+to 60%, and those of taps 15 and 17 hold tap 16 within a stage of the reference. When a trial reaches lock the band is accepted only if vguard is low,
 that is, vctrl sits at least the guard above Vlo. A lock inside the guard rejects the band as
 vlow would, so a locked loop keeps room for supply and temperature drift before vlow drops it.
 
@@ -80,7 +81,7 @@ uses this mode to start near lock.
 | clk_half | out | Reference divided by two, the controller's clock |
 | vlow, vhigh | out | vctrl below Vlo, above Vhi |
 | vguard | out | vctrl below the band search's guard, Vlo plus about 50 mV |
-| s4, s6, s10, s15, s17 | out | Taps 4, 6, 10, 15 and 17 sampled at tap 0 |
+| s4, s5, s11, s15, s17 | out | Taps 4, 5, 11, 15 and 17 sampled at tap 0 |
 | VDD, VSS | supply | 1.8 V ± 5% |
 
 ## Registers

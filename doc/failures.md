@@ -30,6 +30,23 @@ NMOS was widened from 1 to 1.25 um (5.65 ns), which moved the typical 125 MHz lo
 **vwin over its power budget at the fast corner** (113 uW) with 0.22 V of Vlo overdrive. Tail
 and load lengths were doubled and the reference resistors resized.
 
+**Minimum tap buffers gave 20 ps rms of skew each.** A tap edge of under 4 V/ns turns the
+threshold mismatch of a minimum first inverter into skew, and tap 0 against tap 16 showed
+about 28 ps rms. The first inverters of both tap buffers are now four times wider at l = 0.3
+(2.2 ps rms in 40 mismatch samples), and the second inverter of every stage has starve
+devices 3.5 times the first one's, so the larger load keeps the stage delay and tap slope.
+
+**Lock pattern on taps 6 and 10 had almost no margin.** At 40% reference duty the fall of tap
+10 came 54 ps (typical) and 16 ps (slow) after tap 0, because falls run up to 45 ps a stage
+faster than rises and tapbuf0 carries five clock inputs. tapsamp now reads taps 5 and 11, which
+gives at least 187 ps at every corner and still catches a line at two or three periods.
+
+**Bias lag of the line.** The first edge launched after a vctrl step shows only 84 to 86% of
+the delay change at typical and slow, because vbp settles in C·Vov/(2I) with about 0.45 pF of
+starve gates on the diode of vbias. A faster mirror does not fit the 0.1 mW budget of vbias
+without moving vbp across the window and with it the rise and fall match. Not fixed. The model
+carries the lag as a measured time constant (0.7 to 0.9 ns).
+
 ## Combiner and spine
 
 **Duty cycle of 43.4%.** The first latch was a ratioed cross-coupled pair with the stacks on q
@@ -79,6 +96,27 @@ one sample the minimum-size pfdbuf buffers on taps 0 and 16 alone differed by 67
 their first inverters switch on starved edges of about 300 ps. Not fixed yet; the buffers need larger devices, which load every
 tap.
 
+**Pump charge not monotonic in the static phase error bench.** With a 50 ps maximum step and
+ngspice's default charge tolerance the net charge scattered by about 0.5 fC between offsets,
+which explains many of the earlier samples with no zero in the sweep. The bench now sets
+chgtol = 1e-17, which agrees within 0.3 ps with a run at 5 ps steps.
+
+**Drive chain moved the nominal zero.** Widening the detector's drive chains uniformly moved the
+zero of the pump charge from 3 to 11 ps, because the last PMOS to NMOS ratio sets the balance
+of up and down charge. The last PMOS is 1.5 um against a 2 um NMOS.
+
+**Static phase error under mismatch still over its limit.** After three attempts (committed
+detector, 80.6 ps; larger buffers, flip-flops, drives and pump sources, 35.6 ps at typical;
+pump sources back to their old size and a larger replica amplifier, 21.4, 38.0 and 18.5 ps at
+typical, slow and fast) a random part of about 16 ps rms remains. The pump's output and replica
+currents match within 0.5% and the flip-flop timing of the worst sample is within 3 ps of
+nominal, so charge injection at the pump switches is the remaining suspect. Not fixed.
+
+**Bandwidth under 1.5 MHz at the top of the window.** The model bench read beta down to 0.055
+at Vhi (slow, band 0), while the largest beta, 0.19, sits at Vlo at the fast corner. The loop
+filter was cut from 7.8 to about 5 pF, which raises every beta by 1.54 and puts the whole spread
+inside 0.082 to 0.302 with about 5% to spare at each end.
+
 ## Reference path and samplers
 
 **Dynamic node leak with the reference stopped low.** At the slow corner and 125 C, clkdiv's
@@ -90,6 +128,11 @@ holds each output node, at the cost of clock-to-output time (clkdiv 182 to 277 p
 mid-supply. With the keeper, the divider runs cleanly from the first edge after the supply is
 up at all three corners. A runt during the ramp is still seen at the fast corner, so the
 controller must be held in reset until the supply is up.
+
+**Spur at half the reference.** clkdiv's TSPC clock gates loaded ref_sq differently on
+alternate edges, which put 0.32 to 0.38 ps of even-odd pattern on tap 0 and about 0.7 ps of
+alternation on tap 16's error at lock. Two inverters inside clkdiv now drive its clock, so
+ref_sq sees the same load on every edge (below 11 fs at every corner).
 
 **refbuf edges too slow.** The first sizing gave 75 and 65 ps edges, so both inverters were
 doubled.
@@ -122,10 +165,8 @@ gain came out as 289 ns/V, the preset was wrong, and the loop was still settling
 cycles (16.3 ps against 15). The refine now pairs edges by time and starts the reference high.
 
 **Goals on the reset bench were never measured.** `signoff run` runs only the benches that a row
-of the specification uses, so the reset bench's goals found no figures and failed the run. The
-goals stay in the sign-off configuration and stand open on the pending list with a reason marked
-as the tool's; `tests/reset_bench.py` runs the bench with `signoff sim` and holds the same bounds
-meanwhile.
+uses, so the reset bench's goals found no figures. They are now rows of the project's own in the
+sign-off configuration, which makes the run include the bench.
 
 **Logic bench dropped with those goals.** The same edit removed the `logic` bench, which runs
 the controller's Icarus reset test, so the row logic_reset_unknowns found no bench and failed
@@ -135,3 +176,37 @@ the next CI run. The bench is back in the sign-off configuration.
 vctrl to VDD, which destroys the preset. The loop bench starts the controller from preset
 register contents in the co-simulation wrapper (manual mode, its band, park and arm low), and
 the reset itself is covered by the reset bench.
+
+**`make loop` failed on a fresh clone.** ngspice was handed a relative run folder and looked for
+the deck relative to the folder a second time. Run folders are now made absolute, and a test
+runs a deck from a relative folder.
+
+**Behavioural line snapped to the time step.** A sharp input threshold switched each fitted
+inverter on the next 10 ps step, +30 ps on rises and -44 ps on falls against the table. Each
+inverter now switches on the previous one's ramp through a soft threshold, and the line matches
+its tables within 1 ps. ngspice's B-source pwl also extrapolates outside its table, so the
+control is held inside the grid as in the model.
+
+**Step response fitted as a first-order decay.** A DLL follows a reference step from the next
+edge, so only the pump's one-cycle correction is left and then decays. The fit takes
+beta·step·(1 - beta)^k, so a dead pump reads zero.
+
+**Model line delayed every correction by a cycle.** Holding each edge's delay from its launch
+made the model's response second order (0.22 a cycle against 0.17). Each model stage now reads
+the control as the edge reaches it.
+
+**Characterisation tripped on its own decks.** A reduced top level left unused outputs floating
+(singular operating point), band 3 swallowed a half-period pulse near Vlo, and a delay guess was
+too short at the slow corner. Unused pins are tied, timed pulses are a whole period wide with
+half-period probes only for the stop voltage, and a short window fails loudly.
+
+**Pump read up to a fifth high.** Bench pulses of 0.3 and 1 ns on the pump's switches gave a
+larger current than the detector's own 0.22 to 0.33 ns pulses draw. The characterisation now
+uses 0.2 and 0.4 ns pulses.
+
+**Line bench read the wrong vector.** A loop index named like a node made ngspice read the node
+after each transient, which wrote the guard delays into the Vlo slots. The index is renamed.
+
+**Cold start stopped the bench instead of failing the row.** A start that ended in cal_fail
+stopped the model run, so no figure reached the row. The run now reports the whole bound of
+4096 reference cycles as its time and prints coldstart_locked = 0.
