@@ -98,9 +98,10 @@ def model_bench(setting):
     print(f"coldstart_us = {max(start['coldstart_us'][0] for start in starts):.4f}")
     print(f"coldstart_locked = {min(start['coldstart_locked'][0] for start in starts):.0f}")
 
-    checks = run_model(program, params, "assertions", ["assert_failures", "assert_checks"])
+    checks = run_model(program, params, "assertions", ["assert_failures", "assert_checks", "assert_unreachable"])
     print(f"assert_failures = {checks['assert_failures'][0]:.0f}")
-    print(f"assert_checks = {checks['assert_checks'][0]:.0f}", flush=True)
+    print(f"assert_checks = {checks['assert_checks'][0]:.0f}")
+    print(f"assert_unreachable = {checks['assert_unreachable'][0]:.0f}", flush=True)
     return params
 
 

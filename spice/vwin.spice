@@ -10,13 +10,14 @@
 * slow corner's smallest beta and stays where it was.
 * xhigh_po at w=0.35: l=9.4 is about 69 kohm and l=4.3 about 32 kohm
 xrtop VDD vhi_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=9.4
-* The band search accepts a band only above vgd_ref, about 50 mV over Vlo, so a lock point
+* The band search accepts a band only above vgd_ref, about 40 mV over Vlo, so a lock point
 * keeps room for supply and temperature drift before vlow drops lock.
 * A 5% supply rise with 50 C of heating after lock moved a lock point down by up to 19 mV against Vlo
 * (typical, band 0, -23 C and 1.71 V to 27 C and 1.80 V; 17 mV in band 3), 16 mV at slow and 13 mV at
-* fast. The guard is 45 to 56 mV over corners and supply, so it covers that twice.
-xrstep vhi_ref vgd_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.45
-xrguard vgd_ref vlo_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.75
+* fast. The guard is 36 to 45 mV at the three corners, so it covers that about twice. A 50 mV guard
+* left band 1 only 8.6% of band 0's range to take over at the slow corner.
+xrstep vhi_ref vgd_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2.6
+xrguard vgd_ref vlo_ref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=0.6
 * minimum width keeps the reference current low
 xdref vlo_ref vlo_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 

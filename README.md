@@ -16,8 +16,8 @@ stage's timing error dies at the next reference edge.
                  │                   │ up/dn
                  │                cpump (replica amplifier, Icp from istarve by band, Cf, park)
                  │                   └──vctrl──► vbias ──vbp, istarve──► line, cpump
-                 │                      vctrl ──► vwin ──vlow/vhigh──┐
- ref_sq ─► clkdiv ─clk_half─► controller (registers, manual mode) ◄── tapsamp (taps 4,6,10,15,17 at tap 0)
+                 │                      vctrl ──► vwin ──vlow/vguard/vhigh──┐
+ ref_sq ─► clkdiv ─clk_half─► controller (band search, lock, registers) ◄── tapsamp (taps 4,5,11,15,17 at tap 0)
                                   └── band[1:0], park, arm ──► line, cpump, pfd
 ```
 
@@ -63,23 +63,17 @@ ngspice 45, Verilator, Icarus Verilog and `signoff` on the path:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the co-simulated controller and runs the closed loop on transistors at the typical corner, printing the lock figures (about 25 CPU minutes). |
+| `make loop` | Builds the co-simulated controller, characterises every block at the typical corner, fits the model, and runs the closed loop on transistors with the model on the same reference step (about 35 CPU minutes). |
 | `make test` | Runs the project's own tests, then `signoff run signoff/fairtap.toml` whole, then prints the open items in `signoff/pending`. This is what CI runs. |
 
-`make loop CORNER=slow` runs another corner, and `make line` or `make spe` run one sign-off
-bench at one corner while designing. `make loop-behavioural` runs the same loop with every
-analog block replaced by a behavioural model from `spice/behavioural/`; its figures are
-behavioural, never a row's. `make plots` redraws the plots in `doc/plots/` (it needs
-matplotlib) from the tuning sweep and the loop run of `make loop`.
-
-The CI run took 61 minutes on eight cores (294 CPU minutes), most of it in the 39 static phase
-error runs (4.0 to 7.3 CPU minutes each for the 27 that reached a value) and the three loop
-runs of 24.4, 30.0 and 32.8 CPU minutes (typical, slow, fast). The CI run on the next commit,
-e1f1015, with the same circuits and benches and the same figures, took 89 minutes (425 CPU
-minutes): its loop runs started after the spe runs and read 37.3, 43.0 and 48.1 CPU minutes, and
-its spe runs 7.0 to 10.9, so CPU time moves by half with the load on the machine. The loop passes the 30 minutes
-after which the specification splits the closed-loop run, and that split is planned with the
-model.
+`make loop CORNER=slow` runs the specification's split at another corner (the settling run with
+the line and divider fitted to that corner's characterisation, and ten cycles on transistors
+started in lock), and `make loop-whole CORNER=slow` the whole 72-cycle transistor loop there.
+`make model`, `make line`, `make spe`, `make lag` and `make spur` run one bench at one corner
+while designing, and `make logic` the controller's tests and the logic bench in Icarus.
+`make loop-behavioural` runs the loop with every analog block behavioural; its figures are
+behavioural, never a row's. `make plots` redraws the tuning curves in `doc/plots/` (it needs
+matplotlib).
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine. It
 judges every bench against the locked limits in `signoff/fairtap.limits.toml`. Only a
@@ -91,10 +85,11 @@ list of open items in `signoff/pending`, which CI prints.
 | Folder | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit per analog block, and the top level `fairtap.spice` that the benches include |
-| `spice/behavioural/` | Behavioural stand-ins with the same ports, for `make loop-behavioural` |
+| `spice/behavioural/` | Behavioural stand-ins with the same ports; the line and divider take a corner's fitted tables for the split loop |
 | `rtl/` | The controller in SystemVerilog |
-| `bench/` | ngspice decks and command benches (`loop.py`, `spe.py`), and the co-simulation wrapper |
-| `python/` | Waveform measurements (`fairtap_meas`) and the ngspice runner of the command benches |
-| `tests/` | pytest tests of the measurements, and the controller's reset test in Icarus |
+| `model/` | The real-number SystemVerilog model of line, detector, pump and combiner, and its testbench |
+| `bench/` | ngspice decks, command benches (`model.py` for the model and loop benches, `spe.py`, `lag.py`, `spur.py`), the logic bench and the co-simulation wrapper |
+| `python/` | Waveform measurements (`fairtap_meas`), the characterisation and the closed-loop runner (`fairtap_bench`) |
+| `tests/` | pytest tests of the measurements, the controller's Icarus tests, test inputs (`cases/`) and planted faults (`faults/`) |
 | `signoff/` | Sign-off configuration, locked limits and open items |
 | `doc/` | Datasheet, design review table and the log of design failures |

@@ -155,6 +155,45 @@ The combiner and spine bench, driven by ideal taps, gives 50.06 to 50.07% duty a
 (tt_mm) its spacing error reaches 18.3 ps, which is more than the 9 ps that the budget gives
 the combiner and trunks.
 
+### Bias lag and the half-reference spur
+
+From the lag and spur benches (`make lag`, `make spur`), run with `signoff sim` on the
+schematic before the window and filter change of commit 52b75c5. These benches carry no row
+and are not part of the sign-off run, because they take 5 to 11 CPU minutes a corner.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Share of a 4 mV vctrl step on the first edge | 86.4% | 84.2% | 96.0% |
+| Delay with the detector armed minus idle | 0.004 ps | 0.006 ps | 0.002 ps |
+| Even-odd difference of tap 0's edge time | 0.3 fs | 0.6 fs | 0.02 fs |
+| Even-odd difference of tap 16's edge time | 5.1 fs | 10.4 fs | 0.22 fs |
+
+Before clkdiv got its own clock buffer the even-odd difference was 322 to 377 fs on tap 0
+(typical). The first-edge share misses the 90% aimed for at typical and slow, so the model
+carries the bias lag as a measured time constant (bias_tau).
+
+### Crossings
+
+Each block's shortest bench was run once outside CI at the crossings of the specification's
+ranges, with `signoff sim ... --at` for the first two and, for the last two, the same decks
+with the kit's transistor and resistor-capacitor sections swapped by hand. The line ran on
+commit 52b75c5 (the 50 mV guard); the other benches ran on commit 2f9e536, before the window
+change, and lockpat and reset have not been rerun since. All figures are schematic.
+
+| Crossing | refbuf, clkdiv, tapsamp, combiner and spine | reset | line | lockpat |
+|---|---|---|---|---|
+| ss, -40 C, 1.71 V, RC high | work, every block within its power budget, pattern read | all 5 rows met | all 5 rows met, fastest 5.80 ns | met, margin 435 ps |
+| ff, 125 C, 1.71 V, RC low | work | all 5 rows met | all 5 rows met, fastest 4.68 ns | met, margin 381 ps |
+| ff, -40 C, 1.89 V, RC high | work | all 5 rows met | all 5 rows met, fastest 3.74 ns | **no figures** |
+| ss, 125 C, 1.71 V, RC low | work | all 5 rows met | all 5 rows met, guard overlap 14.2% | met, margin 436 ps |
+
+The lock pattern bench gave no figures at fast transistors with resistors and capacitors high:
+the lock point that its search found at cycle 3 did not hold in the judged cycles (tap 16 read
+323 ps early at 40% duty), most likely because the line and its bias are still settling there.
+This crossing is listed in `signoff/pending`. The divider also starts with a short first period
+when the supply ramps with the reference running, so the controller must be held in reset until
+the supply is up.
+
 ### Run time
 
 CPU time of each bench as the benches print it. Loop and spe are from the CI run on commit
