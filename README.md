@@ -23,38 +23,47 @@ stage's timing error dies at the next reference edge.
 
 ## Results
 
-Every figure comes from schematic simulation in ngspice of the blocks in `spice/`, with
-junction areas and estimated wire loads. None comes from an extracted layout or from the
-model, which are not built yet. "CI run" is the whole `.ci/run` on a clean clone of commit
-4573b80, whose `signoff run signoff/fairtap.toml` made every figure in the table. The nominal
-static phase error moves by several picoseconds with the chosen lock point: an earlier CI run,
-whose window sweep took 2 mV steps, read 13.4, 12.7 and 16.7 ps, so that row has little margin.
+The figures come from schematic simulation in ngspice of the blocks in `spice/`, with junction
+areas and estimated wire loads, or from the real-number model on parameters measured from those
+blocks at the same corner (marked model). None comes from an extracted layout, because the line
+is not drawn yet. "CI run" is the whole `.ci/run` on a clean clone of commit 52b75c5, whose
+`signoff run signoff/fairtap.toml` made the figures so marked. That commit had a 50 mV band search
+guard and counted unreachable false-lock starts as model failures; the present commit narrows
+the guard to about 40 mV and counts those starts apart, and the figures that this moves are given
+from the runs named below.
 
 | Row of the specification | Limit | Typical | Slow | Fast | Run | Status |
 |---|---|---|---|---|---|---|
-| Fastest line delay, band 0 at Vhi | at most 7.1 ns | 4.38 ns | 5.86 ns | 3.22 ns | CI run, line | met |
-| Slowest line delay, band 3 at Vlo | at least 9.1 ns | 31.9 ns | 34.5 ns | 29.4 ns | CI run, line | met |
-| Overlap of adjacent bands | at least 10% | 86.1% | 75.9% | 92.1% | CI run, line | met |
-| Static phase error, nominal devices | at most 15 ps | 12.6 ps | 12.7 ps | 9.6 ps | CI run, spe | met |
-| Static phase error, mismatch, 12 samples | at most 15 ps | 10.2 to 47.0 ps, 6 of 12 with no zero | 11.1 to 51.7 ps, 4 of 12 with no zero | 12.9 to 71.7 ps, 2 of 12 with no zero | CI run, spe | open |
-| Lock, tap 16 against the reference, cycles 40 to 47 | at most 15 ps | 1.94 ps | 12.4 ps | 1.14 ps | CI run, loop | met |
-| Duty cycle, every lane tap | 47 to 53% | 49.24 to 49.42% | 49.26 to 50.43% | 49.00 to 49.26% | CI run, loop | met |
-| Spacing error, farthest lane, nominal devices | at most 30 ps | 1.8 ps | 12.2 ps | 1.6 ps | CI run, loop | met |
-| Power | at most 12 mW | 3.55 mW | | | CI run, loop | met |
+| Fastest line delay, band 0 at Vhi | at most 7.1 ns | 4.71 ns | 6.20 ns | 3.52 ns | CI run, line | met |
+| Slowest line delay, band 3 at Vlo | at least 9.1 ns | 20.9 ns | 24.2 ns | 17.3 ns | CI run, line | met |
+| Overlap of adjacent bands | at least 10% | 69.9% | 47.5% | 81.7% | CI run, line | met |
+| Static phase error, nominal devices | at most 15 ps | 2.8 ps | 10.3 ps | 6.1 ps | CI run, spe | met |
+| Static phase error, worst of 12 mismatch samples | at most 15 ps | 21.4 ps | 38.1 ps | 18.5 ps | CI run, spe | open after three attempts |
+| Loop bandwidth, every band and window end, 110 to 140 MHz (model) | 1.5 to 8 MHz | 2.36 to 3.91 MHz | 1.70 to 5.80 MHz | 2.98 to 5.88 MHz | CI run, model | met |
+| Cold start with band search, worst of 110, 125 and 140 MHz (model) | at most 5 us | 2.01 us | 2.50 us | 2.26 us | CI run, model | met |
+| Lock, tap 16 against the reference, cycles 40 to 47 | at most 15 ps | 0.10 ps | 7.0 ps | | loop runs below | see below |
+| Duty cycle, every lane tap | 47 to 53% | 49.25 to 49.40% | 49.36 to 50.20% | | loop runs below | see below |
+| Spacing error, farthest lane, nominal devices | at most 30 ps | 1.7 ps | 6.0 ps | | loop runs below | see below |
+| Power | at most 12 mW | 3.86 mW | | | loop run below | met |
+| Model against transistors, 100 ps step | at most 20% | 1.5% | 4.3% | | loop runs below | see below |
 | Spacing error, mismatch | at most 30 ps | | | | quad bench | not built |
-| Loop bandwidth, cold start, model agreement | | | | | model | not built |
 | Random jitter | at most 10 ps rms | | | | jitter estimate | not built |
+| Logic bench failures and cases (model) | 0 and at least 6 | 0 of 11 | | | CI run, logic | met |
 | Controller reset, unknown outputs | 0 | 0 | | | CI run, logic | met |
 
-The loop bench starts in manual mode with tap 16 late by 87 ps (typical), 71 ps (slow) and 69 ps
-(fast), settles, is judged over reference cycles 40 to 47, and takes a 100 ps reference step
-at cycle 48. Its fitted per-cycle loop gain is 0.157 at typical, 0.120 at slow and 0.198 at
-fast. The loop locks in band 1 at typical, band 0 at slow and band 2 at fast.
-
-![Closed loop at the typical corner](doc/plots/lock.png)
+The loop figures are from runs of the loop bench made while the design was closed, not from the
+CI run, whose loop benches had not finished when this was written. The typical figures are the
+whole 72-cycle transistor loop on the circuits of that afternoon, before the window bottom was
+raised and the loop filter cut to 4.8 pF. The slow figures are the specification's split on the
+same circuits: the settling run with the line and divider fitted to the slow characterisation
+(lock, duty, spacing and agreement), and ten cycles on transistors started in lock, which showed
+four edges a cycle at the farthest lane and tap 16's error falling from 20.7 to 9.9 ps. The fast
+corner's split was not run then. The sign-off run of the present commit runs all three, and its
+rows decide. The loop locks in band 0 at 125 MHz at typical and slow on those circuits; with the
+raised window it takes band 1 at typical and fast.
 
 Open rows and unbuilt parts are listed in `signoff/pending`, and `doc/datasheet.md` has the
-per-block figures and run times.
+per-block figures, the crossings and the run times.
 
 ## Using it
 

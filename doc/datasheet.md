@@ -101,59 +101,155 @@ same two ways.
 ## Results
 
 The rows of the specification, with the runs that made them, are in the README. The figures
-below add the detail behind them. All are schematic figures.
+below add the detail behind them. "CI run" is the whole `.ci/run` on a clean clone of commit
+52b75c5. Every transistor figure is from the schematic with junction areas and estimated
+wire loads; none comes from an extracted layout, because the line is not drawn yet. Figures
+marked model come from the real-number model on the parameters that the same run measured.
 
 ### Line tuning
 
-Tap 0 to tap 16 delay (ns) at the typical corner, with every tap loaded by the real
-combiner, detector and sampler, from `make tuning` (bench `bench/tuning.py`). vwin puts the
-window at 0.855 to 1.154 V here.
+Tap 0 to tap 16 delay of a rising edge (ns) at the typical corner, with every tap loaded by
+the real combiner, detector and sampler, as the model bench measured and fitted it in the CI
+run. The window is 0.923 to 1.146 V here, and the band search's guard 0.974 V.
 
 | vctrl (V) | band 0 | band 1 | band 2 | band 3 |
 |---|---|---|---|---|
-| 0.85 | 14.79 | 20.70 | 26.48 | 32.18 |
-| 0.90 | 10.75 | 14.69 | 18.60 | 22.46 |
-| 0.95 | 8.21 | 11.11 | 14.03 | 16.92 |
-| 1.00 | 6.66 | 8.93 | 11.22 | 13.50 |
-| 1.05 | 5.63 | 7.50 | 9.38 | 11.24 |
-| 1.10 | 4.93 | 6.52 | 8.12 | 9.69 |
-| 1.15 | 4.45 | 5.85 | 7.23 | 8.59 |
-| 1.20 | 4.11 | 5.37 | 6.61 | 7.81 |
-| 1.25 | 3.88 | 5.04 | 6.16 | 7.25 |
+| 0.925 | 9.51 | 13.16 | 16.70 | 20.19 |
+| 0.950 | 8.39 | 11.60 | 14.72 | 17.75 |
+| 1.000 | 6.83 | 9.36 | 11.84 | 14.23 |
+| 1.050 | 5.82 | 7.87 | 9.90 | 11.87 |
+| 1.100 | 5.15 | 6.87 | 8.57 | 10.24 |
+| 1.150 | 4.69 | 6.17 | 7.63 | 9.06 |
+
+The plot below is older. It shows the line before the tap buffers were enlarged and the window
+raised (`make tuning` on commit 4573b80), and is kept for the shape of the curves.
 
 ![Line tuning](plots/tuning.png)
 
+### Line rows
+
+From the line bench in the CI run. The guard figures take the faster band of each pair at the
+band search's guard instead of Vlo.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Fastest delay, band 0 at Vhi | 4.71 ns | 6.20 ns | 3.52 ns |
+| Slowest delay, band 3 at Vlo | 20.9 ns | 24.2 ns | 17.3 ns |
+| Band overlap, least pair | 69.9% | 47.5% | 81.7% |
+| Guard overlap, least pair | 28.0% | 8.6% | 36.1% |
+| Slowest delay the search accepts, band 3 at the guard | 16.1 ns | 19.9 ns | 12.4 ns |
+
+The guard overlap at slow missed its own 10% row with the 50 mV guard of that commit. The guard
+is now about 40 mV, and the line bench at slow on the present commit reads 15.5% (`signoff sim`
+of the line bench alone; the other rows read the same as above).
+
+### Model
+
+The model bench measures every block at its corner, writes the parameter file and runs the
+model. Its figures in the CI run:
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Loop bandwidth, smallest and largest (model) | 2.36 to 3.91 MHz | 1.70 to 5.80 MHz | 2.98 to 5.88 MHz |
+| beta over bands and window ends (model) | 0.126 to 0.161 | 0.093 to 0.229 | 0.156 to 0.232 |
+| Cold start, worst of 110, 125 and 140 MHz (model) | 2.01 us | 2.50 us | 2.26 us |
+| Capacitance on vctrl | 5.14 pF | 5.70 pF | 4.61 pF |
+| Bias lag time constant | 0.74 ns | 0.76 ns | 0.65 ns |
+| Detector reset pulse | 248 ps | 325 ps | 207 ps |
+| Detector and pump offset, nominal | -26.8 ps | -11.8 ps | 2.5 ps |
+| Characterisation CPU | 7.4 min | 6.6 min | 17.8 min |
+
+The line reaches from band 3 at the search's guard to band 0 at Vhi, which in the model's
+tables is 62.8 to 212 MHz at typical, 50.9 to 161 MHz at slow and 82.6 to 284 MHz at fast.
+The model locked from a cold start at 110, 125 and 140 MHz at every corner. It was not run at
+the ends of that range, so the range over which it calibrates and locks is stated from the
+line's reach alone. The false-lock starts at 2.9 and 3.1 periods cannot be set up at typical
+(band 3 reaches 2.56 periods at its lowest control), and those at 2.1, 2.9 and 3.1 periods cannot
+at fast. In the CI run the model counted such a start as a failed assertion (2 at typical, 3 at
+fast). The present model counts them apart, as `assert_unreachable`, and reads 0 failures on
+the same parameter files (Icarus run on the CI run's parameter files).
+
 ### Closed loop
 
-From the loop bench in the CI run on commit 4573b80 (`signoff run`, every analog block as
-transistors).
-Kd is the line's delay gain at the lock point and beta the per-cycle loop gain fitted to the
-decay of the preset error.
+The loop bench takes the lock point, Kd and band from the model bench's characterisation at the
+corner. At typical it runs the whole loop on transistors for 72 reference cycles, in manual mode
+from a preset 100 ps error, judged over cycles 40 to 47, with a 100 ps reference step at cycle
+48. At slow and fast it runs the specification's split: the same settling run with the line and
+divider behavioural and fitted to that corner's tables (within 1 ps of them), and ten cycles on
+transistors started in lock with tap 16 late. The model then runs the same step from the same
+point, and the two responses are compared cycle by cycle.
 
-| Corner | Band | Window (V) | Lock vctrl (V) | Kd (ns/V) | beta | Power (mW) | CPU (min) |
-|---|---|---|---|---|---|---|---|
-| typical | 1 | 0.855 to 1.154 | 1.027 | 26.5 | 0.157 | 3.55 | 24.4 |
-| slow | 0 | 0.855 to 1.125 | 0.989 | 25.4 | 0.120 | 3.18 | 30.0 |
-| fast | 2 | 0.853 to 1.181 | 1.019 | 35.9 | 0.198 | 3.95 | 32.8 |
+The figures below are from the loop bench's runs made while the design was closed, on the
+circuits before the window bottom was raised and the filter cut to 4.8 pF (schematic; the
+settling run at slow has a fitted behavioural line). The CI run's loop benches had not finished
+when this was written, and the fast corner's split had not been run.
+
+| Figure | Typical, whole loop | Slow, split |
+|---|---|---|
+| Band, lock vctrl | 0, 0.961 V | 0, 1.002 V |
+| Kd at lock | 37.1 ns/V | |
+| Lock error, cycles 40 to 47 | 0.10 ps | 7.0 ps |
+| Duty, every lane tap | 49.25 to 49.40% | 49.36 to 50.20% |
+| Spacing error, farthest lane | 1.7 ps | 6.0 ps |
+| Power | 3.86 mW | |
+| Agreement with the model, 100 ps step | 1.5% | 4.3% |
+| beta, transistors and model | 0.165 and 0.174 (ratio 1.06) | 0.119 and 0.099 (ratio 0.83) |
+| Edges a cycle at lane 3, ten-cycle check | 4 | 4 |
+| Correction of the right sign, ten-cycle check | yes | yes (20.7 to 9.9 ps) |
+| CPU | 31.8 min (7.5 characterising) | 34 min (8.8 characterising, 4.7 the check) |
+
+The step response still lags: tap 16's error after the step read +13.6, +15.4 and +14.0 ps at
+typical, which the model reproduces through its measured bias lag. The beta ratio at slow, 0.83,
+sits near the bottom of its 0.8 to 1.2 row.
+
+`make loop-whole CORNER=slow` and `CORNER=fast` run the whole transistor loop without the split.
+They were not run for this version.
+
 
 ### Blocks
 
 Supply power at 125 MHz, typical corner, from each block's own bench (plain ngspice decks in
-`bench/`, run with `signoff sim` or with the kit's models included by hand).
+`bench/`, run with `signoff sim`) before this version's changes to the tap buffers and the
+divider, except clkdiv, which is from its bench after its clock buffer was added.
 
 | Block | Power | Budget | Bench |
 |---|---|---|---|
 | refbuf | 22 uW | 0.2 mW | `refbuf.sp` |
-| clkdiv | 7.9 uW | 0.05 mW | `clkdiv.sp` |
+| clkdiv | 11.7 uW | 0.05 mW | `clkdiv.sp` |
 | tapsamp | 12.8 uW | 0.1 mW | `tapsamp.sp` |
 | combiner | 0.75 mW | 1.5 mW | `combiner_spine.sp` |
 | spine | 2.01 mW | 3.0 mW | `combiner_spine.sp` |
-| whole loop | 3.55 mW | 12 mW | loop bench |
+| vwin | 57 uW (75 uW at fast) | 0.1 mW | DC operating point, vctrl inside the window |
 
-The combiner and spine bench, driven by ideal taps, gives 50.06 to 50.07% duty at lanes 0 and
-3 and phase spacings within 0.02 ps at the typical corner. With six mismatch samples
-(tt_mm) its spacing error reaches 18.3 ps, which is more than the 9 ps that the budget gives
-the combiner and trunks.
+vwin's output inverters conduct through while vctrl sits within a few millivolts of a
+threshold, which raised it to 121 to 182 uW at the fast corner in the lock pattern bench. The
+combiner and spine bench, driven by ideal taps, gives 50.06 to 50.07% duty at lanes 0 and 3
+and phase spacings within 0.02 ps at the typical corner. With six mismatch samples its spacing
+error reaches 18.3 ps, more than the 9 ps that the budget gives the combiner and trunks.
+
+### Static phase error
+
+From the spe bench in the CI run: the detector path alone (tap 0 from refbuf and stages 0 to
+2, tap 16 from stages 14 to 17 on their own refbuf, both through their own tap buffers),
+detector and pump, worst of 110, 125 and 140 MHz.
+
+| | Typical | Slow | Fast |
+|---|---|---|---|
+| Nominal devices | 2.8 ps | 10.3 ps | 6.1 ps |
+| Worst of 12 mismatch samples | 21.4 ps | 38.1 ps | 18.5 ps |
+| Samples over 15 ps | 2 | 5 | 1 |
+
+The mismatch row misses its 15 ps after three recorded attempts, listed in `signoff/pending`.
+
+### Lock pattern
+
+From the lockpat bench in the CI run: the real line at its 125 MHz lock point in the band the
+search takes, tapsamp reading taps 4, 5, 11, 15 and 17.
+
+| | Typical | Slow | Fast |
+|---|---|---|---|
+| Pattern at 40% and 60% duty | read | read | {LOCKPAT_FAST} |
+| Least margin | 452 ps | 435 ps | {LOCKPAT_FAST_MARGIN} |
 
 ### Bias lag and the half-reference spur
 
@@ -196,27 +292,35 @@ the supply is up.
 
 ### Run time
 
-CPU time of each bench as the benches print it. Loop and spe are from the CI run on commit
-4573b80 (61 minutes wall and 294 CPU minutes on eight cores); line and logic print no time of
-their own and are from the CI run on commit c218119, which timed each run.
+CPU minutes of each run of a bench. spe and model are from the CI run on commit 52b75c5, as
+the benches print them; tapsamp is the ngspice time of its runs there; line, lockpat and reset
+are from their runs with `signoff sim` while the design was closed, with six to nine runs
+sharing the eight cores, and loop from the loop bench's own runs described above.
 
 | Bench | Runs per sign-off | CPU per run |
 |---|---|---|
-| loop | 3 (one per corner) | 24.4 to 32.8 min (37.3 to 48.1 in the CI run on e1f1015) |
-| spe | 39 (12 mismatch samples and one nominal run per corner) | 4.0 to 7.3 min (7.0 to 10.9 in the CI run on e1f1015); the 27 runs that reached a value, the other 12 stop early |
-| line | 3 | 2.2 min |
-| logic (reset test) | 1 | under 0.1 min |
+| spe | 39 (12 mismatch samples and one nominal run at each corner) | 2.0 to 4.3 min, about 125 min in all |
+| model | 3 | 7.7 (typical), 7.1 (slow), 18.1 (fast) |
+| loop | 3 | 31.8 (typical, whole loop), about 34 (slow, split), fast not measured |
+| line | 3 | about 10 |
+| lockpat | 3 | 9.5 to 13.7 |
+| reset | 3 | about 5 |
+| tapsamp | 3 | under 1 |
+| logic | 1 | about 0.5 |
+| faults | 3 | logic bench once, tapsamp at three corners, model at slow (about 8) |
 
-The CI run on commit e1f1015, with the same circuits, benches and figures, took 89 minutes
-wall and 425 CPU minutes: its loop runs started after the spe runs had taken the cores, and
-every run's CPU time rose by about half under that load.
-
-The static phase error bench is 8 to 15 times the half minute first planned for it, and with
-39 runs it takes about half of a sign-off run's CPU time.
+Added up this is well over the 200 CPU minutes and 45 minutes on eight cores that CI must fit,
+and the wall time of a sign-off run is set by the fast corner's loop bench, whose
+characterisation alone takes 18 minutes. Three quarters of the spe bench's time is spent on
+the twelve mismatch samples at three frequencies, and the fast corner's transient steps are
+about three times as costly as the others. The budget is listed in `signoff/pending`.
 
 ## Limitations
 
-The band search, lock detection, the model, the logic bench, the controller's flow, the
-layout, the jitter estimate and the quad bench are not built. The static phase error misses
-its limit under mismatch. Each open item is listed with its best
-figure in `signoff/pending`.
+The static phase error under mismatch misses its limit after three recorded attempts (38.1 ps
+worst, at slow). The line's delay follows vctrl with a lag of about 0.75 ns, which the model
+carries. The loop bandwidth holds with 13% to spare at its low end (slow, Vhi), not the 25% aimed for.
+The lock pattern bench gave no figures at one crossing (fast transistors with resistors and
+capacitors high). The layout, the quad bench, the jitter estimate and budget and the controller's
+flow are not built. A sign-off run takes more than the CI budget. Each open item is listed with
+its best figure in `signoff/pending`.

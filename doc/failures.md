@@ -114,8 +114,12 @@ nominal, so charge injection at the pump switches is the remaining suspect. Not 
 
 **Bandwidth under 1.5 MHz at the top of the window.** The model bench read beta down to 0.055
 at Vhi (slow, band 0), while the largest beta, 0.19, sits at Vlo at the fast corner. The loop
-filter was cut from 7.8 to about 5 pF, which raises every beta by 1.54 and puts the whole spread
-inside 0.082 to 0.302 with about 5% to spare at each end.
+filter was cut from 7.8 to about 5 pF, which raises every beta by 1.54, but the fast corner's
+beta at Vlo then reached 0.34, over the 0.302 that 8 MHz allows at 140 MHz. vwin's diode was
+lengthened so that Vlo sits at Vthn + 0.32 V instead of 0.25 V with Vhi where it was, and the
+filter is 4.8 pF. beta now spans 0.093 to 0.232 over corners, bands and window ends (1.70 to
+5.88 MHz). The raised Vlo left band 1 only 8.6% of band 0's range above the 50 mV guard at the
+slow corner, so the guard is about 40 mV (15.5%).
 
 ## Reference path and samplers
 
