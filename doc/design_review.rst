@@ -222,8 +222,10 @@ part that will carry it where that part is not built yet (listed in
        it in the spe bench, and the loop bench characterised the line for 14 CPU
        minutes before it started.
      - serious
-     - The spe bench runs the detector path alone (1.4 to 3.5 CPU minutes a run
+     - The spe bench runs the detector path alone (2.0 to 4.3 CPU minutes a run
        against 4 to 11), the loop takes its lock point from the model's
        characterisation, and slow and fast use the specification's split. The lag
        and spur benches stay out of the sign-off run.
-     - The CPU time of each bench from the CI run, in the datasheet.
+     - The CPU time of each bench, in the datasheet. The budget is still missed
+       (listed).
+

@@ -308,6 +308,9 @@ module fairtap_logic_tb;
         cold_start(125e6);
         cold_start(140e6);
 
+        // Band 0 locks between Vlo and the guard here, so the search must pass it over
+        cold_start(1 / line_delay(0, 1, (vlo + vguard) / 2));
+
         // Below band 3's reach at Vlo, and above band 0's reach at Vhi
         slowest = 1 / line_delay(3, 1, vlo);
         fastest = 1 / line_delay(0, 1, vhi);

@@ -4,6 +4,7 @@ import copy
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -316,8 +317,14 @@ def lock_figures(setting, time, waves, period, power=True):
     found = {
         "lock_err_ps": [lock_error(errors[1:], first - 1, last - 1) * 1e12],
         "preset_err_ps": [errors[1] * 1e12],
-        "beta": [loop_beta(errors[1:], DECAY[0] - 1, DECAY[1] - 1, settled)],
     }
+
+    # The preset's decay is a first look at beta, and no row reads it. A fast loop with the bias
+    # lag overshoots inside the fitted cycles, so a failed fit is reported and left out.
+    try:
+        found["beta"] = [loop_beta(errors[1:], DECAY[0] - 1, DECAY[1] - 1, settled)]
+    except MeasurementError as error:
+        print(f"preset decay: {error}; beta from the decay left out", file=sys.stderr)
     if power:
         found["power_mw"] = [average_power(time, -waves["i(vdd)"], setting.vdd, start, end) * 1e3]
 

@@ -41,26 +41,46 @@ from the runs named below.
 | Static phase error, worst of 12 mismatch samples | at most 15 ps | 21.4 ps | 38.1 ps | 18.5 ps | CI run, spe | open after three attempts |
 | Loop bandwidth, every band and window end, 110 to 140 MHz (model) | 1.5 to 8 MHz | 2.36 to 3.91 MHz | 1.70 to 5.80 MHz | 2.98 to 5.88 MHz | CI run, model | met |
 | Cold start with band search, worst of 110, 125 and 140 MHz (model) | at most 5 us | 2.01 us | 2.50 us | 2.26 us | CI run, model | met |
-| Lock, tap 16 against the reference, cycles 40 to 47 | at most 15 ps | 0.10 ps | 7.0 ps | | loop runs below | see below |
-| Duty cycle, every lane tap | 47 to 53% | 49.25 to 49.40% | 49.36 to 50.20% | | loop runs below | see below |
-| Spacing error, farthest lane, nominal devices | at most 30 ps | 1.7 ps | 6.0 ps | | loop runs below | see below |
-| Power | at most 12 mW | 3.86 mW | | | loop run below | met |
-| Model against transistors, 100 ps step | at most 20% | 1.5% | 4.3% | | loop runs below | see below |
+| Lock, tap 16 against the reference, cycles 40 to 47 | at most 15 ps | 2.24 ps | 17.4 ps | 3.83 ps | CI run, loop (slow and fast: split settling run; fast see below) | slow missed, listed |
+| Duty cycle, every lane tap | 47 to 53% | 49.29 to 49.38% | 49.13 to 50.44% | 48.99 to 49.30% | CI run, loop | met |
+| Spacing error, farthest lane, nominal devices | at most 30 ps | 1.30 ps | 15.8 ps | 3.67 ps | CI run, loop | met |
+| Power | at most 12 mW | 3.99 mW | | | CI run, loop | met |
+| Model against transistors, 100 ps step | at most 20% | 1.15% | 3.63% | 3.30% | CI run, loop | met |
 | Spacing error, mismatch | at most 30 ps | | | | quad bench | not built |
 | Random jitter | at most 10 ps rms | | | | jitter estimate | not built |
 | Logic bench failures and cases (model) | 0 and at least 6 | 0 of 11 | | | CI run, logic | met |
 | Controller reset, unknown outputs | 0 | 0 | | | CI run, logic | met |
 
-The loop figures are from runs of the loop bench made while the design was closed, not from the
-CI run, whose loop benches had not finished when this was written. The typical figures are the
-whole 72-cycle transistor loop on the circuits of that afternoon, before the window bottom was
-raised and the loop filter cut to 4.8 pF. The slow figures are the specification's split on the
-same circuits: the settling run with the line and divider fitted to the slow characterisation
-(lock, duty, spacing and agreement), and ten cycles on transistors started in lock, which showed
-four edges a cycle at the farthest lane and tap 16's error falling from 20.7 to 9.9 ps. The fast
-corner's split was not run then. The sign-off run of the present commit runs all three, and its
-rows decide. The loop locks in band 0 at 125 MHz at typical and slow on those circuits; with the
-raised window it takes band 1 at typical and fast.
+At typical the loop bench runs the whole 72-cycle loop on transistors. At slow and fast it runs
+the specification's split: the settling run with the line and divider behavioural and fitted to
+that corner's characterisation (every other block on transistors), which gives lock, duty,
+spacing and the comparison with the model, and ten cycles on transistors alone started in lock.
+Those showed four edges a cycle at the farthest lane at every corner run, and tap 16's error
+falling from 54.2 to 4.7 ps (typical, whole loop) and from 22.8 to -3.5 ps (slow). beta fitted to
+the step response reads 0.187 on transistors and 0.185 in the model at typical (ratio 0.99), and
+0.167 and 0.147 at slow (ratio 0.88). At fast the CI run's loop bench stopped after its settling
+run, because a first look at beta from the preset's decay could not be fitted there (the loop
+overshoots), and that fit no longer stops the bench. Its fast figures were computed afterwards
+from the same run's waveforms, with the ten-cycle check and the model comparison rerun on that
+run's parameters and netlist: four edges a cycle, tap 16's error falling from 8.6 to 2.4 ps, and
+beta 0.288 on transistors and in the model (ratio 1.00). The loop locks in band 1 at 125 MHz at typical and fast
+and in band 0 at slow.
+
+The slow corner's lock error, 17.4 ps, misses its 15 ps. Its cycle errors scatter from -10.7 to
+-17.4 ps around the detector's offset at slow, and the last landing read 12.4 ps there from the
+whole transistor loop on the earlier detector. It is listed in `signoff/pending`.
+
+That CI run ended SIGNOFF FAIL, and took 74.6 minutes on eight cores and 361 CPU minutes,
+well past the 45 and 200 that CI must fit (listed). Its failures outside the pending list were
+these, and each is changed in the present commit: model_assertions at fast (starts at two and
+three periods that the line cannot reach were counted as failures, and are now counted apart,
+0 failures on that run's parameters), band_guard_overlap at slow (8.6%, now 15.5% with the 40 mV
+guard, line bench rerun at slow), every loop row at fast (the bench stopped on the preset-decay
+fit, now reported and left out, figures above), the vwin fault's patch (made for the earlier
+resistor lengths, now made again and applied by hand), and the logic fault (dropping s4 from the
+lock pattern is no longer caught, because s5 also reads 1 at three periods; the logic fault is
+now a band search that ignores vguard, which a new logic-bench case catches). The whole sign-off
+run was not repeated on the present commit.
 
 Open rows and unbuilt parts are listed in `signoff/pending`, and `doc/datasheet.md` has the
 per-block figures, the crossings and the run times.

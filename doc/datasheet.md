@@ -179,28 +179,32 @@ divider behavioural and fitted to that corner's tables (within 1 ps of them), an
 transistors started in lock with tap 16 late. The model then runs the same step from the same
 point, and the two responses are compared cycle by cycle.
 
-The figures below are from the loop bench's runs made while the design was closed, on the
-circuits before the window bottom was raised and the filter cut to 4.8 pF (schematic; the
-settling run at slow has a fitted behavioural line). The CI run's loop benches had not finished
-when this was written, and the fast corner's split had not been run.
+From the loop bench in the CI run on commit 52b75c5 (schematic; the settling runs at slow and
+fast have the fitted behavioural line and divider). At fast that bench stopped after its
+settling run on a failed fit of the preset's decay, a first look at beta that no row reads and
+that no longer stops the bench. The fast column was computed afterwards from the same run's
+waveforms, and its ten-cycle check and model comparison were rerun on that run's parameters
+and netlist.
 
-| Figure | Typical, whole loop | Slow, split |
-|---|---|---|
-| Band, lock vctrl | 0, 0.961 V | 0, 1.002 V |
-| Kd at lock | 37.1 ns/V | |
-| Lock error, cycles 40 to 47 | 0.10 ps | 7.0 ps |
-| Duty, every lane tap | 49.25 to 49.40% | 49.36 to 50.20% |
-| Spacing error, farthest lane | 1.7 ps | 6.0 ps |
-| Power | 3.86 mW | |
-| Agreement with the model, 100 ps step | 1.5% | 4.3% |
-| beta, transistors and model | 0.165 and 0.174 (ratio 1.06) | 0.119 and 0.099 (ratio 0.83) |
-| Edges a cycle at lane 3, ten-cycle check | 4 | 4 |
-| Correction of the right sign, ten-cycle check | yes | yes (20.7 to 9.9 ps) |
-| CPU | 31.8 min (7.5 characterising) | 34 min (8.8 characterising, 4.7 the check) |
+| Figure | Typical, whole loop | Slow, split | Fast, split |
+|---|---|---|---|
+| Band, lock vctrl | 1, 1.045 V | 0, 1.002 V | 1, 0.984 V |
+| Lock error, cycles 40 to 47 | 2.24 ps | 17.4 ps | 3.83 ps |
+| Duty, every lane tap | 49.29 to 49.38% | 49.13 to 50.44% | 48.99 to 49.30% |
+| Spacing error, farthest lane | 1.30 ps | 15.8 ps | 3.67 ps |
+| Power | 3.99 mW | | |
+| Agreement with the model, 100 ps step | 1.15% | 3.63% | 3.30% |
+| beta on the step, transistors and model | 0.187 and 0.185 (ratio 0.99) | 0.167 and 0.147 (ratio 0.88) | 0.288 and 0.288 (ratio 1.00) |
+| Edges a cycle at lane 3, ten-cycle check | 4 | 4 | 4 |
+| Tap 16's error over the check | 54.2 to 4.7 ps | 22.8 to -3.5 ps | 8.6 to 2.4 ps |
+| CPU, of which the loop run | 33.1 min, 25.2 | 30.5 min, 18.5 (check 4.8) | about 45 min, 18.1 characterising |
 
-The step response still lags: tap 16's error after the step read +13.6, +15.4 and +14.0 ps at
-typical, which the model reproduces through its measured bias lag. The beta ratio at slow, 0.83,
-sits near the bottom of its 0.8 to 1.2 row.
+The fitted line matches its tables within 0.8 ps (rise) and 1.7 ps (fall) at slow. The slow
+settling run's cycle errors scatter from -10.7 to -17.4 ps around the detector's offset at that
+corner, so its lock error misses 15 ps. Part of the scatter comes from the fitted line's 20 ps
+time step, which the loop bench takes to save a third of the run. An earlier run of the bench, on
+the circuits before the window bottom was raised and the filter cut, read 7.0 ps at slow and
+0.10 ps at typical.
 
 `make loop-whole CORNER=slow` and `CORNER=fast` run the whole transistor loop without the split.
 They were not run for this version.
@@ -248,8 +252,8 @@ search takes, tapsamp reading taps 4, 5, 11, 15 and 17.
 
 | | Typical | Slow | Fast |
 |---|---|---|---|
-| Pattern at 40% and 60% duty | read | read | {LOCKPAT_FAST} |
-| Least margin | 452 ps | 435 ps | {LOCKPAT_FAST_MARGIN} |
+| Pattern at 40% and 60% duty | read | read | read |
+| Least margin | 452 ps | 435 ps | 364 ps |
 
 ### Bias lag and the half-reference spur
 
@@ -292,16 +296,16 @@ the supply is up.
 
 ### Run time
 
-CPU minutes of each run of a bench. spe and model are from the CI run on commit 52b75c5, as
-the benches print them; tapsamp is the ngspice time of its runs there; line, lockpat and reset
-are from their runs with `signoff sim` while the design was closed, with six to nine runs
-sharing the eight cores, and loop from the loop bench's own runs described above.
+CPU minutes of each run of a bench. spe, model and loop are from the CI run on commit 52b75c5,
+as the benches print them; tapsamp is the ngspice time of its runs there; line, lockpat and
+reset print no time of their own and are from their runs with `signoff sim` while the design
+was closed, with six to nine runs sharing the eight cores.
 
 | Bench | Runs per sign-off | CPU per run |
 |---|---|---|
 | spe | 39 (12 mismatch samples and one nominal run at each corner) | 2.0 to 4.3 min, about 125 min in all |
 | model | 3 | 7.7 (typical), 7.1 (slow), 18.1 (fast) |
-| loop | 3 | 31.8 (typical, whole loop), about 34 (slow, split), fast not measured |
+| loop | 3 | 33.1 (typical, whole loop), 30.5 (slow, split), over 40 at fast (the run stopped before printing its time) |
 | line | 3 | about 10 |
 | lockpat | 3 | 9.5 to 13.7 |
 | reset | 3 | about 5 |
@@ -309,7 +313,8 @@ sharing the eight cores, and loop from the loop bench's own runs described above
 | logic | 1 | about 0.5 |
 | faults | 3 | logic bench once, tapsamp at three corners, model at slow (about 8) |
 
-Added up this is well over the 200 CPU minutes and 45 minutes on eight cores that CI must fit,
+The CI run on commit 52b75c5 took 74.6 minutes on eight cores and 361 CPU minutes in all (the
+whole of `.ci/run`, measured with `/usr/bin/time`). Added up this is well over the 200 CPU minutes and 45 minutes on eight cores that CI must fit,
 and the wall time of a sign-off run is set by the fast corner's loop bench, whose
 characterisation alone takes 18 minutes. Three quarters of the spe bench's time is spent on
 the twelve mismatch samples at three frequencies, and the fast corner's transient steps are

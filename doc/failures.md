@@ -214,3 +214,22 @@ after each transient, which wrote the guard delays into the Vlo slots. The index
 **Cold start stopped the bench instead of failing the row.** A start that ended in cal_fail
 stopped the model run, so no figure reached the row. The run now reports the whole bound of
 4096 reference cycles as its time and prints coldstart_locked = 0.
+
+**Loop bench stopped at the fast corner.** The first look at beta from the preset's decay
+could not be fitted there, because the faster loop with the bias lag overshoots within the
+fitted cycles, and the failed fit stopped the bench before its check run and comparison. No row
+reads that figure, so a failed fit is now reported and left out.
+
+**False-lock starts the line cannot reach counted as failures.** With the raised window, band 3
+reaches only 2.56 periods at typical and 2.1 at fast, so the model's starts at two and three
+periods could not be set up and were counted as failed assertions. They are now counted apart
+and printed.
+
+**Planted logic fault no longer caught.** Dropping s4 from the lock pattern left the logic
+bench passing, because with taps 5 and 11 the sample of tap 5 also reads 1 at three periods.
+The design is not weakened for it. The logic fault is now a band search that ignores vguard,
+which a new cold start case (band 0 locking between Vlo and the guard) catches.
+
+**Lock error at the slow corner.** The split's settling run at slow read 17.4 ps against 15 ps.
+Its cycle errors scatter from -10.7 to -17.4 ps around the detector and pump offset at slow,
+which the drive chain's up and down balance, tuned at typical, leaves there. Not fixed.
