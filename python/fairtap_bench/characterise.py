@@ -115,20 +115,8 @@ def transient(setting, name, body, probes, stop, max_step=MAX_STEP):
 # Window comparator
 
 def window(setting):
-    """Vlo, Vguard and Vhi of vwin, from a DC sweep of its input."""
-    vdd = setting.vdd
-    body = [f"vdd vdd 0 {vdd}",
-            "vctrl vc 0 0",
-            "xwin vc vlow vhigh vguard vdd 0 vwin",
-            f".dc vctrl 0 {vdd} 1m",
-            f".meas dc vlo find v(vc) when v(vlow)={vdd / 2} fall=1",
-            f".meas dc vguard find v(vc) when v(vguard)={vdd / 2} fall=1",
-            f".meas dc vhi find v(vc) when v(vhigh)={vdd / 2} rise=1"]
-    log = ngspice.run(setting, "window", "\n".join(body), title="characterise window")
-    values = ngspice.measures(log, ["vlo", "vguard", "vhi"])
-    if not 0 < values["vlo"] < values["vguard"] < values["vhi"] < vdd:
-        raise BenchError(f"vwin thresholds out of order: {values}")
-    return values
+    """Vlo, Vguard and Vhi of vwin."""
+    return ngspice.thresholds(setting, "window")
 
 
 # Line

@@ -120,17 +120,23 @@ def measures(log, names):
     return found
 
 
-def window(setting, name):
-    """Vlo and Vhi of vwin, from a DC sweep of its input."""
+def thresholds(setting, name):
+    """Vlo, Vguard and Vhi of vwin as a dict, from a DC sweep of its input."""
     vdd = setting.vdd
     body = [f"vdd vdd 0 {vdd}",
             "vctrl vc 0 0",
             "xwin vc vlow vhigh vguard vdd 0 vwin",
             f".dc vctrl 0 {vdd} 1m",
             f".meas dc vlo find v(vc) when v(vlow)={vdd / 2} fall=1",
-            f".meas dc vhi find v(vc) when v(vhigh)={vdd / 2} rise=1",
-            f".meas dc vgd find v(vc) when v(vguard)={vdd / 2} fall=1"]
-    values = measures(run(setting, name, "\n".join(body)), ["vlo", "vhi"])
-    if not 0 < values["vlo"] < values["vhi"] < vdd:
+            f".meas dc vguard find v(vc) when v(vguard)={vdd / 2} fall=1",
+            f".meas dc vhi find v(vc) when v(vhigh)={vdd / 2} rise=1"]
+    values = measures(run(setting, name, "\n".join(body)), ["vlo", "vguard", "vhi"])
+    if not 0 < values["vlo"] < values["vguard"] < values["vhi"] < vdd:
         raise BenchError(f"vwin thresholds out of order: {values}")
+    return values
+
+
+def window(setting, name):
+    """Vlo and Vhi of vwin."""
+    values = thresholds(setting, name)
     return values["vlo"], values["vhi"]
