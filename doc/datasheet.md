@@ -223,7 +223,7 @@ divider, except clkdiv, which is from its bench after its clock buffer was added
 | tapsamp | 12.8 uW | 0.1 mW | `tapsamp.sp` |
 | combiner | 0.75 mW | 1.5 mW | `combiner_spine.sp` |
 | spine | 2.01 mW | 3.0 mW | `combiner_spine.sp` |
-| vwin | 57 uW (75 uW at fast) | 0.1 mW | DC operating point, vctrl inside the window |
+| vwin | 57 uW (75 uW at fast) | 0.1 mW | a DC sweep of vwin alone with the corner's kit sections, run by hand on the present vwin, vctrl at 1.0 V (schematic) |
 
 vwin's output inverters conduct through while vctrl sits within a few millivolts of a
 threshold, which raised it to 121 to 182 uW at the fast corner in the lock pattern bench. The
