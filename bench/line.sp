@@ -118,8 +118,16 @@ xcp15 pfdbuf15 vdd 0 clock_input
 xcp16 pfdbuf16 vdd 0 clock_input
 xcp17 pfdbuf17 vdd 0 clock_input
 
+.option method=trap klu
+
 .control
 set noaskquit
+
+* probes that the measurements read
+save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
+save v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16)
+save v(xwin.vlo_ref) v(xwin.vhi_ref) v(xwin.vgd_ref)
+
 let half = @vdd[dc]/2
 let lo_delay = vector(4)
 let hi_delay = vector(4)
@@ -130,6 +138,8 @@ let failed = 0
 let window_lo_v = -1
 let window_hi_v = -1
 let window_guard_v = -1
+* end of the timed reference edge
+let timed_edge = 12.7e-9
 
 * every band at both window limits and at the band search's guard
 let band = 0
@@ -138,9 +148,30 @@ while band < 4
   let bit1 = 2*half*floor(band/2)
   alter vband0 dc = $&bit0
   alter vband1 dc = $&bit1
+  * The levels run from slowest to fastest (Vlo, guard, Vhi), and each run ends 2 ns after tap 16
+  * would rise at the delay of the run before. Vlo allows twice the band below's delay, and band 0
+  * at Vlo, with nothing before it, runs to 60 ns.
   * The loop index must not share a name with a node, or after each tran the node's vector is read instead.
-  let point = 0
-  while point < 3
+  let level_index = 0
+  while level_index < 3
+    if level_index = 0
+      let point = 0
+      if band = 0
+        let bound = 60e-9 - timed_edge - 2e-9
+      else
+        let below = band - 1
+        let bound = 2*lo_delay[below]
+      end
+    end
+    if level_index = 1
+      let point = 2
+      let bound = lo_delay[band]
+    end
+    if level_index = 2
+      let point = 1
+      let bound = guard_delay[band]
+    end
+    let end_time = timed_edge + bound + 2e-9
     if point = 2
       alter vlevel dc = 0
       alter vguardlevel dc = 1
@@ -148,15 +179,7 @@ while band < 4
       alter vlevel dc = $&point
       alter vguardlevel dc = 0
     end
-    if point = 0
-      tran 20p 110n
-    end
-    if point = 1
-      tran 20p 45n
-    end
-    if point = 2
-      tran 20p 80n
-    end
+    tran 20p $&end_time
 
     * window limits
     if band = 0
@@ -245,7 +268,7 @@ while band < 4
     end
 
     destroy all
-    let point = point + 1
+    let level_index = level_index + 1
   end
   let band = band + 1
 end

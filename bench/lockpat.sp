@@ -111,6 +111,7 @@ let search_start = -1
 let search_arrival = -1
 let scan_guard = -1
 let scan_hi = -1
+let scan_end = 0
 let guess = 0
 let which = 0
 let done = 0
@@ -121,6 +122,7 @@ let volts_old = -1
 let log_now = 0
 let log_old = 0
 let shift = 0
+let slope = 0
 let tries = 0
 let converged = 0
 let index = 0
@@ -170,6 +172,8 @@ end
 * band search
 * A band is taken as the controller takes it, the first whose lock point lies above the guard. The scan
 * reference has a 40 ns period so that the slowest line still delivers each edge within one period.
+* A scan run ends at 39 ns, 2 ns after an edge delayed by two periods, and the Vhi run 2 ns after the
+* edge at the band's delay at the guard.
 alter @vsrc[pulse] = [ $&supply 0 0.5n 200p 200p 19.8n 40n ]
 alter vctrl dc = $&window_guard_v
 let trial = 0
@@ -178,7 +182,7 @@ while trial < 4
   let bit1 = supply*floor(trial/2)
   alter vband0 dc = $&bit0
   alter vband1 dc = $&bit1
-  tran 10p 70n 0 50p
+  tran 10p 39n 0 50p
   let delay = -1
   meas tran delay trig v(tap0) val=$&half rise=1 targ v(tap16) val=$&half rise=1
   let scan_delay = delay
@@ -199,7 +203,8 @@ if band < 0
   let failed = failed + 1
 else
   alter vctrl dc = $&window_hi_v
-  tran 10p 70n 0 50p
+  let scan_end = 20.7e-9 + scan_guard + 2e-9
+  tran 10p $&scan_end 0 50p
   let delay = -1
   meas tran delay trig v(tap0) val=$&half rise=1 targ v(tap16) val=$&half rise=1
   let scan_hi = delay
@@ -215,8 +220,14 @@ end
 
 * lock point and pattern at each duty
 * From a guess with the starve current linear in vctrl, a secant on the log of the delay of the third
-* edge runs in short runs until tap 16 lands within a picosecond of the next tap 0. A longer run at the
-* lock point is then judged. The 60% search starts from the 40% lock point and slope.
+* edge runs until tap 16 lands within a picosecond of the next tap 0, and the run at the lock point is
+* judged. The 60% search starts from the 40% lock point and takes its first step along the last 40%
+* secant, so that no secant mixes the errors of the two duties.
+* Every search run is set up as a judged run and paused at 28 ns, once the third edge has arrived.
+* Only the run at the lock point is resumed, to 56 ns, which covers the last crossing that a margin
+* can read (60% of a period after the last judged clock).
+* 'delete all' clears the pause before each run and before the resume. It also clears any save
+* list, so this bench keeps every vector.
 if failed = 0
   let guess = window_guard_v + (1/period - 1/scan_guard)/(1/scan_hi - 1/scan_guard)*(window_hi_v - window_guard_v)
   let which = 0
@@ -229,7 +240,9 @@ if failed = 0
     let converged = 0
     while tries < 6
       alter vctrl dc = $&volts
-      tran 10p 36n 0 20p
+      delete all
+      stop when time > 28n
+      tran 10p 56n 0 20p
       let start = -1
       let arrival = -1
       meas tran start when v(tap0)=$&half rise=3
@@ -238,7 +251,6 @@ if failed = 0
       let search_start = start
       let search_arrival = arrival
       let delay = arrival - start
-      destroy all
       if search_start < 0
         let failed = failed + 1
         break
@@ -249,13 +261,21 @@ if failed = 0
       end
       let log_now = ln(delay/period)
       if abs(delay - period) < 1e-12
+        if volts_old > 0
+          let slope = (log_now - log_old)/(volts - volts_old)
+        end
         let converged = 1
         break
       end
+      destroy all
       if volts_old < 0
         let shift = log_now*(window_hi_v - window_guard_v)/ln(scan_guard/scan_hi)
       else
-        let shift = -log_now*(volts - volts_old)/(log_now - log_old)
+        if tries = 0
+          let shift = -log_now/slope
+        else
+          let shift = -log_now*(volts - volts_old)/(log_now - log_old)
+        end
       end
       let volts_old = volts
       let log_old = log_now
@@ -269,8 +289,8 @@ if failed = 0
     end
     let guess = volts
     let lock_volts[which] = volts
-    alter vctrl dc = $&volts
-    tran 10p 64n 0 20p
+    delete all
+    resume
     let start = -1
     let arrival = -1
     meas tran start when v(tap0)=$&half rise=5

@@ -62,7 +62,13 @@ xclkn clk_buf clk_half 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.
 cwhalf clk_half 0 20f
 
 * reset from the SoC, asserted at 203 ns
-vrst rst_src 0 pwl(0 {vdd} 203n {vdd} 203.2n 0)
+* The ramp is written in 10 ps pieces. Each corner is a time point, and the bridge samples rst_n
+* only at time points, so its falling edge reaches the controller within a few ps of the threshold.
+vrst rst_src 0 pwl(0 {vdd} 203.00n {vdd} 203.01n {0.95*vdd} 203.02n {0.9*vdd} 203.03n {0.85*vdd}
++ 203.04n {0.8*vdd} 203.05n {0.75*vdd} 203.06n {0.7*vdd} 203.07n {0.65*vdd} 203.08n {0.6*vdd}
++ 203.09n {0.55*vdd} 203.10n {0.5*vdd} 203.11n {0.45*vdd} 203.12n {0.4*vdd} 203.13n {0.35*vdd}
++ 203.14n {0.3*vdd} 203.15n {0.25*vdd} 203.16n {0.2*vdd} 203.17n {0.15*vdd} 203.18n {0.1*vdd}
++ 203.19n {0.05*vdd} 203.20n 0)
 rrst rst_src rst_n 1k
 * wire estimate
 crst_wire rst_n 0 5f
@@ -104,10 +110,12 @@ xband1n2 band1 band1_b 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.
 cwpark park 0 20f
 cwarm arm 0 20f
 
-.option method=trap
+.option method=trap klu
 
 .control
-tran 5p 300n 0 20p
+* probes that the measurements read
+save rst_n park arm vctrl clk_half tap16
+tran 5p 291n 0 200p
 
 * reset to park
 meas tran t_reset when v(rst_n)=0.9 fall=1

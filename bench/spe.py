@@ -18,8 +18,17 @@ from fairtap_meas import (MeasurementError, crossings, cycle_charges, cycle_offs
 from fairtap_meas.detector import ZeroOutside, charge_zero, following_delays  # noqa: E402
 
 FREQUENCIES_MHZ = (110, 125, 140)
-OFFSETS_PS = (-36, -24, -12, 0, 12, 24, 36)
-FIT_WIDTH_PS = 30
+OFFSETS_PS = (-30, -15, 0, 15, 30)
+# Every point takes part once the zero has two on each side
+FIT_WIDTH_PS = 45
+# Between the nominal zeros of the slow and fast corners
+ZERO_GUESS_PS = -2
+# Detector runs, in reference periods: the first reference rise, and the stop after the last,
+# which must pass the end of the last cycle at about 0.57
+FIRST_RISE_PERIODS = 1.1
+STOP_PERIODS = 0.65
+CHARGE_TOLERANCE = "3e-17"
+PROBE_STEP_S = 20e-12
 GRID_POINTS = 5
 STAGES = 16
 EDGE_S = 200e-12
@@ -130,37 +139,59 @@ def choose_band(setting, grid, table, period):
 
 # Detector path
 
-def detector_path(setting, name, band, period, vlock, shift):
+def clock(name, rises, vdd, high, first_fall=None):
+    """Bench clock that rises at each listed time and falls a fixed time later, after the last rise too.
+
+    It starts low, or high with a first fall at first_fall. It drives a reference buffer through
+    its own source impedance; returns the lines and the buffer's output.
+    """
+    points = [(0.0, vdd), (first_fall, vdd), (first_fall + EDGE_S, 0.0)] if first_fall is not None else [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + EDGE_S, vdd), (rise + high, vdd), (rise + high + EDGE_S, 0.0)]
+    return [f"v{name} s{name} 0 {pwl(points)}",
+            f"r{name} s{name} i{name} {SOURCE_OHMS}",
+            f"xrb{name} i{name} q{name} vdd 0 refbuf",
+            f"cw{name} q{name} 0 6f"], f"q{name}"
+
+
+def detector_path(setting, name, band, period, vlock, centre, probe=False):
     """Tap 0 and tap 16 from starved stages into the detector and pump, with vctrl held at the lock point.
 
     Tap 0 comes from stage 0 behind its own reference buffer, loaded by stages 1 and 2. Tap 16
     comes from stage 16, driven by stage 15, which a third stage starts from a second reference,
     and loaded by stage 17. A third reference drives the stage whose buffer arms the detector,
-    half a period after tap 0. The second reference leads by two stage delays less than a period,
-    plus the swept offset.
+    half a period before each tap 0 rise. The second reference leads by two stage delays less than
+    a period, plus the swept offset.
+
+    The first compared cycle read 1.4 to 1.8 ps off the others (typical, 110 MHz), so it only warms
+    the pump and carries the first offset. A probe runs as far as that cycle, with the default
+    charge tolerance, and returns the bench's own offset there, tap 16 against tap 0 less the
+    commanded offset.
     """
     vdd = setting.vdd
-    idle, warm = 1, 1
-    offsets = np.array([OFFSETS_PS[0]] * (idle + warm) + list(OFFSETS_PS) + [OFFSETS_PS[-1]]) + shift
-    offsets = offsets * 1e-12
-
-    # Cycle k of tap 0 follows reference rise k, and tap 16 of the second reference's rise k - 1
-    rises = period * (1 + np.arange(offsets.size))
-    feedback = rises[:-1] + period * (1 - 2 / STAGES) + offsets[1:]
+    offsets = (np.array(OFFSETS_PS[:1] + OFFSETS_PS) + centre) * 1e-12
+    rises = FIRST_RISE_PERIODS * period + period * np.arange(offsets.size)
+    feedback = rises - period * 2 / STAGES + offsets
     bits = band_bits(band, vdd)
-    arming = rises[idle - 1] + period / 4
     start = vlock + CAPACITANCE_STEP_V
+
+    # The line's clocks start high. Started low, the first tap 16 rise came 640 ps late and the
+    # later ones still 10 ps off, which we put down to the floating band capacitor plates. Their
+    # first falls come after the capacitance window, each where it would fall in a running line.
+    # The arming clock starts low, so that its first edge is the rise that arms the detector.
     body = [f"vline vline 0 {vlock:.6f}",
             f"vvc vc 0 {pwl([(0.0, start), (0.3 * period, start), (0.3 * period + 0.5e-9, vlock)])}",
             f"vb0 b0 0 {bits[0]}",
             f"vb1 b1 0 {bits[1]}",
-            f"varm arm 0 {pwl([(0.0, 0.0), (arming, 0.0), (arming + EDGE_S, vdd)])}",
+            f"varm arm 0 {pwl([(0.0, 0.0), (0.05 * period, 0.0), (0.05 * period + EDGE_S, vdd)])}",
             "xbias vline vbp ist vdd 0 vbias",
             "cwvbp vbp 0 30f",
             "cwist ist 0 10f"]
-    for tag, times, stage_names in (("a", rises, ("0", "1", "2")), ("b", feedback, ("14", "15", "16", "17")),
-                                    ("c", rises + period / 2, ("8",))):
-        lines, ref_sq = reference(tag, times, vdd, period / 2)
+    for tag, times, first_fall, stage_names in (
+            ("a", rises, rises[0] - period / 2, ("0", "1", "2")),
+            ("b", feedback, feedback[0] - period / 2, ("14", "15", "16", "17")),
+            ("c", np.append(rises - period / 2, rises[-1] + period / 2), None, ("8",))):
+        lines, ref_sq = clock(tag, times, vdd, period / 2, first_fall)
         body += lines + stages(stage_names, ref_sq, "vline", "vbp", "b0 b1")
     body += ["cwpfd0 pb0 0 15f", "cwpfd16 pb16 0 15f", "cwpfd8 pb8 0 3f",
              "xpfd pb0 pb16 pb8 arm vc up upb dn dnb vdd 0 pfd",
@@ -168,43 +199,60 @@ def detector_path(setting, name, band, period, vlock, shift):
              *(f"cw{node} {node} 0 4f" for node in ("up", "upb", "dn", "dnb"))]
 
     vectors = ["v(t0)", "v(t16)", "v(pb0)", "v(pb16)", "i(vvc)"]
+    if probe:
+        t, waves = run(setting, name, body, rises[0] + period / 4, vectors[:2], PROBE_STEP_S)
+        tap0 = crossings(t, waves["v(t0)"], vdd / 2, "rise")
+        tap16 = crossings(t, waves["v(t16)"], vdd / 2, "rise")
+        if tap0.size != 1 or tap16.size != 1:
+            raise MeasurementError(f"{name}: {tap0.size} tap 0 and {tap16.size} tap 16 rises in the warm cycle")
+        return float(tap16[0] - tap0[0] - offsets[0])
+
     # The default charge tolerance of 10 fC let the steps across a pump pulse grow to the
-    # maximum, which moved the zero by several picoseconds. At 0.01 fC the zero stays within
-    # 0.3 ps of a run with 5 ps steps, and the quiet part of the cycle takes long steps.
-    t, waves = run(setting, name, body, rises[-1] + period / 2, vectors, 200e-12, "chgtol=1e-17")
+    # maximum, which moved the zero by several picoseconds. At 0.05 fC the detector buffers'
+    # delays at the fast corner moved by up to a picosecond from one offset grid to the next,
+    # and the zero with them (5.2 to 6.9 ps at 125 MHz over five grids). At 0.03 fC it read
+    # 6.15 to 6.64 ps, and 6.09 to 6.45 ps over three grids at 0.01 fC with 8% more iterations.
+    stop = rises[-1] + STOP_PERIODS * period
+    t, waves = run(setting, name, body, stop, vectors, 200e-12, f"chgtol={CHARGE_TOLERANCE}")
     tap0 = crossings(t, waves["v(t0)"], vdd / 2, "rise")
     tap16 = crossings(t, waves["v(t16)"], vdd / 2, "rise")
     if tap0.size != rises.size:
         raise MeasurementError(f"{name}: {tap0.size} tap 0 rises for {rises.size} reference rises")
 
+    # A cycle runs from midway between tap 0 rises to midway after. The first and last have no
+    # simulated neighbour, and the reference is exactly periodic, so theirs are a period away.
     # One cycle per offset is enough, because the replica node carries well under 0.1 fC from one
     # cycle into the next.
-    cycles = list(range(idle + warm, idle + warm + len(OFFSETS_PS)))
-    measured = cycle_offsets(tap0, tap16, cycles)
-    charges = cycle_charges(t, waves["i(vvc)"], tap0, cycles)
+    edges = np.concatenate([[tap0[0] - period], tap0, [tap0[-1] + period]])
+    cycles = list(range(2, 2 + len(OFFSETS_PS)))
+    measured = cycle_offsets(edges, tap16, cycles)
+    charges = cycle_charges(t, waves["i(vvc)"], edges, cycles)
 
     # Buffer skew, pfdbuf16 behind tap 16 less pfdbuf0 behind tap 0
-    late0 = following_delays(tap0[cycles], crossings(t, waves["v(pb0)"], vdd / 2, "rise"), period / 4)
-    late16 = following_delays(tap0[cycles] + measured, crossings(t, waves["v(pb16)"], vdd / 2, "rise"), period / 4)
+    late0 = following_delays(edges[cycles], crossings(t, waves["v(pb0)"], vdd / 2, "rise"), period / 4)
+    late16 = following_delays(edges[cycles] + measured, crossings(t, waves["v(pb16)"], vdd / 2, "rise"), period / 4)
     capacitance = net_charge(t, waves["i(vvc)"], 0.1 * period, 0.45 * period) / CAPACITANCE_STEP_V
     return measured, charges, float(np.mean(late16 - late0)), capacitance
 
 
-def static_phase_error(setting, frequency, band, vlock, shift):
+def static_phase_error(setting, frequency, band, vlock, centre):
     """Zero of the charge, swept once more around its estimate when it falls outside the first sweep.
 
-    shift (ps) centres the first sweep, and the one that found the zero is returned with it.
+    centre (ps) is the commanded offset at the middle of the first sweep. Returns the zero, the
+    pump current, the buffer skew, the capacitance, the measured offsets and charges, and the
+    bench's own offset (measured less commanded) in the sweep that found the zero.
     """
     period = 1e-6 / frequency
     for attempt in range(2):
         measured, charges, skew, capacitance = detector_path(setting, f"f{frequency}_{attempt}", band, period,
-                                                             vlock, shift)
+                                                             vlock, centre)
+        own = float(np.mean(measured)) - (centre + np.mean(OFFSETS_PS)) * 1e-12
         try:
             zero, current = charge_zero(measured, charges, FIT_WIDTH_PS * 1e-12)
-            return zero, current, skew, capacitance, measured, charges, shift
+            return zero, current, skew, capacitance, measured, charges, own
         except ZeroOutside as outside:
             print(f"{frequency} MHz: {outside}", file=sys.stderr)
-            shift += round((outside.estimate - np.mean(measured)) * 1e12)
+            centre += round((outside.estimate - np.mean(measured)) * 1e12)
     raise BenchError(f"{frequency} MHz: the charge has no zero inside the swept offsets, twice")
 
 
@@ -216,15 +264,24 @@ def main():
     vlo, vhi = ngspice.window(setting, "window")
     grid = np.linspace(vhi, vlo, GRID_POINTS)
     table = {}
-    shift, previous = 0, FREQUENCIES_MHZ[0]
+    previous = None
 
     for frequency in FREQUENCIES_MHZ:
         band, vlock, gain = choose_band(setting, grid, table, 1e-6 / frequency)
-        # Mismatch moves tap 16 by up to a hundred picoseconds against the nominal two stage delays,
-        # and much the same at every frequency, so each sweep starts where the last one found its zero.
-        zero, current, skew, capacitance, measured, charges, found = static_phase_error(
-            setting, frequency, band, vlock, round(shift * previous / frequency))
-        shift, previous = found, frequency
+        if previous is None or band != previous[1]:
+            # Mismatch moves tap 16 against tap 0 by up to about 160 ps in this bench, differently
+            # in every band, so a short probe finds it first.
+            own = detector_path(setting, f"f{frequency}_probe", band, 1e-6 / frequency, vlock, 0, probe=True)
+            centre = round((ZERO_GUESS_PS * 1e-12 - own) * 1e12)
+            print(f"{frequency} MHz probe: tap 16 lands {own * 1e12:+.1f} ps from its commanded offset",
+                  file=sys.stderr)
+        else:
+            # Within a band that offset goes about as the square of the period, and the zero
+            # moves by a picosecond or two between frequencies.
+            centre = round((zero - own * (previous[0] / frequency) ** 2) * 1e12)
+        zero, current, skew, capacitance, measured, charges, own = static_phase_error(
+            setting, frequency, band, vlock, centre)
+        previous = frequency, band
         print(f"{frequency} MHz band {band}: offsets (ps) {np.round(measured * 1e12, 2).tolist()}, "
               f"charge (fC) {np.round(charges * 1e15, 3).tolist()}, buffer skew {skew * 1e12:.2f} ps",
               file=sys.stderr)

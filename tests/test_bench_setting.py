@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from fairtap_bench.closedloop import drop_subckts, load_params  # noqa: E402
+from fairtap_bench.characterise import probe_top  # noqa: E402
+from fairtap_bench.closedloop import drop_subckts, left_off, load_params  # noqa: E402
 from fairtap_bench.ngspice import BenchError, Setting, run  # noqa: E402
 
 
@@ -27,8 +28,8 @@ def test_relative_folder_becomes_absolute(own_corner):
     assert setting.header.is_absolute() and setting.header.parent == setting.folder
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on the path")
 def test_deck_runs_from_relative_folder(own_corner):
+    assert shutil.which("ngspice"), "ngspice is not on the path"
     setting = Setting("build/loop/typical", "typical")
     # Skip the kit's library, which takes seconds to load and plays no part here
     setting.header.write_text("* no models\n")
@@ -89,3 +90,33 @@ def test_drop_subckts_removes_only_named_cells():
 def test_drop_subckts_rejects_unterminated_cell():
     with pytest.raises(BenchError):
         drop_subckts(".subckt vcdl a b\nr1 a b 1\n", ["vcdl"])
+
+
+# Probe top levels of the characterisation
+
+def test_light_probe_keeps_the_combiner_up_to_its_latches(tmp_path):
+    text = probe_top(tmp_path).read_text()
+    full, light = text.split(".subckt fairtap_probe_light")
+    assert "\nxcomb " in full and "\nxcomb " not in light
+    kept = [line.split() for line in light.splitlines() if line.startswith("x") and "_in " in line]
+    gates = sorted(words[2] for words in kept if words[2].startswith(("tap", "mid")))
+    expected = sorted([f"tap{k}" for k in range(17)] * 2 + [f"mid{k}" for k in range(1, 18)] * 2)
+    assert gates == expected
+    # Every latch is kept with its first inverters, and every deskew pair is gone
+    names = {words[0] for words in kept}
+    assert {f"xlq{phase}a_in" for phase in range(4)} <= names and {f"xyp{phase}_in" for phase in range(4)} <= names
+    assert not any(name.startswith(("xc1", "xc2", "xop", "xon")) for name in names)
+    # Nothing is left on the phases, which only the output stages drive
+    assert not any(word in ("ph0", "ph1", "ph2", "ph3") for line in light.splitlines() for word in line.split())
+
+
+def test_left_off_block_keeps_its_pins_and_ties_them():
+    text = (Path(__file__).resolve().parents[1] / "spice" / "combiner.spice").read_text()
+    stand_in = left_off(text, "combiner").splitlines()
+    pins = stand_in[0].split()[2:]
+    assert pins[:2] == ["tap0", "tap1"] and pins[-6:] == ["ph0", "ph1", "ph2", "ph3", "VDD", "VSS"]
+    ties = [line.split() for line in stand_in[1:-1]]
+    assert sorted(words[1] for words in ties) == sorted(pins[:-2])
+    assert all(words[2] == "VSS" and words[3] == "1e9" for words in ties)
+    with pytest.raises(BenchError):
+        left_off(text, "spine")

@@ -15,11 +15,17 @@ from .ngspice import ROOT, BenchError
 
 CELLS = ["refbuf", "clkdiv", "vcdl", "vbias", "pfd", "cpump", "vwin", "tapsamp", "combiner", "spine"]
 BANDS = (0, 1, 2, 3)
-WORKERS = 2
+# The four line runs are most of the time, so they all run at once
+WORKERS = 4
+# The one line run that carries the whole combiner, for its delays; the others keep it up to its latches
+COMBINER_BAND = 1
 
 # Timing of the transients
 PERIOD = 8e-9
 MAX_STEP = PERIOD / 50
+# At PERIOD / 50 the line's delays came out up to 100 ps long at slow against a run at 40 ps,
+# and at this step they differ from that by 20 to 50 ps for two thirds of its CPU time at slow
+LINE_MAX_STEP = 80e-12
 EDGE = 200e-12
 SOURCE_OHMS = 50
 SETTLE = 20e-9
@@ -68,12 +74,43 @@ def _drop_instances(text, names):
     return "\n".join(kept) + "\n"
 
 
+def combiner_inputs(top):
+    """The combiner up to its latches' first inverters, on the nets of its instance in top.
+
+    The deskew pairs and output stages behind those inverters are left off, so every tap and mid
+    sees its whole load, stacks, pulse nodes and latches included.
+    """
+    combiner = (ROOT / "spice" / "combiner.spice").read_text()
+    header = re.search(r"(?ims)^\.subckt\s+combiner\s+(.*?)\n(?!\+)", combiner)
+    instance = re.search(r"(?ims)^xcomb\s+(.*?)\n(?!\+)", top)
+    if not header or not instance:
+        raise BenchError("cannot find the combiner's port list or its instance in the top level")
+    ports = header.group(1).replace("\n+", " ").split()
+    nets = instance.group(1).replace("\n+", " ").split()[:-1]
+    if len(ports) != len(nets):
+        raise BenchError(f"combiner has {len(ports)} ports and its instance {len(nets)} nets")
+    outside = dict(zip(ports, nets))
+
+    devices = [line.split("$")[0].split() for line in combiner.splitlines()]
+    devices = [words for words in devices if len(words) > 5 and words[0].lower().startswith("x")]
+    kept = [words for words in devices if not re.fullmatch(r"(x|y|ab|bb)\d", words[2])]
+    used = {name for words in kept for name in words[1:5]}
+    if used & {"ph0", "ph1", "ph2", "ph3"} or len(kept) == len(devices):
+        raise BenchError("the combiner's output stages are not where the probe expects them")
+
+    def net(name):
+        return outside.get(name, f"comb_{name}")
+    return [" ".join([f"{words[0]}_in", *(net(name) for name in words[1:5]), *words[5:]]) for words in kept]
+
+
 def probe_top(folder):
     """The top level with vctrl as its first pin, and the spine, tapsamp and vwin left off.
 
     Those three only load outputs that the line's timing never sees. Each phase keeps the
     spine's root inverter as its load, copied from the spine's own netlist, and every other
-    wire estimate of the top stays.
+    wire estimate of the top stays. A second copy, fairtap_probe_light, keeps the combiner
+    only up to its latches' first inverters, which load the taps exactly as before, and leaves
+    off the deskew pairs and output stages, whose fighting inverters cost Newton iterations.
     """
     top = (ROOT / "spice" / "fairtap.spice").read_text()
     spine = (ROOT / "spice" / "spine.spice").read_text()
@@ -89,17 +126,22 @@ def probe_top(folder):
             roots.append(" ".join([f"{words[0]}_load", f"spine_{words[2]}", *words[2:]]))
     if len(roots) < 8:
         raise BenchError(f"found {len(roots)} spine input devices on ph0 to ph3, expected two a phase")
+    light = re.sub(r"(?im)^\.subckt fairtap_probe\s", ".subckt fairtap_probe_light ", top, count=1)
+    # The phases' wire loads would be left floating
+    light = re.sub(r"(?im)^\.ends\b", "\n".join(["* combiner inputs", *combiner_inputs(top), ".ends"]),
+                   _drop_instances(light, {"xcomb", "cwph0", "cwph1", "cwph2", "cwph3"}), count=1)
     top = re.sub(r"(?im)^\.ends\b", "\n".join(["* spine inputs", *roots, ".ends"]), top, count=1)
 
     path = folder / "fairtap_probe.spice"
-    path.write_text(top)
+    path.write_text(top + "\n" + light)
     return path
 
 
-def top_instance(name, vctrl, ref_in, band_nodes, park, arm):
+def top_instance(name, vctrl, ref_in, band_nodes, park, arm, combiner=False):
     # The outputs of the blocks left off would float, so they are grounded
     unused = " ".join(["0"] * 24)
-    return f"x{name} {vctrl} {ref_in} {band_nodes[0]} {band_nodes[1]} {park} {arm} {name}_half {unused} vdd 0 fairtap_probe"
+    top = "fairtap_probe" if combiner else "fairtap_probe_light"
+    return f"x{name} {vctrl} {ref_in} {band_nodes[0]} {band_nodes[1]} {park} {arm} {name}_half {unused} vdd 0 {top}"
 
 
 def transient(setting, name, body, probes, stop, max_step=MAX_STEP):
@@ -131,7 +173,7 @@ def expected_delay(band, vctrl, window_volts):
     return 6.5e-9 * (1 + 0.35 * band) * reach ** 1.8 * 1.25
 
 
-def line_run(setting, band, levels, window_volts, lag=None, probes=()):
+def line_run(setting, band, levels, window_volts, lag=None, probes=(), tag=None, max_step=LINE_MAX_STEP):
     """Rising and falling delays of one band at each level, with every block around the line.
 
     One pulse a level, a whole 125 MHz period wide, once the level has settled. The pulse
@@ -142,7 +184,7 @@ def line_run(setting, band, levels, window_volts, lag=None, probes=()):
     half a period wide as the reference gives, and only record whether one reaches tap 16.
     """
     vdd = setting.vdd
-    tag = f"line{band}"
+    tag = tag or f"line{band}"
     schedule = [(level, SETTLE, "level") for level in levels]
     if lag:
         before, after = lag
@@ -171,10 +213,12 @@ def line_run(setting, band, levels, window_volts, lag=None, probes=()):
             f"rref{tag} src{tag} in{tag} {SOURCE_OHMS}",
             f"vvc{tag} vc{tag} 0 {pwl(control)}",
             *(f"vb{bit}{tag} b{bit}{tag} 0 {value}" for bit, value in enumerate(bits(band, vdd))),
-            top_instance(tag, f"vc{tag}", f"in{tag}", (f"b0{tag}", f"b1{tag}"), "0", "0")]
+            top_instance(tag, f"vc{tag}", f"in{tag}", (f"b0{tag}", f"b1{tag}"), "0", "0", band == COMBINER_BAND)]
     nodes = {"in": f"v(in{tag})", "ref_sq": f"v(x{tag}.ref_sq)", "half": f"v({tag}_half)",
-             "ph0": f"v(x{tag}.ph0)", **{f"tap{k}": f"v(x{tag}.tap{k})" for k in range(0, 17, 2)}}
-    t, waves = transient(setting, tag, body, list(nodes.values()), time)
+             **{f"tap{k}": f"v(x{tag}.tap{k})" for k in range(0, 17, 2)}}
+    if band == COMBINER_BAND:
+        nodes["ph0"] = f"v(x{tag}.ph0)"
+    t, waves = transient(setting, tag, body, list(nodes.values()), time, max_step)
 
     half = vdd / 2
     edges = {name: (crossings(t, waves[probe], half, "rise"), crossings(t, waves[probe], half, "fall"))
@@ -207,6 +251,8 @@ def _line_edges(edges, schedule, starts, spans):
 
         # Phase 0 is set by the rise of taps 4, 8 and 12 and reset by that of taps 2, 6, 10 and 14.
         # Tap 0 is left out, because after a long pause phase 0 may already be set when it rises.
+        if "ph0" not in edges:
+            continue
         for name, taps, phase in (("set", (4, 8, 12), edges["ph0"][0]), ("reset", (2, 6, 10, 14), edges["ph0"][1])):
             for tap in taps:
                 launch = edges[f"tap{tap}"][0]
@@ -449,8 +495,10 @@ def characterise(setting):
     # Band 0 carries the lag steps because its edges are the cheapest to simulate
     pool = ThreadPoolExecutor(WORKERS)
     try:
-        lines = {band: pool.submit(line_run, setting, band, levels, window_volts, steps if band == 0 else None,
-                                   probes if band == 3 else ()) for band in (0, 3, 1, 2)}
+        lines = {band: pool.submit(line_run, setting, band, levels, window_volts, steps if band == 0 else None)
+                 for band in (0, 3, 1, 2)}
+        # Whether an edge gets through needs no fine step, and the waits are long
+        stops = pool.submit(line_run, setting, 3, [], window_volts, probes=probes, tag="stop", max_step=MAX_STEP)
         pump = pool.submit(pump_run, setting, levels_pump)
         node = pool.submit(vctrl_node, setting, middle)
         park = pool.submit(park_run, setting)
@@ -471,13 +519,15 @@ def characterise(setting):
         pool.shutdown(wait=True, cancel_futures=True)
 
     # The slowest band stops first, so from vstop down no band is taken to pass edges
-    vstop = stop_level(lines[3]["passes"], levels[-1])
+    passes = stops.result()["passes"]
+    vstop = stop_level(passes, levels[-1])
     grid = np.linspace(vstop, window_volts["vhi"] + LEVEL_MARGIN_V, GRID_POINTS)
     if grid[0] < levels_pump[0]:
         raise MeasurementError(f"vstop {vstop:.3f} V lies below the lowest pump level {levels_pump[0]:.3f} V")
 
     bias_tau, shares = lag(lines[0])
-    nearest = int(np.argmin(np.abs(levels - vlock_125)))
+    # Combiner delays at the combiner band's level whose delay is nearest the 125 MHz period
+    nearest = int(np.argmin(np.abs(lines[COMBINER_BAND]["rise"][:LINE_LEVELS] - PERIOD)))
     values = {
         "corner": setting.corner or "unnamed",
         "vdd": vdd,
@@ -498,14 +548,14 @@ def characterise(setting):
         "bias_tau": bias_tau,
         "pfd_reset": detector_values["reset"],
         "pfd_offset": detector_values["offset"],
-        "comb_set": float(np.mean(lines[band_125]["set"][3 * nearest:3 * nearest + 3])),
-        "comb_reset": float(np.mean(lines[band_125]["reset"][4 * nearest:4 * nearest + 4])),
+        "comb_set": float(np.mean(lines[COMBINER_BAND]["set"][3 * nearest:3 * nearest + 3])),
+        "comb_reset": float(np.mean(lines[COMBINER_BAND]["reset"][4 * nearest:4 * nearest + 4])),
         "clkdiv_delay": float(np.median(np.concatenate([lines[band]["clkdiv"] for band in BANDS]))),
     }
 
     # Figures for the log, not for the file
     report = {"lag_shares": shares, "detector_icp": detector_values["current"], "lock_points": {},
-              "passes_at_vlo": dict(lines[3]["passes"])[probes[0]]}
+              "passes_at_vlo": dict(passes)[probes[0]]}
     for frequency in FREQUENCIES_MHZ:
         period = 1e-6 / frequency
         band, vlock = lock_point(rise_fits, window_volts, period)

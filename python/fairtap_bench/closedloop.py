@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,8 @@ from .ngspice import run as simulate
 
 BLOCKS = ["refbuf", "clkdiv", "vcdl", "vbias", "pfd", "cpump", "vwin", "tapsamp", "combiner", "spine"]
 FITTED = ["vcdl", "clkdiv"]
+# Outside the loop, so left off in the split's settling run; the check run has them on transistors
+OUTSIDE = ["combiner", "spine"]
 LANES = [f"lane{lane}_ph{phase}" for lane in range(4) for phase in range(4)]
 SAVED = ["v(ref_in)", "v(xtop.tap0)", "v(xtop.tap16)", "v(xtop.vctrl)", "i(vdd)"] + [f"v({lane})" for lane in LANES]
 
@@ -32,12 +35,16 @@ DECAY = (1, 12)
 CHECK_CYCLES = 10
 # The first tap 16 edge after the DC start is slow, so checks start on the second cycle
 CHECK_FIRST = 2
-CHECK_PRESET = 60e-12
+# In the check run the outputs are judged in lock over cycles 2 to 5, then the reference
+# steps 60 ps early, which leaves tap 16 late, and cycles 6 to 11 show the correction
+CHECK_STEP_CYCLE = 6
+CHECK_STEP = -60e-12
 EDGE = 200e-12
 SOURCE_OHMS = 50
 MAX_STEP = 10e-12
-# The fitted line is exact at twice the step, which saves a third of the settling run's time
-FITTED_MAX_STEP = 20e-12
+# At 10 ps the fitted line's tap 16 error alternated by 1.4 ps between even and odd cycles at slow
+# and bent the step response, which the model comparison reads
+FITTED_MAX_STEP = 5e-12
 
 # Transistor corners that take the whole 72-cycle loop; the others take the split
 WHOLE_LOOP_CORNERS = ("typical",)
@@ -158,22 +165,35 @@ def drop_subckts(text, names):
     return "\n".join(kept) + "\n"
 
 
-def fitted_setting(setting, params, blocks=FITTED):
+def left_off(text, name):
+    """An empty stand-in for the named subcircuit of text, with a 1 Gohm tie on every pin but the supplies."""
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)\n(?!\+)", text)
+    if not found:
+        raise BenchError(f"netlist does not define {name}")
+    pins = found.group(1).replace("\n+", " ").split()
+    ties = [f"rtie{index} {pin} VSS 1e9" for index, pin in enumerate(pins) if pin not in ("VDD", "VSS")]
+    return "\n".join([f".subckt {name} {' '.join(pins)}", *ties, f".ends {name}"]) + "\n"
+
+
+def fitted_setting(setting, params, blocks=FITTED, left_off_blocks=()):
     """A copy of the setting whose netlist has behavioural blocks in place of the transistor ones.
 
     The line and divider take the corner's parameters. The other behavioural blocks are plain
-    stand-ins, which only the all-behavioural loop uses.
+    stand-ins, which only the all-behavioural loop uses. Blocks in left_off_blocks are replaced by
+    empty stand-ins, whose outputs stay low.
     """
     setting.require_cells(BLOCKS)
-    unknown = set(blocks) - set(BLOCKS)
+    unknown = (set(blocks) | set(left_off_blocks)) - set(BLOCKS)
     if unknown:
         raise BenchError(f"no such block: {sorted(unknown)}")
-    text = drop_subckts(setting.netlist.read_text(), blocks)
+    original = setting.netlist.read_text()
+    text = drop_subckts(original, [*blocks, *left_off_blocks])
     left = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text))
-    if left & set(blocks):
-        raise BenchError(f"netlist still defines {sorted(left & set(blocks))}")
+    if left & (set(blocks) | set(left_off_blocks)):
+        raise BenchError(f"netlist still defines {sorted(left & (set(blocks) | set(left_off_blocks)))}")
     parts = [control_subckt(params), text]
     parts += [(ROOT / "spice" / "behavioural" / f"{block}.spice").read_text() for block in blocks]
+    parts += [left_off(original, block) for block in left_off_blocks]
     # Behavioural current-source nodes need a shunt, or the time step collapses
     parts.append(".option rshunt=1e10")
     fitted = copy.copy(setting)
@@ -226,8 +246,8 @@ def check_fit(setting, params, point):
 
 # Decks
 
-def reference_edges(period, cycles, step_cycle=None):
-    return [1e-9 + period / 2 + k * period + (STEP if step_cycle is not None and k >= step_cycle else 0)
+def reference_edges(period, cycles, step_cycle=None, step=STEP):
+    return [1e-9 + period / 2 + k * period + (step if step_cycle is not None and k >= step_cycle else 0)
             for k in range(cycles + 2)]
 
 
@@ -307,9 +327,26 @@ def edge_lists(setting, time, waves):
     return tap0, errors
 
 
-def lock_figures(setting, time, waves, period, power=True):
-    """Lock, decay, duty, spacing and, where asked, power over the judged cycles of a 72-cycle run."""
+def lane_figures(setting, time, waves, period, start, end):
+    """Duty cycle at every lane and the largest spacing error at the farthest lane, over tap 0 times start to end.
+
+    Output cycles are judged in lane time, up to the last one that ends before a step reaches the lane.
+    """
     half = setting.vdd / 2
+    duties = []
+    for lane in LANES:
+        wave = waves[f"v({lane})"]
+        rises, falls = crossings(time, wave, half, "rise"), crossings(time, wave, half, "fall")
+        begin, finish = lane_window(rises, start, end, period)
+        duties += list(duty_cycles(rises, falls, begin, finish))
+    farthest = [crossings(time, waves[f"v(lane3_ph{phase})"], half, "rise") for phase in range(4)]
+    begin, finish = lane_window(farthest[0], start, end, period)
+    return {"duty_pct": [min(duties), max(duties)],
+            "spacing_err_ps": [largest_magnitude(spacing_errors(farthest, period / 16, begin, finish)) * 1e12]}
+
+
+def lock_figures(setting, time, waves, period, power=True, lanes=True):
+    """Lock, decay and, where asked, power and the lane figures over the judged cycles of a 72-cycle run."""
     tap0, errors = edge_lists(setting, time, waves)
     first, last = JUDGED
     start, end = tap0[first], tap0[last + 1]
@@ -327,24 +364,15 @@ def lock_figures(setting, time, waves, period, power=True):
         print(f"preset decay: {error}; beta from the decay left out", file=sys.stderr)
     if power:
         found["power_mw"] = [average_power(time, -waves["i(vdd)"], setting.vdd, start, end) * 1e3]
-
-    # Output cycles are judged in lane time, up to the last one that ends before the step reaches the lane
-    duties = []
-    for lane in LANES:
-        wave = waves[f"v({lane})"]
-        rises, falls = crossings(time, wave, half, "rise"), crossings(time, wave, half, "fall")
-        begin, finish = lane_window(rises, start, end, period)
-        duties += list(duty_cycles(rises, falls, begin, finish))
-    found["duty_pct"] = [min(duties), max(duties)]
-    farthest = [crossings(time, waves[f"v(lane3_ph{phase})"], half, "rise") for phase in range(4)]
-    begin, finish = lane_window(farthest[0], start, end, period)
-    found["spacing_err_ps"] = [largest_magnitude(spacing_errors(farthest, period / 16, begin, finish)) * 1e12]
-    return found, errors, settled
+    if lanes:
+        found.update(lane_figures(setting, time, waves, period, start, end))
+    vctrl = float(np.mean(np.interp(tap0[first:last + 1], time, waves["v(xtop.vctrl)"])))
+    return found, errors, vctrl
 
 
-def check_figures(setting, time, waves, period, first, last, corrected):
+def check_figures(setting, time, waves, period, first, last, corrected_from, corrected):
     """Rising edges per reference cycle at the farthest lane over cycles first to last, and the correction of
-    the error over the first corrected cycles."""
+    the error over the corrected cycles from corrected_from."""
     half = setting.vdd / 2
     tap0, errors = edge_lists(setting, time, waves)
     if last + 1 >= tap0.size or last >= errors.size:
@@ -356,12 +384,14 @@ def check_figures(setting, time, waves, period, first, last, corrected):
         if boundaries[-1] > time[-1]:
             raise BenchError(f"lane 3 phase {phase} is not on record to the end of cycle {last}")
         counts += list(edges_per_cycle(boundaries, rises))
-    final = first + corrected - 1
-    vctrl = np.interp(tap0[first:final + 1], time, waves["v(xtop.vctrl)"])
+    final = corrected_from + corrected - 1
+    if final > last:
+        raise BenchError(f"the correction runs to cycle {final}, past the last checked cycle {last}")
+    vctrl = np.interp(tap0[corrected_from:final + 1], time, waves["v(xtop.vctrl)"])
     return {
         "check_edges": [min(counts), max(counts)],
-        "check_correction": [correction(errors[first:final + 1], vctrl)],
-        "check_first_err_ps": [errors[first] * 1e12],
+        "check_correction": [correction(errors[corrected_from:final + 1], vctrl)],
+        "check_first_err_ps": [errors[corrected_from] * 1e12],
         "check_last_err_ps": [errors[final] * 1e12],
         "check_vctrl_mv": [(vctrl[-1] - vctrl[0]) * 1e3],
     }
@@ -458,9 +488,11 @@ def run(setting, params, params_file=None, cosim=None, behavioural=(), whole=Fal
     """The loop bench at the setting's corner, on the parameters that the model bench measured there.
 
     At the typical corner the whole loop runs on transistors for 72 cycles. At the other corners
-    the settling run takes the behavioural line and divider fitted to the parameters, and a
-    ten-cycle run on transistors alone, started in lock, checks the edge count and the sign of
-    the correction. The model then runs the same step, and the bench prints the comparison.
+    the settling run takes the behavioural line and divider fitted to the parameters, with the
+    combiner and spine left off, and a ten-cycle run on transistors alone, started where the
+    model puts lock, gives the duty cycle and spacing in lock, the edge count and the sign of
+    the correction after a reference step. The model then runs the same step as the settling
+    run, and the bench prints the comparison.
     Blocks named in behavioural replace their transistor cells in one 72-cycle run at any corner,
     whose figures are behavioural, and whole asks for the whole transistor loop at any corner.
     """
@@ -479,7 +511,6 @@ def run(setting, params, params_file=None, cosim=None, behavioural=(), whole=Fal
     # Settling run and step
     edges = reference_edges(period, CYCLES, STEP_CYCLE)
     start = point["vlock"] - PRESET / point["kd"]
-    before = cpu_minutes()
     if behavioural:
         print(f"settling run: {', '.join(behavioural)} behavioural, 72 cycles; its figures are behavioural")
         loop_setting = fitted_setting(setting, params, behavioural)
@@ -488,32 +519,46 @@ def run(setting, params, params_file=None, cosim=None, behavioural=(), whole=Fal
         loop_setting = setting
     else:
         check_fit(setting, params, point)
-        print("settling run: line and clkdiv behavioural, fitted at this corner, every other block on transistors, "
-              "72 cycles")
-        loop_setting = fitted_setting(setting, params)
+        print("settling run: line and clkdiv behavioural, fitted at this corner, combiner and spine left off, "
+              "every other block on transistors, 72 cycles")
+        loop_setting = fitted_setting(setting, params, FITTED, OUTSIDE)
     step = MAX_STEP if loop_setting is setting else FITTED_MAX_STEP
-    time, waves = run_loop(loop_setting, "loop", start, edges, edges[CYCLES] + period / 2, library, step)
+
+    # The check run starts where the model expects lock, the detector's offset included, so it
+    # needs nothing from the settling run and the two run side by side
+    last = CHECK_FIRST + CHECK_CYCLES - 1
+    edges_check = reference_edges(period, last, CHECK_STEP_CYCLE, CHECK_STEP)
+    start_check = point["vlock"] - scalar(params, "pfd_offset") / point["kd"]
+    before = cpu_minutes()
+    with ThreadPoolExecutor(2) as jobs:
+        settling = jobs.submit(run_loop, loop_setting, "loop", start, edges, edges[CYCLES] + period / 2, library,
+                               step)
+        if not whole:
+            print(f"check run: every block on transistors, {CHECK_CYCLES} cycles from vctrl {start_check:.5f} V, "
+                  f"lane outputs judged over cycles {CHECK_FIRST} to {CHECK_STEP_CYCLE - 1}, then the reference "
+                  f"{-CHECK_STEP * 1e12:.0f} ps early", flush=True)
+            check = jobs.submit(run_loop, setting, "loop_check", start_check, edges_check,
+                                edges_check[last + 1] + period, library)
+        time, waves = settling.result()
+        if not whole:
+            time_check, waves_check = check.result()
+
     # A behavioural line draws no supply current, so power comes from transistor runs alone
-    found, errors, _ = lock_figures(setting, time, waves, period, power=loop_setting is setting)
+    transistors = loop_setting is setting
+    found, errors, _ = lock_figures(setting, time, waves, period, power=transistors,
+                                    lanes=transistors or bool(behavioural))
     write_errors(setting.folder / "loop_errors.csv", errors)
     if whole:
-        found.update(check_figures(setting, time, waves, period, CHECK_FIRST, CYCLES - 2, CHECK_CYCLES))
+        found.update(check_figures(setting, time, waves, period, CHECK_FIRST, CYCLES - 2, CHECK_FIRST,
+                                   CHECK_CYCLES))
+    else:
+        tap0, _ = edge_lists(setting, time_check, waves_check)
+        found.update(lane_figures(setting, time_check, waves_check, period, tap0[CHECK_FIRST],
+                                  tap0[CHECK_STEP_CYCLE]))
+        found.update(check_figures(setting, time_check, waves_check, period, CHECK_FIRST, last, CHECK_STEP_CYCLE,
+                                   last - CHECK_STEP_CYCLE + 1))
     found["loop_cpu_min"] = [cpu_minutes() - before]
     report(found)
-
-    # Ten cycles on transistors from lock
-    if not whole:
-        print(f"check run: every block on transistors, {CHECK_CYCLES} cycles from lock with tap 16 "
-              f"{CHECK_PRESET * 1e12:.0f} ps late")
-        before = cpu_minutes()
-        last = CHECK_FIRST + CHECK_CYCLES - 1
-        edges_check = reference_edges(period, last)
-        start_check = point["vlock"] - CHECK_PRESET / point["kd"]
-        time, waves = run_loop(setting, "loop_check", start_check, edges_check, edges_check[last + 1] + period,
-                               library)
-        checked = check_figures(setting, time, waves, period, CHECK_FIRST, last, CHECK_CYCLES)
-        checked["check_cpu_min"] = [cpu_minutes() - before]
-        report(checked)
 
     # Model on the same step
     print("model: step run from the same band, lock vctrl and preset")

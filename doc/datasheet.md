@@ -80,7 +80,7 @@ uses this mode to start near lock.
 | arm | in | Enables the detector, from the controller |
 | clk_half | out | Reference divided by two, the controller's clock |
 | vlow, vhigh | out | vctrl below Vlo, above Vhi |
-| vguard | out | vctrl below the band search's guard, Vlo plus about 50 mV |
+| vguard | out | vctrl below the band search's guard, 36 to 45 mV above Vlo |
 | s4, s5, s11, s15, s17 | out | Taps 4, 5, 11, 15 and 17 sampled at tap 0 |
 | VDD, VSS | supply | 1.8 V ± 5% |
 

@@ -233,3 +233,29 @@ which a new cold start case (band 0 locking between Vlo and the guard) catches.
 **Lock error at the slow corner.** The split's settling run at slow read 17.4 ps against 15 ps.
 Its cycle errors scatter from -10.7 to -17.4 ps around the detector and pump offset at slow,
 which the drive chain's up and down balance, tuned at typical, leaves there. Not fixed.
+
+**Planted logic fault stopped the logic bench.** Under the band search that ignores vguard the
+controller's directed test ended on `$fatal`, so the bench exited before the logic bench printed
+its counts and the fault's row gave no value instead of failing. The directed and reset tests
+now print their counts and finish, and the runner fails on a non-zero count only outside the
+sign-off tool.
+
+**Characterised line delays up to 1% long.** At a maximum step of PERIOD/50 (160 ps) the line's
+delays at slow came out up to 100 ps longer than at 40 ps, and the lock vctrl from the tables
+sat 6 mV from the transistor loop's (slow, band 0). A ten-cycle check started there began 128 ps
+early. The line runs now take an 80 ps step, 20 to 50 ps from the 40 ps result.
+
+**Shorter settling between line levels moved the bias lag.** With 10 ns instead of 20 ns after
+each vctrl step, the share of the lag step still to come a period after it read -0.20 instead
+of +0.03 (typical), so the delay still moves after 10 ns. The 20 ns settling stays.
+
+**Fitted settling run alternated between even and odd cycles.** With the combiner and spine
+left off, the fitted line at a 10 ps step gave tap 16 errors of -13.7 and -15.1 ps on alternate
+cycles at slow, and the step response fitted a beta 1.32 times the model's. At 5 ps the
+alternation is 0.15 ps and the response is smooth. Stricter truncation error control at a
+20 ps step (trtol 1) did not help.
+
+**Check run read a reference step as one cycle.** In a DLL a reference phase step moves tap 0
+and, one period later, tap 16 alike, so it shows as a one-cycle error and the loop answers with
+one correction. The ten-cycle check therefore judges the right sign of that correction, and
+takes the duty cycle and spacing from the cycles before the step.
