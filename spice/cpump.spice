@@ -47,32 +47,36 @@ xpr nr vpu VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 as=11.6 ad=11.6 ps=80.58
 * output branch
 * Each source is steered between vctrl and the replica node, so its drain stays near vctrl
 * and neither charge sharing nor switch leakage reaches the loop capacitor.
-* Switches at w=3, so the drain nodes settle within the short pulse. With PMOS w=2 and NMOS
-* w=1 the down side's drain recovered slowly and a 150 ps pulse pair lost about 2 fC.
-xsu vctrl upb nu VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xsuq vrep up nu VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xsd vctrl dn nd VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xsdq vrep dnb nd VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* Switches at w=6. With PMOS w=2 and NMOS w=1 the down side's drain recovered slowly and a 150 ps
+* pulse pair lost about 2 fC. At w=3 each drain node sat 110 to 200 mV off vctrl through its switch,
+* so the switches' threshold mismatch moved the node at every steering. At w=6 the drops are 60 to
+* 140 mV (typical), and with the detector's wider drive the nominal zero spreads over 7 ps of corners
+* instead of 17 ps. The NMOS switches are at l=0.3, because the threshold difference of the down
+* pair alone moved the zero by 9 ps in one mismatch sample at l=0.15 (slow) and by 5 ps at l=0.3.
+xsu vctrl upb nu VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xsuq vrep up nu VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xsd vctrl dn nd VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xsdq vrep dnb nd VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xsink nd istarve nb0 nb1 band00 VDD VSS cpump_sink
 
-* replica branch, switches always on
-xru vrep VSS nr VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xrd vrep VDD ndr VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* replica branch, switches always on, sized as the output switches so that vrep sees the same drops
+xru vrep VSS nr VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xrd vrep VDD ndr VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xrsink ndr istarve nb0 nb1 band00 VDD VSS cpump_sink
 
 * replica amplifier
 * Low-threshold input pair, so the tail keeps its headroom with vctrl at 0.6 V.
-* Two-unit tail, a fifth of istarve.
-* Pair and loads at l=2 and four times the area of l=1 devices, for less offset. An offset
+* Four-unit tail, two fifths of istarve.
+* Pair and loads at l=2 and eight times the area of l=1 devices, for less offset. An offset
 * leaves vrep off vctrl, and each source's drain then shares charge with the loop capacitor
 * whenever it is steered.
-xat tail istarve VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xain1 amid vrep tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xain2 vpu vctrl tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xat tail istarve VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xain1 amid vrep tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xain2 vpu vctrl tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * Low-threshold loads at the current density of the up source, so amid sits at vpu and the
 * pair has no systematic offset. The kit's standard PMOS here left the pair in triode at 1.2 V.
-xald1 amid amid VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xald2 vpu amid VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xald1 amid amid VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xald2 vpu amid VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 as=1.74 ad=1.74 ps=12.58 pd=12.58
 * Miller capacitor across the up source, the only compensation of the replica loop
 xcc vpu vrep sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 

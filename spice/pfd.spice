@@ -11,13 +11,15 @@ xpb pb clear1 pa VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 
 xpc y clk pb VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * clear
-xna y clear1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnb y clear2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Clear devices and the qb pull-up at twice their first size cut the clear to qb time from 115 to
+* 84 ps (typical), which shortens the reset pulse by as much.
+xna y clear1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnb y clear2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * output stage
 * Evaluate stack at 2 um. The clock to qb delay of the two detector flip-flops enters the static
 * phase error directly, so these devices are widened for matching.
-xpq qb y VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpq qb y VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnc qb clk nx VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xny nx y VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .ends pfd_tspc
@@ -25,33 +27,37 @@ xny nx y VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4
 * Complementary pump drive. The always-on transmission gate stands in for the third inverter
 * of the true output.
 .subckt pfd_drive qb out outb VDD VSS
-* about twice minimum width throughout, for less delay mismatch between the up and down paths
-xp1 q qb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xn1 q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* Five times minimum width throughout. The edges of this chain set when the pump's current is
+* steered, and at twice minimum its mismatch alone moved the zero of the charge by about 10 ps rms
+* (typical, pump mismatch off), against about 4 ps at this size.
+xp1 q qb VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 as=1.218 ad=1.218 ps=8.98 pd=8.98
+xn1 q qb VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 as=0.609 ad=0.609 ps=4.78 pd=4.78
 
 * true output
-xp2 n2 q VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xn2 n2 q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xp2 n2 q VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 as=1.218 ad=1.218 ps=8.98 pd=8.98
+xn2 n2 q VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 as=0.609 ad=0.609 ps=4.78 pd=4.78
 * PMOS narrower than the NMOS, so rising edges are the slower ones. The pump's PMOS switches act on
 * rising edges and its NMOS switches on falling ones, and this ratio balances the charge from both.
-* The balance is steep: each 0.4 um on these two PMOS moved the zero of the charge by 8 to 14 ps
-* (125 MHz, typical).
-xp3 out n2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xn3 out n2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* The ratio sets the nominal zero of the pump charge, which moves by about 1.5 ps for each 0.25 um
+* on these two PMOS. 4.2 against 5 um centres it over the three corners, which lie about 8 ps apart.
+xp3 out n2 VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 as=1.218 ad=1.218 ps=8.98 pd=8.98
+xn3 out n2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * complement output
-xtp t VSS q VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xtn t VDD q VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xp4 outb t VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xn4 outb t VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xtp t VSS q VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 as=1.218 ad=1.218 ps=8.98 pd=8.98
+xtn t VDD q VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 as=0.609 ad=0.609 ps=4.78 pd=4.78
+xp4 outb t VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 as=1.218 ad=1.218 ps=8.98 pd=8.98
+xn4 outb t VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 .ends pfd_drive
 
 * Starved inverter of the reset delay, the same kind as a line stage's inverter, so the
 * reset pulse tracks the stage delay over process, supply and temperature.
 .subckt pfd_starved in out vctrl vbp VDD VSS
-* starve devices four times a line inverter's, for about 0.3 of a stage delay over the whole reset path
-xsp ps vbp VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.3 as=3.48 ad=3.48 ps=24.58 pd=24.58
-xsn ns vctrl VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Starve devices twelve times a line inverter's. The two inverters take about 95 ps of the 230 ps
+* reset at typical (113 ps at four times), and the reset gate and the flip-flops' clear take the rest,
+* so wider devices no longer shorten it much.
+xsp ps vbp VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.3 as=10.44 ad=10.44 ps=72.58 pd=72.58
+xsn ns vctrl VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 as=3.48 ad=3.48 ps=24.58 pd=24.58
 xmp out in ps VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=4.58 pd=4.58
 xmn out in ns VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
 .ends pfd_starved

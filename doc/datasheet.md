@@ -171,13 +171,19 @@ the same parameter files (Icarus run on the CI run's parameter files).
 
 ### Closed loop
 
-The loop bench takes the lock point, Kd and band from the model bench's characterisation at the
-corner. At typical it runs the whole loop on transistors for 72 reference cycles, in manual mode
-from a preset 100 ps error, judged over cycles 40 to 47, with a 100 ps reference step at cycle
-48. At slow and fast it runs the specification's split: the same settling run with the line and
-divider behavioural and fitted to that corner's tables (within 1 ps of them), and ten cycles on
-transistors started in lock with tap 16 late. The model then runs the same step from the same
-point, and the two responses are compared cycle by cycle.
+The loop bench characterises the blocks at its corner as the model bench does, and takes the lock
+point, Kd and band from those tables. At typical it runs the whole loop on transistors for 72
+reference cycles, in manual mode from a preset 100 ps error, judged over cycles 40 to 47, with a
+100 ps reference step at cycle 48. At slow and fast it runs the specification's split. The
+settling run is the same 72 cycles with the line and divider behavioural and fitted to that
+corner's tables (within 3.5 ps of them at the lock point), and with the combiner and spine, which
+sit outside the loop, left off. Beside it runs the check, twelve cycles with every block on
+transistors, started at the vctrl where the model puts lock (the detector's offset included).
+The check judges the duty cycle and spacing at the lanes over cycles 2 to 5, then the reference
+steps 60 ps early. In a DLL that shows as a one-cycle error with tap 16 late, and the check
+judges that vctrl rose to answer it and that four edges a cycle reached the farthest lane
+throughout. The model then runs the settling run's step from the same point, and the two
+responses are compared cycle by cycle.
 
 From the loop bench in the CI run on commit 52b75c5 (schematic; the settling runs at slow and
 fast have the fitted behavioural line and divider). At fast that bench stopped after its
