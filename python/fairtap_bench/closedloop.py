@@ -203,7 +203,10 @@ def fitted_setting(setting, params, blocks=FITTED, left_off_blocks=()):
     return fitted
 
 
-FIT_TOLERANCE = 5e-12
+# Catches a fitted line that snaps to the time step (tens of ps). The fitted line's own error
+# moves by about 5 ps with the time step, and the tables it follows are within 20 to 50 ps of
+# a line run at half their step, so a tighter bound would judge noise.
+FIT_TOLERANCE = 10e-12
 
 
 def check_fit(setting, params, point):

@@ -239,17 +239,20 @@ error reaches 18.3 ps, more than the 9 ps that the budget gives the combiner and
 
 ### Static phase error
 
-From the spe bench in the CI run: the detector path alone (tap 0 from refbuf and stages 0 to
-2, tap 16 from stages 14 to 17 on their own refbuf, both through their own tap buffers),
-detector and pump, worst of 110, 125 and 140 MHz.
+From the spe bench in the CI run on commit 3cb861b: the detector path alone (tap 0 from refbuf
+and stages 0 to 2, tap 16 from stages 14 to 17 on their own refbuf, both through their own tap
+buffers), detector and pump, worst of 110, 125 and 140 MHz (schematic).
 
 | | Typical | Slow | Fast |
 |---|---|---|---|
-| Nominal devices | 2.8 ps | 10.3 ps | 6.1 ps |
-| Worst of 12 mismatch samples | 21.4 ps | 38.1 ps | 18.5 ps |
-| Samples over 15 ps | 2 | 5 | 1 |
+| Nominal devices | +8.8 ps | +6.4 ps | -3.0 ps |
+| Worst of 12 mismatch samples | 15.6 ps | 17.0 ps | 16.6 ps |
+| Samples over 15 ps | 1 | 2 | 2 |
 
-The mismatch row misses its 15 ps after three recorded attempts, listed in `signoff/pending`.
+The detector's faster clear, its wider drive, the pump's wider switches and the larger replica
+pair took the random part from about 16 to 5 or 6 ps rms, but the nominal zeros now sit about
+10 ps apart over the corners, and the mismatch row still misses its 15 ps after four recorded
+attempts (listed in `signoff/pending`).
 
 ### Lock pattern
 
