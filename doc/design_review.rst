@@ -88,7 +88,10 @@ part that will carry it where that part is not built yet (listed in
        18 ps.
      - serious
      - Reset delay of starved inverters on vctrl and vbp, so the pulse tracks the
-       stage delay.
+       stage delay. The pulse multiplies any mismatch of the pump's up and down
+       current in a short pulse, so the detector's clear was made faster: 208, 266
+       and 164 ps at typical, slow and fast (CI run on commit 614d51f, model
+       bench).
      - ``spe`` bench, 12 mismatch samples at each of the three corners.
    * - R9
      - Beta bounds were a union: 0.07 at 110 MHz is 1.27 MHz.
@@ -148,8 +151,9 @@ part that will carry it where that part is not built yet (listed in
        skew, so both tap buffers now have four times wider first inverters at
        l = 0.3 (2.2 ps rms each). The bench now runs the detector path alone, tap 0
        and tap 16 from real starved stages through their own buffers.
-     - ``spe`` bench, 12 samples at each corner. Still over 15 ps after three
-       recorded attempts (listed with the best figure).
+     - ``spe`` bench, 12 samples at each corner. Still over 15 ps after four
+       recorded attempts (15.6, 17.0 and 16.6 ps in the CI run on commit 614d51f,
+       listed with the best figure).
    * - S4
      - A 4 fF routing load on one tap moves its stage by tens of picoseconds, but
        the quad and loop benches would still run the schematic line.
@@ -226,6 +230,9 @@ part that will carry it where that part is not built yet (listed in
        against 4 to 11), the loop takes its lock point from the model's
        characterisation, and slow and fast use the specification's split. The lag
        and spur benches stay out of the sign-off run.
-     - The CPU time of each bench, in the datasheet. The budget is still missed
+     - The CPU time of each bench, in the datasheet. The CI run on commit 614d51f
+       took 53.1 minutes and 295 CPU minutes (from 74.6 and 361), with the spe bench
+       at five offsets, shorter decks, the loop's check run beside its settling run
+       and lighter line runs in the characterisation. The budget is still missed
        (listed).
 

@@ -35,10 +35,14 @@ DECAY = (1, 12)
 CHECK_CYCLES = 10
 # The first tap 16 edge after the DC start is slow, so checks start on the second cycle
 CHECK_FIRST = 2
-# In the check run the outputs are judged in lock over cycles 2 to 5, then the reference
-# steps 60 ps early, which leaves tap 16 late, and cycles 6 to 11 show the correction
-CHECK_STEP_CYCLE = 6
-CHECK_STEP = -60e-12
+# The check run starts with tap 16 100 ps late against the model's lock point and shows the
+# correction over cycles 2 to 11. The model's lock point and the transistor loop's differed by
+# 40 to 60 ps at slow and fast, which left a 60 ps preset without a clear error to correct at
+# fast, and at 150 ps the error left over the judged cycles read 35.6 ps of spacing at slow.
+# The lanes are judged over the last four cycles, because after the DC start the combiner and
+# spine take a few cycles to settle; what is left of the preset there is counted against them.
+CHECK_PRESET = 100e-12
+CHECK_LANE_CYCLES = 4
 EDGE = 200e-12
 SOURCE_OHMS = 50
 MAX_STEP = 10e-12
@@ -400,6 +404,17 @@ def check_figures(setting, time, waves, period, first, last, corrected_from, cor
     }
 
 
+def check_run_figures(setting, time, waves, period):
+    """Edge count and correction over the check run's cycles, and the lanes over its last cycles."""
+    last = CHECK_FIRST + CHECK_CYCLES - 1
+    tap0, _ = edge_lists(setting, time, waves)
+    if last + 1 >= tap0.size:
+        raise BenchError(f"the check run ends before cycle {last} is complete")
+    found = lane_figures(setting, time, waves, period, tap0[last - CHECK_LANE_CYCLES + 1], tap0[last + 1])
+    found.update(check_figures(setting, time, waves, period, CHECK_FIRST, last, CHECK_FIRST, CHECK_CYCLES))
+    return found
+
+
 # Model
 
 def model_step(setting, params_file, point, preset):
@@ -492,10 +507,10 @@ def run(setting, params, params_file=None, cosim=None, behavioural=(), whole=Fal
 
     At the typical corner the whole loop runs on transistors for 72 cycles. At the other corners
     the settling run takes the behavioural line and divider fitted to the parameters, with the
-    combiner and spine left off, and a ten-cycle run on transistors alone, started where the
-    model puts lock, gives the duty cycle and spacing in lock, the edge count and the sign of
-    the correction after a reference step. The model then runs the same step as the settling
-    run, and the bench prints the comparison.
+    combiner and spine left off, and a ten-cycle run on transistors alone, started 100 ps late
+    against the model's lock point, gives the edge count, the sign of the correction and the
+    duty cycle and spacing over its last four cycles. The model then runs the same step as the
+    settling run, and the bench prints the comparison.
     Blocks named in behavioural replace their transistor cells in one 72-cycle run at any corner,
     whose figures are behavioural, and whole asks for the whole transistor loop at any corner.
     """
@@ -530,16 +545,16 @@ def run(setting, params, params_file=None, cosim=None, behavioural=(), whole=Fal
     # The check run starts where the model expects lock, the detector's offset included, so it
     # needs nothing from the settling run and the two run side by side
     last = CHECK_FIRST + CHECK_CYCLES - 1
-    edges_check = reference_edges(period, last, CHECK_STEP_CYCLE, CHECK_STEP)
-    start_check = point["vlock"] - scalar(params, "pfd_offset") / point["kd"]
+    edges_check = reference_edges(period, last)
+    start_check = point["vlock"] - (scalar(params, "pfd_offset") + CHECK_PRESET) / point["kd"]
     before = cpu_minutes()
     with ThreadPoolExecutor(2) as jobs:
         settling = jobs.submit(run_loop, loop_setting, "loop", start, edges, edges[CYCLES] + period / 2, library,
                                step)
         if not whole:
             print(f"check run: every block on transistors, {CHECK_CYCLES} cycles from vctrl {start_check:.5f} V, "
-                  f"lane outputs judged over cycles {CHECK_FIRST} to {CHECK_STEP_CYCLE - 1}, then the reference "
-                  f"{-CHECK_STEP * 1e12:.0f} ps early", flush=True)
+                  f"tap 16 {CHECK_PRESET * 1e12:.0f} ps late against the model's lock point, lane outputs judged "
+                  f"over cycles {last - CHECK_LANE_CYCLES + 1} to {last}", flush=True)
             check = jobs.submit(run_loop, setting, "loop_check", start_check, edges_check,
                                 edges_check[last + 1] + period, library)
         time, waves = settling.result()
@@ -555,11 +570,7 @@ def run(setting, params, params_file=None, cosim=None, behavioural=(), whole=Fal
         found.update(check_figures(setting, time, waves, period, CHECK_FIRST, CYCLES - 2, CHECK_FIRST,
                                    CHECK_CYCLES))
     else:
-        tap0, _ = edge_lists(setting, time_check, waves_check)
-        found.update(lane_figures(setting, time_check, waves_check, period, tap0[CHECK_FIRST],
-                                  tap0[CHECK_STEP_CYCLE]))
-        found.update(check_figures(setting, time_check, waves_check, period, CHECK_FIRST, last, CHECK_STEP_CYCLE,
-                                   last - CHECK_STEP_CYCLE + 1))
+        found.update(check_run_figures(setting, time_check, waves_check, period))
     found["loop_cpu_min"] = [cpu_minutes() - before]
     report(found)
 

@@ -26,61 +26,56 @@ stage's timing error dies at the next reference edge.
 The figures come from schematic simulation in ngspice of the blocks in `spice/`, with junction
 areas and estimated wire loads, or from the real-number model on parameters measured from those
 blocks at the same corner (marked model). None comes from an extracted layout, because the line
-is not drawn yet. "CI run" is the whole `.ci/run` on a clean clone of commit 52b75c5, whose
-`signoff run signoff/fairtap.toml` made the figures so marked. That commit had a 50 mV band search
-guard and counted unreachable false-lock starts as model failures; the present commit narrows
-the guard to about 40 mV and counts those starts apart, and the figures that this moves are given
-from the runs named below.
+is not drawn yet. "CI run" is the whole `.ci/run` on a clean clone of commit 614d51f, whose
+`signoff run signoff/fairtap.toml` made the figures so marked. The present commit changes only
+the loop bench's ten-cycle check at slow and fast (below), whose figures come from its own runs.
 
 | Row of the specification | Limit | Typical | Slow | Fast | Run | Status |
 |---|---|---|---|---|---|---|
 | Fastest line delay, band 0 at Vhi | at most 7.1 ns | 4.71 ns | 6.20 ns | 3.52 ns | CI run, line | met |
 | Slowest line delay, band 3 at Vlo | at least 9.1 ns | 20.9 ns | 24.2 ns | 17.3 ns | CI run, line | met |
 | Overlap of adjacent bands | at least 10% | 69.9% | 47.5% | 81.7% | CI run, line | met |
-| Static phase error, nominal devices | at most 15 ps | 2.8 ps | 10.3 ps | 6.1 ps | CI run, spe | met |
-| Static phase error, worst of 12 mismatch samples | at most 15 ps | 21.4 ps | 38.1 ps | 18.5 ps | CI run, spe | open after three attempts |
-| Loop bandwidth, every band and window end, 110 to 140 MHz (model) | 1.5 to 8 MHz | 2.36 to 3.91 MHz | 1.70 to 5.80 MHz | 2.98 to 5.88 MHz | CI run, model | met |
-| Cold start with band search, worst of 110, 125 and 140 MHz (model) | at most 5 us | 2.01 us | 2.50 us | 2.26 us | CI run, model | met |
-| Lock, tap 16 against the reference, cycles 40 to 47 | at most 15 ps | 2.24 ps | 17.4 ps | 3.83 ps | CI run, loop (slow and fast: split settling run; fast see below) | slow missed, listed |
-| Duty cycle, every lane tap | 47 to 53% | 49.29 to 49.38% | 49.13 to 50.44% | 48.99 to 49.30% | CI run, loop | met |
-| Spacing error, farthest lane, nominal devices | at most 30 ps | 1.30 ps | 15.8 ps | 3.67 ps | CI run, loop | met |
-| Power | at most 12 mW | 3.99 mW | | | CI run, loop | met |
-| Model against transistors, 100 ps step | at most 20% | 1.15% | 3.63% | 3.30% | CI run, loop | met |
+| Static phase error, nominal devices | at most 15 ps | 8.8 ps | 6.4 ps | 3.0 ps | CI run, spe | met |
+| Static phase error, worst of 12 mismatch samples | at most 15 ps | 15.6 ps | 17.0 ps | 16.6 ps | CI run, spe | open after four attempts |
+| Loop bandwidth, every band and window end, 110 to 140 MHz (model) | 1.5 to 8 MHz | 2.38 to 3.53 MHz | 1.66 to 6.43 MHz | 2.30 to 5.39 MHz | CI run, model | met |
+| Cold start with band search, worst of 110, 125 and 140 MHz (model) | at most 5 us | 2.01 us | 2.45 us | 2.32 us | CI run, model | met |
+| Lock, tap 16 against the reference, cycles 40 to 47 | at most 15 ps | 1.38 ps | 0.18 ps | 7.33 ps | CI run, loop (slow and fast: split settling run) | met |
+| Duty cycle, every lane tap | 47 to 53% | 49.25 to 49.41% | 48.82 to 50.67% | 48.98 to 49.33% | CI run, loop (slow and fast: check run of the present commit) | met |
+| Spacing error, farthest lane, nominal devices | at most 30 ps | 2.04 ps | 22.7 ps | 4.50 ps | CI run, loop (slow and fast: check run of the present commit) | met |
+| Power | at most 12 mW | 4.04 mW | | | CI run, loop | met |
+| Model against transistors, 100 ps step | at most 20% | 1.21% | 1.20% | 2.72% | CI run, loop | met |
 | Spacing error, mismatch | at most 30 ps | | | | quad bench | not built |
 | Random jitter | at most 10 ps rms | | | | jitter estimate | not built |
-| Logic bench failures and cases (model) | 0 and at least 6 | 0 of 11 | | | CI run, logic | met |
+| Logic bench failures and cases (model) | 0 and at least 6 | 0 of 12 | | | CI run, logic | met |
 | Controller reset, unknown outputs | 0 | 0 | | | CI run, logic | met |
 
 At typical the loop bench runs the whole 72-cycle loop on transistors. At slow and fast it runs
-the specification's split: the settling run with the line and divider behavioural and fitted to
-that corner's characterisation (every other block on transistors), which gives lock, duty,
-spacing and the comparison with the model, and ten cycles on transistors alone started in lock.
-Those showed four edges a cycle at the farthest lane at every corner run, and tap 16's error
-falling from 54.2 to 4.7 ps (typical, whole loop) and from 22.8 to -3.5 ps (slow). beta fitted to
-the step response reads 0.187 on transistors and 0.185 in the model at typical (ratio 0.99), and
-0.167 and 0.147 at slow (ratio 0.88). At fast the CI run's loop bench stopped after its settling
-run, because a first look at beta from the preset's decay could not be fitted there (the loop
-overshoots), and that fit no longer stops the bench. Its fast figures were computed afterwards
-from the same run's waveforms, with the ten-cycle check and the model comparison rerun on that
-run's parameters and netlist: four edges a cycle, tap 16's error falling from 8.6 to 2.4 ps, and
-beta 0.288 on transistors and in the model (ratio 1.00). The loop locks in band 1 at 125 MHz at typical and fast
-and in band 0 at slow.
+the specification's split. The settling run has the line and divider behavioural and fitted to
+that corner's characterisation, the combiner and spine left off and every other block on
+transistors, and it gives the lock error and the comparison with the model. Beside it, twelve
+cycles on transistors alone, started with tap 16 100 ps late against the lock point that the
+model expects, show the correction and the edge count and give the duty cycle and spacing over
+their last four cycles. Four edges a cycle reached the farthest lane at every corner, tap 16's error fell from 67.7 to
+9.9 ps over the check at typical (whole loop), from 61.7 to 16.7 ps at slow and from 33.3 to
+-5.8 ps at fast, and vctrl rose each time. At slow the spacing error of 22.7 ps is mostly what is
+left of the late start in the judged cycles.
 
-The slow corner's lock error, 17.4 ps, misses its 15 ps. Its cycle errors scatter from -10.7 to
--17.4 ps around the detector's offset at slow, and the last landing read 12.4 ps there from the
-whole transistor loop on the earlier detector. It is listed in `signoff/pending`.
+The detector and pump were changed in this version for the static phase error under mismatch:
+a faster flip-flop clear, a drive 2.5 times wider, pump switches at w = 6 (the NMOS at l = 0.3)
+and a replica pair of twice the area. The worst of 12 samples fell from 21.4, 38.1 and 18.5 ps
+(typical, slow, fast) to 15.6, 17.0 and 16.6 ps, still over the 15 ps limit, and the nominal
+offset at slow moved from -10.3 to +6.4 ps, which brought the slow corner's lock error inside
+its limit. The low end of the loop bandwidth now has 10.6% to spare instead of 13%.
 
-That CI run ended SIGNOFF FAIL, and took 74.6 minutes on eight cores and 361 CPU minutes,
-well past the 45 and 200 that CI must fit (listed). Its failures outside the pending list were
-these, and each is changed in the present commit: model_assertions at fast (starts at two and
-three periods that the line cannot reach were counted as failures, and are now counted apart,
-0 failures on that run's parameters), band_guard_overlap at slow (8.6%, now 15.5% with the 40 mV
-guard, line bench rerun at slow), every loop row at fast (the bench stopped on the preset-decay
-fit, now reported and left out, figures above), the vwin fault's patch (made for the earlier
-resistor lengths, now made again and applied by hand), and the logic fault (dropping s4 from the
-lock pattern is no longer caught, because s5 also reads 1 at three periods; the logic fault is
-now a band search that ignores vguard, which a new logic-bench case catches). The whole sign-off
-run was not repeated on the present commit.
+That CI run ended SIGNOFF FAIL, in 53.1 minutes on eight cores and 295 CPU minutes, past the 45
+and 200 that CI must fit (listed). Its one failure outside the pending list was the slow
+corner's ten-cycle check: it started where the model puts lock and judged its correction after a
+60 ps reference step, which a DLL sees as a one-cycle error, and the loop was still drifting from
+the DC start, so vctrl ended 0.15 mV low. The same check at fast read a spacing error of 29.5 ps
+over cycles in which the combiner and spine had not settled. The present commit starts the check
+100 ps late, judges the correction over cycles 2 to 11 and the lanes over the last four. Its
+figures at slow and fast come from that check run alone, on the CI run's netlists and parameter
+files; the whole sign-off run was not repeated on the present commit.
 
 Open rows and unbuilt parts are listed in `signoff/pending`, and `doc/datasheet.md` has the
 per-block figures, the crossings and the run times.

@@ -146,28 +146,30 @@ of the line bench alone; the other rows read the same as above).
 ### Model
 
 The model bench measures every block at its corner, writes the parameter file and runs the
-model. Its figures in the CI run:
+model. The line runs take an 80 ps maximum step, and three of the four bands run with the
+combiner kept only up to its latches' first inverters, which loads the taps exactly as the whole
+combiner does (delays within 0.1 ps of it at a 40 ps step, slow, band 2). Its figures in the CI
+run on commit 3cb861b (the later commits change no circuit and no characterisation):
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Loop bandwidth, smallest and largest (model) | 2.36 to 3.91 MHz | 1.70 to 5.80 MHz | 2.98 to 5.88 MHz |
-| beta over bands and window ends (model) | 0.126 to 0.161 | 0.093 to 0.229 | 0.156 to 0.232 |
-| Cold start, worst of 110, 125 and 140 MHz (model) | 2.01 us | 2.50 us | 2.26 us |
-| Capacitance on vctrl | 5.14 pF | 5.70 pF | 4.61 pF |
-| Bias lag time constant | 0.74 ns | 0.76 ns | 0.65 ns |
-| Detector reset pulse | 248 ps | 325 ps | 207 ps |
-| Detector and pump offset, nominal | -26.8 ps | -11.8 ps | 2.5 ps |
-| Characterisation CPU | 7.4 min | 6.6 min | 17.8 min |
+| Loop bandwidth, smallest and largest (model) | 2.38 to 3.53 MHz | 1.66 to 6.43 MHz | 2.30 to 5.39 MHz |
+| beta over bands and window ends (model) | 0.127 to 0.147 | 0.090 to 0.251 | 0.123 to 0.215 |
+| Cold start, worst of 110, 125 and 140 MHz (model) | 2.01 us | 2.45 us | 2.32 us |
+| Capacitance on vctrl | 5.22 pF | 5.77 pF | 4.69 pF |
+| Bias lag time constant | 0.78 ns | 0.80 ns | 0.65 ns |
+| Detector reset pulse | 208 ps | 266 ps | 164 ps |
+| Detector and pump offset, nominal | +9.6 ps | +1.3 ps | -1.7 ps |
+| Characterisation CPU | 8.0 min | 7.5 min | 19.3 min |
 
 The line reaches from band 3 at the search's guard to band 0 at Vhi, which in the model's
-tables is 62.8 to 212 MHz at typical, 50.9 to 161 MHz at slow and 82.6 to 284 MHz at fast.
+tables is 60.1 to 210 MHz at typical, 49.3 to 160 MHz at slow and 77.8 to 283 MHz at fast.
 The model locked from a cold start at 110, 125 and 140 MHz at every corner. It was not run at
 the ends of that range, so the range over which it calibrates and locks is stated from the
-line's reach alone. The false-lock starts at 2.9 and 3.1 periods cannot be set up at typical
-(band 3 reaches 2.56 periods at its lowest control), and those at 2.1, 2.9 and 3.1 periods cannot
-at fast. In the CI run the model counted such a start as a failed assertion (2 at typical, 3 at
-fast). The present model counts them apart, as `assert_unreachable`, and reads 0 failures on
-the same parameter files (Icarus run on the CI run's parameter files).
+line's reach alone. Two of the model's false-lock starts near two and three periods cannot be
+set up at typical and at fast, because band 3 does not reach that far at its lowest control.
+The model counts them apart (`assert_unreachable`, 2 at typical and fast, 0 at slow) and reads
+0 failed assertions at every corner.
 
 ### Closed loop
 
@@ -176,41 +178,42 @@ point, Kd and band from those tables. At typical it runs the whole loop on trans
 reference cycles, in manual mode from a preset 100 ps error, judged over cycles 40 to 47, with a
 100 ps reference step at cycle 48. At slow and fast it runs the specification's split. The
 settling run is the same 72 cycles with the line and divider behavioural and fitted to that
-corner's tables (within 3.5 ps of them at the lock point), and with the combiner and spine, which
+corner's tables (within 5.1 ps of them at the lock point), and with the combiner and spine, which
 sit outside the loop, left off. Beside it runs the check, twelve cycles with every block on
-transistors, started at the vctrl where the model puts lock (the detector's offset included).
-The check judges the duty cycle and spacing at the lanes over cycles 2 to 5, then the reference
-steps 60 ps early. In a DLL that shows as a one-cycle error with tap 16 late, and the check
-judges that vctrl rose to answer it and that four edges a cycle reached the farthest lane
-throughout. The model then runs the settling run's step from the same point, and the two
+transistors, started with tap 16 60 ps late against the lock point that the model expects (the
+detector's offset included). The check judges that vctrl rose and the error shrank over cycles
+2 to 11, that four edges a cycle reached the farthest lane throughout, and the duty cycle and
+spacing at the lanes over its last four cycles, once the combiner and spine have settled from
+the DC start. The model then runs the settling run's step from the same point, and the two
 responses are compared cycle by cycle.
 
-From the loop bench in the CI run on commit 52b75c5 (schematic; the settling runs at slow and
-fast have the fitted behavioural line and divider). At fast that bench stopped after its
-settling run on a failed fit of the preset's decay, a first look at beta that no row reads and
-that no longer stops the bench. The fast column was computed afterwards from the same run's
-waveforms, and its ten-cycle check and model comparison were rerun on that run's parameters
-and netlist.
+From the loop bench in the CI run on commit 614d51f (schematic; the settling runs at slow and
+fast have the fitted behavioural line and divider). The duty cycle, spacing and check figures at
+slow and fast are from the present check run alone (100 ps late start), run on that CI run's
+netlists and parameter files, because the CI run's check failed at slow (see below).
 
 | Figure | Typical, whole loop | Slow, split | Fast, split |
 |---|---|---|---|
-| Band, lock vctrl | 1, 1.045 V | 0, 1.002 V | 1, 0.984 V |
-| Lock error, cycles 40 to 47 | 2.24 ps | 17.4 ps | 3.83 ps |
-| Duty, every lane tap | 49.29 to 49.38% | 49.13 to 50.44% | 48.99 to 49.30% |
-| Spacing error, farthest lane | 1.30 ps | 15.8 ps | 3.67 ps |
-| Power | 3.99 mW | | |
-| Agreement with the model, 100 ps step | 1.15% | 3.63% | 3.30% |
-| beta on the step, transistors and model | 0.187 and 0.185 (ratio 0.99) | 0.167 and 0.147 (ratio 0.88) | 0.288 and 0.288 (ratio 1.00) |
-| Edges a cycle at lane 3, ten-cycle check | 4 | 4 | 4 |
-| Tap 16's error over the check | 54.2 to 4.7 ps | 22.8 to -3.5 ps | 8.6 to 2.4 ps |
-| CPU, of which the loop run | 33.1 min, 25.2 | 30.5 min, 18.5 (check 4.8) | about 45 min, 18.1 characterising |
+| Band, lock vctrl | 1, 1.044 V | 0, 1.003 V | 1, 0.985 V |
+| Lock error, cycles 40 to 47 | 1.38 ps | 0.18 ps | 7.33 ps |
+| Duty, every lane tap | 49.25 to 49.41% | 48.82 to 50.67% | 48.98 to 49.33% |
+| Spacing error, farthest lane | 2.04 ps | 22.7 ps | 4.50 ps |
+| Power | 4.04 mW | | |
+| Agreement with the model, 100 ps step | 1.21% | 1.20% | 2.72% |
+| beta on the step, transistors and model | 0.173 and 0.181 (ratio 1.05) | 0.147 and 0.157 (ratio 1.07) | 0.278 and 0.300 (ratio 1.08) |
+| Edges a cycle at lane 3, check | 4 | 4 | 4 |
+| Tap 16's error over the check | 67.7 to 9.9 ps | 61.7 to 16.7 ps | 33.3 to -5.8 ps |
+| CPU, characterisation and loop runs | 8.2 and 27.4 min | 7.7 and 23.0 min | 19.6 and 23.1 min |
 
-The fitted line matches its tables within 0.8 ps (rise) and 1.7 ps (fall) at slow. The slow
-settling run's cycle errors scatter from -10.7 to -17.4 ps around the detector's offset at that
-corner, so its lock error misses 15 ps. Part of the scatter comes from the fitted line's 20 ps
-time step, which the loop bench takes to save a third of the run. An earlier run of the bench, on
-the circuits before the window bottom was raised and the filter cut, read 7.0 ps at slow and
-0.10 ps at typical.
+The fitted line matched its tables within 1.6 ps (rise) and 5.1 ps (fall) at slow. The CI run's
+check started where the model puts lock and judged the answer to a 60 ps reference step. It
+failed at slow, because a DLL sees a reference step as a one-cycle error and the loop was still
+drifting from the DC start (vctrl ended 0.15 mV low), and at fast its lanes, judged over cycles
+2 to 5 before the combiner and spine had settled, read 29.5 ps of spacing error. The model's
+lock point and the transistor loop's differ by 40 to 60 ps at slow and fast, so the check now
+starts 100 ps late against the model's lock point and judges its lanes over its last four
+cycles, with what is left of the preset counted against them. At slow that remainder (about
+20 ps at the judged cycles, beta 0.15) is most of the 22.7 ps of spacing error.
 
 `make loop-whole CORNER=slow` and `CORNER=fast` run the whole transistor loop without the split.
 They were not run for this version.
@@ -287,7 +290,8 @@ Each block's shortest bench was run once outside CI at the crossings of the spec
 ranges, with `signoff sim ... --at` for the first two and, for the last two, the same decks
 with the kit's transistor and resistor-capacitor sections swapped by hand. The line ran on
 commit 52b75c5 (the 50 mV guard); the other benches ran on commit 2f9e536, before the window
-change, and lockpat and reset have not been rerun since. All figures are schematic.
+change, and lockpat and reset have not been rerun since. None was rerun after the detector and
+pump change of commit 3cb861b. All figures are schematic.
 
 | Crossing | refbuf, clkdiv, tapsamp, combiner and spine | reset | line | lockpat |
 |---|---|---|---|---|
@@ -305,36 +309,37 @@ the supply is up.
 
 ### Run time
 
-CPU minutes of each run of a bench. spe, model and loop are from the CI run on commit 52b75c5,
-as the benches print them; tapsamp is the ngspice time of its runs there; line, lockpat and
-reset print no time of their own and are from their runs with `signoff sim` while the design
-was closed, with six to nine runs sharing the eight cores.
+CPU minutes of each run of a bench in the CI run on commit 614d51f, as spe, model and loop
+print them; line, lockpat and reset print no time of their own and are from their runs with
+`signoff sim` while the decks were shortened (user time).
 
 | Bench | Runs per sign-off | CPU per run |
 |---|---|---|
-| spe | 39 (12 mismatch samples and one nominal run at each corner) | 2.0 to 4.3 min, about 125 min in all |
-| model | 3 | 7.7 (typical), 7.1 (slow), 18.1 (fast) |
-| loop | 3 | 33.1 (typical, whole loop), 30.5 (slow, split), over 40 at fast (the run stopped before printing its time) |
-| line | 3 | about 10 |
-| lockpat | 3 | 9.5 to 13.7 |
-| reset | 3 | about 5 |
+| spe | 39 (12 mismatch samples and one nominal run at each corner) | 1.2 to 2.5 min, 79 min in all |
+| model | 3 | 8.4 (typical), 8.0 (slow), 20.2 (fast) |
+| loop | 3 | 35.9 (typical, whole loop), 31.5 (slow, split), 43.3 (fast, split) |
+| line | 3 | 3.2 to 4.0 |
+| lockpat | 3 | 5.5 to 11.1 |
+| reset | 3 | 1.7 to 3.3 |
 | tapsamp | 3 | under 1 |
 | logic | 1 | about 0.5 |
-| faults | 3 | logic bench once, tapsamp at three corners, model at slow (about 8) |
+| faults | 3 | logic bench once, tapsamp at three corners, model at slow (172 s in all) |
 
-The CI run on commit 52b75c5 took 74.6 minutes on eight cores and 361 CPU minutes in all (the
-whole of `.ci/run`, measured with `/usr/bin/time`). Added up this is well over the 200 CPU minutes and 45 minutes on eight cores that CI must fit,
-and the wall time of a sign-off run is set by the fast corner's loop bench, whose
-characterisation alone takes 18 minutes. Three quarters of the spe bench's time is spent on
-the twelve mismatch samples at three frequencies, and the fast corner's transient steps are
-about three times as costly as the others. The budget is listed in `signoff/pending`.
+The whole of `.ci/run` took 53.1 minutes on eight cores and 295 CPU minutes (measured with
+`/usr/bin/time`), against 74.6 and 361 on commit 52b75c5, and still over the 45 minutes and
+200 CPU minutes that CI must fit. The typical whole loop and the characterisation that the model
+and loop benches each run at every corner are the largest parts. The fast corner costs two to
+three times the others in the characterisation, because Newton takes three times the iterations
+at -40 C (a line run of the same deck at 27 C took half the time). The budget is listed in
+`signoff/pending`.
 
 ## Limitations
 
-The static phase error under mismatch misses its limit after three recorded attempts (38.1 ps
-worst, at slow). The line's delay follows vctrl with a lag of about 0.75 ns, which the model
-carries. The loop bandwidth holds with 13% to spare at its low end (slow, Vhi), not the 25% aimed for.
-The lock pattern bench gave no figures at one crossing (fast transistors with resistors and
-capacitors high). The layout, the quad bench, the jitter estimate and budget and the controller's
-flow are not built. A sign-off run takes more than the CI budget. Each open item is listed with
-its best figure in `signoff/pending`.
+The static phase error under mismatch misses its limit after four recorded attempts (17.0 ps
+worst, at slow). The whole sign-off run takes longer than the CI budget. The line's delay follows
+vctrl with a lag of about 0.8 ns, which the model carries. The loop bandwidth holds with 10.6% to
+spare at its low end (slow), not the 25% aimed for. The lock pattern bench gave no figures at one
+crossing (fast transistors with resistors and capacitors high), and the crossings were not rerun
+after the detector change. The layout, the quad bench, the jitter estimate and budget and the
+controller's flow are not built. Each open item is listed with its best figure in
+`signoff/pending`.

@@ -290,8 +290,15 @@ alternation is 0.15 ps and the response is smooth. Stricter truncation error con
 
 **Check run read a reference step as one cycle.** In a DLL a reference phase step moves tap 0
 and, one period later, tap 16 alike, so it shows as a one-cycle error and the loop answers with
-one correction. The ten-cycle check therefore judges the right sign of that correction, and
-takes the duty cycle and spacing from the cycles before the step.
+one correction, which then decays. A check run started at the model's lock point, with the
+lanes judged over cycles 2 to 5 and a 60 ps reference step at cycle 6, failed in the CI run on
+commit 614d51f: at slow vctrl ended 0.15 mV under where it was at the step, because the loop
+was still drifting from the DC start, and the spacing read 23.5 ps at slow and 29.5 ps at fast
+over cycles in which the combiner and spine had not yet settled. The model's lock point and the
+transistor loop's differ by 40 to 60 ps at slow and fast, so a 60 ps late start left nothing
+clear to correct at fast, and a 150 ps start left enough error in the last cycles for 35.6 ps of
+spacing at slow. The check starts 100 ps late, shows the correction over cycles 2 to 11, and
+judges the lanes over its last four cycles (22.7 ps of spacing at slow, 4.5 ps at fast).
 
 **spe bench clocks started low.** The first tap 16 rise came 640 ps late and later ones 5 to
 10 ps off, most likely through the floating band capacitor plates. The line's clocks start high
