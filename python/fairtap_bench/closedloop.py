@@ -373,8 +373,7 @@ def lock_figures(setting, time, waves, period, power=True, lanes=True):
         found["power_mw"] = [average_power(time, -waves["i(vdd)"], setting.vdd, start, end) * 1e3]
     if lanes:
         found.update(lane_figures(setting, time, waves, period, start, end))
-    vctrl = float(np.mean(np.interp(tap0[first:last + 1], time, waves["v(xtop.vctrl)"])))
-    return found, errors, vctrl
+    return found, errors, settled
 
 
 def check_figures(setting, time, waves, period, first, last, corrected_from, corrected):

@@ -128,20 +128,17 @@ raised (`make tuning` on commit 4573b80), and is kept for the shape of the curve
 
 ### Line rows
 
-From the line bench in the CI run. The guard figures take the faster band of each pair at the
-band search's guard instead of Vlo.
+From the line bench in the CI run on commit 614d51f (schematic). The guard figures take the
+faster band of each pair at the band search's guard instead of Vlo.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Fastest delay, band 0 at Vhi | 4.71 ns | 6.20 ns | 3.52 ns |
 | Slowest delay, band 3 at Vlo | 20.9 ns | 24.2 ns | 17.3 ns |
 | Band overlap, least pair | 69.9% | 47.5% | 81.7% |
-| Guard overlap, least pair | 28.0% | 8.6% | 36.1% |
-| Slowest delay the search accepts, band 3 at the guard | 16.1 ns | 19.9 ns | 12.4 ns |
-
-The guard overlap at slow missed its own 10% row with the 50 mV guard of that commit. The guard
-is now about 40 mV, and the line bench at slow on the present commit reads 15.5% (`signoff sim`
-of the line bench alone; the other rows read the same as above).
+| Guard overlap, least pair | 35.1% | 15.5% | 43.4% |
+| Slowest delay the search accepts, band 3 at the guard | 17.0 ns | 20.7 ns | 13.2 ns |
+| Stage delay spread | 2.49 ps | 2.78 ps | 2.30 ps |
 
 ### Model
 
@@ -259,13 +256,13 @@ attempts (listed in `signoff/pending`).
 
 ### Lock pattern
 
-From the lockpat bench in the CI run: the real line at its 125 MHz lock point in the band the
-search takes, tapsamp reading taps 4, 5, 11, 15 and 17.
+From the lockpat bench in the CI run on commit 614d51f (schematic): the real line at its 125 MHz
+lock point in the band the search takes, tapsamp reading taps 4, 5, 11, 15 and 17.
 
 | | Typical | Slow | Fast |
 |---|---|---|---|
 | Pattern at 40% and 60% duty | read | read | read |
-| Least margin | 452 ps | 435 ps | 364 ps |
+| Least margin, 40% and 60% duty | 415 and 440 ps | 438 and 436 ps | 364 and 455 ps |
 
 ### Bias lag and the half-reference spur
 
