@@ -9,7 +9,7 @@ BANDS := 0 1 2 3
 # CTRL for the loop bench: enable, manual, band in bits 4:3
 loop_ctrl = $(shell echo $$(( 0x05 | ($(1) << 3) )))
 
-.PHONY: all cosim test own-tests signoff pending loop loop-whole loop-behavioural line spe model logic tuning plots clean lag spur
+.PHONY: all cosim test own-tests signoff pending loop loop-whole loop-behavioural line spe model logic tuning plots clean lag spur crossings
 
 all: cosim
 
@@ -41,6 +41,11 @@ loop-behavioural: cosim
 
 line spe model lag spur:
 	signoff sim signoff/fairtap.toml $@ --corner $(CORNER)
+
+# Deck benches at the four crossings of process, supply, temperature and RC (outside CI)
+CROSSING_BENCHES ?= refbuf clkdiv tapsamp combiner_spine line lockpat reset
+crossings: cosim
+	scripts/crossings.sh $(BUILD)/crossings $(CROSSING_BENCHES)
 
 # Controller tests and the logic bench around the model, in Icarus
 logic:

@@ -61,6 +61,34 @@ cwsamp5 tapbuf5 0 15f
 cwsamp11 tapbuf11 0 15f
 cwsamp15 tapbuf15 0 15f
 cwsamp17 tapbuf17 0 15f
+* stubs on the buffer outputs that nothing uses, as in the top level
+cwstub1 tapbuf1 0 8f
+cwstub2 tapbuf2 0 8f
+cwstub3 tapbuf3 0 8f
+cwstub6 tapbuf6 0 8f
+cwstub7 tapbuf7 0 8f
+cwstub8 tapbuf8 0 8f
+cwstub9 tapbuf9 0 8f
+cwstub10 tapbuf10 0 8f
+cwstub12 tapbuf12 0 8f
+cwstub13 tapbuf13 0 8f
+cwstub14 tapbuf14 0 8f
+cwstub16 tapbuf16 0 8f
+cwstubf1 pfdbuf1 0 8f
+cwstubf2 pfdbuf2 0 8f
+cwstubf3 pfdbuf3 0 8f
+cwstubf4 pfdbuf4 0 8f
+cwstubf5 pfdbuf5 0 8f
+cwstubf6 pfdbuf6 0 8f
+cwstubf7 pfdbuf7 0 8f
+cwstubf9 pfdbuf9 0 8f
+cwstubf10 pfdbuf10 0 8f
+cwstubf11 pfdbuf11 0 8f
+cwstubf12 pfdbuf12 0 8f
+cwstubf13 pfdbuf13 0 8f
+cwstubf14 pfdbuf14 0 8f
+cwstubf15 pfdbuf15 0 8f
+cwstubf17 pfdbuf17 0 8f
 cwvbp vbp 0 30f
 cwistarve istarve 0 10f
 cwup up 0 4f

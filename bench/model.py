@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from fairtap_bench.characterise import CELLS, characterise, write_params  # noqa: E402
-from fairtap_bench.ngspice import BenchError, Setting  # noqa: E402
+from fairtap_bench.ngspice import BenchError, Setting, stop_all  # noqa: E402
 from fairtap_meas import MeasurementError  # noqa: E402
 
 COLDSTART_MHZ = (110, 125, 140)
@@ -54,8 +54,10 @@ def run_model(program, params, name, expected, options=()):
     return found
 
 
-def model_bench(setting):
-    values = characterise(setting)
+def model_bench(setting, on_tables=None, loop=False):
+    """Characterise and, for the model bench, run the model. The loop bench takes only the bands it
+    needs and leaves the model runs to the model bench."""
+    values = characterise(setting, on_tables, lock_bands=loop)
     params = setting.folder / "model.params"
     write_params(values, params)
     report = values["report"]
@@ -79,6 +81,8 @@ def model_bench(setting):
               f"rise {' '.join(f'{delay * 1e9:.3f}' for delay in measured['rise'])} ns, "
               f"fall {' '.join(f'{delay * 1e9:.3f}' for delay in measured['fall'])} ns", file=sys.stderr)
     print(f"characterisation_cpu_min = {cpu_minutes():.2f}", flush=True)
+    if loop:
+        return params
 
     # Model runs
     program = compile_model(setting.folder)
@@ -121,10 +125,19 @@ def main():
         setting = Setting(folder, options.corner)
         setting.write_netlist(CELLS)
 
-    params = model_bench(setting)
+    on_tables, started = None, []
     if options.bench == "loop":
         from fairtap_bench import closedloop
-        closedloop.run(setting, closedloop.load_params(params), params_file=params, whole=options.whole)
+        if options.whole or setting.corner in closedloop.WHOLE_LOOP_CORNERS:
+            # The whole loop needs only the line's lock point, so it starts before the pump and
+            # detector are measured, and this bench's runs take precedence over the others
+            setting.niceness = 0
+            on_tables = lambda tables: started.append(closedloop.start_whole(setting, tables))  # noqa: E731
+
+    params = model_bench(setting, on_tables, loop=options.bench == "loop")
+    if options.bench == "loop":
+        closedloop.run(setting, closedloop.load_params(params), params_file=params, whole=options.whole,
+                       started=started[0] if started else None)
     print(f"cpu_min = {cpu_minutes():.2f}")
 
 
@@ -133,4 +146,5 @@ if __name__ == "__main__":
         main()
     except (BenchError, MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
+        stop_all()
         sys.exit(1)

@@ -36,6 +36,7 @@ package fairtap_model_pkg;
     real   comb_set;
     real   comb_reset;
     real   clkdiv_delay;
+    bit    line_measured [BANDS];
     bit    loaded;
 
     // Reader
@@ -111,6 +112,9 @@ package fairtap_model_pkg;
         bit    seen [NAME_COUNT];
         int    value_count [NAME_COUNT];
         real   values [NAME_COUNT][GRID_MAX];
+        bit    rise_seen;
+        bit    fall_seen;
+        int    measured_bands;
 
         file = $fopen(path, "r");
         if (file == 0)
@@ -150,9 +154,23 @@ package fairtap_model_pkg;
         end
         $fclose(file);
 
-        for (int i = 0; i < NAME_COUNT; i++)
-            if (!seen[i])
-                fail(path, $sformatf("%s is missing", name_of(i)));
+        // A band's line tables may be left out together, where a bench needs only some bands
+        measured_bands = 0;
+        for (int band = 0; band < BANDS; band++) begin
+            rise_seen = seen[index_of($sformatf("line_rise_b%0d", band))];
+            fall_seen = seen[index_of($sformatf("line_fall_b%0d", band))];
+            if (rise_seen != fall_seen)
+                fail(path, $sformatf("band %0d has a line table for one edge only", band));
+            line_measured[band] = rise_seen;
+            measured_bands += rise_seen;
+        end
+        if (measured_bands == 0)
+            fail(path, "no band has line tables");
+        for (int i = 0; i < NAME_COUNT; i++) begin
+            string name = name_of(i);
+            if (!seen[i] && name.substr(0, 4) != "line_")
+                fail(path, $sformatf("%s is missing", name));
+        end
 
         // Counts
         grid_size = value_count[index_of("grid")];
@@ -162,6 +180,8 @@ package fairtap_model_pkg;
             string name = name_of(i);
             int expected = name == "grid" || name.substr(0, 4) == "line_" || name.substr(0, 3) == "icp_" ?
                            grid_size : 1;
+            if (!seen[i])
+                continue;
             if (value_count[i] != expected)
                 fail(path, $sformatf("%s has %0d values, expected %0d", name, value_count[i], expected));
         end
@@ -186,8 +206,10 @@ package fairtap_model_pkg;
         for (int i = 0; i < grid_size; i++) begin
             grid[i] = values[index_of("grid")][i];
             for (int band = 0; band < BANDS; band++) begin
-                table_value[LINE_RISE][band][i] = values[index_of($sformatf("line_rise_b%0d", band))][i];
-                table_value[LINE_FALL][band][i] = values[index_of($sformatf("line_fall_b%0d", band))][i];
+                table_value[LINE_RISE][band][i] = line_measured[band] ?
+                    values[index_of($sformatf("line_rise_b%0d", band))][i] : 0;
+                table_value[LINE_FALL][band][i] = line_measured[band] ?
+                    values[index_of($sformatf("line_fall_b%0d", band))][i] : 0;
                 table_value[ICP_UP][band][i]    = values[index_of($sformatf("icp_up_b%0d", band))][i];
                 table_value[ICP_DN][band][i]    = values[index_of($sformatf("icp_dn_b%0d", band))][i];
             end
@@ -204,7 +226,7 @@ package fairtap_model_pkg;
         for (int kind = 0; kind < KINDS; kind++)
             for (int band = 0; band < BANDS; band++)
                 for (int i = 0; i < grid_size; i++)
-                    if (table_value[kind][band][i] <= 0)
+                    if (table_value[kind][band][i] <= 0 && (kind > LINE_FALL || line_measured[band]))
                         fail(path, $sformatf("table %0d of band %0d is not positive at %g V", kind, band, grid[i]));
         if (cf <= 0 || park_tau <= 0 || pfd_reset <= 0 || bias_tau < 0)
             fail(path, "cf, park_tau and pfd_reset must be positive and bias_tau not negative");
@@ -215,9 +237,18 @@ package fairtap_model_pkg;
 
     // Tables
     // Linear in the grid, and held at the end values outside it
+    function automatic void require_line(input int band);
+        if (!line_measured[band]) begin
+            $display("model parameters: band %0d's line was not characterised", band);
+            $fatal(1, "the run needs a band that the parameter file leaves out");
+        end
+    endfunction
+
     function automatic real lookup(input int kind, input int band, input real v);
         int i;
         real share;
+        if (kind <= LINE_FALL)
+            require_line(band);
         if (v <= grid[0])
             return table_value[kind][band][0];
         if (v >= grid[grid_size - 1])
@@ -274,6 +305,7 @@ package fairtap_model_pkg;
     function automatic real control_for_delay(input int band, input real delay);
         real high_delay;
         real low_delay;
+        require_line(band);
         for (int i = 1; i < grid_size; i++) begin
             high_delay = table_value[LINE_RISE][band][i - 1];
             low_delay  = table_value[LINE_RISE][band][i];

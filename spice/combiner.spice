@@ -65,6 +65,9 @@ xop0 ph0 ab0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 p
 xon0 ph0 ab0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xdp0 phb0 bb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ load balance for bb
 xdn0 phb0 bb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* the spine input and route that ph0 drives, so the dummy's edges and their Miller kick on bb
+* match those on ab (left unloaded, the node also took Newton a third more iterations at -40 C)
+cphb0 phb0 VSS 16f
 
 * phase 1 set stacks, as phase 0
 xs1t sb1 tap1 ns1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -121,6 +124,7 @@ xop1 ph1 ab1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 p
 xon1 ph1 ab1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xdp1 phb1 bb1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xdn1 phb1 bb1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+cphb1 phb1 VSS 16f
 
 * phase 2 set stacks, as phase 0
 xs2t sb2 tap2 ns2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -177,6 +181,7 @@ xop2 ph2 ab2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 p
 xon2 ph2 ab2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xdp2 phb2 bb2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xdn2 phb2 bb2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+cphb2 phb2 VSS 16f
 
 * phase 3 set stacks, as phase 0
 xs3t sb3 tap3 ns3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -233,6 +238,7 @@ xop3 ph3 ab3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 p
 xon3 ph3 ab3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xdp3 phb3 bb3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xdn3 phb3 bb3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+cphb3 phb3 VSS 16f
 
 * tap16 and mid17 dummy stacks
 * They pull a pulse node of their own, so tap16 and mid17 carry the same load as

@@ -34,6 +34,35 @@ cwsamp5 tapbuf5 VSS 15f
 cwsamp11 tapbuf11 VSS 15f
 cwsamp15 tapbuf15 VSS 15f
 cwsamp17 tapbuf17 VSS 15f
+* Every tap is brought out to the line's edge, so the buffer outputs that nothing uses end in a
+* stub of about 40 um. Left unloaded, they took Newton up to 2.6 times the iterations at -40 C.
+cwstub1 tapbuf1 VSS 8f
+cwstub2 tapbuf2 VSS 8f
+cwstub3 tapbuf3 VSS 8f
+cwstub6 tapbuf6 VSS 8f
+cwstub7 tapbuf7 VSS 8f
+cwstub8 tapbuf8 VSS 8f
+cwstub9 tapbuf9 VSS 8f
+cwstub10 tapbuf10 VSS 8f
+cwstub12 tapbuf12 VSS 8f
+cwstub13 tapbuf13 VSS 8f
+cwstub14 tapbuf14 VSS 8f
+cwstub16 tapbuf16 VSS 8f
+cwstubf1 pfdbuf1 VSS 8f
+cwstubf2 pfdbuf2 VSS 8f
+cwstubf3 pfdbuf3 VSS 8f
+cwstubf4 pfdbuf4 VSS 8f
+cwstubf5 pfdbuf5 VSS 8f
+cwstubf6 pfdbuf6 VSS 8f
+cwstubf7 pfdbuf7 VSS 8f
+cwstubf9 pfdbuf9 VSS 8f
+cwstubf10 pfdbuf10 VSS 8f
+cwstubf11 pfdbuf11 VSS 8f
+cwstubf12 pfdbuf12 VSS 8f
+cwstubf13 pfdbuf13 VSS 8f
+cwstubf14 pfdbuf14 VSS 8f
+cwstubf15 pfdbuf15 VSS 8f
+cwstubf17 pfdbuf17 VSS 8f
 cwvctrl vctrl VSS 30f
 cwvbp vbp VSS 30f
 cwistarve istarve VSS 10f

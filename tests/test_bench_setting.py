@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from fairtap_bench.characterise import probe_top  # noqa: E402
+from fairtap_bench.characterise import BandNotMeasured, lock_point, probe_top, write_params  # noqa: E402
+from fairtap_meas import fitted_delay  # noqa: E402
 from fairtap_bench.closedloop import drop_subckts, left_off, load_params  # noqa: E402
 from fairtap_bench.ngspice import BenchError, Setting, run  # noqa: E402
 
@@ -106,6 +107,9 @@ def test_light_probe_keeps_the_combiner_up_to_its_latches(tmp_path):
     names = {words[0] for words in kept}
     assert {f"xlq{phase}a_in" for phase in range(4)} <= names and {f"xyp{phase}_in" for phase in range(4)} <= names
     assert not any(name.startswith(("xc1", "xc2", "xop", "xon")) for name in names)
+    # and the gates it stood for load each latch inverter's output
+    loads = sorted(line.split()[1] for line in light.splitlines() if line.startswith("cdeskew_"))
+    assert loads == sorted(f"comb_{side}{phase}" for side in "xy" for phase in range(4))
     # Nothing is left on the phases, which only the output stages drive
     assert not any(word in ("ph0", "ph1", "ph2", "ph3") for line in light.splitlines() for word in line.split())
 
@@ -120,3 +124,65 @@ def test_left_off_block_keeps_its_pins_and_ties_them():
     assert all(words[2] == "VSS" and words[3] == "1e9" for words in ties)
     with pytest.raises(BenchError):
         left_off(text, "spine")
+
+
+# Parameter file
+
+CASE = Path(__file__).resolve().parent / "cases" / "model_typical.params"
+
+
+def case_values():
+    values = load_params(CASE)
+    values["corner"] = "typical"
+    return values
+
+
+def test_write_params_leaves_out_bands_not_run(tmp_path):
+    values = case_values()
+    for name in ("line_rise_b2", "line_fall_b2", "line_rise_b3", "line_fall_b3"):
+        del values[name]
+    path = tmp_path / "partial.params"
+    write_params(values, path)
+    written = load_params(path)
+    assert "line_rise_b1" in written and "line_fall_b0" in written
+    assert not any(name in written for name in ("line_rise_b2", "line_fall_b3"))
+    assert written["cf"] == pytest.approx(values["cf"], rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "dropped",
+    [("line_fall_b2",), ("cf",), tuple(f"line_{edge}_b{band}" for band in range(4) for edge in ("rise", "fall"))],
+    ids=["one edge of a band", "a scalar", "every band"],
+)
+def test_write_params_rejects(tmp_path, dropped):
+    values = case_values()
+    for name in dropped:
+        del values[name]
+    with pytest.raises(BenchError):
+        write_params(values, tmp_path / "broken.params")
+
+
+# Band of the 125 MHz lock point
+
+WINDOW = {"vlo": 0.92, "vguard": 0.96, "vhi": 1.15}
+
+
+def band_fit(scale):
+    """A line whose delay is 8 ns times scale at 1.0 V."""
+    return (scale * 8e-9 * 0.6 ** 1.5, 0.4, 1.5, 0.0)
+
+
+def test_lock_point_takes_the_first_band_above_the_guard():
+    fits = {0: band_fit(0.8), 1: band_fit(1.1), 2: band_fit(1.5), 3: band_fit(2.0)}
+    band, vctrl = lock_point(fits, WINDOW, 8e-9)
+    assert band == 1
+    assert WINDOW["vguard"] < vctrl < WINDOW["vhi"]
+    assert fitted_delay(fits[1], vctrl) == pytest.approx(8e-9, rel=1e-9)
+
+
+def test_lock_point_asks_for_a_band_not_run():
+    with pytest.raises(BandNotMeasured) as raised:
+        lock_point({0: band_fit(0.8), 1: band_fit(0.9)}, WINDOW, 8e-9)
+    assert raised.value.band == 2
+    # A band above the lock point is never needed
+    assert lock_point({0: band_fit(0.8), 1: band_fit(1.1)}, WINDOW, 8e-9)[0] == 1

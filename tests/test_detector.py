@@ -88,6 +88,41 @@ def test_charge_zero_at_the_edge_of_the_sweep():
         charge_zero(SWEPT, PUMP * (SWEPT - 45.5 * ps), 25 * ps)
 
 
+THREE = np.array([-21.3, -1.8, 19.4]) * ps
+
+
+def test_charge_zero_three_points_one_each_side():
+    zero, slope = charge_zero(THREE, PUMP * (THREE - 6 * ps), 45 * ps, per_side=1)
+    assert zero == pytest.approx(6 * ps, abs=0.01 * ps)
+    assert slope == pytest.approx(PUMP, rel=1e-9)
+    zero, _ = charge_zero(THREE[::-1], (PUMP * (THREE + 12 * ps))[::-1], 45 * ps, per_side=1)
+    assert zero == pytest.approx(-12 * ps, abs=0.01 * ps)
+
+
+def test_charge_zero_three_points_outside():
+    with pytest.raises(ZeroOutside) as raised:
+        charge_zero(THREE, PUMP * (THREE - 25 * ps), 45 * ps, per_side=1)
+    assert raised.value.estimate == pytest.approx(25 * ps, abs=0.01 * ps)
+    # Three points need both of the outer ones inside the fit width
+    with pytest.raises(ZeroOutside):
+        charge_zero(THREE, PUMP * (THREE - 15 * ps), 30 * ps, per_side=1)
+
+
+@pytest.mark.parametrize(
+    "offsets, charges, per_side",
+    [
+        (THREE[:2], PUMP * THREE[:2], 1),
+        (THREE, PUMP * THREE, 2),
+        (THREE, PUMP * THREE, 3),
+        (THREE, PUMP * THREE, 0),
+    ],
+    ids=["two points", "three points, two a side", "three a side", "none a side"],
+)
+def test_charge_zero_rejects_per_side(offsets, charges, per_side):
+    with pytest.raises(MeasurementError):
+        charge_zero(offsets, charges, 45 * ps, per_side=per_side)
+
+
 @pytest.mark.parametrize(
     "offsets, charges, width",
     [

@@ -26,15 +26,18 @@ vvp -n "$workdir/logic.vvp" "+params=$params" | tee "$workdir/logic.log"
 grep -Eq '^failures = [0-9]+$' "$workdir/logic.log" || status=1
 grep -Eq '^cases = [0-9]+$' "$workdir/logic.log" || status=1
 
-# The parameter reader must refuse a damaged copy of the file
+# The parameter reader must refuse a damaged copy of the file, and the band search a file
+# whose band 3 line was left out
 damage() {
     case $1 in
-        missing) grep -v '^cf ' "$params" ;;
-        short)   sed -E 's/^(line_fall_b2( [^ ]+)+) [^ ]+$/\1/' "$params" ;;
-        garbled) sed -E 's/^(vhi [0-9.]+)/\1x/' "$params" ;;
+        missing)  grep -v '^cf ' "$params" ;;
+        short)    sed -E 's/^(line_fall_b2( [^ ]+)+) [^ ]+$/\1/' "$params" ;;
+        garbled)  sed -E 's/^(vhi [0-9.]+)/\1x/' "$params" ;;
+        one_edge) grep -v '^line_fall_b1 ' "$params" ;;
+        no_band3) grep -Ev '^line_(rise|fall)_b3 ' "$params" ;;
     esac
 }
-for variant in missing short garbled; do
+for variant in missing short garbled one_edge no_band3; do
     damage $variant > "$workdir/$variant.params"
     if cmp -s "$params" "$workdir/$variant.params"; then
         echo "logic bench: could not make the $variant parameter file" >&2

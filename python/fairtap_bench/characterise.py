@@ -15,8 +15,8 @@ from .ngspice import ROOT, BenchError
 
 CELLS = ["refbuf", "clkdiv", "vcdl", "vbias", "pfd", "cpump", "vwin", "tapsamp", "combiner", "spine"]
 BANDS = (0, 1, 2, 3)
-# The four line runs are most of the time, so they all run at once
-WORKERS = 4
+# The line and lag runs are most of the time, so they all run at once, with the stop probes
+WORKERS = 6
 # The one line run that carries the whole combiner, for its delays; the others keep it up to its latches
 COMBINER_BAND = 1
 
@@ -100,7 +100,14 @@ def combiner_inputs(top):
 
     def net(name):
         return outside.get(name, f"comb_{name}")
-    return [" ".join([f"{words[0]}_in", *(net(name) for name in words[1:5]), *words[5:]]) for words in kept]
+    lines = [" ".join([f"{words[0]}_in", *(net(name) for name in words[1:5]), *words[5:]]) for words in kept]
+
+    # The deskew pair and the next inverters' gates, about 6 fF, on each latch inverter's output.
+    # Left unloaded, those nodes took Newton about 30% more iterations at -40 C.
+    ends = sorted({words[1] for words in kept if re.fullmatch(r"[xy]\d", words[1])})
+    if len(ends) != 8:
+        raise BenchError(f"found {len(ends)} latch inverter outputs in the combiner, expected eight")
+    return lines + [f"cdeskew_{name} {net(name)} VSS 6f" for name in ends]
 
 
 def probe_top(folder):
@@ -460,6 +467,14 @@ def park_run(setting):
 
 # Whole characterisation
 
+class BandNotMeasured(MeasurementError):
+    """The band search reached a band whose line was not run."""
+
+    def __init__(self, band):
+        super().__init__(f"band {band}'s line was not run")
+        self.band = band
+
+
 def lock_point(fits, window_volts, period):
     """Band and vctrl of lock, as the band search finds them: the first band that reaches the period above Vguard.
 
@@ -469,6 +484,8 @@ def lock_point(fits, window_volts, period):
     """
     for floor in ("vguard", "vlo"):
         for band in BANDS:
+            if band not in fits:
+                raise BandNotMeasured(band)
             if fitted_delay(fits[band], window_volts[floor]) >= period:
                 vctrl = fitted_voltage(fits[band], period)
                 if vctrl <= window_volts["vhi"]:
@@ -480,8 +497,15 @@ def lock_point(fits, window_volts, period):
     raise MeasurementError(f"no band locks {period * 1e9:.3f} ns inside the window")
 
 
-def characterise(setting):
-    """Every parameter of the model's file at the setting's corner, as a dict of name to value or list."""
+def characterise(setting, on_tables=None, lock_bands=False):
+    """Every parameter of the model's file at the setting's corner, as a dict of name to value or list.
+
+    on_tables, where given, is called with the window, grid and line tables as soon as the line
+    and stop runs are done, before the pump and detector are, so that a run which needs only the
+    line's lock point can start. With lock_bands, the line runs only in band 0, the combiner's
+    band and any band up to the one that locks at 125 MHz, and the other bands' tables are left
+    out of the result.
+    """
     setting.require_cells(CELLS)
     setting.includes.append(probe_top(setting.folder))
     window_volts = window(setting)
@@ -492,11 +516,13 @@ def characterise(setting):
     steps = (middle + LAG_STEP_V / 2, middle - LAG_STEP_V / 2)
     levels_pump = pump_levels(window_volts)
 
-    # Band 0 carries the lag steps because its edges are the cheapest to simulate
+    # The lag steps run in band 0, whose edges are the cheapest to simulate, after one level that
+    # lets the floating band capacitor plates settle
     pool = ThreadPoolExecutor(WORKERS)
     try:
-        lines = {band: pool.submit(line_run, setting, band, levels, window_volts, steps if band == 0 else None)
-                 for band in (0, 3, 1, 2)}
+        first = sorted({0, COMBINER_BAND}) if lock_bands else (0, 3, 1, 2)
+        lines = {band: pool.submit(line_run, setting, band, levels, window_volts) for band in first}
+        steps_run = pool.submit(line_run, setting, 0, [middle], window_volts, steps, tag="lag")
         # Whether an edge gets through needs no fine step, and the waits are long
         stops = pool.submit(line_run, setting, 3, [], window_volts, probes=probes, tag="stop", max_step=MAX_STEP)
         pump = pool.submit(pump_run, setting, levels_pump)
@@ -504,28 +530,42 @@ def characterise(setting):
         park = pool.submit(park_run, setting)
         lines = {band: future.result() for band, future in lines.items()}
 
-        rise_fits = {band: fit_delay(lines[band]["levels"][:LINE_LEVELS], lines[band]["rise"][:LINE_LEVELS])
-                     for band in BANDS}
-        fall_fits = {band: fit_delay(lines[band]["levels"][:LINE_LEVELS], lines[band]["fall"][:LINE_LEVELS])
-                     for band in BANDS}
-        band_125, vlock_125 = lock_point(rise_fits, window_volts, PERIOD)
+        # Further bands as the search reaches them
+        while True:
+            rise_fits = {band: fit_delay(lines[band]["levels"][:LINE_LEVELS], lines[band]["rise"][:LINE_LEVELS])
+                         for band in sorted(lines)}
+            fall_fits = {band: fit_delay(lines[band]["levels"][:LINE_LEVELS], lines[band]["fall"][:LINE_LEVELS])
+                         for band in sorted(lines)}
+            try:
+                band_125, vlock_125 = lock_point(rise_fits, window_volts, PERIOD)
+                break
+            except BandNotMeasured as missing:
+                lines[missing.band] = line_run(setting, missing.band, levels, window_volts)
+        measured = sorted(lines)
         detector = pool.submit(detector_run, setting, band_125, vlock_125)
+
+        # The slowest band stops first, so from vstop down no band is taken to pass edges
+        passes = stops.result()["passes"]
+        vstop = stop_level(passes, levels[-1])
+        grid = np.linspace(vstop, window_volts["vhi"] + LEVEL_MARGIN_V, GRID_POINTS)
+        tables = {**window_volts, "grid": grid,
+                  **{f"line_rise_b{band}": fitted_delay(rise_fits[band], grid) for band in measured},
+                  **{f"line_fall_b{band}": fitted_delay(fall_fits[band], grid) for band in measured}}
+        if on_tables:
+            on_tables(tables)
         currents = pump.result()
         node_values = node.result()
         park_tau = park.result()
         detector_values = detector.result()
+        lag_run = steps_run.result()
     finally:
         # A failed run leaves the others queued, and they are dropped
         pool.shutdown(wait=True, cancel_futures=True)
 
-    # The slowest band stops first, so from vstop down no band is taken to pass edges
-    passes = stops.result()["passes"]
-    vstop = stop_level(passes, levels[-1])
-    grid = np.linspace(vstop, window_volts["vhi"] + LEVEL_MARGIN_V, GRID_POINTS)
     if grid[0] < levels_pump[0]:
         raise MeasurementError(f"vstop {vstop:.3f} V lies below the lowest pump level {levels_pump[0]:.3f} V")
 
-    bias_tau, shares = lag(lines[0])
+    bias_tau, shares = lag(lag_run)
     # Combiner delays at the combiner band's level whose delay is nearest the 125 MHz period
     nearest = int(np.argmin(np.abs(lines[COMBINER_BAND]["rise"][:LINE_LEVELS] - PERIOD)))
     values = {
@@ -535,11 +575,10 @@ def characterise(setting):
         "vguard": window_volts["vguard"],
         "vhi": window_volts["vhi"],
         "grid": grid,
-        **{f"line_rise_b{band}": fitted_delay(rise_fits[band], grid) for band in BANDS},
-        **{f"line_fall_b{band}": fitted_delay(fall_fits[band], grid) for band in BANDS},
+        **{name: tables[name] for name in tables if name.startswith("line_")},
         "vstop": vstop,
-        "refbuf_rise": float(np.median(np.concatenate([lines[band]["refbuf_rise"] for band in BANDS]))),
-        "refbuf_fall": float(np.median(np.concatenate([lines[band]["refbuf_fall"] for band in BANDS]))),
+        "refbuf_rise": float(np.median(np.concatenate([lines[band]["refbuf_rise"] for band in measured]))),
+        "refbuf_fall": float(np.median(np.concatenate([lines[band]["refbuf_fall"] for band in measured]))),
         **{f"icp_up_b{band}": np.interp(grid, levels_pump, currents["up", band]) for band in BANDS},
         **{f"icp_dn_b{band}": np.interp(grid, levels_pump, currents["dn", band]) for band in BANDS},
         "cf": node_values["cf"],
@@ -550,7 +589,7 @@ def characterise(setting):
         "pfd_offset": detector_values["offset"],
         "comb_set": float(np.mean(lines[COMBINER_BAND]["set"][3 * nearest:3 * nearest + 3])),
         "comb_reset": float(np.mean(lines[COMBINER_BAND]["reset"][4 * nearest:4 * nearest + 4])),
-        "clkdiv_delay": float(np.median(np.concatenate([lines[band]["clkdiv"] for band in BANDS]))),
+        "clkdiv_delay": float(np.median(np.concatenate([lines[band]["clkdiv"] for band in measured]))),
     }
 
     # Figures for the log, not for the file
@@ -558,14 +597,17 @@ def characterise(setting):
               "passes_at_vlo": dict(passes)[probes[0]]}
     for frequency in FREQUENCIES_MHZ:
         period = 1e-6 / frequency
-        band, vlock = lock_point(rise_fits, window_volts, period)
+        try:
+            band, vlock = lock_point(rise_fits, window_volts, period)
+        except BandNotMeasured:
+            continue
         gain = float(fitted_gain(rise_fits[band], vlock))
         icp = float((np.interp(vlock, levels_pump, currents["up", band]) +
                      np.interp(vlock, levels_pump, currents["dn", band])) / 2)
         report["lock_points"][frequency] = dict(band=band, vctrl=vlock, kd=gain, icp=icp,
                                                 beta=gain * icp / node_values["cf"])
     report["measured"] = {band: {"levels": lines[band]["levels"], "rise": lines[band]["rise"],
-                                 "fall": lines[band]["fall"]} for band in BANDS}
+                                 "fall": lines[band]["fall"]} for band in measured}
     values["report"] = report
     return values
 
@@ -579,13 +621,20 @@ NAMES = (["corner", "vdd", "vlo", "vguard", "vhi", "grid"] + [f"line_rise_b{band
 
 
 def write_params(values, path):
-    """Write the model's parameter file: one name a line with its values in SI units."""
-    missing = [name for name in NAMES if name not in values]
+    """Write the model's parameter file: one name a line with its values in SI units.
+
+    A band's two line tables may be left out together, where its line was not run.
+    """
+    left_out = {f"line_{edge}_b{band}" for band in BANDS for edge in ("rise", "fall")
+                if f"line_rise_b{band}" not in values and f"line_fall_b{band}" not in values}
+    if len(left_out) == 2 * len(BANDS):
+        raise BenchError("parameters hold no band's line tables")
+    missing = [name for name in NAMES if name not in values and name not in left_out]
     if missing:
         raise BenchError(f"parameters missing: {', '.join(missing)}")
     count = len(values["grid"])
     lines = [f"# fairtap model parameters, corner {values['corner']}, measured by python/fairtap_bench/characterise.py"]
-    for name in NAMES:
+    for name in [name for name in NAMES if name not in left_out]:
         value = values[name]
         if name == "corner":
             if not re.fullmatch(r"\S+", str(value)):

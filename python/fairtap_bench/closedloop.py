@@ -46,9 +46,12 @@ CHECK_LANE_CYCLES = 4
 EDGE = 200e-12
 SOURCE_OHMS = 50
 MAX_STEP = 10e-12
-# At 10 ps the fitted line's tap 16 error alternated by 1.4 ps between even and odd cycles at slow
-# and bent the step response, which the model comparison reads
-FITTED_MAX_STEP = 5e-12
+# The split line's delay does not move with the time points, so the settling run takes 20 ps
+# steps, and tap 16's error at lock alternated by 0.02 ps (slow) and 0.11 ps (fast) between even
+# and odd cycles. The full fitted line needed 5 ps and still alternated by 1.1 ps at slow.
+FITTED_MAX_STEP = 20e-12
+# The all-behavioural loop keeps the full fitted line, and with it the 5 ps step
+BEHAVIOURAL_MAX_STEP = 5e-12
 
 # Transistor corners that take the whole 72-cycle loop; the others take the split
 WHOLE_LOOP_CORNERS = ("typical",)
@@ -106,7 +109,8 @@ def operating_point(params, period):
     levels = (scalar(params, "vguard"), scalar(params, "vhi"))
     grid = vector(params, "grid")
     locks = {}
-    for band in range(4):
+    # Bands whose line was not run are missing from the file, and the search never reaches them
+    for band in [band for band in range(4) if f"line_rise_b{band}" in params]:
         try:
             locks[band] = table_lock(grid, vector(params, f"line_rise_b{band}"), period)
         except NotBracketed:
@@ -143,9 +147,13 @@ def control_subckt(params):
               "bb1 b1 VSS v = min(max(v(band1)/v(VDD), 0), 1)"]
     # ngspice's pwl extrapolates, so vctrl is held inside the grid as the model holds it
     lines.append(f"bheld held VSS v = min(max(v(effective), {grid[0]:.5f}), {grid[-1]:.5f})")
+    # A band whose line was not run has no term, so a line switched to it has no delay and its run fails
+    measured = [band for band in range(4) if f"line_rise_b{band}" in params or f"line_fall_b{band}" in params]
+    if not measured:
+        raise BenchError("the parameter file has no line tables")
     for edge in ("rise", "fall"):
         terms = [f"{weights[band]}*pwl(v(held), {pwl_table(grid, vector(params, f'line_{edge}_b{band}'))})"
-                 for band in range(4)]
+                 for band in measured]
         lines.append(f"b{edge} {edge} VSS v = " + "\n+ + ".join(terms))
     lines.append(".ends vcdl_fit_control")
     return "\n".join(lines) + "\n"
@@ -182,9 +190,10 @@ def left_off(text, name):
 def fitted_setting(setting, params, blocks=FITTED, left_off_blocks=()):
     """A copy of the setting whose netlist has behavioural blocks in place of the transistor ones.
 
-    The line and divider take the corner's parameters. The other behavioural blocks are plain
-    stand-ins, which only the all-behavioural loop uses. Blocks in left_off_blocks are replaced by
-    empty stand-ins, whose outputs stay low.
+    The line and divider take the corner's parameters. With the combiner left off, the line is
+    vcdl_split, which builds only the taps that the detector and tapsamp read. The other
+    behavioural blocks are plain stand-ins, which only the all-behavioural loop uses. Blocks in
+    left_off_blocks are replaced by empty stand-ins, whose outputs stay low.
     """
     setting.require_cells(BLOCKS)
     unknown = (set(blocks) | set(left_off_blocks)) - set(BLOCKS)
@@ -196,7 +205,10 @@ def fitted_setting(setting, params, blocks=FITTED, left_off_blocks=()):
     if left & (set(blocks) | set(left_off_blocks)):
         raise BenchError(f"netlist still defines {sorted(left & (set(blocks) | set(left_off_blocks)))}")
     parts = [control_subckt(params), text]
-    parts += [(ROOT / "spice" / "behavioural" / f"{block}.spice").read_text() for block in blocks]
+    files = {block: block for block in blocks}
+    if "vcdl" in files and "combiner" in left_off_blocks:
+        files["vcdl"] = "vcdl_split"
+    parts += [(ROOT / "spice" / "behavioural" / f"{files[block]}.spice").read_text() for block in blocks]
     parts += [left_off(original, block) for block in left_off_blocks]
     # Behavioural current-source nodes need a shunt, or the time step collapses
     parts.append(".option rshunt=1e10")
@@ -207,14 +219,14 @@ def fitted_setting(setting, params, blocks=FITTED, left_off_blocks=()):
     return fitted
 
 
-# Catches a fitted line that snaps to the time step (tens of ps). The fitted line's own error
-# moves by about 5 ps with the time step, and the tables it follows are within 20 to 50 ps of
-# a line run at half their step, so a tighter bound would judge noise.
-FIT_TOLERANCE = 10e-12
+# Catches a fitted line that snaps to the time step (tens of ps) or strays from its tables. The
+# split line read within 1.2 ps of them at 5 to 20 ps steps, at slow and fast.
+FIT_TOLERANCE = 5e-12
 
 
 def check_fit(setting, params, point):
-    """Tap 0 to tap 16 delay of the fitted line at the lock point against its tables, rise and fall; a miss raises."""
+    """Tap 0 to tap 16 delay of the split settling run's line at the lock point against its tables, rise and fall;
+    a miss raises."""
     vdd, band = setting.vdd, point["band"]
     period = 4 / FREQUENCY
     taps = " ".join(f"t{k}" for k in range(18))
@@ -223,7 +235,7 @@ def check_fit(setting, params, point):
     detector = " ".join(f"pb{k}" for k in range(18))
     bits = [vdd if band & 1 else 0, vdd if band & 2 else 0]
     body = [control_subckt(params),
-            (ROOT / "spice" / "behavioural" / "vcdl.spice").read_text(),
+            (ROOT / "spice" / "behavioural" / "vcdl_split.spice").read_text(),
             f"vdd vdd 0 {vdd}",
             f"vb0 b0 0 {bits[0]}",
             f"vb1 b1 0 {bits[1]}",
@@ -232,6 +244,8 @@ def check_fit(setting, params, point):
             f"xline sq vc vbp b0 b1 {taps} {mids} {buffers} {detector} vdd 0 vcdl",
             f".meas tran rise trig v(t0) val={vdd / 2} rise=1 targ v(t16) val={vdd / 2} rise=1",
             f".meas tran fall trig v(t0) val={vdd / 2} fall=2 targ v(t16) val={vdd / 2} fall=2",
+            # the settling run's shunt, which also lets the operating point converge
+            ".option rshunt=1e10",
             f".tran 10p {(1e-9 + 1.5 * period) * 1e9:.3f}n 0 {FITTED_MAX_STEP * 1e12:g}p"]
     # The fitted line uses no device model, so the kit's library is left out
     bare = copy.copy(setting)
@@ -321,6 +335,25 @@ def loop_deck(setting, name, start_vctrl, edges, stop, library, max_step):
 def run_loop(setting, name, start_vctrl, edges, stop, library, max_step=MAX_STEP):
     simulate(setting, name, loop_deck(setting, name, start_vctrl, edges, stop, library, max_step))
     return read_wrdata(setting.folder / f"{name}.dat", SAVED)
+
+
+def start_whole(setting, tables, cosim=None):
+    """The whole 72-cycle transistor run, started in a thread from the line's tables alone.
+
+    It needs nothing but the lock point, so it runs beside the rest of the characterisation.
+    Returns the operating point and the run's future, for run() to take up.
+    """
+    period = 1 / FREQUENCY
+    point = operating_point(tables, period)
+    library = controller(cosim or ROOT / "build" / "cosim", point["band"])
+    loop_setting = copy.copy(setting)
+    loop_setting.includes = [*setting.includes, ROOT / "spice" / "fairtap.spice"]
+    edges = reference_edges(period, CYCLES, STEP_CYCLE)
+    start = point["vlock"] - PRESET / point["kd"]
+    pool = ThreadPoolExecutor(1)
+    future = pool.submit(run_loop, loop_setting, "loop", start, edges, edges[CYCLES] + period / 2, library)
+    pool.shutdown(wait=False)
+    return point, future
 
 
 # Figures
@@ -501,7 +534,7 @@ def controller(cosim, band):
     return library
 
 
-def run(setting, params, params_file=None, cosim=None, behavioural=(), whole=False):
+def run(setting, params, params_file=None, cosim=None, behavioural=(), whole=False, started=None):
     """The loop bench at the setting's corner, on the parameters that the model bench measured there.
 
     At the typical corner the whole loop runs on transistors for 72 cycles. At the other corners
@@ -512,6 +545,7 @@ def run(setting, params, params_file=None, cosim=None, behavioural=(), whole=Fal
     settling run, and the bench prints the comparison.
     Blocks named in behavioural replace their transistor cells in one 72-cycle run at any corner,
     whose figures are behavioural, and whole asks for the whole transistor loop at any corner.
+    started holds what start_whole() returned, where the whole loop is already running.
     """
     period = 1 / FREQUENCY
     cosim = cosim or ROOT / "build" / "cosim"
@@ -539,17 +573,22 @@ def run(setting, params, params_file=None, cosim=None, behavioural=(), whole=Fal
         print("settling run: line and clkdiv behavioural, fitted at this corner, combiner and spine left off, "
               "every other block on transistors, 72 cycles")
         loop_setting = fitted_setting(setting, params, FITTED, OUTSIDE)
-    step = MAX_STEP if loop_setting is setting else FITTED_MAX_STEP
+    step = MAX_STEP if loop_setting is setting else BEHAVIOURAL_MAX_STEP if behavioural else FITTED_MAX_STEP
 
     # The check run starts where the model expects lock, the detector's offset included, so it
     # needs nothing from the settling run and the two run side by side
     last = CHECK_FIRST + CHECK_CYCLES - 1
     edges_check = reference_edges(period, last)
     start_check = point["vlock"] - (scalar(params, "pfd_offset") + CHECK_PRESET) / point["kd"]
+    if started is not None:
+        early, settling = started
+        if not whole or behavioural or early["band"] != point["band"] or abs(early["vlock"] - point["vlock"]) > 1e-6:
+            raise BenchError(f"the loop run started early at {early} does not match this run's {point}")
     before = cpu_minutes()
     with ThreadPoolExecutor(2) as jobs:
-        settling = jobs.submit(run_loop, loop_setting, "loop", start, edges, edges[CYCLES] + period / 2, library,
-                               step)
+        if started is None:
+            settling = jobs.submit(run_loop, loop_setting, "loop", start, edges, edges[CYCLES] + period / 2,
+                                   library, step)
         if not whole:
             print(f"check run: every block on transistors, {CHECK_CYCLES} cycles from vctrl {start_check:.5f} V, "
                   f"tap 16 {CHECK_PRESET * 1e12:.0f} ps late against the model's lock point, lane outputs judged "

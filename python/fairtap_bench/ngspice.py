@@ -2,6 +2,8 @@
 import os
 import re
 import subprocess
+import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -19,6 +21,11 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b|error:)|timestep too small|simulation\
 STRICT = re.compile(r"^.*(?:singular matrix|\bfailed\b).*$", re.I | re.M)
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)|^(\w+)\s*=\s*failed",
                             re.I | re.M)
+
+
+# The typical corner's whole transistor loop is the longest single run of the sign-off run and
+# sets its length, so every other run of these benches yields to it
+NICENESS = 5
 
 
 class BenchError(RuntimeError):
@@ -53,6 +60,7 @@ class Setting:
             self.own_init = True
             (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
         self.includes = []
+        self.niceness = NICENESS
 
     def require_cells(self, names):
         """Fail unless the netlist defines every named cell."""
@@ -78,6 +86,40 @@ class Setting:
         self.netlist.write_text("\n".join(parts))
 
 
+# Runs still going, so that a bench that fails can stop them
+RUNNING = set()
+RUNNING_LOCK = threading.Lock()
+
+
+def _ngspice(deck, folder, niceness=0):
+    """ngspice in batch mode on one deck: its output, exit code and own CPU seconds.
+
+    The CPU time is that child's alone, read when it is reaped, so runs in parallel threads do
+    not count each other's time.
+    """
+    # nice execs ngspice in its own process, so the CPU time read below is still ngspice's
+    command = ["nice", "-n", str(niceness), "ngspice", "-b", str(deck)]
+    process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with RUNNING_LOCK:
+        RUNNING.add(process)
+    try:
+        output = process.stdout.read()
+        process.stdout.close()
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        with RUNNING_LOCK:
+            RUNNING.discard(process)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return output, process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def stop_all():
+    """Kill every ngspice run that this process started and that is still going."""
+    with RUNNING_LOCK:
+        for process in RUNNING:
+            process.kill()
+
+
 def run(setting, name, body, title=None, strict=False):
     """Run one deck in the bench folder and return its log; any error or failed measure raises.
 
@@ -88,15 +130,15 @@ def run(setting, name, body, title=None, strict=False):
     log = setting.folder / f"{name}.log"
     includes = "".join(f".include \"{path}\"\n" for path in [setting.header, setting.netlist, *setting.includes])
     deck.write_text(f"* {title or name}\n{includes}{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=setting.folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True)
+    output, returncode, cpu = _ngspice(deck, setting.folder, setting.niceness)
+    print(f"ngspice {name}: {cpu:.1f} s CPU", file=sys.stderr, flush=True)
 
     # Drop the transient progress lines, which swamp the log of a long run
-    text = "\n".join(line for line in done.stdout.splitlines() if "Reference value" not in line)
+    text = "\n".join(line for line in output.splitlines() if "Reference value" not in line)
     log.write_text(text)
 
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited {done.returncode} on {deck}; see {log}")
+    if returncode != 0:
+        raise BenchError(f"ngspice exited {returncode} on {deck}; see {log}")
     if match := ERROR.search(text):
         raise BenchError(f"ngspice reported '{match.group(0).strip()}' on {deck}; see {log}")
     failed = [next(filter(None, found)) for found in FAILED_MEASURE.findall(text)]

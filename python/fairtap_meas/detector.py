@@ -31,14 +31,18 @@ def following_delays(starts, stops, limit):
     return np.array(delays)
 
 
-def charge_zero(offsets, charges, width):
+def charge_zero(offsets, charges, width, per_side=2):
     """Offset of zero charge, from a straight line through the points within width of it, and the slope there.
 
-    A first fit over every point places the zero. The local fit then needs at least two points
-    on each side, and the charge must change sign inside the swept offsets, or ZeroOutside is raised.
+    A first fit over every point places the zero. The local fit then needs at least per_side
+    points on each side and three in all, and the charge must change sign inside the swept
+    offsets, or ZeroOutside is raised.
     """
-    offsets = samples("offsets", offsets, minimum=4)
-    charges = samples("charges", charges, minimum=4)
+    if per_side not in (1, 2):
+        raise MeasurementError(f"per_side must be 1 or 2, got {per_side!r}")
+    least = max(3, 2 * per_side)
+    offsets = samples("offsets", offsets, minimum=least)
+    charges = samples("charges", charges, minimum=least)
     same_length("offsets", offsets, "charges", charges)
     width = positive("width", width)
     if np.ptp(offsets) <= 0:
@@ -57,7 +61,7 @@ def charge_zero(offsets, charges, width):
     for _ in range(2):
         near = np.abs(offsets - zero) <= width
         below, above = np.count_nonzero(near & (offsets < zero)), np.count_nonzero(near & (offsets > zero))
-        if below < 2 or above < 2:
+        if below < per_side or above < per_side or below + above < 3:
             raise ZeroOutside(f"zero near {zero:.4g} s has {below} points below and {above} above it within "
                               f"{width:.4g} s", zero)
         slope, intercept = np.polyfit(offsets[near], charges[near], 1)

@@ -335,5 +335,50 @@ resumes its search runs, saves every vector.
 fitted line against its tables at the lock point read 1.6 ps on rises and 5.06 ps on falls,
 over its 5 ps bound, and the slow loop bench stopped. The same check read 2.7 and -0.6 ps at a
 10 ps step and 0.8 and 1.7 ps at 20 ps, so the fitted line's error moves by about 5 ps with the
-time step. The bound is 10 ps, which still catches a line that snaps to the step (+30 and
--44 ps).
+time step. The bound was raised to 10 ps, which still caught a line that snaps to the step (+30
+and -44 ps). With the reduced line of the split (below) the check reads within 1.2 ps, and the
+bound is 5 ps again.
+
+**Unloaded outputs at -40 C.** At the fast corner the characterisation's line runs took 9 to 13
+Newton iterations per time step against 4 to 5 at 27 C, and two and a half times the CPU time of
+the typical corner. Removing parts of the netlist one at a time traced it to inverters driving
+nothing: 27 of the line's 36 buffer outputs, the combiner's four dummy outputs (phb) and, in the
+characterisation's reduced top level, the latch inverters whose deskew pairs are left off. At
+-40 C such a node, with only its own junctions, converged slowly at the 80 ps step. Every buffer
+output that nothing uses now ends in an 8 fF stub at the line's edge, where every tap is brought
+out, each phb carries the 16 fF that ph drives, and the reduced top level 6 fF for each missing
+deskew pair. At fast the line run with the whole combiner went from 45343 to 27321 iterations and
+a band without it from 43044 to 25299; at typical the first went from 17040 to 17875. The solver options tried (gmin, abstol, vntol, rshunt) left the count alone, and
+tighter step control only traded iterations for time points. The same 8 fF inside every stage,
+on the detector's inputs too, moved the static phase error at typical by +1.7 to +2.3 ps, so the
+stubs stand only where nothing else loads the output.
+
+**Lag steps made band 0 the longest line run.** Carrying the lag steps after its five levels, the
+band 0 run set the characterisation's length and with it the start of the typical whole loop. The
+steps run on their own, after one warm-up level near them, beside the four bands. The lag read
+0.72 ns at typical against 0.78 ns when it followed a jump from Vlo.
+
+**Fitted line too slow for the split.** The settling run's behavioural line needed a 5 ps step,
+and still alternated by 1.1 ps between even and odd cycles at slow, so it cost 868 s of CPU
+against 265 s for the ten-cycle transistor check. The split now takes a reduced line,
+vcdl_split, with stages that end only at the taps the detector and tapsamp read, at a 20 ps
+step: 236 s at slow, alternation 0.02 ps at slow and 0.11 ps at fast, fit check within 1.2 ps.
+
+**Fitted ramps snapped to the time step at 20 ps.** A drive of max(tanh, 0) has a kink at the
+threshold, and tap 16 alternated by 0.7 ps on rises and 2.4 ps on falls. The drive is the cube of
+tanh, which switches on with zero slope and curvature.
+
+**ngspice's `**` cost each rising stage 0.3 ps.** Its derivative of `**` at zero put the fit check
+at -3.6 ps for 10 to 20 ps steps. The cube is written as a product on a separate switch node.
+
+**No operating point for the reduced line at fast.** Gmin and source stepping failed, then ngspice
+stopped on too many analog and event-driven alternations at the tapsamp bridges. A `.nodeset`
+puts every ramp at the top, where the reference starts.
+
+**Tap 0 alternated by 2 ps at fast.** Stage 0 switches within a few picoseconds on ref_sq, and the
+solver's error control ignored a 100 fF ramp. Stage 0's ramp is 10 pF, and 1 pF on the others took
+the alternation from 0.17 to 0.11 ps for 6% more iterations.
+
+**Loop bench failed on a missing band.** The loop bench's characterisation leaves out bands above
+the one it locks in, while the fitted line's control needed all four. It now writes terms only for
+the bands in the file, and a line switched to a band that was not characterised fails its run.

@@ -52,8 +52,9 @@ tap 16 follows Iup and that of an early one Idn, while the bandwidth equation ta
 Plain text, one parameter a line as `name value ...`, SI units, with `#` starting a comment
 line. The reader stops the run on a missing or repeated name, an unknown name, a wrong count of
 values, a word that is not one number, a grid that does not ascend or starts below vstop, and a
-table value that is not positive. `tests/cases/model_typical.params` is a nominal set typed from
-the datasheet.
+table value that is not positive. A band's two line tables may be left out together, as the loop
+bench does for bands above the one it locks in, and a run that then needs that band's line stops
+with an error. `tests/cases/model_typical.params` is a nominal set typed from the datasheet.
 
 | Name | Values | Meaning |
 |---|---|---|
