@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from fairtap_bench.characterise import CELLS, characterise, write_params  # noqa: E402
+from fairtap_bench.characterise import CELLS, WORKERS, characterise, write_params  # noqa: E402
 from fairtap_bench.ngspice import BenchError, Setting, stop_all  # noqa: E402
 from fairtap_meas import MeasurementError  # noqa: E402
 
@@ -132,6 +132,7 @@ def main():
             # The whole loop needs only the line's lock point, so it starts before the pump and
             # detector are measured, and this bench's runs take precedence over the others
             setting.niceness = 0
+            setting.workers = WORKERS
             on_tables = lambda tables: started.append(closedloop.start_whole(setting, tables))  # noqa: E731
 
     params = model_bench(setting, on_tables, loop=options.bench == "loop")

@@ -1,5 +1,6 @@
 """Every parameter of the model's file, measured on the blocks at one corner."""
 
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +16,8 @@ from .ngspice import ROOT, BenchError
 
 CELLS = ["refbuf", "clkdiv", "vcdl", "vbias", "pfd", "cpump", "vwin", "tapsamp", "combiner", "spine"]
 BANDS = (0, 1, 2, 3)
-# The line and lag runs are most of the time, so they all run at once, with the stop probes
+# The line and lag runs are most of the time, so a bench that others wait for runs them all at
+# once, with the stop probes
 WORKERS = 6
 # The one line run that carries the whole combiner, for its delays; the others keep it up to its latches
 COMBINER_BAND = 1
@@ -518,7 +520,12 @@ def characterise(setting, on_tables=None, lock_bands=False):
 
     # The lag steps run in band 0, whose edges are the cheapest to simulate, after one level that
     # lets the floating band capacitor plates settle
-    pool = ThreadPoolExecutor(WORKERS)
+    # On a machine that is mostly idle, as when a planted fault reruns one bench, every bench
+    # may run them all at once
+    workers = setting.workers
+    if os.getloadavg()[0] < (os.cpu_count() or 1) / 2:
+        workers = max(workers, WORKERS)
+    pool = ThreadPoolExecutor(workers)
     try:
         first = sorted({0, COMBINER_BAND}) if lock_bands else (0, 3, 1, 2)
         lines = {band: pool.submit(line_run, setting, band, levels, window_volts) for band in first}

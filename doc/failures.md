@@ -382,3 +382,9 @@ the alternation from 0.17 to 0.11 ps for 6% more iterations.
 **Loop bench failed on a missing band.** The loop bench's characterisation leaves out bands above
 the one it locks in, while the fitted line's control needed all four. It now writes terms only for
 the bands in the file, and a line switched to a band that was not characterised fails its run.
+
+**Typical whole loop slowed by the other benches.** In the CI run on commit 299625e the other
+benches' runs yielded to it at niceness 5 only, and with six characterisations of six runs each
+the load reached 27 on eight cores: the whole loop got 70 to 90% of a core while they ran, and
+every run's CPU time rose (a 3 s window sweep took 4.5 s). The other benches now yield at
+niceness 10 and run three characterisation runs at once, or six on an idle machine.
