@@ -230,9 +230,10 @@ part that will carry it where that part is not built yet (listed in
        against 4 to 11), the loop takes its lock point from the model's
        characterisation, and slow and fast use the specification's split. The lag
        and spur benches stay out of the sign-off run.
-     - The CPU time of each bench, in the datasheet. The CI run on commit 614d51f
-       took 53.1 minutes and 295 CPU minutes (from 74.6 and 361), with the spe bench
-       at five offsets, shorter decks, the loop's check run beside its settling run
-       and lighter line runs in the characterisation. The budget is still missed
-       (listed).
+     - The CPU time of each bench, in the datasheet. The CI run on commit 68726bf
+       took 35.4 minutes and 196 CPU minutes (from 53.1 and 295 on commit 614d51f,
+       and 74.6 and 361 before), inside the budget: idle outputs loaded so that
+       Newton converges at -40 C, a reduced fitted line for the split at 20 ps, the
+       loop bench measuring only the bands it locks in and starting its whole loop
+       early, the other benches yielding to that loop, and three spe offsets.
 

@@ -102,7 +102,7 @@ same two ways.
 
 The rows of the specification, with the runs that made them, are in the README. The figures
 below add the detail behind them. "CI run" is the whole `.ci/run` on a clean clone of commit
-52b75c5. Every transistor figure is from the schematic with junction areas and estimated
+68726bf. Every transistor figure is from the schematic with junction areas and estimated
 wire loads; none comes from an extracted layout, because the line is not drawn yet. Figures
 marked model come from the real-number model on the parameters that the same run measured.
 
@@ -110,16 +110,16 @@ marked model come from the real-number model on the parameters that the same run
 
 Tap 0 to tap 16 delay of a rising edge (ns) at the typical corner, with every tap loaded by
 the real combiner, detector and sampler, as the model bench measured and fitted it in the CI
-run. The window is 0.923 to 1.146 V here, and the band search's guard 0.974 V.
+run. The window is 0.923 to 1.145 V here, and the band search's guard 0.963 V.
 
 | vctrl (V) | band 0 | band 1 | band 2 | band 3 |
 |---|---|---|---|---|
-| 0.925 | 9.51 | 13.16 | 16.70 | 20.19 |
-| 0.950 | 8.39 | 11.60 | 14.72 | 17.75 |
-| 1.000 | 6.83 | 9.36 | 11.84 | 14.23 |
-| 1.050 | 5.82 | 7.87 | 9.90 | 11.87 |
-| 1.100 | 5.15 | 6.87 | 8.57 | 10.24 |
-| 1.150 | 4.69 | 6.17 | 7.63 | 9.06 |
+| 0.925 | 9.51 | 13.13 | 16.69 | 20.17 |
+| 0.950 | 8.41 | 11.58 | 14.67 | 17.70 |
+| 1.000 | 6.85 | 9.34 | 11.79 | 14.17 |
+| 1.050 | 5.83 | 7.86 | 9.89 | 11.83 |
+| 1.100 | 5.14 | 6.86 | 8.58 | 10.22 |
+| 1.150 | 4.67 | 6.16 | 7.65 | 9.07 |
 
 The plot below is older. It shows the line before the tap buffers were enlarged and the window
 raised (`make tuning` on commit 4573b80), and is kept for the shape of the curves.
@@ -128,7 +128,7 @@ raised (`make tuning` on commit 4573b80), and is kept for the shape of the curve
 
 ### Line rows
 
-From the line bench in the CI run on commit 614d51f (schematic). The guard figures take the
+From the line bench in the CI run (schematic). The guard figures take the
 faster band of each pair at the band search's guard instead of Vlo.
 
 | Figure | Typical | Slow | Fast |
@@ -144,23 +144,24 @@ faster band of each pair at the band search's guard instead of Vlo.
 
 The model bench measures every block at its corner, writes the parameter file and runs the
 model. The line runs take an 80 ps maximum step, and three of the four bands run with the
-combiner kept only up to its latches' first inverters, which loads the taps exactly as the whole
-combiner does (delays within 0.1 ps of it at a 40 ps step, slow, band 2). Its figures in the CI
-run on commit 3cb861b (the later commits change no circuit and no characterisation):
+combiner kept only up to its latches' first inverters, each loaded with the 6 fF of the deskew
+pair it stands for, which loads the taps as the whole combiner does (delays within 0.1 ps of it
+at a 40 ps step, slow, band 2). The bias lag's two small vctrl steps run on their own in band 0,
+after one level near them. Its figures in the CI run:
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Loop bandwidth, smallest and largest (model) | 2.38 to 3.53 MHz | 1.66 to 6.43 MHz | 2.30 to 5.39 MHz |
-| beta over bands and window ends (model) | 0.127 to 0.147 | 0.090 to 0.251 | 0.123 to 0.215 |
-| Cold start, worst of 110, 125 and 140 MHz (model) | 2.01 us | 2.45 us | 2.32 us |
+| Loop bandwidth, smallest and largest (model) | 2.39 to 3.54 MHz | 1.66 to 6.44 MHz | 2.36 to 5.41 MHz |
+| beta over bands and window ends (model) | 0.127 to 0.147 | 0.091 to 0.251 | 0.126 to 0.216 |
+| Cold start, worst of 110, 125 and 140 MHz (model) | 2.01 us | 2.46 us | 2.32 us |
 | Capacitance on vctrl | 5.22 pF | 5.77 pF | 4.69 pF |
-| Bias lag time constant | 0.78 ns | 0.80 ns | 0.65 ns |
+| Bias lag time constant | 0.70 ns | 0.75 ns | 0.60 ns |
 | Detector reset pulse | 208 ps | 266 ps | 164 ps |
-| Detector and pump offset, nominal | +9.6 ps | +1.3 ps | -1.7 ps |
-| Characterisation CPU | 8.0 min | 7.5 min | 19.3 min |
+| Detector and pump offset, nominal | +9.8 ps | -3.3 ps | -5.5 ps |
+| Characterisation CPU | 8.0 min | 7.5 min | 11.3 min |
 
 The line reaches from band 3 at the search's guard to band 0 at Vhi, which in the model's
-tables is 60.1 to 210 MHz at typical, 49.3 to 160 MHz at slow and 77.8 to 283 MHz at fast.
+tables is 60.1 to 212 MHz at typical, 49.4 to 161 MHz at slow and 77.7 to 285 MHz at fast.
 The model locked from a cold start at 110, 125 and 140 MHz at every corner. It was not run at
 the ends of that range, so the range over which it calibrates and locks is stated from the
 line's reach alone. Two of the model's false-lock starts near two and three periods cannot be
@@ -170,57 +171,62 @@ The model counts them apart (`assert_unreachable`, 2 at typical and fast, 0 at s
 
 ### Closed loop
 
-The loop bench characterises the blocks at its corner as the model bench does, and takes the lock
-point, Kd and band from those tables. At typical it runs the whole loop on transistors for 72
-reference cycles, in manual mode from a preset 100 ps error, judged over cycles 40 to 47, with a
-100 ps reference step at cycle 48. At slow and fast it runs the specification's split. The
-settling run is the same 72 cycles with the line and divider behavioural and fitted to that
-corner's tables (within 5.1 ps of them at the lock point), and with the combiner and spine, which
-sit outside the loop, left off. Beside it runs the check, twelve cycles with every block on
-transistors, started with tap 16 60 ps late against the lock point that the model expects (the
-detector's offset included). The check judges that vctrl rose and the error shrank over cycles
-2 to 11, that four edges a cycle reached the farthest lane throughout, and the duty cycle and
-spacing at the lanes over its last four cycles, once the combiner and spine have settled from
-the DC start. The model then runs the settling run's step from the same point, and the two
-responses are compared cycle by cycle.
+The loop bench characterises the blocks at its corner as the model bench does, but runs the line
+only in band 0, in the combiner's band 1 and in any further band up to the one that locks at
+125 MHz, and leaves the other bands out of its parameter file. It takes the lock point, Kd and
+band from those tables. At typical it runs the whole loop on transistors for 72 reference cycles,
+in manual mode from a preset 100 ps error, judged over cycles 40 to 47, with a 100 ps reference
+step at cycle 48. That run needs only the line's lock point, so it starts as soon as the line and
+stop runs are done, beside the pump and detector runs, and every other bench's runs yield to it
+(niceness 10).
 
-From the loop bench in the CI run on commit 614d51f (schematic; the settling runs at slow and
-fast have the fitted behavioural line and divider). The duty cycle, spacing and check figures at
-slow and fast are from the present check run alone (100 ps late start), run on that CI run's
-netlists and parameter files, because the CI run's check failed at slow (see below).
+At slow and fast the bench runs the specification's split. The settling run is the same 72
+cycles with the divider behavioural and the line replaced by a reduced behavioural line whose
+stages end only at the taps that the detector and tapsamp read (0, 4, 5, 8, 11, 15, 16 and 17),
+each stage a fixed share of the tap 0 to tap 16 delay from that corner's rise and fall tables,
+through the measured bias lag. The combiner and spine, which sit outside the loop, are left off.
+Its ramps switch on the cube of a soft threshold, so their timing does not depend on where the
+time points fall, and the run takes a 20 ps step. At the lock point the reduced line matched its
+tables within 0.6 ps (rise) and 0.8 ps (fall), against a 5 ps bound. Beside it runs the check,
+twelve cycles with every block on transistors, started with tap 16 100 ps late against the lock
+point that the model expects (the detector's offset included). The check judges that vctrl rose
+and the error shrank over cycles 2 to 11, that four edges a cycle reached the farthest lane
+throughout, and the duty cycle and spacing at the lanes over its last four cycles, once the
+combiner and spine have settled from the DC start. The model then runs the settling run's step
+from the same point, and the two responses are compared cycle by cycle.
+
+From the loop bench in the CI run (schematic; the settling runs at slow and fast have the fitted
+behavioural line and divider).
 
 | Figure | Typical, whole loop | Slow, split | Fast, split |
 |---|---|---|---|
-| Band, lock vctrl | 1, 1.044 V | 0, 1.003 V | 1, 0.985 V |
-| Lock error, cycles 40 to 47 | 1.38 ps | 0.18 ps | 7.33 ps |
-| Duty, every lane tap | 49.25 to 49.41% | 48.82 to 50.67% | 48.98 to 49.33% |
-| Spacing error, farthest lane | 2.04 ps | 22.7 ps | 4.50 ps |
-| Power | 4.04 mW | | |
-| Agreement with the model, 100 ps step | 1.21% | 1.20% | 2.72% |
-| beta on the step, transistors and model | 0.173 and 0.181 (ratio 1.05) | 0.147 and 0.157 (ratio 1.07) | 0.278 and 0.300 (ratio 1.08) |
+| Band, lock vctrl | 1, 1.044 V | 0, 1.002 V | 1, 0.984 V |
+| Lock error, cycles 40 to 47 | 1.64 ps | 0.19 ps | 7.12 ps |
+| Duty, every lane tap | 49.24 to 49.41% | 48.79 to 50.68% | 48.99 to 49.32% |
+| Spacing error, farthest lane | 2.27 ps | 23.4 ps | 4.33 ps |
+| Power | 4.24 mW | | |
+| Agreement with the model, 100 ps step | 1.93% | 0.74% | 2.16% |
+| beta on the step, transistors and model | 0.174 and 0.182 (ratio 1.05) | 0.158 and 0.158 (ratio 1.00) | 0.276 and 0.301 (ratio 1.09) |
 | Edges a cycle at lane 3, check | 4 | 4 | 4 |
-| Tap 16's error over the check | 67.7 to 9.9 ps | 61.7 to 16.7 ps | 33.3 to -5.8 ps |
-| CPU, characterisation and loop runs | 8.2 and 27.4 min | 7.7 and 23.0 min | 19.6 and 23.1 min |
+| Tap 16's error over the check | 72.6 to 10.4 ps | 64.2 to 17.1 ps | 40.6 to -5.4 ps |
+| CPU, characterisation and loop runs | 5.1 and 23.5 min | 5.3 and 8.3 min | 7.9 and 9.9 min |
 
-The fitted line matched its tables within 1.6 ps (rise) and 5.1 ps (fall) at slow. The CI run's
-check started where the model puts lock and judged the answer to a 60 ps reference step. It
-failed at slow, because a DLL sees a reference step as a one-cycle error and the loop was still
-drifting from the DC start (vctrl ended 0.15 mV low), and at fast its lanes, judged over cycles
-2 to 5 before the combiner and spine had settled, read 29.5 ps of spacing error. The model's
-lock point and the transistor loop's differ by 40 to 60 ps at slow and fast, so the check now
-starts 100 ps late against the model's lock point and judges its lanes over its last four
-cycles, with what is left of the preset counted against them. At slow that remainder (about
-20 ps at the judged cycles, beta 0.15) is most of the 22.7 ps of spacing error.
+The model's lock point and the transistor loop's differ by 40 to 60 ps at slow and fast, so the
+check starts 100 ps late against the model's lock point. At slow what is left of that start at
+the judged cycles (17.1 ps at the last, beta 0.16) is most of the 23.4 ps of spacing error. At typical
+the preset's first error read 67.3 ps instead of 100 ps, which puts the transistor loop's lock
+point about 33 ps from the model's there.
 
 `make loop-whole CORNER=slow` and `CORNER=fast` run the whole transistor loop without the split.
 They were not run for this version.
 
-
 ### Blocks
 
 Supply power at 125 MHz, typical corner, from each block's own bench (plain ngspice decks in
-`bench/`, run with `signoff sim`) before this version's changes to the tap buffers and the
-divider, except clkdiv, which is from its bench after its clock buffer was added.
+`bench/`, run with `signoff sim`) before the earlier changes to the tap buffers and the divider,
+except clkdiv, which is from its bench after its clock buffer was added. None was rerun after the
+loads on the unused tap buffer outputs and the combiner's dummy outputs were added, which raised
+the whole loop's power from 4.04 to 4.24 mW.
 
 | Block | Power | Budget | Bench |
 |---|---|---|---|
@@ -239,30 +245,34 @@ error reaches 18.3 ps, more than the 9 ps that the budget gives the combiner and
 
 ### Static phase error
 
-From the spe bench in the CI run on commit 3cb861b: the detector path alone (tap 0 from refbuf
-and stages 0 to 2, tap 16 from stages 14 to 17 on their own refbuf, both through their own tap
-buffers), detector and pump, worst of 110, 125 and 140 MHz (schematic).
+From the spe bench in the CI run: the detector path alone (tap 0 from refbuf and stages 0 to 2,
+tap 16 from stages 14 to 17 on their own refbuf, both through their own tap buffers), detector
+and pump, worst of 110, 125 and 140 MHz (schematic). Each frequency sweeps three offsets 20 ps
+apart, one reference cycle each after a warm-up cycle, and the zero of the pump's net charge is
+read from a straight line through them.
 
 | | Typical | Slow | Fast |
 |---|---|---|---|
-| Nominal devices | +8.8 ps | +6.4 ps | -3.0 ps |
-| Worst of 12 mismatch samples | 15.6 ps | 17.0 ps | 16.6 ps |
-| Samples over 15 ps | 1 | 2 | 2 |
+| Nominal devices | +8.7 ps | +7.1 ps | -4.5 ps |
+| Worst of 12 mismatch samples | 14.7 ps | 16.4 ps | 17.1 ps |
+| Samples over 15 ps, of 36 values | 0 | 4 | 1 |
 
 The detector's faster clear, its wider drive, the pump's wider switches and the larger replica
-pair took the random part from about 16 to 5 or 6 ps rms, but the nominal zeros now sit about
-10 ps apart over the corners, and the mismatch row still misses its 15 ps after four recorded
-attempts (listed in `signoff/pending`).
+pair took the random part from about 16 to 5 or 6 ps rms, but the nominal zeros sit about 13 ps
+apart over the corners, and the mismatch row still misses its 15 ps at slow and fast after four
+recorded attempts (listed in `signoff/pending`). Over the 117 sweeps of five offsets in the
+previous CI run (commit 614d51f), a line through three of them moved the zero by 1.0 ps at most,
+and the figures above moved by up to 1.5 ps against that run's.
 
 ### Lock pattern
 
-From the lockpat bench in the CI run on commit 614d51f (schematic): the real line at its 125 MHz
-lock point in the band the search takes, tapsamp reading taps 4, 5, 11, 15 and 17.
+From the lockpat bench in the CI run (schematic): the real line at its 125 MHz lock point in the
+band the search takes, tapsamp reading taps 4, 5, 11, 15 and 17.
 
 | | Typical | Slow | Fast |
 |---|---|---|---|
 | Pattern at 40% and 60% duty | read | read | read |
-| Least margin, 40% and 60% duty | 415 and 440 ps | 438 and 436 ps | 364 and 455 ps |
+| Least margin, 40% and 60% duty | 414 and 440 ps | 438 and 436 ps | 366 and 456 ps |
 
 ### Bias lag and the half-reference spur
 
@@ -285,58 +295,53 @@ carries the bias lag as a measured time constant (bias_tau).
 
 Each block's shortest bench was run once outside CI at the crossings of the specification's
 ranges, with `signoff sim ... --at` for the first two and, for the last two, the same decks
-with the kit's transistor and resistor-capacitor sections swapped by hand. The line ran on
-commit 52b75c5 (the 50 mV guard); the other benches ran on commit 2f9e536, before the window
-change, and lockpat and reset have not been rerun since. None was rerun after the detector and
-pump change of commit 3cb861b. All figures are schematic.
+with the kit's transistor sections swapped (`make crossings`, which runs
+`scripts/crossings.sh`). lockpat and reset ran on the cells and decks of commit 68726bf. The
+line ran on commit 52b75c5 (the 50 mV guard) and the other blocks on commit 2f9e536, and they were
+not rerun after the detector and pump change of commit 3cb861b. All figures are schematic.
 
 | Crossing | refbuf, clkdiv, tapsamp, combiner and spine | reset | line | lockpat |
 |---|---|---|---|---|
-| ss, -40 C, 1.71 V, RC high | work, every block within its power budget, pattern read | all 5 rows met | all 5 rows met, fastest 5.80 ns | met, margin 435 ps |
-| ff, 125 C, 1.71 V, RC low | work | all 5 rows met | all 5 rows met, fastest 4.68 ns | met, margin 381 ps |
-| ff, -40 C, 1.89 V, RC high | work | all 5 rows met | all 5 rows met, fastest 3.74 ns | **no figures** |
-| ss, 125 C, 1.71 V, RC low | work | all 5 rows met | all 5 rows met, guard overlap 14.2% | met, margin 436 ps |
+| ss, -40 C, 1.71 V, RC high | work, every block within its power budget, pattern read | all 5 rows met, park 0.45 ns | all 5 rows met, fastest 5.80 ns | met, margin 434 ps |
+| ff, 125 C, 1.71 V, RC low | work | all 5 rows met, park 0.35 ns | all 5 rows met, fastest 4.68 ns | met, margin 451 ps |
+| ff, -40 C, 1.89 V, RC high | work | all 5 rows met, park 0.33 ns | all 5 rows met, fastest 3.74 ns | **no figures** |
+| ss, 125 C, 1.71 V, RC low | work | all 5 rows met, park 0.41 ns | all 5 rows met, guard overlap 14.2% | met, margin 447 ps |
 
-The lock pattern bench gave no figures at fast transistors with resistors and capacitors high:
-the lock point that its search found at cycle 3 did not hold in the judged cycles (tap 16 read
-323 ps early at 40% duty), most likely because the line and its bias are still settling there.
-This crossing is listed in `signoff/pending`. The divider also starts with a short first period
-when the supply ramps with the reference running, so the controller must be held in reset until
-the supply is up.
+The lock pattern bench gives no figures at fast transistors with resistors and capacitors high:
+the lock point that its search finds on the third edge after the DC start does not hold in the
+judged cycles (tap 16 reads about 320 ps early), most likely because band 0's floating capacitor
+plates are still settling at -40 C. This crossing is listed in `signoff/pending`. The divider
+also starts with a short first period when the supply ramps with the reference running, so the
+controller must be held in reset until the supply is up.
 
 ### Run time
 
-CPU minutes of each run of a bench in the CI run on commit 614d51f, as spe, model and loop
-print them; line, lockpat and reset print no time of their own and are from their runs with
-`signoff sim` while the decks were shortened (user time).
+CPU minutes of each run of a bench in the CI run, as spe, model and loop print them. line,
+lockpat, reset and tapsamp print no time of their own; they are what is left of the whole.
 
 | Bench | Runs per sign-off | CPU per run |
 |---|---|---|
-| spe | 39 (12 mismatch samples and one nominal run at each corner) | 1.2 to 2.5 min, 79 min in all |
-| model | 3 | 8.4 (typical), 8.0 (slow), 20.2 (fast) |
-| loop | 3 | 35.9 (typical, whole loop), 31.5 (slow, split), 43.3 (fast, split) |
-| line | 3 | 3.2 to 4.0 |
-| lockpat | 3 | 5.5 to 11.1 |
-| reset | 3 | 1.7 to 3.3 |
-| tapsamp | 3 | under 1 |
-| logic | 1 | about 0.5 |
-| faults | 3 | logic bench once, tapsamp at three corners, model at slow (172 s in all) |
+| spe | 39 (12 mismatch samples and one nominal run at each corner) | 1.0 to 1.7 min, 51.4 min in all |
+| model | 3 | 8.4 (typical), 8.0 (slow), 11.6 (fast), most of it the characterisation |
+| loop | 3 | 28.7 (typical: characterisation 5.1, whole loop 23.5), 13.6 (slow, split: 5.3 and 8.3), 17.8 (fast, split: 7.9 and 9.9) |
+| line, lockpat, reset, tapsamp, logic, the planted faults and the build | | 56 min together |
 
-The whole of `.ci/run` took 53.1 minutes on eight cores and 295 CPU minutes (measured with
-`/usr/bin/time`), against 74.6 and 361 on commit 52b75c5, and still over the 45 minutes and
-200 CPU minutes that CI must fit. The typical whole loop and the characterisation that the model
-and loop benches each run at every corner are the largest parts. The fast corner costs two to
-three times the others in the characterisation, because Newton takes three times the iterations
-at -40 C (a line run of the same deck at 27 C took half the time). The budget is listed in
-`signoff/pending`.
+The whole of `.ci/run` took 35.4 minutes on eight cores and 196 CPU minutes (measured with
+`/usr/bin/time`), inside the 45 minutes and 200 CPU minutes that CI must fit, against 53.1 and
+295 on commit 614d51f. The typical whole loop is the longest single run and sets the wall time:
+it started 9.0 minutes into the sign-off run, once its characterisation had the line's tables,
+and ran on a whole core for 24 minutes, since every other bench's runs yield to it. The planted
+faults took 2.5 minutes after it. The CPU time has 2% to spare, and it rises with the load: the
+same commit with the other runs at niceness 5 and six characterisation runs at once
+(commit 299625e, the same figures) took 43.4 minutes and 231 CPU minutes.
 
 ## Limitations
 
-The static phase error under mismatch misses its limit after four recorded attempts (17.0 ps
-worst, at slow). The whole sign-off run takes longer than the CI budget. The line's delay follows
-vctrl with a lag of about 0.8 ns, which the model carries. The loop bandwidth holds with 10.6% to
-spare at its low end (slow), not the 25% aimed for. The lock pattern bench gave no figures at one
-crossing (fast transistors with resistors and capacitors high), and the crossings were not rerun
-after the detector change. The layout, the quad bench, the jitter estimate and budget and the
-controller's flow are not built. Each open item is listed with its best figure in
-`signoff/pending`.
+The static phase error under mismatch misses its limit at slow and fast after four recorded
+attempts (17.1 ps worst, at fast). The whole sign-off run fits the CI budget with 2% of its CPU
+time to spare. The line's delay follows vctrl with a lag of about 0.7 ns, which the model
+carries. The loop bandwidth holds with 10.9% to spare at its low end (slow), not the 25% aimed
+for. The lock pattern bench gives no figures at one crossing (fast transistors with resistors and
+capacitors high), and the line and the other blocks were not rerun at the crossings after the
+detector change. The layout, the quad bench, the jitter estimate and budget and the controller's
+flow are not built. Each open item is listed with its best figure in `signoff/pending`.

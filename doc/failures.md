@@ -386,5 +386,8 @@ the bands in the file, and a line switched to a band that was not characterised 
 **Typical whole loop slowed by the other benches.** In the CI run on commit 299625e the other
 benches' runs yielded to it at niceness 5 only, and with six characterisations of six runs each
 the load reached 27 on eight cores: the whole loop got 70 to 90% of a core while they ran, and
-every run's CPU time rose (a 3 s window sweep took 4.5 s). The other benches now yield at
-niceness 10 and run three characterisation runs at once, or six on an idle machine.
+the same runs' CPU times spread with the load (vwin's DC sweep at typical took 2.8 to 3.7 s in
+different benches of that run). The other benches now yield at
+niceness 10 and run three characterisation runs at once, or six on an idle machine. In the CI
+run on commit 68726bf, with the same figures, the whole loop ran on a whole core and the sign-off
+run took 35.4 minutes and 196 CPU minutes instead of 43.4 and 231.
