@@ -333,7 +333,9 @@ it started 9.0 minutes into the sign-off run, once its characterisation had the 
 and ran on a whole core for 24 minutes, since every other bench's runs yield to it. The planted
 faults took 2.5 minutes after it. The CPU time has 2% to spare, and it rises with the load: the
 same commit with the other runs at niceness 5 and six characterisation runs at once
-(commit 299625e, the same figures) took 43.4 minutes and 231 CPU minutes.
+(commit 299625e, the same figures) took 43.4 minutes and 231 CPU minutes, and a repeat on
+commit 0df15d9, which changes only documents, took 34.9 minutes and 188 CPU minutes with the same
+figures.
 
 ## Limitations
 
