@@ -133,7 +133,9 @@ def main():
             # detector are measured, and this bench's runs take precedence over the others
             setting.niceness = 0
             setting.workers = WORKERS
-            on_tables = lambda tables: started.append(closedloop.start_whole(setting, tables))  # noqa: E731
+
+            def on_tables(tables):
+                started.append(closedloop.start_whole(setting, tables))
 
     params = model_bench(setting, on_tables, loop=options.bench == "loop")
     if options.bench == "loop":

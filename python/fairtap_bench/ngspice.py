@@ -28,7 +28,7 @@ FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(
 # niceness 5 it still got only 70 to 90% of a core while the characterisations ran, and a load of
 # 27 on eight cores raised every run's CPU time.
 NICENESS = 10
-WORKERS = 3
+YIELDING_WORKERS = 3
 
 
 class BenchError(RuntimeError):
@@ -64,7 +64,7 @@ class Setting:
             (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
         self.includes = []
         self.niceness = NICENESS
-        self.workers = WORKERS
+        self.workers = YIELDING_WORKERS
 
     def require_cells(self, names):
         """Fail unless the netlist defines every named cell."""

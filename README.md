@@ -27,8 +27,9 @@ The figures come from schematic simulation in ngspice of the blocks in `spice/`,
 areas and estimated wire loads, or from the real-number model on parameters measured from those
 blocks at the same corner (marked model). None comes from an extracted layout, because the line
 is not drawn yet. "CI run" is the whole `.ci/run` on a clean clone of commit 68726bf, whose
-`signoff run signoff/fairtap.toml` made every figure below; later commits change only documents
-and the wording of the open items.
+`signoff run signoff/fairtap.toml` made every figure below. Later commits change documents, the
+wording of the open items and, in the last, two names in the bench scripts (checked by the tests
+and a started loop bench, not by a whole CI run).
 
 | Row of the specification | Limit | Typical | Slow | Fast | Run | Status |
 |---|---|---|---|---|---|---|
