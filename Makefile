@@ -9,7 +9,7 @@ BANDS := 0 1 2 3
 # CTRL for the loop bench: enable, manual, band in bits 4:3
 loop_ctrl = $(shell echo $$(( 0x05 | ($(1) << 3) )))
 
-.PHONY: all cosim test own-tests signoff pending loop loop-whole loop-behavioural line spe model logic tuning plots clean lag spur crossings
+.PHONY: all cosim test own-tests signoff pending loop loop-whole loop-behavioural line spe model logic tuning plots clean lag spur crossings layout layout-plot
 
 all: cosim
 
@@ -58,12 +58,35 @@ tuning:
 plots: tuning
 	$(PYTHON) scripts/plot_figures.py --tuning $(BUILD)/tuning/tuning.csv --loop $(BUILD)/loop/typical
 
+# Drawn delay line from the kit's Magic device generators, its extraction with merged fingers for
+# simulation, and its picture for the datasheet
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout:
+	rm -f $(foreach cell,vcdl vcdl_stage,$(BUILD)/gds/$(cell).gds $(BUILD)/extracted_own/$(cell).spice)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vcdl.tcl < /dev/null
+	test -s $(BUILD)/gds/vcdl.gds && test -s $(BUILD)/gds/vcdl_stage.gds
+	CELL=vcdl magic -dnull -noconsole -rcfile $(MAGICRC) layout/vcdl_extract.tcl < /dev/null
+	CELL=vcdl_stage magic -dnull -noconsole -rcfile $(MAGICRC) layout/vcdl_extract.tcl < /dev/null
+	test -s $(BUILD)/extracted_own/vcdl.spice && test -s $(BUILD)/extracted_own/vcdl_stage.spice
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(BUILD)/gds/vcdl.gds doc/plots/vcdl_layout.png
+
 # Tests
 own-tests: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
-	signoff run signoff/fairtap.toml
+# Both configurations at once: the drawn line's own, then every row of the design. The line's
+# log is printed after the design's, so each verdict stands at the end of its own output.
+signoff: cosim layout
+	@mkdir -p $(BUILD)
+	signoff run -j 2 signoff/vcdl.toml > $(BUILD)/signoff-vcdl.log 2>&1 & drawn=$$!; \
+	signoff run signoff/fairtap.toml; design=$$?; \
+	wait $$drawn; line=$$?; \
+	echo "== signoff run signoff/vcdl.toml"; cat $(BUILD)/signoff-vcdl.log; \
+	[ $$design -eq 0 ] && [ $$line -eq 0 ]
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Lag bench: how soon the line's delay follows a vctrl step, and what the armed detector does to it."""
-import argparse
 import resource
 import sys
 from pathlib import Path
@@ -9,11 +8,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from fairtap_bench.lockpoint import EDGE, SOURCE_OHMS, loaded_line, lock_point  # noqa: E402
-from fairtap_bench.ngspice import BenchError, Setting, run  # noqa: E402
+from fairtap_bench.ngspice import BenchError, command_setting, run  # noqa: E402
 from fairtap_meas import MeasurementError, crossings, edge_delays, read_wrdata  # noqa: E402
 from fairtap_meas.settling import delay_before, first_edge_share  # noqa: E402
 
-BLOCKS = ["refbuf", "vcdl", "vbias", "pfd", "cpump", "tapsamp", "combiner", "vwin"]
+BLOCKS = ["refbuf", "vcdl", "vcdl_stage", "vbias", "pfd", "cpump", "tapsamp", "combiner", "vwin"]
 FREQUENCY = 125e6
 STEP_VOLTS = -4e-3
 STEP_CYCLE = 5
@@ -61,15 +60,7 @@ def line_delays(time, waves, tag, vdd, period):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="typical")
-    parser.add_argument("--dir", help="run folder outside the sign-off tool")
-    options = parser.parse_args()
-
-    setting = Setting(options.dir, options.corner)
-    if setting.own_init:
-        setting.write_netlist(BLOCKS)
-    setting.require_cells(BLOCKS)
+    setting = command_setting(__doc__, BLOCKS)
     period = 1 / FREQUENCY
 
     band, vctrl, _ = lock_point(setting, period, "lag")

@@ -125,6 +125,11 @@ def main():
         setting = Setting(folder, options.corner)
         setting.write_netlist(CELLS)
 
+    # Every figure below is labelled with the line it came from
+    source = setting.line_source()
+    print(f"line: the {source} netlist", file=sys.stderr)
+    print(f"line_extracted = {int(source == 'extracted')}", flush=True)
+
     on_tables, started = None, []
     if options.bench == "loop":
         from fairtap_bench import closedloop

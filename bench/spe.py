@@ -122,8 +122,8 @@ def band_delays(setting, band, grid):
     return STAGES * following_delays(first, third, step / 2) / 2
 
 
-def choose_band(setting, grid, table, period):
-    """The sequencer's choice, the first band whose delay at Vlo reaches the period, with its lock point and gain.
+def choose_band(setting, grid, table, period, guard):
+    """The sequencer's choice, the first band whose lock point lies at or above the guard, with its lock point and gain.
 
     Bands are simulated only as far as the choice needs them.
     """
@@ -135,8 +135,9 @@ def choose_band(setting, grid, table, period):
             if delays[0] > period:
                 raise BenchError(f"band {band} cannot reach {period * 1e9:.3f} ns inside the window")
             vlock, gain = fitted_lock_voltage(grid, delays, period)
-            return band, vlock, gain
-    raise BenchError(f"no band reaches {period * 1e9:.3f} ns at Vlo")
+            if vlock >= guard:
+                return band, vlock, gain
+    raise BenchError(f"no band locks {period * 1e9:.3f} ns at or above the guard")
 
 
 # Detector path
@@ -262,14 +263,19 @@ def main():
     if "SIGNOFF_DIR" not in os.environ:
         raise BenchError("run by signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD")
     setting = ngspice.Setting()
-    setting.require_cells(["refbuf", "vcdl", "vbias", "pfd", "cpump", "vwin"])
-    vlo, vhi = ngspice.window(setting, "window")
+    setting.require_cells(["refbuf", "vcdl_stage", "vbias", "pfd", "cpump", "vwin"])
+    # The stand-in stages are the drawn stage cell, extracted on its own
+    source = setting.line_source("vcdl_stage")
+    print(f"line stages: the {source} netlist", file=sys.stderr)
+    print(f"line_extracted = {int(source == 'extracted')}", flush=True)
+    window = ngspice.thresholds(setting, "window")
+    vlo, vhi = window["vlo"], window["vhi"]
     grid = np.linspace(vhi, vlo, GRID_POINTS)
     table = {}
     previous = None
 
     for frequency in FREQUENCIES_MHZ:
-        band, vlock, gain = choose_band(setting, grid, table, 1e-6 / frequency)
+        band, vlock, gain = choose_band(setting, grid, table, 1e-6 / frequency, window["vguard"])
         if previous is None or band != previous[1]:
             # Mismatch moves tap 16 against tap 0 by up to about 160 ps in this bench, differently
             # in every band, so a short probe finds it first.

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Spur bench: the half-reference pattern on tap 0 and tap 16 with the divider running and the line at lock."""
-import argparse
 import resource
 import sys
 from pathlib import Path
@@ -9,11 +8,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from fairtap_bench.lockpoint import EDGE, SOURCE_OHMS, loaded_line, lock_point  # noqa: E402
-from fairtap_bench.ngspice import BenchError, Setting, run  # noqa: E402
+from fairtap_bench.ngspice import BenchError, command_setting, run  # noqa: E402
 from fairtap_meas import MeasurementError, crossings, edge_delays, read_wrdata  # noqa: E402
 from fairtap_meas.settling import even_odd_difference  # noqa: E402
 
-BLOCKS = ["refbuf", "clkdiv", "vcdl", "vbias", "pfd", "cpump", "tapsamp", "combiner", "vwin"]
+BLOCKS = ["refbuf", "clkdiv", "vcdl", "vcdl_stage", "vbias", "pfd", "cpump", "tapsamp", "combiner", "vwin"]
 FREQUENCY = 125e6
 # vbp takes a few cycles to settle from the operating point, and a drift that is still
 # running would leak into the even and odd means
@@ -51,15 +50,7 @@ def deck(setting, band, vctrl, period):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="typical")
-    parser.add_argument("--dir", help="run folder outside the sign-off tool")
-    options = parser.parse_args()
-
-    setting = Setting(options.dir, options.corner)
-    if setting.own_init:
-        setting.write_netlist(BLOCKS)
-    setting.require_cells(BLOCKS)
+    setting = command_setting(__doc__, BLOCKS)
     period = 1 / FREQUENCY
     half = setting.vdd / 2
 

@@ -23,7 +23,7 @@ def main():
     options = parser.parse_args()
 
     setting = Setting(options.dir, options.corner)
-    setting.write_netlist(["refbuf", "vcdl", "vbias", "combiner", "pfd", "cpump", "tapsamp"])
+    setting.write_netlist(["refbuf", "vcdl", "vcdl_stage", "vbias", "combiner", "pfd", "cpump", "tapsamp"])
     vdd = setting.vdd
 
     # The reference starts high so the line has seen a whole pulse before the first timed edge.

@@ -280,10 +280,18 @@ package fairtap_model_pkg;
     // Loop equations
     // The detector compares rising edges, so the gain comes from the rise table. We take
     // a centred difference over 2 mV, which at a grid point averages its two segments.
+    // At an end of the table the difference is taken on the inner side alone, because the
+    // table holds its end value beyond the grid and a centred step would read half the slope.
     localparam real GAIN_STEP = 2e-3;
 
     function automatic real line_gain(input int band, input real v);
-        return (line_delay(band, 1, v - GAIN_STEP) - line_delay(band, 1, v + GAIN_STEP)) / (2 * GAIN_STEP);
+        real low;
+        real high;
+        low = v - GAIN_STEP < grid[0] ? grid[0] : v - GAIN_STEP;
+        high = v + GAIN_STEP > grid[grid_size - 1] ? grid[grid_size - 1] : v + GAIN_STEP;
+        if (high <= low)
+            $fatal(1, "line gain at %.4f V: the table spans no step there", v);
+        return (line_delay(band, 1, low) - line_delay(band, 1, high)) / (high - low);
     endfunction
 
     function automatic real pump_current(input int band, input real v);

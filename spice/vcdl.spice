@@ -1,60 +1,5 @@
 * vcdl: sixteen-stage current-starved delay line with switched band loads
 
-.subckt vcdl_stage in mid out tapbuf pfdbuf vctrl vbp band0 band1 VDD VSS
-
-* first inverter
-* starve NMOS w=1.5 keeps band 0 near 6 ns at Vhi when slow, with its routing and combiner loads
-* starve lengths are twice minimum for flicker
-xsn1 nsrc1 vctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 as=0.435 ad=0.435 ps=3.58 pd=3.58
-* starve PMOS 3.5 times the NMOS, which equalises rising and falling stage delay with the vbias mirror
-xsp1 psrc1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=5.28 l=0.3 as=1.531 ad=1.531 ps=11.14 pd=11.14
-* switches at minimum length and wide enough that the starve devices set the current
-xmn1 mid in nsrc1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xmp1 mid in psrc1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
-* band loads
-* unit cell 2 x 2 um (about 9 fF), so each band step adds about 40% of the band 0 delay
-* the two-unit load is two unit cells, so the binary weight holds whatever the edge loss
-xcu1 mid bot1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcu2 mid bot2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcu3 mid bot2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* switch resistance about 2 kohm per unit, a time constant under 20 ps against edges of 200 ps and more
-* An off switch leaves its bottom plate floating. The first falling mid edge after a DC start pulls the plate
-* below VSS and the switch conducts, so that one edge is slow. Later edges are not affected.
-xsw1 bot1 band0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsw2 bot2 band1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
-* wire estimates
-* about 10 um of met1 and met2 from each node to the next gate, its combiner stacks and the tap buffers
-cwmid mid VSS 2f
-cwout out VSS 2f
-
-* second inverter
-* Starve devices 3.5 times the first inverter's, because the tap carries about that much more
-* load than mid, most of it the two tap buffers. Rising tap slope and stage delay then stay near
-* those of minimum buffers (3.9 V/ns and 603 ps against 3.6 V/ns and 557 ps, typical, vctrl 1.0 V).
-* Switches at twice the first inverter's, so the starve devices still set the current.
-xsn2 nsrc2 vctrl VSS VSS sky130_fd_pr__nfet_01v8 w=5.25 l=0.3 as=1.523 ad=1.523 ps=11.08 pd=11.08
-xsp2 psrc2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=18.48 l=0.3 as=5.359 ad=5.359 ps=37.54 pd=37.54
-xmn2 out mid nsrc2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xmp2 out mid psrc2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-
-* tap buffers
-* Both buffers identical, so that every tap carries the same load. The detector compares pfdbuf0
-* with pfdbuf16, and a tap edge of under 4 V/ns turns the first inverter's threshold mismatch into
-* skew: minimum inverters gave 20 ps rms per buffer with the kit's mismatch models. At l=0.3 and
-* four times the width it is 2.2 ps rms (40 mismatch samples on a typical tap edge).
-xtn1 tapb out VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xtp1 tapb out VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.3 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
-* second inverters sharpen the edge into 15 fF of route and a flip-flop clock
-xtn2 tapbuf tapb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xtp2 tapbuf tapb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
-xfn1 pfdb out VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xfp1 pfdb out VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.3 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
-xfn2 pfdbuf pfdb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xfp2 pfdbuf pfdb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
-.ends vcdl_stage
-
 .subckt vcdl ref_sq vctrl vbp band0 band1
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17
 + mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 mid12 mid13 mid14 mid15 mid16 mid17

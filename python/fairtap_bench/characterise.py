@@ -12,9 +12,10 @@ from fairtap_meas import (MeasurementError, crossings, cycle_charges, cycle_offs
                           paired_delays, read_wrdata, static_phase_error, stop_level)
 
 from . import ngspice
+from .decks import combiner_loads
 from .ngspice import ROOT, BenchError
 
-CELLS = ["refbuf", "clkdiv", "vcdl", "vbias", "pfd", "cpump", "vwin", "tapsamp", "combiner", "spine"]
+CELLS = ["refbuf", "clkdiv", "vcdl", "vcdl_stage", "vbias", "pfd", "cpump", "vwin", "tapsamp", "combiner", "spine"]
 BANDS = (0, 1, 2, 3)
 # The line and lag runs are most of the time, so a bench that others wait for runs them all at
 # once, with the stop probes
@@ -355,59 +356,122 @@ def pump_run(setting, levels):
 
 # Detector
 
+# Tap buffer outputs that the top level routes to the sampler; the others end in stubs
+SAMPLED_TAPS = (0, 4, 5, 11, 15, 17)
+# Detector run, in periods: the first reference rise, the stops that place the next rise, and
+# the stop after the last rise
+DETECTOR_LAUNCH = 0.6
+DETECTOR_LOOKOUT = 0.3
+DETECTOR_STOP = 0.65
+# Creep of the line delay from the first compared cycle to the next, and the share of the last
+# change carried into each later prediction, as the line's vbp settles under its own kicks
+CREEP = 0.0015
+CREEP_SHARE = 0.5
+# At the default charge tolerance the whole line's cycles at one offset differed by up to 1 fC
+# (about 25 ps of offset, typical), so the pump pulse is resolved as in the spe bench.
+DETECTOR_CHARGE_TOLERANCE = "3e-17"
+
+
+def _steering(reference, vdd, last_rise, targets):
+    """Control lines that place each reference rise from the line delays measured so far.
+
+    The run stops once tap 16 has answered the rise before last, and the next rise is set one
+    predicted line delay after the last one, less its cycle's target offset. The prediction is
+    the last measured delay plus a share of its last change (CREEP_SHARE), or a fixed creep
+    for the first. The last stop ends the run.
+    """
+    half = vdd / 2
+    fixed = " ".join(f"{time:.6e} {value:.6g}" for time, value in reference)
+    lines, added = [], []
+    for index, target in enumerate(targets):
+        lines += [f"meas tran tap0_{index} when v(t0)={half} rise={index + 1}",
+                  f"meas tran tap16_{index} when v(t16)={half} rise={index + 1}",
+                  f"let delay{index} = tap16_{index} - tap0_{index}"]
+        creep = f"{CREEP * PERIOD:.6e}" if index == 0 else f"{CREEP_SHARE} * (delay{index} - delay{index - 1})"
+        rise = f"rise{index}"
+        lines += [f"let {rise} = {last_rise} + delay{index} + {creep} - ({target:.6e})",
+                  f"let {rise}_high = {rise} + {EDGE:.6e}",
+                  f"let {rise}_fall = {rise} + {PERIOD / 2:.6e}",
+                  f"let {rise}_low = {rise} + {PERIOD / 2 + EDGE:.6e}"]
+        added += [f"$&{rise} 0", f"$&{rise}_high {vdd:.6g}", f"$&{rise}_fall {vdd:.6g}", f"$&{rise}_low 0"]
+        lines.append(f"alter @vref[pwl] = [ {fixed} {' '.join(added)} ]")
+        after = DETECTOR_STOP if index == len(targets) - 1 else DETECTOR_LOOKOUT
+        lines += [f"let pause{index} = {rise} + {after * PERIOD:.6e}", f"stop when time = $&pause{index}", "resume"]
+        last_rise = rise
+    return lines
+
+
 def detector_run(setting, band, vctrl):
     """Net pump charge and pulse widths per cycle against tap 16's offset, at vctrl held.
 
-    Tap 0, tap 8 and tap 16 are bench edges, each through a real line stage loaded by the next
-    stage, so the detector sees real pfdbuf edges. The stages run from their own copy of vctrl
-    so that the pump's source reads the pump and detector alone. Each stand-in stage has its own
-    vbias, because on one shared vbp node the kicks of tap 0 and tap 16 moved each other by
-    several picoseconds, which a whole line's vbp does not see. Picoseconds count here, so the
-    step is 200 a cycle.
+    The whole line runs from a reference buffer, and the detector compares its tap 16 with the
+    next tap 0, so each cycle's offset is the line delay less that cycle's reference period. The
+    line and its bias run from their own copy of vctrl, so that the pump's source reads the pump
+    and detector alone. The first compared cycle only warms the pump, and its period takes the
+    line as exactly one period long. Each later period is placed during the run (_steering), so
+    that the offsets land near OFFSETS_PS, one cycle each; the offsets used are those measured
+    afterwards. One cycle an offset is enough at this tolerance, because the replica node carries
+    well under 0.1 fC from one cycle into the next. Picoseconds count here, so the step is 200 a
+    cycle.
     """
     vdd = setting.vdd
-    warm, per_offset, skipped = 4, 3, 1
-    periods = [PERIOD] * warm
-    for offset in OFFSETS_PS:
-        periods += [PERIOD - offset * 1e-12] * per_offset
-    periods += [PERIOD, PERIOD]
-    rises = 2e-9 + np.cumsum(periods)
+    targets = [0.0] + [offset * 1e-12 for offset in OFFSETS_PS]
 
-    def clock(times):
-        points = [(0.0, 0.0)]
-        for moment in times:
-            points += [(moment, 0.0), (moment + EDGE, vdd), (moment + PERIOD / 2, vdd), (moment + PERIOD / 2 + EDGE, 0.0)]
-        return pwl(points)
-
-    # Tap 16 of cycle k comes one nominal period after its tap 0 and is compared with tap 0 of cycle k + 1
+    # The reference starts high, so that the band capacitors' floating plates start at the low
+    # end of their swing. The detector is armed on the launch rise's tap 8, and first compares
+    # that rise's tap 16 with the warm cycle's tap 0.
+    launch = DETECTOR_LAUNCH * PERIOD
+    warm = launch + PERIOD - targets[0]
+    reference = [(0.0, vdd), (launch - PERIOD / 2, vdd), (launch - PERIOD / 2 + EDGE, 0.0)]
+    for moment in (launch, warm):
+        reference += [(moment, 0.0), (moment + EDGE, vdd), (moment + PERIOD / 2, vdd),
+                      (moment + PERIOD / 2 + EDGE, 0.0)]
     band_bits = bits(band, vdd)
-    body = [f"vt0 s0 0 {clock(rises[:-1])}", f"vt16 s16 0 {clock(rises[:-2] + PERIOD)}",
-            f"vt8 s8 0 {clock(rises[:-1] + PERIOD / 2)}",
+    body = [f"vref sref 0 {pwl(reference)}",
+            f"rref sref iref {SOURCE_OHMS}",
             f"vvl vl 0 {vctrl:.6f}", f"vvc vc 0 {vctrl:.6f}",
             f"vb0 b0 0 {band_bits[0]}", f"vb1 b1 0 {band_bits[1]}",
-            f"varm arm 0 {pwl([(0.0, 0.0), (rises[0] + PERIOD / 4, 0.0), (rises[0] + PERIOD / 4 + EDGE, vdd)])}"]
-    for tap in (0, 8, 16):
-        body += [f"rs{tap} s{tap} in{tap} {SOURCE_OHMS}",
-                 f"xlinebias{tap} vl vbpl{tap} istl{tap} vdd 0 vbias",
-                 f"xdiode{tap} istl{tap} istl{tap} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58",
-                 f"xstage{tap} in{tap} mid{tap} tap{tap} tb{tap} pb{tap} vl vbpl{tap} b0 b1 vdd 0 vcdl_stage",
-                 f"xnext{tap} tap{tap} nmid{tap} ntap{tap} ntb{tap} npb{tap} vl vbpl{tap} b0 b1 vdd 0 vcdl_stage"]
-    body += ["cwpfd0 pb0 0 15f", "cwpfd16 pb16 0 15f", "cwpfd8 pb8 0 3f",
+            f"varm arm 0 {pwl([(0.0, 0.0), (0.05 * PERIOD, 0.0), (0.05 * PERIOD + EDGE, vdd)])}",
+            "xrefbuf iref ref_sq vdd 0 refbuf",
+            f"xline ref_sq vl vbp b0 b1 {' '.join(f't{k}' for k in range(18))}",
+            f"+ {' '.join(f'm{k}' for k in range(1, 18))}",
+            f"+ {' '.join(f'tb{k}' for k in range(18))}",
+            f"+ {' '.join(f'pb{k}' for k in range(18))} vdd 0 vcdl",
+            "xbias vl vbp ist vdd 0 vbias",
+            *combiner_loads(""),
+            "xpfd pb0 pb16 pb8 arm vc up upb dn dnb vdd 0 pfd",
+            "xpump up upb dn dnb ist b0 b1 0 vc vdd 0 cpump"]
+
+    # wire estimates, as on the top level
+    body += ["cwref ref_sq 0 6f", "cwvbp vbp 0 30f", "cwist ist 0 10f",
+             "cwpfd0 pb0 0 15f", "cwpfd16 pb16 0 15f", "cwpfd8 pb8 0 3f",
              "cwup up 0 4f", "cwupb upb 0 4f", "cwdn dn 0 4f", "cwdnb dnb 0 4f",
-             "xpfd pb0 pb16 pb8 arm vc up upb dn dnb vdd 0 pfd",
-             "xbias vc vbp ist vdd 0 vbias",
-             "xpump up upb dn dnb ist b0 b1 0 vc vdd 0 cpump"]
-    probes = ["v(tap0)", "v(tap16)", "v(up)", "v(dn)", "i(vvc)"]
-    t, waves = transient(setting, "detector", body, probes, rises[-1], max_step=PERIOD / 200)
+             *(f"cwtb{k} tb{k} 0 {15 if k in SAMPLED_TAPS else 8}f" for k in range(18)),
+             *(f"cwpb{k} pb{k} 0 8f" for k in range(18) if k not in (0, 8, 16))]
+    probes = ["v(t0)", "v(t16)", "v(up)", "v(dn)", "i(vvc)"]
+    stop = warm + (len(targets) - 1 + DETECTOR_STOP + 0.5) * PERIOD
+    max_step = PERIOD / 200
+    text = "\n".join([f"vdd vdd 0 {vdd}", *body, f".option klu method=trap chgtol={DETECTOR_CHARGE_TOLERANCE}",
+                      ".control", "set wr_singlescale", "set wr_vecnames",
+                      f"stop when time = {warm + DETECTOR_LOOKOUT * PERIOD:.6e}",
+                      f"tran {max_step / 10:.4e} {stop:.6e} 0 {max_step:.4e}",
+                      *_steering(reference, vdd, f"{warm:.6e}", targets[1:]),
+                      f"wrdata detector.txt {' '.join(probes)}", ".endc"])
+    ngspice.run(setting, "detector", text, title="characterise detector")
+    t, waves = read_wrdata(setting.folder / "detector.txt", probes)
 
     half = vdd / 2
-    tap0 = crossings(t, waves["v(tap0)"], half, "rise")
-    tap16 = crossings(t, waves["v(tap16)"], half, "rise")
-    if tap0.size != rises.size - 1:
-        raise MeasurementError(f"detector: {tap0.size} tap 0 rises for {rises.size - 1} reference edges")
-    cycles = [warm + per_offset * step + index for step in range(len(OFFSETS_PS)) for index in range(skipped, per_offset)]
-    offsets = cycle_offsets(tap0, tap16, cycles)
-    charges = cycle_charges(t, waves["i(vvc)"], tap0, cycles)
+    tap0 = crossings(t, waves["v(t0)"], half, "rise")
+    tap16 = crossings(t, waves["v(t16)"], half, "rise")
+    if tap0.size != len(targets) + 1:
+        raise MeasurementError(f"detector: {tap0.size} tap 0 rises for {len(targets) + 1} reference rises")
+
+    # A cycle runs from midway between tap 0 rises to midway after, and the last has no
+    # simulated neighbour, so its is a period on. Edge k + 1 is the tap 0 of compared cycle k.
+    edges = np.concatenate([[tap0[0] - PERIOD], tap0, [tap0[-1] + PERIOD]])
+    cycles = list(range(3, 3 + len(OFFSETS_PS)))
+    offsets = cycle_offsets(edges, tap16, cycles)
+    charges = cycle_charges(t, waves["i(vvc)"], edges, cycles)
     offset, current = static_phase_error(offsets, charges)
 
     widths = {}
@@ -416,13 +480,13 @@ def detector_run(setting, band, vctrl):
         falls_side = crossings(t, waves[f"v({side})"], half, "fall")
         found = []
         for cycle in cycles:
-            begin, end = (tap0[cycle - 1] + tap0[cycle]) / 2, (tap0[cycle] + tap0[cycle + 1]) / 2
+            begin, end = (edges[cycle - 1] + edges[cycle]) / 2, (edges[cycle] + edges[cycle + 1]) / 2
             on = rises_side[(rises_side > begin) & (rises_side < end)]
             if on.size != 1:
-                raise MeasurementError(f"detector: {on.size} {side} pulses in cycle {cycle}")
+                raise MeasurementError(f"detector: {on.size} {side} pulses in cycle {cycle - 1}")
             off = falls_side[falls_side > on[0]]
             if off.size == 0 or off[0] > end:
-                raise MeasurementError(f"detector: the {side} pulse of cycle {cycle} does not end in its cycle")
+                raise MeasurementError(f"detector: the {side} pulse of cycle {cycle - 1} does not end in its cycle")
             found.append(off[0] - on[0])
         widths[side] = np.polyval(np.polyfit(offsets, found, 1), 0.0)
         slope = np.polyfit(offsets, found, 1)[0]

@@ -641,7 +641,8 @@ def main():
     try:
         setting = Setting(options.dir, options.corner)
         if setting.own_init:
-            setting.write_netlist(BLOCKS)
+            # The schematic line is built of vcdl_stage, which has no behavioural stand-in
+            setting.write_netlist([*BLOCKS, "vcdl_stage"])
         params_file = Path(options.params).resolve()
         run(setting, load_params(params_file), params_file=params_file, cosim=options.cosim, behavioural=behavioural)
     except (BenchError, MeasurementError) as error:

@@ -1,4 +1,5 @@
 """ngspice runs for command benches, inside or outside the sign-off tool."""
+import argparse
 import os
 import re
 import subprocess
@@ -75,6 +76,12 @@ class Setting:
         if missing:
             raise BenchError(f"netlist lacks {', '.join(sorted(missing))}")
 
+    def line_source(self, name="vcdl"):
+        """'extracted' or 'schematic': which netlist of the line the bench simulates."""
+        if not self.netlist.is_file():
+            raise BenchError(f"cannot read {self.netlist}")
+        return line_source(self.netlist.read_text(), name)
+
     def write_netlist(self, blocks, behavioural=()):
         """Outside the tool, gather the cells: transistors, or behavioural stand-ins where asked."""
         parts = []
@@ -88,6 +95,61 @@ class Setting:
             # Behavioural current-source nodes need a shunt, or the time step collapses
             parts.append(".option rshunt=1e10")
         self.netlist.write_text("\n".join(parts))
+
+
+def subckt_lines(text, name):
+    """The element lines of the first definition of subcircuit name, continuations joined."""
+    joined = re.sub(r"\n[ \t]*\+", " ", text)
+    body, inside = [], False
+    for line in joined.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if not inside and keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            inside = True
+        elif inside and keyword == ".ends":
+            return body
+        elif inside:
+            body.append(words)
+    raise BenchError(f"the netlist has no complete subcircuit {name}")
+
+
+def instance_model(words):
+    """The subcircuit or device an instance line names: the last word before its parameters."""
+    plain = [word for word in words if "=" not in word]
+    if len(plain) < 2:
+        raise BenchError(f"unreadable instance line: {' '.join(words)}")
+    return plain[-1]
+
+
+def line_source(text, name="vcdl"):
+    """Whether the netlist's line (or line stage) is the layout's extraction or the schematic.
+
+    Magic's extraction is flat, kit devices and wiring capacitors. The schematic line is
+    eighteen vcdl_stage instances, and the schematic stage has no capacitor of its own.
+    """
+    body = subckt_lines(text, name)
+    if not body:
+        raise BenchError(f"the netlist's {name} is empty")
+    models = [instance_model(words) for words in body if words[0][0] in "xX"]
+    hierarchical = [model for model in models if not model.lower().startswith("sky130_fd_pr__")]
+    wiring = [words for words in body if words[0][0] in "cC"]
+    return "extracted" if wiring and not hierarchical else "schematic"
+
+
+def command_setting(description, blocks):
+    """The setting of a command bench: the tool's, or a corner folder of our own with the blocks written."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--dir", help="run folder outside the sign-off tool")
+    options = parser.parse_args()
+
+    setting = Setting(options.dir, options.corner)
+    if setting.own_init:
+        setting.write_netlist(blocks)
+    setting.require_cells(blocks)
+    return setting
 
 
 # Runs still going, so that a bench that fails can stop them

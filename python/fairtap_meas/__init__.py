@@ -5,6 +5,7 @@ from .check import correction, edges_per_cycle, lane_boundaries
 from .edges import crossings, cycle_errors, duty_cycles, largest_magnitude, lock_error, spacing_errors
 from .fits import (exponential_time_constant, fit_delay, fitted_delay, fitted_gain, fitted_voltage,
                    lag_time_constant, paired_delays, stop_level)
+from .hold import detector_zero, power_law_level
 from .inputs import MeasurementError
 from .line import NotBracketed, choose_band, edge_delays, fitted_lock_voltage, lane_window, lock_voltage
 from .loopgain import loop_beta
@@ -24,6 +25,7 @@ __all__ = [
     "cycle_charges",
     "cycle_errors",
     "cycle_offsets",
+    "detector_zero",
     "duty_cycles",
     "edge_delays",
     "edges_per_cycle",
@@ -43,6 +45,7 @@ __all__ = [
     "net_charge",
     "paired_delays",
     "pick_band",
+    "power_law_level",
     "read_wrdata",
     "spacing_errors",
     "static_phase_error",
