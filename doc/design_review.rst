@@ -28,7 +28,11 @@ part that will carry it where that part is not built yet (listed in
        Vthn + 0.55 V, made inside vwin.
      - ``loop_bandwidth`` row (``model`` bench, every band, both window ends, 110,
        125 and 140 MHz, every corner). It missed at Vhi at typical and slow with
-       the 7.8 pF filter, which is now about 5 pF.
+       the 7.8 pF filter, which is now about 5 pF. Once the model took the gain at
+       Vlo on the table's inner side (a centred step off the table's end had read
+       half the slope), it misses again: 1.33 MHz at slow and 13.6 MHz at fast on
+       the drawn line (CI run on commit f07f6ba), beta spreading 4.8 times across
+       the window at fast. Listed, with no attempt recorded yet.
    * - R2
      - Manual mode, tap 16 preset 200 ps late: arming on tap 16 pairs it with the
        wrong reference edge and the loop runs towards two periods.
@@ -53,8 +57,9 @@ part that will carry it where that part is not built yet (listed in
      - serious
      - Every tap carries the same two buffers (tapbuf, pfdbuf) and the same
        combiner load; the detector reads pfdbuf0 and pfdbuf16.
-     - ``line`` bench figure ``stage_spread_ps`` with every tap equally loaded;
-       ``loop`` bench ``spacing_err_ps``.
+     - ``line`` bench figure ``stage_spread_ps`` with every tap equally loaded and
+       every stage drawn alike; ``loop`` bench ``spacing_err_ps``; ``quad`` bench
+       ``spacing_err_ps`` under mismatch (row quadrature_spacing).
    * - R5
      - Reference stops for 100 ns: vctrl falls, stage 0 stops, a clk_half taken from
        tap 0 stops, and park is never raised.
@@ -82,6 +87,10 @@ part that will carry it where that part is not built yet (listed in
        run 61 minutes on eight cores (the next CI run, with loop runs starting
        late under load: loop 37 to 48, spe 7 to 11, 89 minutes). The loop passes 30 minutes at the slow and
        fast corners, so the specification's split is planned with the model (listed).
+       The quad bench runs six samples at typical, 3.1 to 3.8 CPU minutes each, in one
+       ngspice run a sample. With the drawn line the whole CI run took 50.4 minutes and
+       296 CPU minutes (commit f07f6ba), over its budget, and the typical whole loop
+       30.8 minutes (listed).
    * - R8
      - A fixed-inverter reset delay sized for the fast corner is about 265 ps at the
        slow corner, so the pump term grows to 8 ps and the static phase error to
@@ -150,7 +159,8 @@ part that will carry it where that part is not built yet (listed in
        offset is measured at the taps. The minimum buffers gave about 28 ps rms of
        skew, so both tap buffers now have four times wider first inverters at
        l = 0.3 (2.2 ps rms each). The bench now runs the detector path alone, tap 0
-       and tap 16 from real starved stages through their own buffers.
+       and tap 16 from real starved stages through their own buffers; since the line
+       is drawn, those stages are the drawn stage cell's own extraction.
      - ``spe`` bench, 12 samples at each corner. Still over 15 ps after four
        recorded attempts (15.6, 17.0 and 16.6 ps in the CI run on commit 614d51f,
        listed with the best figure).
@@ -158,9 +168,14 @@ part that will carry it where that part is not built yet (listed in
      - A 4 fF routing load on one tap moves its stage by tens of picoseconds, but
        the quad and loop benches would still run the schematic line.
      - serious
-     - Held for the plan. Once the line is drawn, the quad and loop benches must use
-       its extracted netlist, fail without it, and label their figures extracted.
-     - The layout (not built yet, listed with this rule).
+     - Held for the plan. The line is drawn, and every bench that uses it (line,
+       spe, model, loop, quad, lockpat, reset) simulates its extraction, which
+       carries about 7.6 fF of wiring on each mid node and 6.8 fF on each tap.
+     - Rows quad_line_extracted, spe_line_extracted, model_line_extracted and
+       loop_line_extracted: each command bench prints 1 only when the netlist it
+       was given holds the flat extraction, so a schematic line fails them; the
+       deck benches take the extraction from the layout key, which fails the run if
+       the layout is missing.
    * - S5
      - Lock detection needs tap 10 high for 6/16 of a period; with rising and
        falling stage delays that differ, the pulse shrinks along the line and s10

@@ -102,43 +102,89 @@ same two ways.
 
 The rows of the specification, with the runs that made them, are in the README. The figures
 below add the detail behind them. "CI run" is the whole `.ci/run` on a clean clone of commit
-68726bf. Every transistor figure is from the schematic with junction areas and estimated
-wire loads; none comes from an extracted layout, because the line is not drawn yet. Figures
-marked model come from the real-number model on the parameters that the same run measured.
+f07f6ba. The delay line is its drawn layout's extraction (capacitance only, fingers merged)
+in every bench that uses it, marked extracted; the other blocks are schematics with junction
+areas and estimated wire loads. Figures marked model come from the real-number model on the
+parameters that the same run measured.
 
 ### Line tuning
 
 Tap 0 to tap 16 delay of a rising edge (ns) at the typical corner, with every tap loaded by
-the real combiner, detector and sampler, as the model bench measured and fitted it in the CI
-run. The window is 0.923 to 1.145 V here, and the band search's guard 0.963 V.
+the real combiner, detector and sampler, as the model bench measured and fitted it on the
+extracted line in the CI run. The window is 0.923 to 1.145 V here, and the band search's guard
+0.963 V.
 
 | vctrl (V) | band 0 | band 1 | band 2 | band 3 |
 |---|---|---|---|---|
-| 0.925 | 9.51 | 13.13 | 16.69 | 20.17 |
-| 0.950 | 8.41 | 11.58 | 14.67 | 17.70 |
-| 1.000 | 6.85 | 9.34 | 11.79 | 14.17 |
-| 1.050 | 5.83 | 7.86 | 9.89 | 11.83 |
-| 1.100 | 5.14 | 6.86 | 8.58 | 10.22 |
-| 1.150 | 4.67 | 6.16 | 7.65 | 9.07 |
+| 0.925 | 9.57 | 11.84 | 13.85 | 15.91 |
+| 0.950 | 8.51 | 10.49 | 12.25 | 14.03 |
+| 1.000 | 6.96 | 8.51 | 9.92 | 11.31 |
+| 1.050 | 5.93 | 7.19 | 8.36 | 9.49 |
+| 1.100 | 5.22 | 6.28 | 7.28 | 8.24 |
+| 1.150 | 4.73 | 5.65 | 6.51 | 7.34 |
 
-The plot below is older. It shows the line before the tap buffers were enlarged and the window
-raised (`make tuning` on commit 4573b80), and is kept for the shape of the curves.
+The plot below is older. It shows the schematic line before the tap buffers were enlarged, the
+window raised and the line drawn (`make tuning` on commit 4573b80), and is kept for the shape
+of the curves.
 
 ![Line tuning](plots/tuning.png)
 
 ### Line rows
 
-From the line bench in the CI run (schematic). The guard figures take the
-faster band of each pair at the band search's guard instead of Vlo.
+From the line bench in the CI run, on the extracted line. The guard figures take the faster
+band of each pair at the band search's guard instead of Vlo. The drawn line's own configuration
+ran the same bench on the same extraction and gave the same fastest delays.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Fastest delay, band 0 at Vhi | 4.71 ns | 6.20 ns | 3.52 ns |
-| Slowest delay, band 3 at Vlo | 20.9 ns | 24.2 ns | 17.3 ns |
-| Band overlap, least pair | 69.9% | 47.5% | 81.7% |
-| Guard overlap, least pair | 35.1% | 15.5% | 43.4% |
-| Slowest delay the search accepts, band 3 at the guard | 17.0 ns | 20.7 ns | 13.2 ns |
-| Stage delay spread | 2.49 ps | 2.78 ps | 2.30 ps |
+| Fastest delay, band 0 at Vhi | 4.78 ns | 6.20 ns | 3.64 ns |
+| Slowest delay, band 3 at Vlo | 16.5 ns | 18.7 ns | 14.0 ns |
+| Band overlap, least pair | 81.5% | 68.0% | 88.6% |
+| Guard overlap, least pair | 47.3% | 36.4% | 51.2% |
+| Slowest delay the search accepts, band 3 at the guard | 13.5 ns | 16.0 ns | 10.8 ns |
+| Stage delay spread | 1.43 ps | 2.07 ps | 1.17 ps |
+
+### Drawn line
+
+The line is the one drawn block. `layout/vcdl.tcl` places the kit's Magic device generators
+into one stage cell and puts eighteen copies of it side by side at a 13.8 um pitch, so every tap
+sees the same wiring. Each stage has its two starved inverters in an NMOS and a PMOS row, the two
+tap buffers beside them, and the three 2 x 2 um MiM band units over the NMOS row with their
+switches. vctrl, vbp, band0 and band1 run through every stage on met3 between the rows, VDD and
+VSS on met1 at the edges with the substrate and well taps under them, and tap, mid, tapbuf and
+pfdbuf leave each stage on met2 at its top edge. The GDS is written to `build/gds` by
+`make layout` and is never committed.
+
+![Drawn line, first two stages](plots/vcdl_layout.png)
+
+`signoff run signoff/vcdl.toml` in the CI run: zero DRC errors in the kit's KLayout deck and in
+Magic's full rules, an LVS match with netgen, area 3017 um2 and 998 fF of wiring. Each mid
+node carries about 7.6 fF of wiring, each tap 6.8 fF, and the floating bottom plates of band 0
+about 2.7 fF (bot1) and 5.1 fF (bot2); the schematic had carried 2 fF on mid and tap. The
+benches simulate the project's own C-only Magic extraction (`layout/vcdl_extract.tcl`), in
+which each transistor's parallel fingers are one device with their junction areas summed: the
+same 324 transistors as Magic's netlist (504 fingers). Before the switches were widened, a line
+bench at typical gave the same delays on both netlists to every printed digit, for 28% less CPU
+time on ours. signoff checks that it matches the schematic before any bench
+uses it. The stage cell is written and extracted alone as well, for the spe bench's short lines.
+
+The drawn wiring made the line 31% slower than the schematic that had been sized on wire
+estimates (fastest delay 8.14 ns at slow against 7.1 ns), so every stage's starve devices and
+switches are now 1.5 times wider. The table puts the three side by side.
+
+| Figure | Schematic, 2 fF estimates (CI run on 68726bf) | Drawn, same sizes (first drawing, not committed, `signoff run signoff/vcdl.toml`) | Drawn, 1.5 times wider (CI run) |
+|---|---|---|---|
+| Fastest delay, typical / slow / fast | 4.71 / 6.20 / 3.52 ns | 6.19 / 8.14 / 4.62 ns | 4.78 / 6.20 / 3.64 ns |
+| Stage delay spread, typical / slow / fast | 2.49 / 2.78 / 2.30 ps | 2.53 / 3.33 / 2.38 ps | 1.43 / 2.07 / 1.17 ps |
+| Least guard overlap, typical / slow / fast | 35.1 / 15.5 / 43.4% | 43.2 / 29.5 / 48.7% | 47.3 / 36.4 / 51.2% |
+| 125 MHz lock point, typical / slow / fast | band 1 at 1.044 V / band 0 at 1.002 V / band 1 at 0.984 V | not run | band 0 at 0.964 V / band 0 at 1.001 V / band 1 at 0.969 V |
+| beta on the 100 ps step, typical / slow / fast | 0.174 / 0.158 / 0.276 | not run | 0.214 / 0.158 / 0.276 |
+
+The widening moved the lock points back near the schematic's, and the 125 MHz lock point at
+typical now sits 1 mV above the guard, in band 0, so a mismatch sample may lock there in band 0
+or band 1 (the quad bench saw both). signoff calls every row on these benches "met on the
+schematic", because the blocks beside the line are not drawn; the rows `*_line_extracted`
+record that each command bench had the extraction.
 
 ### Model
 
@@ -151,23 +197,26 @@ after one level near them. Its figures in the CI run:
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Loop bandwidth, smallest and largest (model) | 2.39 to 3.54 MHz | 1.66 to 6.44 MHz | 2.36 to 5.41 MHz |
-| beta over bands and window ends (model) | 0.127 to 0.147 | 0.091 to 0.251 | 0.126 to 0.216 |
-| Cold start, worst of 110, 125 and 140 MHz (model) | 2.01 us | 2.46 us | 2.32 us |
-| Capacitance on vctrl | 5.22 pF | 5.77 pF | 4.69 pF |
-| Bias lag time constant | 0.70 ns | 0.75 ns | 0.60 ns |
-| Detector reset pulse | 208 ps | 266 ps | 164 ps |
-| Detector and pump offset, nominal | +9.8 ps | -3.3 ps | -5.5 ps |
-| Characterisation CPU | 8.0 min | 7.5 min | 11.3 min |
+| Loop bandwidth, smallest and largest (model) | 1.94 to 7.92 MHz | 1.33 to 5.04 MHz | 1.67 to 13.6 MHz |
+| beta over bands and window ends (model) | 0.105 to 0.299 | 0.073 to 0.203 | 0.091 to 0.457 |
+| Cold start, worst of 110, 125 and 140 MHz (model) | 2.01 us | 2.32 us | 2.34 us |
+| Capacitance on vctrl | 5.46 pF | 6.01 pF | 4.93 pF |
+| Bias lag time constant | 0.69 ns | 0.74 ns | 0.68 ns |
+| Detector reset pulse | 210 ps | 266 ps | 163 ps |
+| Detector and pump offset, nominal | +3.9 ps | +1.4 ps | -6.8 ps |
+| Characterisation CPU | 12.1 min | 11.1 min | 17.1 min |
 
-The line reaches from band 3 at the search's guard to band 0 at Vhi, which in the model's
-tables is 60.1 to 212 MHz at typical, 49.4 to 161 MHz at slow and 77.7 to 285 MHz at fast.
-The model locked from a cold start at 110, 125 and 140 MHz at every corner. It was not run at
-the ends of that range, so the range over which it calibrates and locks is stated from the
-line's reach alone. Two of the model's false-lock starts near two and three periods cannot be
-set up at typical and at fast, because band 3 does not reach that far at its lowest control.
-The model counts them apart (`assert_unreachable`, 2 at typical and fast, 0 at slow) and reads
-0 failed assertions at every corner.
+The bandwidth rows are those of the corrected model, which takes the line's gain on the inner
+side at an end of its table; before, a centred step off the table's end read half the slope at
+Vlo wherever the table started there (typical and fast in the CI run on commit 68726bf). The
+spread of beta across the window now misses the row at slow (Vhi) and fast (band 0 at Vlo), and
+is listed as open. The detector's offset comes from the whole drawn line now; the stand-in stages
+used before gave a bent charge curve that read 6.8 against 1.7 ps at typical.
+
+The line reaches from band 3 at the search's guard to band 0 at Vhi, which is 74.2 to 209 MHz at
+typical, 62.5 to 161 MHz at slow and 92.6 to 275 MHz at fast (line bench, extracted). The model
+locked from a cold start at 110, 125 and 140 MHz at every corner and read 0 failed assertions.
+It was not run at the ends of that range.
 
 ### Closed loop
 
@@ -195,27 +244,29 @@ throughout, and the duty cycle and spacing at the lanes over its last four cycle
 combiner and spine have settled from the DC start. The model then runs the settling run's step
 from the same point, and the two responses are compared cycle by cycle.
 
-From the loop bench in the CI run (schematic; the settling runs at slow and fast have the fitted
-behavioural line and divider).
+From the loop bench in the CI run (extracted line; the settling runs at slow and fast have the
+fitted behavioural line and divider, fitted to the extracted line's characterisation).
 
 | Figure | Typical, whole loop | Slow, split | Fast, split |
 |---|---|---|---|
-| Band, lock vctrl | 1, 1.044 V | 0, 1.002 V | 1, 0.984 V |
-| Lock error, cycles 40 to 47 | 1.64 ps | 0.19 ps | 7.12 ps |
-| Duty, every lane tap | 49.24 to 49.41% | 48.79 to 50.68% | 48.99 to 49.32% |
-| Spacing error, farthest lane | 2.27 ps | 23.4 ps | 4.33 ps |
-| Power | 4.24 mW | | |
-| Agreement with the model, 100 ps step | 1.93% | 0.74% | 2.16% |
-| beta on the step, transistors and model | 0.174 and 0.182 (ratio 1.05) | 0.158 and 0.158 (ratio 1.00) | 0.276 and 0.301 (ratio 1.09) |
+| Band, 125 MHz lock vctrl | 0, 0.964 V | 0, 1.001 V | 1, 0.969 V |
+| Lock error, cycles 40 to 47 | 4.22 ps | 0.21 ps | 6.53 ps |
+| Duty, every lane tap | 49.14 to 49.47% | 49.19 to 50.44% | 48.43 to 49.93% |
+| Spacing error, farthest lane | 5.24 ps | 14.1 ps | 25.2 ps |
+| Power | 4.42 mW | | |
+| Agreement with the model, 100 ps step | 2.69% | 0.71% | 1.42% |
+| beta on the step, transistors and model | 0.214 and 0.230 (ratio 1.07) | 0.158 and 0.151 (ratio 0.95) | 0.276 and 0.289 (ratio 1.04) |
 | Edges a cycle at lane 3, check | 4 | 4 | 4 |
-| Tap 16's error over the check | 72.6 to 10.4 ps | 64.2 to 17.1 ps | 40.6 to -5.4 ps |
-| CPU, characterisation and loop runs | 5.1 and 23.5 min | 5.3 and 8.3 min | 7.9 and 9.9 min |
+| Tap 16's error over the check | -17.7 to 4.0 ps | 27.9 to 9.7 ps | -293 to -15.8 ps |
+| CPU, characterisation and loop runs | 8.3 and 30.8 min | 7.8 and 11.6 min | 11.9 and 12.8 min |
 
-The model's lock point and the transistor loop's differ by 40 to 60 ps at slow and fast, so the
-check starts 100 ps late against the model's lock point. At slow what is left of that start at
-the judged cycles (17.1 ps at the last, beta 0.16) is most of the 23.4 ps of spacing error. At typical
-the preset's first error read 67.3 ps instead of 100 ps, which puts the transistor loop's lock
-point about 33 ps from the model's there.
+The check starts 100 ps late against the model's lock point, and tap 16's first error shows how
+far the transistor loop's lock point lies from it: about 118 ps at typical, 72 ps at slow and
+393 ps at fast on the extracted line, against 33 to 60 ps before the line was drawn. The rows
+hold, because the check judges the direction and the shrinking of the error, and at fast what is
+left of that start is most of the 25.2 ps of spacing error; the cause of the larger offset at
+fast was not found in this version. At typical the whole loop took 30.8 minutes on one core,
+just past the 30 minutes after which the specification lets the split serve instead.
 
 `make loop-whole CORNER=slow` and `CORNER=fast` run the whole transistor loop without the split.
 They were not run for this version.
@@ -226,7 +277,8 @@ Supply power at 125 MHz, typical corner, from each block's own bench (plain ngsp
 `bench/`, run with `signoff sim`) before the earlier changes to the tap buffers and the divider,
 except clkdiv, which is from its bench after its clock buffer was added. None was rerun after the
 loads on the unused tap buffer outputs and the combiner's dummy outputs were added, which raised
-the whole loop's power from 4.04 to 4.24 mW.
+the whole loop's power from 4.04 to 4.24 mW, or after the line was drawn and widened, which
+raised it to 4.42 mW (CI run, loop bench, extracted line).
 
 | Block | Power | Budget | Bench |
 |---|---|---|---|
@@ -247,32 +299,56 @@ error reaches 18.3 ps, more than the 9 ps that the budget gives the combiner and
 
 From the spe bench in the CI run: the detector path alone (tap 0 from refbuf and stages 0 to 2,
 tap 16 from stages 14 to 17 on their own refbuf, both through their own tap buffers), detector
-and pump, worst of 110, 125 and 140 MHz (schematic). Each frequency sweeps three offsets 20 ps
-apart, one reference cycle each after a warm-up cycle, and the zero of the pump's net charge is
-read from a straight line through them.
+and pump, worst of 110, 125 and 140 MHz. The stages are the drawn stage cell, extracted alone
+(extracted). Each frequency sweeps three offsets 20 ps apart, one reference cycle each after a
+warm-up cycle, and the zero of the pump's net charge is read from a straight line through them.
+The bench now takes the band that the search takes, the first whose lock point lies at or above
+the guard; before, it took the first that reached the period at Vlo, which at typical and fast
+was band 0 where the loop locks in band 1.
 
 | | Typical | Slow | Fast |
 |---|---|---|---|
-| Nominal devices | +8.7 ps | +7.1 ps | -4.5 ps |
-| Worst of 12 mismatch samples | 14.7 ps | 16.4 ps | 17.1 ps |
-| Samples over 15 ps, of 36 values | 0 | 4 | 1 |
+| Nominal devices | 5.6 ps | 6.5 ps | 6.1 ps |
+| Worst of 12 mismatch samples | 14.8 ps | 15.8 ps | 21.6 ps |
+| Values over 15 ps | 0 of 36 | 1 of 36 | 4 of 27 |
 
-The detector's faster clear, its wider drive, the pump's wider switches and the larger replica
-pair took the random part from about 16 to 5 or 6 ps rms, but the nominal zeros sit about 13 ps
-apart over the corners, and the mismatch row still misses its 15 ps at slow and fast after four
-recorded attempts (listed in `signoff/pending`). Over the 117 sweeps of five offsets in the
-previous CI run (commit 614d51f), a line through three of them moved the zero by 1.0 ps at most,
-and the figures above moved by up to 1.5 ps against that run's.
+Three fast samples gave no value: in them no band's 110 MHz lock point lay at or above the guard,
+where the controller would end in band 3 with cal_fail. The bench's short lines carry the
+mismatch of two stages scaled eightfold, and vwin's guard moves by up to about 25 mV with
+mismatch, so this is as much the bench as the design; it is listed with the row, which misses its
+15 ps at slow and fast after four recorded attempts. A try with the whole drawn line in the
+detector path cost three times the CPU and was dropped.
+
+### Quadrature spacing under mismatch
+
+From the quad bench in the CI run: the top level with the line extracted, detector, pump,
+combiner and spine, the logic replaced by bench sources holding the band, park low and arm high,
+at 125 MHz. In one ngspice run per sample, the bench finds the band that the search would take,
+holds vctrl at two levels to fit the line's delay, reads the detector's charge at two known
+offsets to find the sample's own lock point, releases vctrl there and judges the four phase
+spacings at lane 3 over the last two closed cycles. The mismatch row is judged at typical only.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| Band | 0 | 0 | 1 | 0 | 0 | 1 |
+| Largest spacing error | 26.8 ps | 30.9 ps | 18.9 ps | 29.0 ps | 23.3 ps | 30.2 ps |
+| CPU | 3.3 min | 3.2 min | 3.8 min | 3.1 min | 3.3 min | 3.7 min |
+
+Two samples miss the 30 ps row and all six the 15 ps stretch row. Tap 16 still drifts by up to
+6 ps over the judged cycles, so the loop has not fully settled and part of each figure is that
+residual. On the schematic line two samples had shown one edge of the farthest lane about 37 ps
+out in both judged cycles, which points at a single combiner stack; the combiner's minimum
+low-threshold stacks and the bench's settling are the next things to change.
 
 ### Lock pattern
 
-From the lockpat bench in the CI run (schematic): the real line at its 125 MHz lock point in the
-band the search takes, tapsamp reading taps 4, 5, 11, 15 and 17.
+From the lockpat bench in the CI run (extracted line): the real line at its 125 MHz lock point in
+the band the search takes, tapsamp reading taps 4, 5, 11, 15 and 17.
 
 | | Typical | Slow | Fast |
 |---|---|---|---|
 | Pattern at 40% and 60% duty | read | read | read |
-| Least margin, 40% and 60% duty | 414 and 440 ps | 438 and 436 ps | 366 and 456 ps |
+| Least margin, 40% and 60% duty | 445 and 446 ps | 439 and 441 ps | 394 and 454 ps |
 
 ### Bias lag and the half-reference spur
 
@@ -316,34 +392,35 @@ controller must be held in reset until the supply is up.
 
 ### Run time
 
-CPU minutes of each run of a bench in the CI run, as spe, model and loop print them. line,
+CPU minutes of each run of a bench in the CI run, as spe, quad, model and loop print them. line,
 lockpat, reset and tapsamp print no time of their own; they are what is left of the whole.
 
 | Bench | Runs per sign-off | CPU per run |
 |---|---|---|
-| spe | 39 (12 mismatch samples and one nominal run at each corner) | 1.0 to 1.7 min, 51.4 min in all |
-| model | 3 | 8.4 (typical), 8.0 (slow), 11.6 (fast), most of it the characterisation |
-| loop | 3 | 28.7 (typical: characterisation 5.1, whole loop 23.5), 13.6 (slow, split: 5.3 and 8.3), 17.8 (fast, split: 7.9 and 9.9) |
-| line, lockpat, reset, tapsamp, logic, the planted faults and the build | | 56 min together |
+| spe | 39 (12 mismatch samples and one nominal run at each corner) | 1.0 to 2.4 min, about 62 min in all |
+| quad | 6 (mismatch samples at typical) | 3.1 to 3.8 min, 20.4 min in all |
+| model | 3 | 12.1 (typical), 11.1 (slow), 17.1 (fast), most of it the characterisation |
+| loop | 3 | 39.1 (typical: characterisation 8.3, whole loop 30.8), 19.4 (slow, split: 7.8 and 11.6), 24.7 (fast, split: 11.9 and 12.8) |
+| line (both configurations), lockpat, reset, tapsamp, logic, the planted faults, the tests and the layout | | about 90 min together |
 
-The whole of `.ci/run` took 35.4 minutes on eight cores and 196 CPU minutes (measured with
-`/usr/bin/time`), inside the 45 minutes and 200 CPU minutes that CI must fit, against 53.1 and
-295 on commit 614d51f. The typical whole loop is the longest single run and sets the wall time:
-it started 9.0 minutes into the sign-off run, once its characterisation had the line's tables,
-and ran on a whole core for 24 minutes, since every other bench's runs yield to it. The planted
-faults took 2.5 minutes after it. The CPU time has 2% to spare, and it rises with the load: the
-same commit with the other runs at niceness 5 and six characterisation runs at once
-(commit 299625e, the same figures) took 43.4 minutes and 231 CPU minutes, and a repeat on
-commit 0df15d9, which changes only documents, took 34.9 minutes and 188 CPU minutes with the same
-figures.
+The whole of `.ci/run` took 50.4 minutes on eight cores and 296 CPU minutes (measured with
+`/usr/bin/time`), over the 45 minutes and 200 CPU minutes that CI must fit (35.4 and 196 on
+commit 68726bf, before the line was drawn). On two cores it would pass CI's 120 minutes. The
+extracted line costs about 1.3 times the schematic's CPU in every bench that runs it (a line bench
+takes about 5 minutes a corner against 3), the quad bench and the drawn line's own configuration
+(15 CPU minutes, its line bench at three corners beside DRC, LVS and the layout fault) are new, and
+the typical whole loop now starts about 13 minutes into the run and sets the wall time. This is
+listed in `signoff/pending`.
 
 ## Limitations
 
-The static phase error under mismatch misses its limit at slow and fast after four recorded
-attempts (17.1 ps worst, at fast). The whole sign-off run fits the CI budget with 2% of its CPU
-time to spare. The line's delay follows vctrl with a lag of about 0.7 ns, which the model
-carries. The loop bandwidth holds with 10.9% to spare at its low end (slow), not the 25% aimed
-for. The lock pattern bench gives no figures at one crossing (fast transistors with resistors and
-capacitors high), and the line and the other blocks were not rerun at the crossings after the
-detector change. The layout, the quad bench, the jitter estimate and budget and the controller's
+The loop bandwidth misses its 1.5 to 8 MHz at slow (1.33 MHz) and fast (13.6 MHz), once the
+model's gain at Vlo was corrected; beta spreads too far across the control window. The static
+phase error under mismatch misses its limit at slow and fast after four recorded attempts
+(21.6 ps worst, at fast), and three fast samples gave no value. The quadrature spacing under
+mismatch reads 30.9 ps against 30 ps after one attempt. The sign-off run is over its CI budget
+(50.4 minutes, 296 CPU minutes). The line's delay follows vctrl with a lag of about 0.7 ns, which
+the model carries. The lock pattern bench gives no figures at one crossing (fast transistors with
+resistors and capacitors high), and the crossings, the block power figures and the lag and spur
+benches were not rerun on the drawn line. The jitter estimate and budget and the controller's
 flow are not built. Each open item is listed with its best figure in `signoff/pending`.

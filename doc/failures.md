@@ -391,3 +391,96 @@ different benches of that run). The other benches now yield at
 niceness 10 and run three characterisation runs at once, or six on an idle machine. In the CI
 run on commit 68726bf, with the same figures, the whole loop ran on a whole core and the sign-off
 run took 35.4 minutes and 196 CPU minutes instead of 43.4 and 231.
+
+**The spe bench on the whole line cost three times the CPU.** Once the line was drawn, the spe
+bench was moved from stand-in stages to the whole line, with tap 16's offset commanded by the
+reference period and each rise placed during the run from the delays measured so far. A nominal
+run took 3.05 CPU minutes against 1.01 at the same load, which the 39 runs of the sign-off run
+cannot carry. The spe bench went back to its short lines of stages, now built from the drawn
+stage cell extracted alone. The characterisation's detector run keeps the whole line: its
+stand-in stages had given a strongly bent charge curve (the same charge at +15 and +30 ps),
+which pulled the detector offset from 1.7 to 6.8 ps, and it runs six times in a sign-off run.
+
+**spe judged a band that the loop skips.** The bench took the first band whose delay at Vlo
+reached the period, where the band search takes the first whose lock point lies at or above the
+guard. In the CI run on commit 68726bf it measured band 0 at typical and fast, where the loop
+locks in band 1. It now applies the search's rule.
+
+**Quad bench: a slow bias tail after a vctrl step.** A 58 mV step left tap 16 drifting 70 ps
+over the next two cycles, so levels stepped in one run were not clean. Each held level of the
+quad bench starts from DC.
+
+**Quad bench: a held vctrl shunted the line's own kicks.** With vctrl held by a source all the
+time, the line read 3 ps faster than at the same vctrl in the closed loop. vctrl floats through
+each cycle and is reset only briefly before mid-cycle.
+
+**Quad bench: the detector's charge bends near zero.** Points 20 ps either side put the zero
+7 ps off and 8 ps either side 2.8 ps off; 4 ps failed at slow, where the run starts about 25 ps
+from the zero. The bench keeps 8 ps and prints the residual that the closed cycles show.
+
+**Quad bench: a charge read at a stop differed from the finished waveform** by 0.07 fC (about
+2 ps). A bench integrator replaced the measure at the stop.
+
+**Quad bench: a 1 mohm hold switch stopped a run with "timestep too small".** It is 10 ohm.
+
+**The model read half the line's gain at Vlo.** The model's line table starts at vstop, the level
+below which the slowest band stops passing edges, and holds its end value beyond the grid. The
+gain was a centred difference over 2 mV, so where vstop equals Vlo it took one side off the end
+of the table and read half the slope. In the CI run on commit 68726bf that was so at typical
+(band 0 at Vlo: 23.3 against 46.6 ns/V) and at fast, and the loop bandwidth at Vlo read half of
+what the line gives: on the same parameter files the corrected model gives 2.39 to 7.75 MHz at
+typical (reported 2.39 to 3.54) and 2.36 to 12.56 MHz at fast (reported 2.36 to 5.41), where
+the limit is 8 MHz. The difference is now taken on the inner side alone at an end of the table.
+The fast corner's high end is a real miss of the design, left open in the list of open items.
+
+## Layout
+
+**Multi-finger devices came out merged and vias went missing.** The layout script set Magic's
+units to microns, but the kit's device generators and via procedures read box sizes in internal
+units, so multi-finger gates were drawn merged or bent and vias were not drawn at all. The script
+now leaves Magic in internal units and scales `select bbox` by 5 nm.
+
+**MiM capacitors too close to other met3.** Magic's full rules keep any unrelated met3 1.34 um
+from a MiM capacitor (capm.11) and bottom plates 1.2 um apart, where the KLayout deck asks only
+0.5 um. The plates are spaced 1.2 um, lowered clear of the vctrl track and start 1.34 um from
+mid's via stack.
+
+**bot1 shorted to bot2.** After the capacitors moved, bot1's met2 drop crossed bot2's met2 run
+and LVS found 18 nets fewer than the schematic. The bot2 run was moved lower.
+
+**Extracted line 31% slower than its schematic.** The schematic had been sized on 2 fF wire
+estimates on mid and tap, and its fastest delay at slow was 6.20 ns against 7.1 ns. Drawn, each
+mid node carries about 4.5 fF of wiring, each tap 6.6 fF, and the floating band-0 bottom plates
+about 1.4 fF (bot1) and 3 fF (bot2) to fixed nets, partly the MiM plates' own fringe. The
+extracted fastest delay read 8.14 ns at slow, so the loop could not lock at 125 MHz there.
+Shorter wiring (control tracks over the gate contacts, pins on met2, capacitors lowered) took
+typical only from 6.44 to 6.19 ns. The four starve devices of every stage were then widened
+1.5 times, chosen from the extraction with only those widths scaled (1.35 times gave 6.75 ns
+and 1.55 times 6.29 ns at slow). vbias and the pump are unchanged, so the pump current at a
+given vctrl stays as it was and the lock points move back towards the schematic's.
+
+**Switches limited the widened line near Vhi.** With only the starve devices widened, the
+switches set the current near the top of the window, so the delay flattened there (gain at Vhi
+5.9 against 8.2 ns/V at typical) while the pump current, mirrored from the bias replica, kept
+rising, and the loop bandwidth at Vhi fell to 1.47 MHz at typical. The four switches of every
+stage were widened 1.5 times as well, keeping their ratio to the starve devices, which gave back
+8.2 ns/V at Vhi and 6.20 ns fastest delay at slow on the drawn line.
+
+**Magic's finger merge gave stages that were not alike.** ext2spice's merge keeps one finger's
+junction areas times M, and whether it keeps an end finger or an inner one changed from stage to
+stage: sn2's drain area came out 25% high in some stages and the stage spread read 2.53 ps
+against 1.51 ps. The project's extraction script merges the fingers itself and sums the areas
+on each node. A first filter for capacitors printed as zero also matched values such as
+0.078 fF and dropped half of the wiring; comparing the total with signoff's wiring figure
+caught it.
+
+**DRC difftap.3 after the resize.** sn2 at 2.63 um a finger came within 0.23 um of the substrate
+tap, and the tap moved 0.25 um along both rails.
+
+**mp2 did not fit under the VDD rail at 6 um.** As two fingers of 3 um the generator spaces the
+fingers 0.48 um apart, 0.23 um more than the gap to the tap buffers. The tap buffers in both rows
+moved 0.24 um along the stage, which the space to the next stage allowed.
+
+**mp2's second gate was left open.** At that finger spacing the generator puts the second
+finger's gate contact above the diffusion, whatever topc and botc say. A poly bar below the
+diffusion joins it to the first finger's contact.
