@@ -125,8 +125,11 @@ def band_delays(setting, band, grid):
 def choose_band(setting, grid, table, period, guard):
     """The sequencer's choice, the first band whose lock point lies at or above the guard, with its lock point and gain.
 
-    Bands are simulated only as far as the choice needs them.
+    Where every band's lock point lies under the guard, the search rejects band 3 too and sets
+    cal_fail. The detector is then measured at band 3's lock point, which the loop holds in manual
+    mode. Bands are simulated only as far as the choice needs them.
     """
+    under = None
     for band in range(4):
         if band not in table:
             table[band] = band_delays(setting, band, grid)
@@ -137,6 +140,11 @@ def choose_band(setting, grid, table, period, guard):
             vlock, gain = fitted_lock_voltage(grid, delays, period)
             if vlock >= guard:
                 return band, vlock, gain
+            under = band, vlock, gain
+    if under is not None and under[0] == 3:
+        print(f"{period * 1e9:.3f} ns: every lock point lies under the guard ({guard:.4f} V); band 3 at "
+              f"{under[1]:.4f} V, where the search would set cal_fail", file=sys.stderr)
+        return under
     raise BenchError(f"no band locks {period * 1e9:.3f} ns at or above the guard")
 
 
