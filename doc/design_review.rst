@@ -30,8 +30,8 @@ part that will carry it where that part is not built yet (listed in
        125 and 140 MHz, every corner). It missed at Vhi at typical and slow with
        the 7.8 pF filter, which is now about 5 pF. Once the model took the gain at
        Vlo on the table's inner side (a centred step off the table's end had read
-       half the slope), it misses again: 1.33 MHz at slow and 13.6 MHz at fast on
-       the drawn line (CI run on commit f07f6ba), beta spreading 4.8 times across
+       half the slope), it misses again: 1.33 MHz at slow and 13.5 MHz at fast on
+       the drawn line (CI run on commit 55098fe), beta spreading 4.8 times across
        the window at fast. Listed, with no attempt recorded yet.
    * - R2
      - Manual mode, tap 16 preset 200 ps late: arming on tap 16 pairs it with the
@@ -88,8 +88,8 @@ part that will carry it where that part is not built yet (listed in
        late under load: loop 37 to 48, spe 7 to 11, 89 minutes). The loop passes 30 minutes at the slow and
        fast corners, so the specification's split is planned with the model (listed).
        The quad bench runs six samples at typical, 3.1 to 3.8 CPU minutes each, in one
-       ngspice run a sample. With the drawn line the whole CI run took 50.4 minutes and
-       296 CPU minutes (commit f07f6ba), over its budget, and the typical whole loop
+       ngspice run a sample. With the drawn line the whole CI run took 50.1 minutes and
+       297 CPU minutes (commit 55098fe), over its budget, and the typical whole loop
        30.8 minutes (listed).
    * - R8
      - A fixed-inverter reset delay sized for the fast corner is about 265 ps at the

@@ -30,9 +30,10 @@ from the real-number model on parameters measured from those circuits at the sam
 table, "extracted line" marks the figures of benches that run the drawn line. signoff itself calls
 every such row "met on the schematic", because vbias, vwin and the other blocks beside the line
 are not drawn; the rows `*_line_extracted` show that each command bench had the extraction.
-"CI run" is the whole `.ci/run` on a clean clone of commit f07f6ba, whose
+"CI run" is the whole `.ci/run` on a clean clone of commit 55098fe, whose
 `signoff run signoff/fairtap.toml` and `signoff run signoff/vcdl.toml` made every figure below.
-The commit after it changes only documents and the wording of the open items.
+The commit after it changes only documents and the wording of the open items. An earlier CI run
+on commit f07f6ba gave the same figures except the static phase error (see the datasheet).
 
 | Row of the specification | Limit | Typical | Slow | Fast | Run | Status |
 |---|---|---|---|---|---|---|
@@ -40,15 +41,15 @@ The commit after it changes only documents and the wording of the open items.
 | Slowest line delay, band 3 at Vlo | at least 9.1 ns | 16.5 ns | 18.7 ns | 14.0 ns | CI run, line, extracted line | met |
 | Overlap of adjacent bands | at least 10% | 81.5% | 68.0% | 88.6% | CI run, line, extracted line | met |
 | Static phase error, nominal devices | at most 15 ps | 5.6 ps | 6.5 ps | 6.1 ps | CI run, spe, extracted stages | met |
-| Static phase error, worst of 12 mismatch samples | at most 15 ps | 14.8 ps | 15.8 ps | 21.6 ps | CI run, spe, extracted stages | open after four attempts; 3 of 12 fast samples gave no value |
-| Loop bandwidth, every band and window end, 110 to 140 MHz (model) | 1.5 to 8 MHz | 1.94 to 7.92 MHz | 1.33 to 5.04 MHz | 1.67 to 13.6 MHz | CI run, model, extracted line | open, no attempt yet |
+| Static phase error, worst of 12 mismatch samples | at most 15 ps | 14.8 ps | 15.8 ps | 21.9 ps | CI run, spe, extracted stages | open after four attempts |
+| Loop bandwidth, every band and window end, 110 to 140 MHz (model) | 1.5 to 8 MHz | 1.94 to 7.92 MHz | 1.33 to 5.05 MHz | 1.66 to 13.5 MHz | CI run, model, extracted line | open, no attempt yet |
 | Cold start with band search, worst of 110, 125 and 140 MHz (model) | at most 5 us | 2.01 us | 2.32 us | 2.34 us | CI run, model, extracted line | met |
-| Lock, tap 16 against the reference, cycles 40 to 47 | at most 15 ps | 4.22 ps | 0.21 ps | 6.53 ps | CI run, loop, extracted line (slow and fast: split settling run, fitted to the extracted line) | met |
+| Lock, tap 16 against the reference, cycles 40 to 47 | at most 15 ps | 4.22 ps | 0.14 ps | 6.56 ps | CI run, loop, extracted line (slow and fast: split settling run, fitted to the extracted line) | met |
 | Duty cycle, every lane tap | 47 to 53% | 49.14 to 49.47% | 49.19 to 50.44% | 48.43 to 49.93% | CI run, loop, extracted line (slow and fast: check run) | met |
-| Spacing error, farthest lane, nominal devices | at most 30 ps | 5.24 ps | 14.1 ps | 25.2 ps | CI run, loop, extracted line (slow and fast: check run) | met |
+| Spacing error, farthest lane, nominal devices | at most 30 ps | 5.24 ps | 14.1 ps | 25.3 ps | CI run, loop, extracted line (slow and fast: check run) | met |
 | Spacing error, farthest lane, worst of 6 mismatch samples | at most 30 ps (15 ps stretch) | 30.9 ps | | | CI run, quad, extracted line | open after one attempt |
 | Power | at most 12 mW | 4.42 mW | | | CI run, loop, extracted line | met |
-| Model against transistors, 100 ps step | at most 20% | 2.69% | 0.71% | 1.42% | CI run, loop, extracted line | met |
+| Model against transistors, 100 ps step | at most 20% | 2.71% | 0.68% | 1.45% | CI run, loop, extracted line | met |
 | Random jitter | at most 10 ps rms | | | | jitter estimate | not built |
 | Logic bench failures and cases (model) | 0 and at least 6 | 0 of 12 | | | CI run, logic | met |
 | Controller reset, unknown outputs | 0 | 0 | | | CI run, logic | met |
@@ -59,17 +60,17 @@ unjoined) is caught by LVS. Its wiring made it 31% slower than the schematic tha
 on wire estimates, so every stage's starve devices and switches are now 1.5 times wider; the
 datasheet compares the three.
 
-Two rows were lost on the way. A fault in the model had hidden the loop bandwidth's spread: its
+The loop bandwidth row, met before, is open again. A fault in the model had hidden its spread: its
 delay gain read half the slope where the line's table starts at Vlo, which was so at typical and
 fast before. With the gain taken on the table's inner side, the same parameters of the previous
-CI run (commit 68726bf) give 12.6 MHz at fast, and the drawn line 13.6 MHz at fast and 1.33 MHz
+CI run (commit 68726bf) give 12.6 MHz at fast, and the drawn line 13.5 MHz at fast and 1.33 MHz
 at slow. The spread of beta across the window must come down, through the window or the pump
 current's shaping. The quad bench's worst of six samples is 30.9 ps at typical, just over its
 30 ps, with up to 6 ps of loop residual left in its judged cycles.
 
 The CI run ended SIGNOFF OPEN on both configurations (every failure on the list of open
-items), with the three planted faults of the design and the layout fault caught, in 50.4
-minutes on eight cores and 296 CPU minutes. That is over the 45 minutes and 200 CPU minutes
+items), with the three planted faults of the design and the layout fault caught, in 50.1
+minutes on eight cores and 297 CPU minutes. That is over the 45 minutes and 200 CPU minutes
 that CI must fit, and on a two-core machine it would pass CI's 120 minutes: the extracted line
 costs about 1.3 times the schematic's CPU in every bench, and the quad bench and the drawn line's
 own configuration are new. This is listed in `signoff/pending` with where the time goes.

@@ -102,7 +102,7 @@ same two ways.
 
 The rows of the specification, with the runs that made them, are in the README. The figures
 below add the detail behind them. "CI run" is the whole `.ci/run` on a clean clone of commit
-f07f6ba. The delay line is its drawn layout's extraction (capacitance only, fingers merged)
+55098fe. The delay line is its drawn layout's extraction (capacitance only, fingers merged)
 in every bench that uses it, marked extracted; the other blocks are schematics with junction
 areas and estimated wire loads. Figures marked model come from the real-number model on the
 parameters that the same run measured.
@@ -197,14 +197,14 @@ after one level near them. Its figures in the CI run:
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Loop bandwidth, smallest and largest (model) | 1.94 to 7.92 MHz | 1.33 to 5.04 MHz | 1.67 to 13.6 MHz |
-| beta over bands and window ends (model) | 0.105 to 0.299 | 0.073 to 0.203 | 0.091 to 0.457 |
+| Loop bandwidth, smallest and largest (model) | 1.94 to 7.92 MHz | 1.33 to 5.05 MHz | 1.66 to 13.5 MHz |
+| beta over bands and window ends (model) | 0.105 to 0.299 | 0.073 to 0.203 | 0.091 to 0.454 |
 | Cold start, worst of 110, 125 and 140 MHz (model) | 2.01 us | 2.32 us | 2.34 us |
 | Capacitance on vctrl | 5.46 pF | 6.01 pF | 4.93 pF |
-| Bias lag time constant | 0.69 ns | 0.74 ns | 0.68 ns |
+| Bias lag time constant | 0.68 ns | 0.75 ns | 0.70 ns |
 | Detector reset pulse | 210 ps | 266 ps | 163 ps |
-| Detector and pump offset, nominal | +3.9 ps | +1.4 ps | -6.8 ps |
-| Characterisation CPU | 12.1 min | 11.1 min | 17.1 min |
+| Detector and pump offset, nominal | +3.9 ps | +1.6 ps | -6.8 ps |
+| Characterisation CPU | 12.3 min | 11.2 min | 17.2 min |
 
 The bandwidth rows are those of the corrected model, which takes the line's gain on the inner
 side at an end of its table; before, a centred step off the table's end read half the slope at
@@ -250,21 +250,21 @@ fitted behavioural line and divider, fitted to the extracted line's characterisa
 | Figure | Typical, whole loop | Slow, split | Fast, split |
 |---|---|---|---|
 | Band, 125 MHz lock vctrl | 0, 0.964 V | 0, 1.001 V | 1, 0.969 V |
-| Lock error, cycles 40 to 47 | 4.22 ps | 0.21 ps | 6.53 ps |
+| Lock error, cycles 40 to 47 | 4.22 ps | 0.14 ps | 6.56 ps |
 | Duty, every lane tap | 49.14 to 49.47% | 49.19 to 50.44% | 48.43 to 49.93% |
-| Spacing error, farthest lane | 5.24 ps | 14.1 ps | 25.2 ps |
+| Spacing error, farthest lane | 5.24 ps | 14.1 ps | 25.3 ps |
 | Power | 4.42 mW | | |
-| Agreement with the model, 100 ps step | 2.69% | 0.71% | 1.42% |
-| beta on the step, transistors and model | 0.214 and 0.230 (ratio 1.07) | 0.158 and 0.151 (ratio 0.95) | 0.276 and 0.289 (ratio 1.04) |
+| Agreement with the model, 100 ps step | 2.71% | 0.68% | 1.45% |
+| beta on the step, transistors and model | 0.214 and 0.230 (ratio 1.07) | 0.157 and 0.151 (ratio 0.96) | 0.276 and 0.288 (ratio 1.04) |
 | Edges a cycle at lane 3, check | 4 | 4 | 4 |
-| Tap 16's error over the check | -17.7 to 4.0 ps | 27.9 to 9.7 ps | -293 to -15.8 ps |
-| CPU, characterisation and loop runs | 8.3 and 30.8 min | 7.8 and 11.6 min | 11.9 and 12.8 min |
+| Tap 16's error over the check | -17.7 to 4.0 ps | 28.2 to 9.7 ps | -293 to -16.1 ps |
+| CPU, characterisation and loop runs | 8.3 and 30.8 min | 8.1 and 11.5 min | 12.1 and 12.5 min |
 
 The check starts 100 ps late against the model's lock point, and tap 16's first error shows how
 far the transistor loop's lock point lies from it: about 118 ps at typical, 72 ps at slow and
 393 ps at fast on the extracted line, against 33 to 60 ps before the line was drawn. The rows
 hold, because the check judges the direction and the shrinking of the error, and at fast what is
-left of that start is most of the 25.2 ps of spacing error; the cause of the larger offset at
+left of that start is most of the 25.3 ps of spacing error; the cause of the larger offset at
 fast was not found in this version. At typical the whole loop took 30.8 minutes on one core,
 just past the 30 minutes after which the specification lets the split serve instead.
 
@@ -309,14 +309,18 @@ was band 0 where the loop locks in band 1.
 | | Typical | Slow | Fast |
 |---|---|---|---|
 | Nominal devices | 5.6 ps | 6.5 ps | 6.1 ps |
-| Worst of 12 mismatch samples | 14.8 ps | 15.8 ps | 21.6 ps |
-| Values over 15 ps | 0 of 36 | 1 of 36 | 4 of 27 |
+| Worst of 12 mismatch samples | 14.8 ps | 15.8 ps | 21.9 ps |
+| Values over 15 ps | 0 of 36 | 1 of 36 | 4 of 36 |
 
-Three fast samples gave no value: in them no band's 110 MHz lock point lay at or above the guard,
-where the controller would end in band 3 with cal_fail. The bench's short lines carry the
-mismatch of two stages scaled eightfold, and vwin's guard moves by up to about 25 mV with
-mismatch, so this is as much the bench as the design; it is listed with the row, which misses its
-15 ps at slow and fast after four recorded attempts. A try with the whole drawn line in the
+In three fast samples no band's 110 MHz lock point lay at or above the guard, where the search
+would reject band 3 too and set cal_fail; the bench measures the detector there at band 3's lock
+point, which the loop holds in manual mode (one of them gave the 16.8 ps of the fast figures).
+The bench's short lines carry the mismatch of two stages scaled eightfold, and vwin's guard moves
+by up to about 45 mV with mismatch, so this is as much the bench as the design. The row misses
+its 15 ps at slow and fast after four recorded attempts. The CI run on commit f07f6ba, where
+those three samples gave no value, read 21.6 ps at fast, and the same samples moved by up to
+2 ps between the two runs (0.1 to 0.5 ps nominal) with nothing changed but the order in which
+Magic wrote the stage cell's capacitors, so the bench is good to about 2 ps under mismatch. A try with the whole drawn line in the
 detector path cost three times the CPU and was dropped.
 
 ### Quadrature spacing under mismatch
@@ -397,13 +401,13 @@ lockpat, reset and tapsamp print no time of their own; they are what is left of 
 
 | Bench | Runs per sign-off | CPU per run |
 |---|---|---|
-| spe | 39 (12 mismatch samples and one nominal run at each corner) | 1.0 to 2.4 min, about 62 min in all |
-| quad | 6 (mismatch samples at typical) | 3.1 to 3.8 min, 20.4 min in all |
-| model | 3 | 12.1 (typical), 11.1 (slow), 17.1 (fast), most of it the characterisation |
-| loop | 3 | 39.1 (typical: characterisation 8.3, whole loop 30.8), 19.4 (slow, split: 7.8 and 11.6), 24.7 (fast, split: 11.9 and 12.8) |
+| spe | 39 (12 mismatch samples and one nominal run at each corner) | 1.0 to 2.6 min, 67.7 min in all |
+| quad | 6 (mismatch samples at typical) | 3.1 to 3.8 min, 20.5 min in all |
+| model | 3 | 12.7 (typical), 11.7 (slow), 17.4 (fast), most of it the characterisation |
+| loop | 3 | 39.1 (typical: characterisation 8.3, whole loop 30.8), 19.5 (slow, split: 8.1 and 11.5), 24.6 (fast, split: 12.1 and 12.5) |
 | line (both configurations), lockpat, reset, tapsamp, logic, the planted faults, the tests and the layout | | about 90 min together |
 
-The whole of `.ci/run` took 50.4 minutes on eight cores and 296 CPU minutes (measured with
+The whole of `.ci/run` took 50.1 minutes on eight cores and 297 CPU minutes (measured with
 `/usr/bin/time`), over the 45 minutes and 200 CPU minutes that CI must fit (35.4 and 196 on
 commit 68726bf, before the line was drawn). On two cores it would pass CI's 120 minutes. The
 extracted line costs about 1.3 times the schematic's CPU in every bench that runs it (a line bench
@@ -414,12 +418,12 @@ listed in `signoff/pending`.
 
 ## Limitations
 
-The loop bandwidth misses its 1.5 to 8 MHz at slow (1.33 MHz) and fast (13.6 MHz), once the
+The loop bandwidth misses its 1.5 to 8 MHz at slow (1.33 MHz) and fast (13.5 MHz), once the
 model's gain at Vlo was corrected; beta spreads too far across the control window. The static
 phase error under mismatch misses its limit at slow and fast after four recorded attempts
-(21.6 ps worst, at fast), and three fast samples gave no value. The quadrature spacing under
+(21.9 ps worst, at fast). The quadrature spacing under
 mismatch reads 30.9 ps against 30 ps after one attempt. The sign-off run is over its CI budget
-(50.4 minutes, 296 CPU minutes). The line's delay follows vctrl with a lag of about 0.7 ns, which
+(50.1 minutes, 297 CPU minutes). The line's delay follows vctrl with a lag of about 0.7 ns, which
 the model carries. The lock pattern bench gives no figures at one crossing (fast transistors with
 resistors and capacitors high), and the crossings, the block power figures and the lag and spur
 benches were not rerun on the drawn line. The jitter estimate and budget and the controller's

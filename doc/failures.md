@@ -406,6 +406,12 @@ reached the period, where the band search takes the first whose lock point lies 
 guard. In the CI run on commit 68726bf it measured band 0 at typical and fast, where the loop
 locks in band 1. It now applies the search's rule.
 
+**spe gave no value in three fast samples.** Once the band choice followed the search, three
+mismatch samples at fast had every band's 110 MHz lock point under the guard (vwin's guard moved
+up to 1.007 V with mismatch in one of them), where the search rejects band 3 too and sets
+cal_fail, and the bench stopped. It now measures the detector at band 3's lock point there,
+which the loop holds in manual mode, and says so in its log.
+
 **Quad bench: a slow bias tail after a vctrl step.** A 58 mV step left tap 16 drifting 70 ps
 over the next two cycles, so levels stepped in one run were not clean. Each held level of the
 quad bench starts from DC.
