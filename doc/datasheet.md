@@ -405,7 +405,7 @@ lockpat, reset and tapsamp print no time of their own; they are what is left of 
 | quad | 6 (mismatch samples at typical) | 3.1 to 3.8 min, 20.5 min in all |
 | model | 3 | 12.7 (typical), 11.7 (slow), 17.4 (fast), most of it the characterisation |
 | loop | 3 | 39.1 (typical: characterisation 8.3, whole loop 30.8), 19.5 (slow, split: 8.1 and 11.5), 24.6 (fast, split: 12.1 and 12.5) |
-| line (both configurations), lockpat, reset, tapsamp, logic, the planted faults, the tests and the layout | | about 90 min together |
+| line (both configurations), lockpat, reset, tapsamp, logic, the planted faults, the tests and the layout | | about 84 min together (297 less the benches above) |
 
 The whole of `.ci/run` took 50.1 minutes on eight cores and 297 CPU minutes (measured with
 `/usr/bin/time`), over the 45 minutes and 200 CPU minutes that CI must fit (35.4 and 196 on
