@@ -59,16 +59,16 @@ plots: tuning
 	$(PYTHON) scripts/plot_figures.py --tuning $(BUILD)/tuning/tuning.csv --loop $(BUILD)/loop/typical
 
 # Drawn delay line from the kit's Magic device generators, its extraction with merged fingers for
-# simulation, and its picture for the datasheet
+# simulation, and its picture for the datasheet. BUILD=folder draws and extracts into another folder.
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 layout:
 	rm -f $(foreach cell,vcdl vcdl_stage,$(BUILD)/gds/$(cell).gds $(BUILD)/extracted_own/$(cell).spice)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vcdl.tcl < /dev/null
+	BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/vcdl.tcl < /dev/null
 	test -s $(BUILD)/gds/vcdl.gds && test -s $(BUILD)/gds/vcdl_stage.gds
-	CELL=vcdl magic -dnull -noconsole -rcfile $(MAGICRC) layout/vcdl_extract.tcl < /dev/null
-	CELL=vcdl_stage magic -dnull -noconsole -rcfile $(MAGICRC) layout/vcdl_extract.tcl < /dev/null
+	BUILD=$(BUILD) CELL=vcdl magic -dnull -noconsole -rcfile $(MAGICRC) layout/vcdl_extract.tcl < /dev/null
+	BUILD=$(BUILD) CELL=vcdl_stage magic -dnull -noconsole -rcfile $(MAGICRC) layout/vcdl_extract.tcl < /dev/null
 	test -s $(BUILD)/extracted_own/vcdl.spice && test -s $(BUILD)/extracted_own/vcdl_stage.spice
 
 layout-plot: layout

@@ -2,7 +2,7 @@
 
 set pitch 13.8
 set height 10.73
-set gds_out build/gds/vcdl.gds
+set gds_out [file join [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}] gds vcdl.gds]
 
 snap internal
 

@@ -5,11 +5,12 @@ proc fail {message} {
     exit 1
 }
 
-# The cell comes from the environment, CELL=vcdl or CELL=vcdl_stage
+# The cell comes from the environment, CELL=vcdl or CELL=vcdl_stage, and BUILD names the build folder
 if {![info exists env(CELL)]} { fail "set CELL to vcdl or vcdl_stage" }
 set cell $env(CELL)
-set gds_in build/gds/$cell.gds
-set out_dir build/extracted_own
+set build [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]
+set gds_in [file join $build gds $cell.gds]
+set out_dir [file join $build extracted_own]
 set netlist $cell.spice
 
 # The benches instantiate the cell by position, so the header takes the schematic's port order
@@ -75,11 +76,12 @@ if {[llength [lindex $lines $index]] != 2 || [string match "+*" [lindex $lines $
 # Finger merge
 # ext2spice's own merge keeps one finger's junction areas times M, and whether that is an end
 # finger or an inner one changes from stage to stage. We merge here and sum the areas instead.
-set body {}
-set groups [dict create]
 set fingers [dict create]
 set area [dict create]
 set perimeter [dict create]
+set mims {}
+set capacitors {}
+set ended 0
 foreach line [lrange $lines $index+1 end] {
     if {[regexp {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$} $line \
             -> drain gate source bulk model parameters]} {
@@ -92,11 +94,7 @@ foreach line [lrange $lines $index+1 end] {
             if {![dict exists $values $name]} { fail "no $name in: $line" }
         }
         if {[dict exists $values m]} { fail "a multiplier already in: $line" }
-        set key [list $model $gate $bulk [lsort [list $drain $source]] [dict get $values w] [dict get $values l]]
-        if {![dict exists $groups $key]} {
-            dict set groups $key [list $drain $source]
-            lappend body [list device $key]
-        }
+        set key [list $model $gate $bulk [lsort -dictionary [list $drain $source]] [dict get $values w] [dict get $values l]]
         dict incr fingers $key
         foreach {node area_name perimeter_name} [list $drain ad pd $source as ps] {
             set place [list $key $node]
@@ -107,42 +105,65 @@ foreach line [lrange $lines $index+1 end] {
             dict set area $place [expr {[dict get $area $place] + [dict get $values $area_name]}]
             dict set perimeter $place [expr {[dict get $perimeter $place] + [dict get $values $perimeter_name]}]
         }
-    } elseif {[regexp {^C\S*\s+\S+\s+\S+\s+0(\s|$)} $line]} {
-        # printed as zero, below the output precision
-        continue
-    } else {
-        lappend body [list line $line]
+    } elseif {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)(\s+\$ \*\*FLOATING)?$} $line -> first second value]} {
+        # Magic appends a "$ **FLOATING" note to some capacitances to the substrate, dropped here.
+        # A value printed as zero is below the output precision and is left out.
+        if {$value eq "0"} { continue }
+        lappend capacitors [list {*}[lsort -dictionary [list $first $second]] $value]
+    } elseif {[regexp {^X\S*\s+(\S+\s+\S+\s+sky130_fd_pr__cap_mim\S*(\s+\S+=\S+)*)$} $line -> device]} {
+        # The top plate comes first, so the nodes keep their order
+        lappend mims $device
+    } elseif {$line eq ".ends"} {
+        set ended 1
+        break
+    } elseif {[string trim $line] ne "" && ![string match "\\**" $line]} {
+        fail "unexpected line in ${cell}_flat.spice: $line"
     }
+}
+if {!$ended} { fail "no .ends in ${cell}_flat.spice" }
+
+# Fixed order
+# Magic writes the coupling capacitors in an order that changes from run to run, and ngspice
+# numbers the nodes in the order it reads them, which moves the results by a few ps. Every
+# element is therefore written sorted, with its own running number: merged transistors (drain
+# and source in name order), MIM capacitors, then wiring capacitors (nodes in name order).
+set devices {}
+dict for {key number} $fingers {
+    lassign $key model gate bulk pair width length
+    lassign $pair drain source
+    set ad [expr {[dict get $area [list $key $drain]] / $number}]
+    set as [expr {[dict get $area [list $key $source]] / $number}]
+    set pd [expr {[dict get $perimeter [list $key $drain]] / $number}]
+    set ps [expr {[dict get $perimeter [list $key $source]] / $number}]
+    set device [format "%s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%s l=%s" \
+        $drain $gate $source $bulk $model $ad $pd $as $ps $width $length]
+    if {$number > 1} { append device " m=$number" }
+    lappend devices $device
 }
 
-# Nodes and ports
 set nodes [dict create]
-set count 0
 set text {}
-foreach item $body {
-    lassign $item kind content
-    if {$kind eq "device"} {
-        lassign $content model gate bulk pair width length
-        lassign [dict get $groups $content] drain source
-        set number [dict get $fingers $content]
-        set ad [expr {[dict get $area [list $content $drain]] / $number}]
-        set as [expr {[dict get $area [list $content $source]] / $number}]
-        set pd [expr {[dict get $perimeter [list $content $drain]] / $number}]
-        set ps [expr {[dict get $perimeter [list $content $source]] / $number}]
-        set line [format "XM%d %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%s l=%s" \
-            $count $drain $gate $source $bulk $model $ad $pd $as $ps $width $length]
-        if {$number > 1} { append line " m=$number" }
-        incr count
-        foreach node [list $drain $gate $source $bulk] { dict set nodes $node 1 }
-    } else {
-        set line $content
-        if {[regexp {^[XC]\S*\s+(\S+)\s+(\S+)} $line -> first second]} {
-            dict set nodes $first 1
-            dict set nodes $second 1
-        }
-    }
-    lappend text $line
+set count 0
+foreach device [lsort -dictionary $devices] {
+    lappend text "XM$count $device"
+    incr count
+    foreach node [lrange $device 0 3] { dict set nodes $node 1 }
 }
+set number 0
+foreach device [lsort -dictionary $mims] {
+    lappend text "XC$number $device"
+    incr number
+    foreach node [lrange $device 0 1] { dict set nodes $node 1 }
+}
+set number 0
+foreach capacitor [lsort -dictionary $capacitors] {
+    lappend text "C$number [join $capacitor]"
+    incr number
+    foreach node [lrange $capacitor 0 1] { dict set nodes $node 1 }
+}
+lappend text ".ends"
+
+# Ports
 foreach port $ports {
     if {![dict exists $nodes $port]} { fail "port $port is on no device or capacitor" }
 }
@@ -157,9 +178,9 @@ foreach port $ports {
 
 set temporary $netlist.part
 set out [open $temporary w]
-puts $out "* $cell, generated by layout/vcdl_extract.tcl: Magic, capacitance only, parallel fingers merged"
+puts $out "* $cell, generated by layout/vcdl_extract.tcl: Magic, capacitance only, parallel fingers merged, sorted"
 puts $out $header
-puts $out [string trimright [join $text "\n"]]
+puts $out [join $text "\n"]
 close $out
 file rename -force $temporary $netlist
 puts "vcdl_extract: wrote $out_dir/$netlist ($count transistors, [llength $ports] ports)"
