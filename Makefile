@@ -9,7 +9,7 @@ BANDS := 0 1 2 3
 # CTRL for the loop bench: enable, manual, band in bits 4:3
 loop_ctrl = $(shell echo $$(( 0x05 | ($(1) << 3) )))
 
-.PHONY: all cosim test own-tests signoff pending loop loop-whole loop-behavioural line spe model logic tuning plots clean lag spur crossings layout layout-plot
+.PHONY: all cosim test own-tests signoff pending loop loop-whole loop-behavioural line spe model model-params logic tuning plots clean lag spur crossings layout layout-plot
 
 all: cosim
 
@@ -46,6 +46,16 @@ line spe model lag spur:
 CROSSING_BENCHES ?= refbuf clkdiv tapsamp combiner_spine line lockpat reset
 crossings: cosim
 	scripts/crossings.sh $(BUILD)/crossings $(CROSSING_BENCHES)
+
+# The logic bench's typical parameters: the model bench at typical on the extracted line, its
+# model.params copied under a line naming this target and the commit it ran on (about 12 CPU minutes)
+PARAMS_RUN := $(BUILD)/model-params
+model-params: cosim layout
+	commit=$$(git describe --always --dirty) && \
+	signoff sim signoff/fairtap.toml model --corner typical --out $(PARAMS_RUN) && \
+	grep -q '^cpu_min = ' $(PARAMS_RUN)/spec/model/typical/run.log && \
+	{ echo "# make model-params: model bench at typical on the extracted line, commit $$commit"; \
+	  cat $(PARAMS_RUN)/spec/model/typical/model.params; } > tests/cases/model_typical.params
 
 # Controller tests and the logic bench around the model, in Icarus
 logic:

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from fairtap_bench.characterise import CELLS, WORKERS, characterise, write_params  # noqa: E402
 from fairtap_bench.ngspice import BenchError, Setting, stop_all  # noqa: E402
+from fairtap_bench.staleness import COMMITTED, file_drift  # noqa: E402
 from fairtap_meas import MeasurementError  # noqa: E402
 
 COLDSTART_MHZ = (110, 125, 140)
@@ -106,6 +107,16 @@ def model_bench(setting, on_tables=None, loop=False):
     print(f"assert_failures = {checks['assert_failures'][0]:.0f}")
     print(f"assert_checks = {checks['assert_checks'][0]:.0f}")
     print(f"assert_unreachable = {checks['assert_unreachable'][0]:.0f}", flush=True)
+
+    # The logic bench's committed typical parameters against this run's
+    if setting.corner == "typical":
+        stale = file_drift(COMMITTED, params)
+        edge, band, volts = stale["delay_at"]
+        print(f"{COMMITTED.relative_to(ROOT)} against this run: largest delay difference in band {band}, "
+              f"{edge}, at {volts:.3f} V", file=sys.stderr)
+        print(f"params_window_mv = {stale['window_mv']:.2f}")
+        print(f"params_guard_mv = {stale['guard_mv']:.2f}")
+        print(f"params_delay_pct = {stale['delay_pct']:.3f}", flush=True)
     return params
 
 
