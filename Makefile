@@ -26,12 +26,13 @@ $(COSIM)/fairtap_ctrl.so: rtl/fairtap_ctrl.sv bench/cosim/fairtap_ctrl_cosim.v s
 $(COSIM)/fairtap_ctrl_manual.so: rtl/fairtap_ctrl.sv bench/cosim/fairtap_ctrl_cosim.v scripts/build_cosim.sh
 	scripts/build_cosim.sh $(COSIM) fairtap_ctrl_manual 1 5
 
-# Main job: the closed loop at one corner, split at slow and fast, and the model on the same step
-loop: cosim
+# Main job: the closed loop at one corner on the drawn line's extraction, as in the sign-off run,
+# split at slow and fast, and the model on the same step
+loop: cosim layout
 	$(PYTHON) bench/model.py --bench loop --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)
 
 # The whole 72-cycle transistor loop at any corner, without the split (25 to 50 CPU minutes)
-loop-whole: cosim
+loop-whole: cosim layout
 	$(PYTHON) bench/model.py --bench loop --whole --corner $(CORNER) --dir $(BUILD)/loop-whole/$(CORNER)
 
 # The same loop with every analog block behavioural, the line on the model's typical test parameters

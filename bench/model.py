@@ -127,19 +127,26 @@ def main():
     parser.add_argument("--dir", help="run folder outside signoff")
     parser.add_argument("--whole", action="store_true",
                         help="the whole 72-cycle transistor loop at any corner, in place of the split")
+    parser.add_argument("--netlist-only", action="store_true",
+                        help="write the netlist, print which line it holds, and stop")
     options = parser.parse_args()
 
     if "SIGNOFF_DIR" in os.environ:
         setting = Setting()
     else:
+        # Outside signoff the bench takes the drawn cells' extractions, as the sign-off run does
         folder = Path(options.dir or ROOT / "build" / options.bench / options.corner).resolve()
         setting = Setting(folder, options.corner)
-        setting.write_netlist(CELLS)
+        setting.write_netlist(CELLS, drawn=True)
 
     # Every figure below is labelled with the line it came from
     source = setting.line_source()
     print(f"line: the {source} netlist", file=sys.stderr)
     print(f"line_extracted = {int(source == 'extracted')}", flush=True)
+    if setting.own_init and source != "extracted":
+        raise BenchError(f"{setting.netlist} holds no extracted line; run 'make layout' first")
+    if options.netlist_only:
+        return
 
     on_tables, started = None, []
     if options.bench == "loop":

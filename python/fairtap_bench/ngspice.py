@@ -5,9 +5,11 @@ import re
 import subprocess
 import sys
 import threading
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+CONFIG = ROOT / "signoff" / "fairtap.toml"
 
 CORNERS = {
     "typical": dict(process="tt", vdd=1.8, temp=27),
@@ -82,12 +84,23 @@ class Setting:
             raise BenchError(f"cannot read {self.netlist}")
         return line_source(self.netlist.read_text(), name)
 
-    def write_netlist(self, blocks, behavioural=()):
-        """Outside the tool, gather the cells: transistors, or behavioural stand-ins where asked."""
+    def write_netlist(self, blocks, behavioural=(), drawn=False):
+        """Outside the tool, gather the cells: transistors, or behavioural stand-ins where asked.
+
+        With drawn, every cell that the sign-off configuration lists under [[cell]] takes its
+        extraction, as in the sign-off run, and a missing extraction raises.
+        """
+        extractions = drawn_cells() if drawn else {}
         parts = []
         for block in blocks:
-            folder = ROOT / "spice" / ("behavioural" if block in behavioural else "")
-            path = folder / f"{block}.spice"
+            if block in behavioural:
+                path = ROOT / "spice" / "behavioural" / f"{block}.spice"
+            elif block in extractions:
+                path = extractions[block]
+                if not path.is_file() or path.stat().st_size == 0:
+                    raise BenchError(f"the drawn {block} has no extraction at {path}; run 'make layout' first")
+            else:
+                path = ROOT / "spice" / f"{block}.spice"
             if not path.exists():
                 raise BenchError(f"missing cell file {path}")
             parts.append(path.read_text())
@@ -95,6 +108,23 @@ class Setting:
             # Behavioural current-source nodes need a shunt, or the time step collapses
             parts.append(".option rshunt=1e10")
         self.netlist.write_text("\n".join(parts))
+
+
+def drawn_cells(config=CONFIG):
+    """Extracted netlist of every drawn cell in the sign-off configuration, by cell name."""
+    try:
+        entries = tomllib.loads(Path(config).read_text()).get("cell", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read the drawn cells of {config}: {error}") from None
+    cells = {}
+    for entry in entries:
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str) or \
+                not isinstance(entry.get("extracted"), str):
+            raise BenchError(f"{config} has a [[cell]] entry without a name and an extracted netlist")
+        cells[entry["name"]] = ROOT / entry["extracted"]
+    if not cells:
+        raise BenchError(f"{config} lists no drawn cell")
+    return cells
 
 
 def subckt_lines(text, name):
