@@ -54,7 +54,7 @@ PARAMS_RUN := $(BUILD)/model-params
 model-params: cosim layout
 	commit=$$(git describe --always --dirty) && \
 	signoff sim signoff/fairtap.toml model --corner typical --out $(PARAMS_RUN) && \
-	grep -q '^cpu_min = ' $(PARAMS_RUN)/spec/model/typical/run.log && \
+	grep -q '^cpu_min = ' $(PARAMS_RUN)/spec/model/typical/command.log && \
 	{ echo "# make model-params: model bench at typical on the extracted line, commit $$commit"; \
 	  cat $(PARAMS_RUN)/spec/model/typical/model.params; } > tests/cases/model_typical.params
 

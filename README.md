@@ -93,7 +93,7 @@ ngspice 45, Verilator, Icarus Verilog, Magic, Netgen, KLayout and `signoff` on t
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the co-simulated controller, characterises the blocks at the typical corner, fits the model, and runs the closed loop on transistors with the model on the same reference step (about 30 CPU minutes). |
+| `make loop` | Builds the co-simulated controller, draws and extracts the line (`make layout`), characterises the blocks at the typical corner on the line's extraction as the sign-off run does, fits the model, and runs the closed loop on transistors with the model on the same reference step (about 30 CPU minutes). It stops with an error if the extraction is missing. |
 | `make test` | Runs the project's own tests, draws and extracts the line (`make layout`), then `signoff run signoff/fairtap.toml` whole beside `signoff run signoff/vcdl.toml`, then prints the open items in `signoff/pending`. This is what CI runs. |
 
 `make loop CORNER=slow` runs the specification's split at another corner (the settling run with
