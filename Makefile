@@ -49,12 +49,15 @@ crossings: cosim
 	scripts/crossings.sh $(BUILD)/crossings $(CROSSING_BENCHES)
 
 # The logic bench's typical parameters: the model bench at typical on the extracted line, its
-# model.params copied under a line naming this target and the commit it ran on (about 12 CPU minutes)
+# model.params copied under a line naming this target and the commit it ran on (about 11 CPU minutes).
+# signoff sim exits non-zero on any missed row, the staleness rows of the old file among them, so
+# the run is taken once the bench has printed cpu_min, after its parameters and model runs.
 PARAMS_RUN := $(BUILD)/model-params
 model-params: cosim layout
-	commit=$$(git describe --always --dirty) && \
-	signoff sim signoff/fairtap.toml model --corner typical --out $(PARAMS_RUN) && \
+	commit=$$(git describe --always --dirty); \
+	signoff sim signoff/fairtap.toml model --corner typical --out $(PARAMS_RUN); \
 	grep -q '^cpu_min = ' $(PARAMS_RUN)/spec/model/typical/command.log && \
+	test -s $(PARAMS_RUN)/spec/model/typical/model.params && \
 	{ echo "# make model-params: model bench at typical on the extracted line, commit $$commit"; \
 	  cat $(PARAMS_RUN)/spec/model/typical/model.params; } > tests/cases/model_typical.params
 

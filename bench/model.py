@@ -107,17 +107,18 @@ def model_bench(setting, on_tables=None, loop=False):
     print(f"assert_failures = {checks['assert_failures'][0]:.0f}")
     print(f"assert_checks = {checks['assert_checks'][0]:.0f}")
     print(f"assert_unreachable = {checks['assert_unreachable'][0]:.0f}", flush=True)
-
-    # The logic bench's committed typical parameters against this run's
-    if setting.corner == "typical":
-        stale = file_drift(COMMITTED, params)
-        edge, band, volts = stale["delay_at"]
-        print(f"{COMMITTED.relative_to(ROOT)} against this run: largest delay difference in band {band}, "
-              f"{edge}, at {volts:.3f} V", file=sys.stderr)
-        print(f"params_window_mv = {stale['window_mv']:.2f}")
-        print(f"params_guard_mv = {stale['guard_mv']:.2f}")
-        print(f"params_delay_pct = {stale['delay_pct']:.3f}", flush=True)
     return params
+
+
+def staleness(params):
+    """How far the logic bench's committed typical parameters lie from this run's."""
+    stale = file_drift(COMMITTED, params)
+    edge, band, volts = stale["delay_at"]
+    print(f"{COMMITTED.relative_to(ROOT)} against this run: largest delay difference in band {band}, "
+          f"{edge}, at {volts:.3f} V", file=sys.stderr)
+    print(f"params_window_mv = {stale['window_mv']:.2f}")
+    print(f"params_guard_mv = {stale['guard_mv']:.2f}")
+    print(f"params_delay_pct = {stale['delay_pct']:.3f}", flush=True)
 
 
 def main():
@@ -164,7 +165,12 @@ def main():
     if options.bench == "loop":
         closedloop.run(setting, closedloop.load_params(params), params_file=params, whole=options.whole,
                        started=started[0] if started else None)
-    print(f"cpu_min = {cpu_minutes():.2f}")
+    print(f"cpu_min = {cpu_minutes():.2f}", flush=True)
+
+    # Last, so that an unreadable committed file fails the bench without keeping make model-params
+    # from the parameters of a run that went through
+    if options.bench == "model" and setting.corner == "typical":
+        staleness(params)
 
 
 if __name__ == "__main__":

@@ -21,8 +21,12 @@ xgd sd band00 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58
 .subckt cpump up upb dn dnb istarve band0 band1 park vctrl VDD VSS
 
 * band decode
-* Units per band are 26, 18, 13 and 11, within 5% of the inverse of the line's band delays at
-* equal vctrl (typical corner, both window ends), so the pump current follows the band load down.
+* Units per band are 26, 18, 13 and 11 (1 : 0.69 : 0.50 : 0.42), sized within 5% of the inverse band
+* delays of the schematic line before it was drawn, so that the pump current follows the band load
+* down. The extracted line no longer gives that ratio. At typical Vlo its inverse band delays are
+* 1 : 0.81 : 0.69 : 0.60 and its inverse delay gains 1 : 0.78 : 0.65 : 0.56, against pump currents
+* of 1 : 0.69 : 0.48 : 0.41, so beta falls from 0.29 in band 0 to 0.21 in band 3 there (model bench
+* at typical on the extracted line).
 xi0p nb0 band0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
 xi0n nb0 band0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xi1p nb1 band1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.42 pd=2.42
@@ -33,8 +37,8 @@ xo1n band00 band0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1
 xo2n band00 band1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * istarve diode
-* Ten units, so band 0 runs at 2.6 times istarve, about 32 uA at the 125 MHz lock of band 0,
-* which gives beta = Kd*Icp/Cf of about 0.16 there.
+* Ten units, so band 0 runs at 2.6 times istarve, 40 uA at the 125 MHz lock in band 0 (0.964 V),
+* which gives beta = Kd*Icp/Cf of 0.25 there (model bench at typical on the extracted line).
 xdio istarve istarve sdio VSS sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xsdio sdio VDD VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
@@ -81,9 +85,10 @@ xald2 vpu amid VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 as=1.74 ad=1.74 ps=12
 xcc vpu vrep sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * loop filter
-* About 4.8 pF, for 5.1 pF on vctrl with the line's gates. With 7.8 pF the model bench read beta
-* down to 0.055 at Vhi (slow, band 0), under the 0.082 that 1.5 MHz needs at 110 MHz. The largest
-* beta sits at Vlo at the fast corner, so this value goes with vwin's Vlo at Vthn + 0.32 V.
+* About 4.8 pF, for 5.5 pF on vctrl with the drawn line's gates (model bench at typical on the
+* extracted line). With 7.8 pF the model bench read beta down to 0.055 at Vhi (slow, band 0), under
+* the 0.082 that 1.5 MHz needs at 110 MHz. The largest beta sits at Vlo at the fast corner, so this
+* value goes with vwin's Vlo at Vthn + 0.32 V.
 xcf vctrl VSS sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
 
 * park

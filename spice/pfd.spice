@@ -53,9 +53,10 @@ xn4 outb t VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 p
 * Starved inverter of the reset delay, the same kind as a line stage's inverter, so the
 * reset pulse tracks the stage delay over process, supply and temperature.
 .subckt pfd_starved in out vctrl vbp VDD VSS
-* Starve devices twelve times a line inverter's. The two inverters take about 95 ps of the 230 ps
-* reset at typical (113 ps at four times), and the reset gate and the flip-flops' clear take the rest,
-* so wider devices no longer shorten it much.
+* Starve devices 5.3 (NMOS) and 4.5 (PMOS) times those of a line stage's first inverter. Before the
+* line was drawn, the two inverters took about 95 ps of the 230 ps reset at typical (113 ps with
+* starve devices a third as wide), and the reset gate and the flip-flops' clear took the rest, so
+* wider devices no longer shorten it much.
 xsp ps vbp VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.3 as=10.44 ad=10.44 ps=72.58 pd=72.58
 xsn ns vctrl VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 as=3.48 ad=3.48 ps=24.58 pd=24.58
 xmp out in ps VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=4.58 pd=4.58

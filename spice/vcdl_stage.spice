@@ -16,7 +16,9 @@ xmn1 mid in nsrc1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 
 xmp1 mid in psrc1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * band loads
-* unit cell 2 x 2 um (about 9 fF), so each band step adds about 40% of the band 0 delay
+* Unit cell 2 x 2 um (about 9 fF). Each band step adds 22 to 24% of the band 0 delay at Vlo and 19
+* to 20% at Vhi on the extracted line (model bench at typical), against about 40% when the unit was
+* chosen on the schematic line of narrower starve devices.
 * the two-unit load is two unit cells, so the binary weight holds whatever the edge loss
 xcu1 mid bot1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcu2 mid bot2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2

@@ -29,5 +29,7 @@ parameters, so the cases keep their meaning at any corner.
 | manual_mode | manual band, from park | band, park and arm at once, STATUS state 3, lock |
 | registers | after reset | ID, LOCKCFG and CTRL reset values, LOCKCFG write, ID read-only, restart clears itself |
 
-With the nominal parameters the three cold starts lock in band 0 at 0.93 to 0.98 V, so they
-exercise park and the guard but no band change. The slow references step through every band.
+The nominal parameters are the model bench's at typical on the extracted line (`make
+model-params`). With them the cold start at 110 MHz passes over band 0, whose lock point lies under
+the guard, and locks in band 1, while those at 125 and 140 MHz lock in band 0 at 0.96 and 0.99 V.
+The slow references step through every band.
