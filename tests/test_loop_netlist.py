@@ -7,6 +7,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from fairtap_bench.ngspice import BenchError, drawn_cells  # noqa: E402
 
 # A flat line of kit devices and wiring capacitors, as the extraction writes it
 EXTRACTED_LINE = """* vcdl, stand-in for the extraction
@@ -91,3 +94,29 @@ def test_main_commands_draw_and_extract_the_line_first(clone, target):
     commands = done.stdout
     assert "layout/vcdl.tcl" in commands and "layout/vcdl_extract.tcl" in commands
     assert commands.index("layout/vcdl_extract.tcl") < commands.index("bench/model.py --bench loop")
+
+
+# Drawn cells of the sign-off configuration
+
+
+def test_drawn_cells_of_the_project_are_the_line_and_its_stage():
+    cells = drawn_cells()
+    assert cells == {"vcdl": ROOT / "build/extracted_own/vcdl.spice",
+                     "vcdl_stage": ROOT / "build/extracted_own/vcdl_stage.spice"}
+
+
+@pytest.mark.parametrize(
+    "text",
+    ["[[cell]]\nname = \"vcdl\"\nlayout = \"build/gds/vcdl.gds\"\n", "[library]\ncells = [\"vcdl\"]\n", "[[cell]\n"],
+    ids=["no extraction", "no drawn cell", "garbled"],
+)
+def test_drawn_cells_refuse_a_configuration_without_extractions(tmp_path, text):
+    config = tmp_path / "fairtap.toml"
+    config.write_text(text)
+    with pytest.raises(BenchError):
+        drawn_cells(config)
+
+
+def test_drawn_cells_refuse_a_missing_configuration(tmp_path):
+    with pytest.raises(BenchError):
+        drawn_cells(tmp_path / "none.toml")
