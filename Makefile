@@ -9,7 +9,7 @@ BANDS := 0 1 2 3
 # CTRL for the loop bench: enable, manual, band in bits 4:3
 loop_ctrl = $(shell echo $$(( 0x05 | ($(1) << 3) )))
 
-.PHONY: all cosim test own-tests signoff pending loop loop-whole loop-behavioural line spe model logic tuning plots clean lag spur crossings layout layout-plot
+.PHONY: all cosim test own-tests signoff pending loop loop-whole loop-behavioural line spe model model-params logic tuning plots clean lag spur crossings layout layout-plot
 
 all: cosim
 
@@ -26,12 +26,13 @@ $(COSIM)/fairtap_ctrl.so: rtl/fairtap_ctrl.sv bench/cosim/fairtap_ctrl_cosim.v s
 $(COSIM)/fairtap_ctrl_manual.so: rtl/fairtap_ctrl.sv bench/cosim/fairtap_ctrl_cosim.v scripts/build_cosim.sh
 	scripts/build_cosim.sh $(COSIM) fairtap_ctrl_manual 1 5
 
-# Main job: the closed loop at one corner, split at slow and fast, and the model on the same step
-loop: cosim
+# Main job: the closed loop at one corner on the drawn line's extraction, as in the sign-off run,
+# split at slow and fast, and the model on the same step
+loop: cosim layout
 	$(PYTHON) bench/model.py --bench loop --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)
 
 # The whole 72-cycle transistor loop at any corner, without the split (25 to 50 CPU minutes)
-loop-whole: cosim
+loop-whole: cosim layout
 	$(PYTHON) bench/model.py --bench loop --whole --corner $(CORNER) --dir $(BUILD)/loop-whole/$(CORNER)
 
 # The same loop with every analog block behavioural, the line on the model's typical test parameters
@@ -46,6 +47,19 @@ line spe model lag spur:
 CROSSING_BENCHES ?= refbuf clkdiv tapsamp combiner_spine line lockpat reset
 crossings: cosim
 	scripts/crossings.sh $(BUILD)/crossings $(CROSSING_BENCHES)
+
+# The logic bench's typical parameters: the model bench at typical on the extracted line, its
+# model.params copied under a line naming this target and the commit it ran on (about 11 CPU minutes).
+# signoff sim exits non-zero on any missed row, the staleness rows of the old file among them, so
+# the run is taken once the bench has printed cpu_min, after its parameters and model runs.
+PARAMS_RUN := $(BUILD)/model-params
+model-params: cosim layout
+	commit=$$(git describe --always --dirty); \
+	signoff sim signoff/fairtap.toml model --corner typical --out $(PARAMS_RUN); \
+	grep -q '^cpu_min = ' $(PARAMS_RUN)/spec/model/typical/command.log && \
+	test -s $(PARAMS_RUN)/spec/model/typical/model.params && \
+	{ echo "# make model-params: model bench at typical on the extracted line, commit $$commit"; \
+	  cat $(PARAMS_RUN)/spec/model/typical/model.params; } > tests/cases/model_typical.params
 
 # Controller tests and the logic bench around the model, in Icarus
 logic:

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from fairtap_bench.characterise import CELLS, WORKERS, characterise, write_params  # noqa: E402
 from fairtap_bench.ngspice import BenchError, Setting, stop_all  # noqa: E402
+from fairtap_bench.staleness import COMMITTED, file_drift  # noqa: E402
 from fairtap_meas import MeasurementError  # noqa: E402
 
 COLDSTART_MHZ = (110, 125, 140)
@@ -109,6 +110,17 @@ def model_bench(setting, on_tables=None, loop=False):
     return params
 
 
+def staleness(params):
+    """How far the logic bench's committed typical parameters lie from this run's."""
+    stale = file_drift(COMMITTED, params)
+    edge, band, volts = stale["delay_at"]
+    print(f"{COMMITTED.relative_to(ROOT)} against this run: largest delay difference in band {band}, "
+          f"{edge}, at {volts:.3f} V", file=sys.stderr)
+    print(f"params_window_mv = {stale['window_mv']:.2f}")
+    print(f"params_guard_mv = {stale['guard_mv']:.2f}")
+    print(f"params_delay_pct = {stale['delay_pct']:.3f}", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bench", choices=["model", "loop"], default="model")
@@ -116,19 +128,26 @@ def main():
     parser.add_argument("--dir", help="run folder outside signoff")
     parser.add_argument("--whole", action="store_true",
                         help="the whole 72-cycle transistor loop at any corner, in place of the split")
+    parser.add_argument("--netlist-only", action="store_true",
+                        help="write the netlist, print which line it holds, and stop")
     options = parser.parse_args()
 
     if "SIGNOFF_DIR" in os.environ:
         setting = Setting()
     else:
+        # Outside signoff the bench takes the drawn cells' extractions, as the sign-off run does
         folder = Path(options.dir or ROOT / "build" / options.bench / options.corner).resolve()
         setting = Setting(folder, options.corner)
-        setting.write_netlist(CELLS)
+        setting.write_netlist(CELLS, drawn=True)
 
     # Every figure below is labelled with the line it came from
     source = setting.line_source()
     print(f"line: the {source} netlist", file=sys.stderr)
     print(f"line_extracted = {int(source == 'extracted')}", flush=True)
+    if setting.own_init and source != "extracted":
+        raise BenchError(f"{setting.netlist} holds no extracted line; run 'make layout' first")
+    if options.netlist_only:
+        return
 
     on_tables, started = None, []
     if options.bench == "loop":
@@ -146,7 +165,12 @@ def main():
     if options.bench == "loop":
         closedloop.run(setting, closedloop.load_params(params), params_file=params, whole=options.whole,
                        started=started[0] if started else None)
-    print(f"cpu_min = {cpu_minutes():.2f}")
+    print(f"cpu_min = {cpu_minutes():.2f}", flush=True)
+
+    # Last, so that an unreadable committed file fails the bench without keeping make model-params
+    # from the parameters of a run that went through
+    if options.bench == "model" and setting.corner == "typical":
+        staleness(params)
 
 
 if __name__ == "__main__":
