@@ -25,6 +25,7 @@ vvp -n "$workdir/logic.vvp" "+params=$params" | tee "$workdir/logic.log"
 # A bench that stops early prints no counts
 grep -Eq '^failures = [0-9]+$' "$workdir/logic.log" || status=1
 grep -Eq '^cases = [0-9]+$' "$workdir/logic.log" || status=1
+grep -Eq '^listed_misses = [0-9]+$' "$workdir/logic.log" || status=1
 
 # The parameter reader must refuse a damaged copy of the file, and the band search a file
 # whose band 3 line was left out
