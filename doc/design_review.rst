@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each
 finding below was shown with a concrete failing case and the plan was changed.
 A second set of cases came from a later reading of the plan and the specification
-(S1 to S5), and a third from the review of the first closed loop on transistors (L1 to
-L6). "Covered by" names the test or run that shows the finding fixed, or the
+(S1 to S5), a third from the review of the first closed loop on transistors (L1 to
+L6), and a fourth from the review of the drawn line (D1 to D5). "Covered by" names the test or run that shows the finding fixed, or the
 part that will carry it where that part is not built yet (listed in
 ``signoff/pending``).
 
@@ -251,4 +251,60 @@ part that will carry it where that part is not built yet (listed in
        Newton converges at -40 C, a reduced fitted line for the split at 20 ps, the
        loop bench measuring only the bands it locks in and starting its whole loop
        early, the other benches yielding to that loop, and three spe offsets.
-
+   * - D1
+     - ``signoff run signoff/vcdl.toml`` refused the drawn line's only row with "vbias,
+       vwin has no layout yet", because the configuration listed the two schematic
+       neighbours of its bench as cells.
+     - serious
+     - Only the drawn cells (vcdl and its stage) are listed. The row's own deck,
+       ``bench/line_fastest.sp``, runs band 0 at Vhi alone and includes the vbias and
+       vwin schematics itself. The stage cell is now checked by DRC and LVS as well.
+     - ``signoff run signoff/vcdl.toml``: SIGNOFF PASS, 4.78, 6.20 and 3.64 ns on the
+       extraction at typical, slow and fast, 1.9 CPU minutes for the whole
+       configuration against 4.7 at typical alone for the twelve transients it had run.
+   * - D2
+     - With nothing else changed, the static phase error moved by up to 2 ps between
+       two CI runs (worst typical sample 14.8 and 15.002 ps), because Magic wrote the
+       extraction's coupling capacitors in a new order each run and ngspice numbers
+       nodes in reading order.
+     - serious
+     - ``layout/vcdl_extract.tcl`` writes every element sorted and renumbered, and
+       stops on any line of Magic's output that it cannot place.
+     - ``tests/test_layout_repeat.py`` builds the layout from source twice and compares
+       the two extractions byte for byte. LVS of the sorted netlists in ``signoff run
+       signoff/vcdl.toml`` shows the circuit unchanged.
+   * - D3
+     - ``make loop`` from a fresh clone simulated the bare schematic line
+       (``line_extracted = 0``), whose band 0 runs 6.73 to 3.13 ns at typical against
+       9.66 to 4.40 ns on the extraction, and locked 125 MHz in band 2 where the sign-off
+       run locks in band 0.
+     - serious
+     - ``make loop`` and ``make loop-whole`` draw and extract the line first, and outside
+       signoff the bench takes the extractions named in ``signoff/fairtap.toml``. It
+       stops when one is missing or is not an extraction.
+     - ``tests/test_loop_netlist.py``, which runs the command's netlist selection in a
+       fresh clone, with and without the extraction. From a fresh clone ``make loop``
+       printed ``line_extracted = 1``.
+   * - D4
+     - The logic bench ran on a parameter file typed from the first loop's datasheet,
+       68 mV off in the window, 10 mV in the guard and 35% in the line's delays against
+       the drawn line at typical.
+     - serious
+     - ``tests/cases/model_typical.params`` is the model bench's own file at typical,
+       written by ``make model-params``, whose first line names the target and commit.
+       The model bench prints how far the committed file lies from its fresh parameters.
+       On the new file the case ``three_periods_manual`` fails, because band 3 no longer
+       reaches three periods of 125 MHz above vstop. It stays in as a listed miss.
+     - Rows model_params_window, model_params_guard and model_params_delay (typical),
+       ``tests/test_params_staleness.py``, and row logic_listed_misses, which stays open
+       while the listed miss stands.
+   * - D5
+     - vbias and cpump explained their sizes against the first cut's starve widths, and
+       cpump claimed pump units within 5% of the inverse band delays, where the extracted
+       line gives 1 : 0.78 : 0.65 : 0.56 against the units' 1 : 0.69 : 0.48 : 0.41.
+     - minor
+     - The comments of vbias, cpump, pfd and the line stage now give the present sizes
+       and say where a ratio no longer holds. No size changed. The refit belongs to the
+       loop gain work (row loop_bandwidth).
+     - The model bench at typical (``make model-params``) and a DC operating point of
+       vbias against one stage's starve devices.
