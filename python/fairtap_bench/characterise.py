@@ -31,6 +31,9 @@ MAX_STEP = PERIOD / 50
 LINE_MAX_STEP = 80e-12
 EDGE = 200e-12
 SOURCE_OHMS = 50
+# The line's delay is still moving 20 ns after a vctrl step, so this wait is part of what the
+# tables mean. In band 0's run at typical on the extracted line, the fall at Vlo came out 1.7%
+# shorter with 12 ns and 1.6% longer with 40 ns, the rise 0.6% shorter and 0.4% longer.
 SETTLE = 20e-9
 
 # Line levels and the written grid
@@ -589,6 +592,11 @@ def characterise(setting, on_tables=None, lock_bands=False):
     workers = setting.workers
     if os.getloadavg()[0] < (os.cpu_count() or 1) / 2:
         workers = max(workers, WORKERS)
+    # A machine shared with other benches may cap the runs at once
+    if limit := os.environ.get("FAIRTAP_WORKERS"):
+        if not limit.isdigit() or int(limit) < 1:
+            raise BenchError(f"FAIRTAP_WORKERS must be a positive count, got {limit!r}")
+        workers = min(workers, int(limit))
     pool = ThreadPoolExecutor(workers)
     try:
         first = sorted({0, COMBINER_BAND}) if lock_bands else (0, 3, 1, 2)
