@@ -439,6 +439,31 @@ typical (reported 2.39 to 3.54) and 2.36 to 12.56 MHz at fast (reported 2.36 to 
 the limit is 8 MHz. The difference is now taken on the inner side alone at an end of the table.
 The fast corner's high end is a real miss of the design, left open in the list of open items.
 
+**`make loop` simulated the schematic line after the line was drawn.** Outside signoff the bench
+gathered every netlist from `spice/`, so the README's main command ran the bare schematic line
+(`line_extracted = 0`), which runs about 30% faster than the extraction and locked 125 MHz in
+band 2. The bench now takes the extractions that `signoff/fairtap.toml` names for the drawn
+cells, and stops when one is missing or is not an extraction.
+
+**The logic bench ran on hand-typed parameters.** `tests/cases/model_typical.params` was typed
+from the first loop's datasheet and had drifted 68 mV in the window, 10 mV in the guard and 35%
+in the line's delays. It is now the model bench's own file at typical (`make model-params`), and
+three rows of the model bench fail when the committed file goes stale. On the new file the case
+`three_periods_manual` fails, because band 3 reaches only 21.7 ns (2.71 periods of 125 MHz) at
+vstop, so the loop drives vctrl under vstop and the model's line stops. The case stays in as a
+listed miss, counted apart from the bench's failures.
+
+**Merging the spe bench's frequencies into one transient moved the zero by up to 20 ps.** The
+vctrl step between two lock points leaves the pump's replica loop settling for several cycles,
+so every frequency keeps its own analysis and warm cycle. Driving one ngspice process per
+circuit through a pipe, with the sources re-timed between analyses, saved only 7% of the
+bench's CPU and moved two nominal zeros by 0.2 ps. It was not adopted.
+
+**The line tables depend on the settle time.** The line's delay is still moving 20 ns after a
+vctrl step, because vbp settles slowly. In band 0's run at typical the fall at Vlo came out 1.7%
+shorter with a 12 ns settle and 1.6% longer with 40 ns, so the characterisation's settle could
+not be cut to save CPU.
+
 ## Layout
 
 **Multi-finger devices came out merged and vias went missing.** The layout script set Magic's
@@ -490,3 +515,15 @@ moved 0.24 um along the stage, which the space to the next stage allowed.
 **mp2's second gate was left open.** At that finger spacing the generator puts the second
 finger's gate contact above the diffusion, whatever topc and botc say. A poly bar below the
 diffusion joins it to the first finger's contact.
+
+**The drawn line's row was refused by its own configuration.** `signoff/vcdl.toml` listed vbias
+and vwin, the schematic neighbours of the line bench, as cells, and a listed cell without layout
+makes kind analog refuse the row. Only the drawn cells are listed now, and the row's deck
+includes the two schematics itself.
+
+**The extraction changed from run to run.** Magic writes the coupling capacitors in a new order
+on every run, and ngspice numbers nodes in reading order, so the spe figures moved by 0.1 to 2 ps
+between CI runs with nothing changed. The extraction script writes every element sorted and
+renumbered, and a test builds the layout twice and compares the two netlists byte for byte.
+The script also stops on any line of Magic's output that it cannot place; before, Magic's
+`$ **FLOATING` notes on 222 substrate capacitors had passed through unread.
