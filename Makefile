@@ -26,7 +26,7 @@ $(COSIM)/fairtap_ctrl.so: rtl/fairtap_ctrl.sv bench/cosim/fairtap_ctrl_cosim.v s
 $(COSIM)/fairtap_ctrl_manual.so: rtl/fairtap_ctrl.sv bench/cosim/fairtap_ctrl_cosim.v scripts/build_cosim.sh
 	scripts/build_cosim.sh $(COSIM) fairtap_ctrl_manual 1 5
 
-# Main job: the closed loop at one corner, split at slow and fast, and the model on the same step
+# Main job: the closed loop at one corner as the split (settling run and check run), and the model on the same step
 loop: cosim
 	$(PYTHON) bench/model.py --bench loop --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)
 
@@ -51,12 +51,12 @@ crossings: cosim
 logic:
 	bash bench/logic/run.sh
 
-# Datasheet plots, from the tuning sweep and the typical loop run of 'make loop'
+# Datasheet plots, from the tuning sweep and the typical whole transistor loop of 'make loop-whole'
 tuning:
 	$(PYTHON) bench/tuning.py --dir $(BUILD)/tuning
 
 plots: tuning
-	$(PYTHON) scripts/plot_figures.py --tuning $(BUILD)/tuning/tuning.csv --loop $(BUILD)/loop/typical
+	$(PYTHON) scripts/plot_figures.py --tuning $(BUILD)/tuning/tuning.csv --loop $(BUILD)/loop-whole/typical
 
 # Drawn delay line from the kit's Magic device generators, its extraction with merged fingers for
 # simulation, and its picture for the datasheet

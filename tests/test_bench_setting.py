@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from fairtap_bench.characterise import BandNotMeasured, lock_point, probe_top, write_params  # noqa: E402
 from fairtap_meas import fitted_delay  # noqa: E402
 from fairtap_bench.closedloop import drop_subckts, left_off, load_params  # noqa: E402
-from fairtap_bench.ngspice import BenchError, Setting, run  # noqa: E402
+from fairtap_bench.ngspice import JOBS_VARIABLE, BenchError, Setting, job_slots, run  # noqa: E402
 
 
 @pytest.fixture
@@ -186,3 +186,20 @@ def test_lock_point_asks_for_a_band_not_run():
     assert raised.value.band == 2
     # A band above the lock point is never needed
     assert lock_point({0: band_fit(0.8), 1: band_fit(1.1)}, WINDOW, 8e-9)[0] == 1
+
+
+def test_job_slots_unset_leaves_no_cap():
+    assert job_slots({}) is None
+    assert job_slots({JOBS_VARIABLE: " "}) is None
+
+
+def test_job_slots_caps_at_the_given_count():
+    slots = job_slots({JOBS_VARIABLE: "2"})
+    assert slots.acquire(blocking=False) and slots.acquire(blocking=False)
+    assert not slots.acquire(blocking=False)
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "two", "1.5"])
+def test_job_slots_bad_value_fails(text):
+    with pytest.raises(BenchError):
+        job_slots({JOBS_VARIABLE: text})

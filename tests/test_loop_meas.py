@@ -13,6 +13,8 @@ from fairtap_meas import (  # noqa: E402
     edges_per_cycle,
     lane_boundaries,
     pick_band,
+    start_error,
+    steered_level,
     step_agreement,
     step_beta,
     step_response,
@@ -220,6 +222,52 @@ def test_correction_wrong_sign_or_growing_error():
 def test_correction_rejects(errors, vctrl):
     with pytest.raises(MeasurementError):
         correction(errors, vctrl)
+
+
+# Steering of the check run's hold and its start
+
+def test_steered_level_late_line_raises_vctrl():
+    # 60 ps late against a 4 ps target at 30 ns/V is 1.867 mV up
+    assert steered_level(0.96, 60 * ps, 4 * ps, 30e-9) == pytest.approx(0.96 + 56e-12 / 30e-9, abs=1e-9)
+
+
+def test_steered_level_early_line_lowers_vctrl_both_orders():
+    up = steered_level(0.96, 30 * ps, -10 * ps, 30e-9)
+    down = steered_level(0.96, -10 * ps, 30 * ps, 30e-9)
+    assert up - 0.96 == pytest.approx(0.96 - down) and up > 0.96 > down
+
+
+def test_steered_level_half_gain_moves_twice_as_far():
+    full = steered_level(0.96, 40 * ps, 0.0, 30e-9) - 0.96
+    half = steered_level(0.96, 40 * ps, 0.0, 15e-9) - 0.96
+    assert half == pytest.approx(2 * full)
+
+
+@pytest.mark.parametrize(
+    "volts, error, target, gain",
+    [(0.96, 10 * ps, 0.0, 0.0), (0.96, 10 * ps, 0.0, -30e-9), (0.96, np.nan, 0.0, 30e-9), ("0.96", 10 * ps, 0.0, 30e-9)],
+    ids=["no gain", "negative gain", "nan error", "text"],
+)
+def test_steered_level_rejects(volts, error, target, gain):
+    with pytest.raises(MeasurementError):
+        steered_level(volts, error, target, gain)
+
+
+def test_start_error_either_side_of_target():
+    errors = [0.0, -300 * ps, 95 * ps, 81 * ps]
+    assert start_error(errors, 2, 100 * ps) == pytest.approx(5 * ps)
+    assert start_error(errors, 3, 70 * ps) == pytest.approx(11 * ps)
+    assert start_error(errors, 1, 100 * ps) == pytest.approx(400 * ps)
+
+
+@pytest.mark.parametrize(
+    "errors, cycle",
+    [([0.0, 1 * ps], 2), ([0.0, 1 * ps], -1), ([0.0, np.nan], 1), ([0.0, 1 * ps], 1.0), ([], 0)],
+    ids=["past the end", "negative", "nan", "not an index", "empty"],
+)
+def test_start_error_rejects(errors, cycle):
+    with pytest.raises(MeasurementError):
+        start_error(errors, cycle, 0.0)
 
 
 # Lock points from the tables

@@ -12,8 +12,8 @@ import numpy as np
 
 from fairtap_meas import (MeasurementError, NotBracketed, average_power, correction, crossings, cycle_errors,
                           duty_cycles, edges_per_cycle, lane_boundaries, lane_window, largest_magnitude,
-                          lock_error, loop_beta, pick_band, read_wrdata, spacing_errors, step_agreement, step_beta,
-                          step_response, table_lock)
+                          lock_error, loop_beta, pick_band, read_wrdata, spacing_errors, start_error, steered_level,
+                          step_agreement, step_beta, step_response, table_lock)
 
 from .ngspice import ROOT, BenchError, measures
 from .ngspice import run as simulate
@@ -32,17 +32,31 @@ STEP_CYCLE = 48
 STEP = 100e-12
 PRESET = 100e-12
 DECAY = (1, 12)
-CHECK_CYCLES = 10
-# The first tap 16 edge after the DC start is slow, so checks start on the second cycle
-CHECK_FIRST = 2
-# The check run starts with tap 16 100 ps late against the model's lock point and shows the
-# correction over cycles 2 to 11. The model's lock point and the transistor loop's differed by
-# 40 to 60 ps at slow and fast, which left a 60 ps preset without a clear error to correct at
-# fast, and at 150 ps the error left over the judged cycles read 35.6 ps of spacing at slow.
-# The lanes are judged over the last four cycles, because after the DC start the combiner and
-# spine take a few cycles to settle; what is left of the preset there is counted against them.
+# Edge count and correction in the whole loop, from its second cycle, because the first tap 16
+# edge after the DC start is slow
+WHOLE_CHECK_FIRST = 2
+WHOLE_CHECK_CYCLES = 10
+
+# Check run
+# A free vctrl moved away from its starting value before the first judged edge: at fast the band
+# switching on after time zero coupled 12.7 mV into vctrl through the line's band 0 wiring (about
+# 26 fF), and at typical the floating band plates starting to swing added 2.3 mV, which read 392
+# and 77 ps of error. Held, the line also still crept by 14 ps over its first five cycles, and the
+# tables (80 ps steps) read its delay 30 to 45 ps long against the loop's 10 ps steps. So vctrl is
+# held at the model's lock point, moved by the error of cycle 3 to the transistors' own lock point,
+# and let go half a period before cycle 5's tap 0 edge, once the pump's pulse of cycle 4 has gone
+# into the hold. Cycles 5 to 8 run free in lock for the lanes and the supply. The hold then takes
+# vctrl again for cycle 10, 100 ps late, and from cycle 11 the loop must correct that. Steered on
+# cycle 2 instead, the creep still to come left the lanes 2.4 ps further from lock (typical).
+CHECK_STEER = 3
+CHECK_FIRST = 5
+CHECK_LANES = (5, 8)
+CHECK_LATE = 11
+CHECK_LAST = 16
 CHECK_PRESET = 100e-12
-CHECK_LANE_CYCLES = 4
+# Hold conductance in siemens, 0.04 mV off at the pump's 40 uA
+HOLD_SIEMENS = 1.0
+HOLD_RAMP = 100e-12
 EDGE = 200e-12
 SOURCE_OHMS = 50
 MAX_STEP = 10e-12
@@ -54,7 +68,7 @@ FITTED_MAX_STEP = 20e-12
 BEHAVIOURAL_MAX_STEP = 5e-12
 
 # Transistor corners that take the whole 72-cycle loop; the others take the split
-WHOLE_LOOP_CORNERS = ("typical",)
+WHOLE_LOOP_CORNERS = ()
 
 
 def cpu_minutes():
@@ -285,8 +299,46 @@ def reference_pwl(vdd, edges, high):
     return " ".join(f"{time * 1e12:.3f}p {volts:.4g}" for time, volts in points)
 
 
-def loop_deck(setting, name, start_vctrl, edges, stop, library, max_step):
-    """The whole loop with the co-simulated controller in manual mode, vctrl starting at start_vctrl."""
+def hold_lines(hold, vdd):
+    """Hold of vctrl, its steering from the error of one held cycle, and its two releases.
+
+    hold gives the held level (volts), the steered cycle (cycle), the error of lock (target), the
+    late offset of the second hold (late), the delay gain (gain), and the times to steer (steer_at),
+    to let go (release_at), to hold again (late_at) and to let go again (late_release_at). ngspice
+    prints the held cycle's error as steer_error and the level of lock as steer_volts.
+    """
+    volts, gain = hold["volts"], hold["gain"]
+    times = [hold[name] for name in ("steer_at", "release_at", "late_at", "late_release_at")]
+    if not (0 < times[0] and all(a + 2 * HOLD_RAMP < b for a, b in zip(times, times[1:]))):
+        raise BenchError(f"the hold's times are out of order: {times}")
+    steer_at, release_at, late_at, late_release_at = times
+    cycle, half = hold["cycle"], vdd / 2
+    grip = [(0, 1), (release_at, 1), (release_at + HOLD_RAMP, 0), (late_at, 0), (late_at + HOLD_RAMP, 1),
+            (late_release_at, 1), (late_release_at + HOLD_RAMP, 0)]
+    elements = [f"vsteer steer 0 pwl(0 {volts:.6f} 1 {volts:.6f})",
+                "vgrip grip 0 pwl(" + " ".join(f"{time * 1e12:.3f}p {level}" for time, level in grip) + ")",
+                f"bhold xtop.vctrl 0 i = {HOLD_SIEMENS:g} * v(grip) * (v(xtop.vctrl) - v(steer))"]
+    # Tap 0 and tap 16 start high, so cycle k's error is tap 16's rise k less tap 0's rise k + 1.
+    # The late level is set while the hold is open.
+    moved = (release_at + late_at) / 2
+    control = [f"stop when time = {steer_at:.6e}",
+               "ANALYSIS",
+               f"meas tran steer_tap0 when v(xtop.tap0)={half} rise={cycle + 1}",
+               f"meas tran steer_tap16 when v(xtop.tap16)={half} rise={cycle}",
+               "let steer_error = steer_tap16 - steer_tap0",
+               f"let steer_volts = {volts:.6f} + (steer_error - ({hold['target']:.6e})) / {gain:.6e}",
+               f"let late_volts = steer_volts - {hold['late']:.6e} / {gain:.6e}",
+               "print steer_error steer_volts late_volts",
+               f"alter @vsteer[pwl] = [ 0 {volts:.6f} {steer_at + 10e-12:.6e} {volts:.6f} "
+               f"{steer_at + 10e-12 + HOLD_RAMP:.6e} $&steer_volts {moved:.6e} $&steer_volts "
+               f"{moved + HOLD_RAMP:.6e} $&late_volts ]",
+               "resume"]
+    return elements, control
+
+
+def loop_deck(setting, name, start_vctrl, edges, stop, library, max_step, hold=None):
+    """The whole loop with the co-simulated controller in manual mode, vctrl starting at start_vctrl,
+    or held, steered and let go as hold_lines() describes."""
     vdd = setting.vdd
     period = edges[1] - edges[0]
     pins = ["ref_in", "band0", "band1", "park", "arm", "clk_half", "vlow", "vhigh", "vguard",
@@ -319,14 +371,20 @@ def loop_deck(setting, name, start_vctrl, edges, stop, library, max_step):
                  f"xn1{pin} n{pin} l{pin} 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15",
                  f"xp2{pin} {pin} n{pin} vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15",
                  f"xn2{pin} {pin} n{pin} 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15"]
-    body += ["",
-             f".ic v(xtop.vctrl)={start_vctrl:.6f}",
-             ".option klu",
+    analysis = f"tran 5p {stop * 1e9:.3f}n 0 {max_step * 1e12:g}p"
+    if hold is None:
+        body += ["", f".ic v(xtop.vctrl)={start_vctrl:.6f}"]
+        control = [analysis]
+    else:
+        elements, control = hold_lines(hold, vdd)
+        body += ["", "* vctrl hold", *elements]
+        control = [analysis if line == "ANALYSIS" else line for line in control]
+    body += [".option klu",
              ".save " + " ".join(SAVED),
              ".control",
              "set wr_singlescale",
              "set wr_vecnames",
-             f"tran 5p {stop * 1e9:.3f}n 0 {max_step * 1e12:g}p",
+             *control,
              f"wrdata {name}.dat " + " ".join(SAVED),
              ".endc"]
     return "\n".join(body)
@@ -335,6 +393,24 @@ def loop_deck(setting, name, start_vctrl, edges, stop, library, max_step):
 def run_loop(setting, name, start_vctrl, edges, stop, library, max_step=MAX_STEP):
     simulate(setting, name, loop_deck(setting, name, start_vctrl, edges, stop, library, max_step))
     return read_wrdata(setting.folder / f"{name}.dat", SAVED)
+
+
+def check_hold(params, point, edges):
+    """The check run's hold: held at the model's lock point, the detector's offset included, steered by
+    cycle CHECK_STEER's error, and let go at mid-cycle, after the pump's pulse has gone into the hold."""
+    period = edges[1] - edges[0]
+    offset = scalar(params, "pfd_offset")
+    return dict(volts=point["vlock"] - offset / point["kd"], cycle=CHECK_STEER, target=offset, late=CHECK_PRESET,
+                gain=point["kd"], steer_at=edges[CHECK_STEER] + 0.3 * period,
+                release_at=edges[CHECK_FIRST - 1] + period / 2, late_at=edges[CHECK_LATE - 2] + period / 2,
+                late_release_at=edges[CHECK_LATE - 1] + period / 2)
+
+
+def run_check(setting, name, edges, stop, library, hold):
+    """The check run with its held start; its time, waves and the steering that ngspice printed."""
+    log = simulate(setting, name, loop_deck(setting, name, hold["volts"], edges, stop, library, MAX_STEP, hold))
+    time, waves = read_wrdata(setting.folder / f"{name}.dat", SAVED)
+    return time, waves, measures(log, ["steer_error", "steer_volts", "late_volts"])
 
 
 def start_whole(setting, tables, cosim=None):
@@ -436,14 +512,37 @@ def check_figures(setting, time, waves, period, first, last, corrected_from, cor
     }
 
 
-def check_run_figures(setting, time, waves, period):
-    """Edge count and correction over the check run's cycles, and the lanes over its last cycles."""
-    last = CHECK_FIRST + CHECK_CYCLES - 1
-    tap0, _ = edge_lists(setting, time, waves)
-    if last + 1 >= tap0.size:
-        raise BenchError(f"the check run ends before cycle {last} is complete")
-    found = lane_figures(setting, time, waves, period, tap0[last - CHECK_LANE_CYCLES + 1], tap0[last + 1])
-    found.update(check_figures(setting, time, waves, period, CHECK_FIRST, last, CHECK_FIRST, CHECK_CYCLES))
+def check_run_figures(setting, time, waves, period, hold, steering):
+    """Figures of the check run: where its hold found the transistors' lock point, how far each release's
+    first cycle lies from the error it was held for, supply and lanes over the cycles in lock, and the
+    edge count and the correction of the late start."""
+    tap0, errors = edge_lists(setting, time, waves)
+    if CHECK_LAST + 1 >= tap0.size or CHECK_LAST >= errors.size:
+        raise BenchError(f"the check run ends before cycle {CHECK_LAST} is complete")
+
+    # The steering read from the waves must be the one that ngspice applied
+    held = errors[CHECK_STEER]
+    if abs(held - steering["steer_error"]) > 1e-12:
+        raise BenchError(f"ngspice steered on {steering['steer_error']:.4g} s but cycle {CHECK_STEER}'s error "
+                         f"is {held:.4g} s")
+    locked = steered_level(hold["volts"], held, hold["target"], hold["gain"])
+    late = steered_level(locked, hold["target"], hold["target"] + hold["late"], hold["gain"])
+    for name, expected in (("steer_volts", locked), ("late_volts", late)):
+        if abs(expected - steering[name]) > 1e-6:
+            raise BenchError(f"ngspice set {name} to {steering[name]:.6f} V, expected {expected:.6f} V")
+
+    first, last = CHECK_LANES
+    start, end = tap0[first], tap0[last + 1]
+    found = {
+        "check_lock_point_err_ps": [(held - hold["target"]) * 1e12],
+        "check_steer_mv": [(locked - hold["volts"]) * 1e3],
+        "check_start_error_ps": [start_error(errors[1:], CHECK_FIRST - 1, hold["target"]) * 1e12,
+                                 start_error(errors[1:], CHECK_LATE - 1, hold["target"] + hold["late"]) * 1e12],
+        "power_mw": [average_power(time, -waves["i(vdd)"], setting.vdd, start, end) * 1e3],
+    }
+    found.update(lane_figures(setting, time, waves, period, start, end))
+    found.update(check_figures(setting, time, waves, period, CHECK_FIRST, CHECK_LAST, CHECK_LATE,
+                               CHECK_LAST - CHECK_LATE + 1))
     return found
 
 
@@ -537,12 +636,12 @@ def controller(cosim, band):
 def run(setting, params, params_file=None, cosim=None, behavioural=(), whole=False, started=None):
     """The loop bench at the setting's corner, on the parameters that the model bench measured there.
 
-    At the typical corner the whole loop runs on transistors for 72 cycles. At the other corners
-    the settling run takes the behavioural line and divider fitted to the parameters, with the
-    combiner and spine left off, and a ten-cycle run on transistors alone, started 100 ps late
-    against the model's lock point, gives the edge count, the sign of the correction and the
-    duty cycle and spacing over its last four cycles. The model then runs the same step as the
-    settling run, and the bench prints the comparison.
+    The settling run takes the behavioural line and divider fitted to the parameters, with the
+    combiner and spine left off. Beside it the check run, on transistors alone, holds vctrl at the
+    model's lock point, steers the hold to the transistors' own and runs free in lock for the
+    supply power, duty cycle and spacing, then holds tap 16 100 ps late for one cycle and gives the
+    correction and the edge count over the six free cycles after it. The model then runs the same
+    step as the settling run, and the bench prints the comparison.
     Blocks named in behavioural replace their transistor cells in one 72-cycle run at any corner,
     whose figures are behavioural, and whole asks for the whole transistor loop at any corner.
     started holds what start_whole() returned, where the whole loop is already running.
@@ -575,11 +674,10 @@ def run(setting, params, params_file=None, cosim=None, behavioural=(), whole=Fal
         loop_setting = fitted_setting(setting, params, FITTED, OUTSIDE)
     step = MAX_STEP if loop_setting is setting else BEHAVIOURAL_MAX_STEP if behavioural else FITTED_MAX_STEP
 
-    # The check run starts where the model expects lock, the detector's offset included, so it
+    # The check run is held where the model expects lock, the detector's offset included, so it
     # needs nothing from the settling run and the two run side by side
-    last = CHECK_FIRST + CHECK_CYCLES - 1
-    edges_check = reference_edges(period, last)
-    start_check = point["vlock"] - (scalar(params, "pfd_offset") + CHECK_PRESET) / point["kd"]
+    edges_check = reference_edges(period, CHECK_LAST)
+    hold = check_hold(params, point, edges_check)
     if started is not None:
         early, settling = started
         if not whole or behavioural or early["band"] != point["band"] or abs(early["vlock"] - point["vlock"]) > 1e-6:
@@ -590,14 +688,15 @@ def run(setting, params, params_file=None, cosim=None, behavioural=(), whole=Fal
             settling = jobs.submit(run_loop, loop_setting, "loop", start, edges, edges[CYCLES] + period / 2,
                                    library, step)
         if not whole:
-            print(f"check run: every block on transistors, {CHECK_CYCLES} cycles from vctrl {start_check:.5f} V, "
-                  f"tap 16 {CHECK_PRESET * 1e12:.0f} ps late against the model's lock point, lane outputs judged "
-                  f"over cycles {last - CHECK_LANE_CYCLES + 1} to {last}", flush=True)
-            check = jobs.submit(run_loop, setting, "loop_check", start_check, edges_check,
-                                edges_check[last + 1] + period, library)
+            print(f"check run: every block on transistors, vctrl held at {hold['volts']:.5f} V and steered by "
+                  f"cycle {CHECK_STEER}'s error, free in lock from cycle {CHECK_FIRST}, lanes and supply over "
+                  f"cycles {CHECK_LANES[0]} to {CHECK_LANES[1]}, held {CHECK_PRESET * 1e12:.0f} ps late again for "
+                  f"cycle {CHECK_LATE - 1} and corrected over cycles {CHECK_LATE} to {CHECK_LAST}", flush=True)
+            check = jobs.submit(run_check, setting, "loop_check", edges_check, edges_check[CHECK_LAST + 1] + period,
+                                library, hold)
         time, waves = settling.result()
         if not whole:
-            time_check, waves_check = check.result()
+            time_check, waves_check, steering = check.result()
 
     # A behavioural line draws no supply current, so power comes from transistor runs alone
     transistors = loop_setting is setting
@@ -605,10 +704,10 @@ def run(setting, params, params_file=None, cosim=None, behavioural=(), whole=Fal
                                     lanes=transistors or bool(behavioural))
     write_errors(setting.folder / "loop_errors.csv", errors)
     if whole:
-        found.update(check_figures(setting, time, waves, period, CHECK_FIRST, CYCLES - 2, CHECK_FIRST,
-                                   CHECK_CYCLES))
+        found.update(check_figures(setting, time, waves, period, WHOLE_CHECK_FIRST, CYCLES - 2, WHOLE_CHECK_FIRST,
+                                   WHOLE_CHECK_CYCLES))
     else:
-        found.update(check_run_figures(setting, time_check, waves_check, period))
+        found.update(check_run_figures(setting, time_check, waves_check, period, hold, steering))
     found["loop_cpu_min"] = [cpu_minutes() - before]
     report(found)
 

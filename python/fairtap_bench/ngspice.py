@@ -30,6 +30,9 @@ FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(
 # 27 on eight cores raised every run's CPU time.
 NICENESS = 10
 YIELDING_WORKERS = 3
+# On a shared machine FAIRTAP_NGSPICE_JOBS caps the ngspice runs of one bench at once; unset, it is
+# the pools' own sizes
+JOBS_VARIABLE = "FAIRTAP_NGSPICE_JOBS"
 
 
 class BenchError(RuntimeError):
@@ -157,6 +160,19 @@ RUNNING = set()
 RUNNING_LOCK = threading.Lock()
 
 
+def job_slots(environment=os.environ):
+    """A semaphore for the cap on ngspice runs at once, or None without one; a bad value raises."""
+    text = environment.get(JOBS_VARIABLE, "").strip()
+    if not text:
+        return None
+    if not text.isdigit() or int(text) < 1:
+        raise BenchError(f"{JOBS_VARIABLE} must be a whole number of at least 1, got {text!r}")
+    return threading.BoundedSemaphore(int(text))
+
+
+SLOTS = job_slots()
+
+
 def _ngspice(deck, folder, niceness=0):
     """ngspice in batch mode on one deck: its output, exit code and own CPU seconds.
 
@@ -165,6 +181,13 @@ def _ngspice(deck, folder, niceness=0):
     """
     # nice execs ngspice in its own process, so the CPU time read below is still ngspice's
     command = ["nice", "-n", str(niceness), "ngspice", "-b", str(deck)]
+    if SLOTS is not None:
+        with SLOTS:
+            return _ngspice_now(command, folder)
+    return _ngspice_now(command, folder)
+
+
+def _ngspice_now(command, folder):
     process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     with RUNNING_LOCK:
         RUNNING.add(process)

@@ -1,7 +1,7 @@
 """Waveform measurements behind the figures the fairtap benches print."""
 
 from .charge import cycle_charges, cycle_offsets, static_phase_error
-from .check import correction, edges_per_cycle, lane_boundaries
+from .check import correction, edges_per_cycle, lane_boundaries, start_error, steered_level
 from .edges import crossings, cycle_errors, duty_cycles, largest_magnitude, lock_error, spacing_errors
 from .fits import (exponential_time_constant, fit_delay, fitted_delay, fitted_gain, fitted_voltage,
                    lag_time_constant, paired_delays, stop_level)
@@ -48,10 +48,12 @@ __all__ = [
     "power_law_level",
     "read_wrdata",
     "spacing_errors",
+    "start_error",
     "static_phase_error",
     "step_agreement",
     "step_beta",
     "step_response",
+    "steered_level",
     "stop_level",
     "table_lock",
     "zero_crossing",

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .inputs import MeasurementError, increasing, samples
+from .inputs import MeasurementError, increasing, number, positive, samples
 
 
 def edges_per_cycle(boundaries, rises):
@@ -46,3 +46,23 @@ def correction(errors, vctrl):
     shrinks = abs(errors[-1]) < abs(errors[0])
     right_way = np.sign(vctrl[-1] - vctrl[0]) == np.sign(errors[0])
     return int(shrinks and right_way)
+
+
+def steered_level(volts, error, target, gain):
+    """vctrl that moves a held line from error to target, at a delay gain in s/V (positive, delay falling).
+
+    A late tap 16 (error above target) needs a shorter line, so vctrl goes up.
+    """
+    volts = number("volts", volts)
+    error = number("error", error)
+    target = number("target", target)
+    gain = positive("gain", gain)
+    return volts + (error - target) / gain
+
+
+def start_error(errors, cycle, target):
+    """Distance of one cycle's phase error from the error the run was started for."""
+    errors = samples("errors", errors)
+    if isinstance(cycle, bool) or not isinstance(cycle, (int, np.integer)) or not 0 <= cycle < errors.size:
+        raise MeasurementError(f"cycle must index one of {errors.size} errors, got {cycle!r}")
+    return abs(float(errors[cycle]) - number("target", target))
