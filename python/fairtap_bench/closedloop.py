@@ -41,13 +41,14 @@ WHOLE_CHECK_CYCLES = 10
 # A free vctrl moved away from its starting value before the first judged edge: at fast the band
 # switching on after time zero coupled 12.7 mV into vctrl through the line's band 0 wiring (about
 # 26 fF), and at typical the floating band plates starting to swing added 2.3 mV, which read 392
-# and 77 ps of error. Held, the line also still crept by 14 ps over its first five cycles, and the
-# tables (80 ps steps) read its delay 30 to 45 ps long against the loop's 10 ps steps. So vctrl is
-# held at the model's lock point, moved by the error of cycle 3 to the transistors' own lock point,
-# and let go half a period before cycle 5's tap 0 edge, once the pump's pulse of cycle 4 has gone
-# into the hold. Cycles 5 to 8 run free in lock for the lanes and the supply. The hold then takes
-# vctrl again for cycle 10, 100 ps late, and from cycle 11 the loop must correct that. Steered on
-# cycle 2 instead, the creep still to come left the lanes 2.4 ps further from lock (typical).
+# and 77 ps of error. Held, the line still crept by 14 ps over its first five cycles (typical),
+# and the model's lock point read 15 to 38 ps early on it, mostly because the line runs take
+# 80 ps steps against the loop's 10 ps. So vctrl is held at the model's lock point, moved by the
+# error of cycle 3 to the transistors' own lock point, and let go half a period before cycle 5's
+# tap 0 edge, once the pump's pulse of cycle 4 has gone into the hold. Cycles 5 to 8 run free in
+# lock for the lanes and the supply. The hold then takes vctrl again for cycle 10, 100 ps late,
+# and from cycle 11 the loop must correct that. Steered on cycle 2, the creep still to come read
+# 7.3 against 5.6 ps of spacing at typical.
 CHECK_STEER = 3
 CHECK_FIRST = 5
 CHECK_LANES = (5, 8)
