@@ -27,7 +27,7 @@ $(COSIM)/fairtap_ctrl_manual.so: rtl/fairtap_ctrl.sv bench/cosim/fairtap_ctrl_co
 	scripts/build_cosim.sh $(COSIM) fairtap_ctrl_manual 1 5
 
 # Main job: the closed loop at one corner on the drawn line's extraction, as in the sign-off run,
-# split at slow and fast, and the model on the same step
+# as the split (settling run and check run), and the model on the same step
 loop: cosim layout
 	$(PYTHON) bench/model.py --bench loop --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)
 
@@ -65,12 +65,12 @@ model-params: cosim layout
 logic:
 	bash bench/logic/run.sh
 
-# Datasheet plots, from the tuning sweep and the typical loop run of 'make loop'
+# Datasheet plots, from the tuning sweep and the typical whole transistor loop of 'make loop-whole'
 tuning:
 	$(PYTHON) bench/tuning.py --dir $(BUILD)/tuning
 
 plots: tuning
-	$(PYTHON) scripts/plot_figures.py --tuning $(BUILD)/tuning/tuning.csv --loop $(BUILD)/loop/typical
+	$(PYTHON) scripts/plot_figures.py --tuning $(BUILD)/tuning/tuning.csv --loop $(BUILD)/loop-whole/typical
 
 # Drawn delay line from the kit's Magic device generators, its extraction with merged fingers for
 # simulation, and its picture for the datasheet. BUILD=folder draws and extracts into another folder.
