@@ -592,11 +592,6 @@ def characterise(setting, on_tables=None, lock_bands=False):
     workers = setting.workers
     if os.getloadavg()[0] < (os.cpu_count() or 1) / 2:
         workers = max(workers, WORKERS)
-    # A machine shared with other benches may cap the runs at once
-    if limit := os.environ.get("FAIRTAP_WORKERS"):
-        if not limit.isdigit() or int(limit) < 1:
-            raise BenchError(f"FAIRTAP_WORKERS must be a positive count, got {limit!r}")
-        workers = min(workers, int(limit))
     pool = ThreadPoolExecutor(workers)
     try:
         first = sorted({0, COMBINER_BAND}) if lock_bands else (0, 3, 1, 2)
