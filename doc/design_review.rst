@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
 finding below was shown with a concrete failing case and the plan was changed.
 A second set of cases came from a later reading of the plan and the specification
 (S1 to S5), a third from the review of the first closed loop on transistors (L1 to
-L6), and a fourth from the review of the drawn line (D1 to D5). "Covered by" names the test or run that shows the finding fixed, or the
+L6), and a fourth from the review of the drawn line (D1 to D7). "Covered by" names the test or run that shows the finding fixed, or the
 part that will carry it where that part is not built yet (listed in
 ``signoff/pending``).
 
@@ -308,3 +308,34 @@ part that will carry it where that part is not built yet (listed in
        loop gain work (row loop_bandwidth).
      - The model bench at typical (``make model-params``) and a DC operating point of
        vbias against one stage's starve devices.
+   * - D6
+     - Every loop run started from the model's lock point, 100 ps late, but the
+       transistors' first error read 121 ps from that command at typical and about
+       390 ps at fast. After the DC start band0 rises, and 26 fF of the drawn line's
+       wiring couples it into vctrl (12.7 mV at fast, about 490 ps of delay). At typical
+       the floating band plates began to swing and added 2.3 mV. The line also crept over
+       its first cycles, and the line tables, run at 80 ps steps, read the delay 15 to
+       38 ps long at lock. The fast corner's duty and spacing came from these unsettled
+       cycles.
+     - serious
+     - The check run holds vctrl through a conductance at the model's lock point,
+       measures cycle 3's error, moves the hold to the transistors' own lock point and
+       releases it. Four free cycles in lock give power, duty and spacing, then the hold
+       sets tap 16 100 ps late for one cycle and the correction is judged over six free
+       cycles. The model's own lock point error is printed as
+       ``check_lock_point_err_ps`` and stays listed.
+     - Row loop_check_start (each release's first error within 25 ps of the error it
+       was held for, every corner), ``tests/test_check_hold.py`` and
+       ``tests/test_loop_meas.py``.
+   * - D7
+     - The whole ``.ci/run`` took 50.1 minutes and 297 CPU minutes on eight cores against
+       45 and 200, with the typical whole loop (30.8 CPU minutes on one core) setting the
+       wall time.
+     - serious
+     - With D6 in place the check run prints power, duty and spacing in lock, so typical
+       takes the split as slow and fast do. ``make loop-whole`` keeps the whole loop at
+       any corner. The drawn line's configuration runs its one transient (D1). A 20 ps
+       step for the whole loop, one ngspice process per spe circuit and a shorter line
+       settle in the characterisation were tried and not adopted (``doc/failures.md``).
+     - The CPU of each bench in the CI run, in the datasheet's run-time table, and the
+       item ci_budget in ``signoff/pending`` while the budget is missed.

@@ -464,6 +464,24 @@ vctrl step, because vbp settles slowly. In band 0's run at typical the fall at V
 shorter with a 12 ns settle and 1.6% longer with 40 ns, so the characterisation's settle could
 not be cut to save CPU.
 
+**The loop's check run started 121 to 390 ps from its command.** The loop decks start from a DC
+point where the controller's outputs are still low. band0 then rises, and 26 fF of the drawn
+line's wiring couples it into vctrl, 12.7 mV at fast, while the pump's replica amplifier is
+knocked off vctrl for about 30 ns. At typical the floating band plates start to swing on the
+first falling edge and add 2.3 mV. The check run now holds vctrl through a conductance, steers
+the hold to the transistors' own lock point from cycle 3's error and only then releases it. The
+same 26 fF will kick vctrl by about 10 mV at every band switch in the chip, which the model does
+not carry.
+
+**The line tables read the delay long at lock.** At the characterisation's 80 ps step a line run
+reads 8.118 ns where a 10 ps step reads 8.062 ns (typical), so the model's lock point lies 15 to
+38 ps off the held transistor line. The check run no longer depends on it, and the bench prints
+the error as `check_lock_point_err_ps`.
+
+**A 20 ps step did not make the whole loop cheaper.** At typical it gave the same lock, duty,
+spacing and power within 0.5 ps and 0.1%, but took 30.3 CPU minutes against 26.8, because the
+solver's own step control sets the step around the edges.
+
 ## Layout
 
 **Multi-finger devices came out merged and vias went missing.** The layout script set Magic's
