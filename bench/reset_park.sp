@@ -143,13 +143,13 @@ cwarm arm 0 20f
 .control
 * probes that the measurements read
 save rst_n park arm vctrl clk_half tap16
-tran 5p 291n 0 200p
+tran 5p 281n 0 200p
 
 * reset to park
 meas tran t_reset when v(rst_n)=0.9 fall=1
 meas tran t_park when v(park)=0.9 rise=1 from=150n
 meas tran t_arm when v(arm)=0.9 fall=1 from=150n
-meas tran vctrl_end_v find v(vctrl) at=290n
+meas tran vctrl_end_v find v(vctrl) at=280n
 let park_delay_ns = (t_park - t_reset)*1e9
 let arm_delay_ns = (t_arm - t_reset)*1e9
 
