@@ -482,6 +482,12 @@ the error as `check_lock_point_err_ps`.
 spacing and power within 0.5 ps and 0.1%, but took 30.3 CPU minutes against 26.8, because the
 solver's own step control sets the step around the edges.
 
+**A stop in the lock pattern search moved its margins by 3 ps.** A `stop when time > 23.25n`
+puts a breakpoint into the time steps, and the fast margins moved from 394.16 to 397.56 ps and
+from 454.15 to 450.79 ps with the lock point unchanged. The line bench's early stop sits on one of
+the source's own breakpoints (12.7 ns), which leaves its delays the same to ten digits. The lock
+pattern margin carries about 2 ps of time-step noise, so its search was left as it is.
+
 ## Layout
 
 **Multi-finger devices came out merged and vias went missing.** The layout script set Magic's
