@@ -20,8 +20,23 @@ CORNERS = {
 ERROR = re.compile(r"^\s*(error\b|fatal\b|error:)|timestep too small|simulation\(s\) aborted|"
                    r"no such command|unable to open|could not find|undefined parameter",
                    re.I | re.M)
-# Strict runs also refuse a singular matrix and any failed step, even one ngspice recovered from
+# Strict runs also refuse a singular matrix and any failed step, even one ngspice recovered from.
+# The one exception is an operating point's stepping method that failed where the next method
+# then completed, because the operating point has converged by then.
 STRICT = re.compile(r"^.*(?:singular matrix|\bfailed\b).*$", re.I | re.M)
+STEPPING = re.compile(r"stepping (completed|failed)", re.I)
+
+
+def strict_failure(text):
+    """The first line that a strict run refuses, or None."""
+    for match in STRICT.finditer(text):
+        line = match.group(0)
+        if STEPPING.search(line) and "singular matrix" not in line.lower():
+            later = STEPPING.search(text, match.end())
+            if later and later.group(1).lower() == "completed":
+                continue
+        return line.strip()
+    return None
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)|^(\w+)\s*=\s*failed",
                             re.I | re.M)
 
@@ -263,8 +278,8 @@ def run(setting, name, body, title=None, strict=False):
     failed = [next(filter(None, found)) for found in FAILED_MEASURE.findall(text)]
     if failed:
         raise BenchError(f"measure {', '.join(failed)} failed in {deck}; see {log}")
-    if strict and (match := STRICT.search(text)):
-        raise BenchError(f"ngspice reported '{match.group(0).strip()}' on {deck}; see {log}")
+    if strict and (line := strict_failure(text)):
+        raise BenchError(f"ngspice reported '{line}' on {deck}; see {log}")
     if not re.search(r"(?i)transient analysis|doing analysis", text):
         raise BenchError(f"{deck} ran no analysis; see {log}")
     return text

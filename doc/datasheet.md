@@ -9,9 +9,10 @@ p+4, p+8 and p+12 set phase p, and taps p+2, p+6, p+10 and p+14 reset it. Becaus
 line never closes on itself, a stage's timing error leaves with the next reference edge
 instead of accumulating as in a ring oscillator.
 
-Every figure below names the run that made it. All come from schematic simulation in
-ngspice of the blocks in `spice/`, with junction areas and estimated wire loads; none
-comes from an extracted layout or from the model, which are not built yet.
+Every figure below names the run that made it and says whether it comes from the model, the
+schematic or the extracted layout. The delay line is drawn, and every bench that uses it
+simulates its extraction. The other blocks are schematics in `spice/` with junction areas and
+estimated wire loads.
 
 ## Operation
 
@@ -223,26 +224,28 @@ It was not run at the ends of that range.
 The loop bench characterises the blocks at its corner as the model bench does, but runs the line
 only in band 0, in the combiner's band 1 and in any further band up to the one that locks at
 125 MHz, and leaves the other bands out of its parameter file. It takes the lock point, Kd and
-band from those tables. At typical it runs the whole loop on transistors for 72 reference cycles,
-in manual mode from a preset 100 ps error, judged over cycles 40 to 47, with a 100 ps reference
-step at cycle 48. That run needs only the line's lock point, so it starts as soon as the line and
-stop runs are done, beside the pump and detector runs, and every other bench's runs yield to it
-(niceness 10).
+band from those tables. At every corner it runs the specification's split, two runs side by side.
 
-At slow and fast the bench runs the specification's split. The settling run is the same 72
-cycles with the divider behavioural and the line replaced by a reduced behavioural line whose
-stages end only at the taps that the detector and tapsamp read (0, 4, 5, 8, 11, 15, 16 and 17),
-each stage a fixed share of the tap 0 to tap 16 delay from that corner's rise and fall tables,
-through the measured bias lag. The combiner and spine, which sit outside the loop, are left off.
-Its ramps switch on the cube of a soft threshold, so their timing does not depend on where the
-time points fall, and the run takes a 20 ps step. At the lock point the reduced line matched its
-tables within 0.6 ps (rise) and 0.8 ps (fall), against a 5 ps bound. Beside it runs the check,
-twelve cycles with every block on transistors, started with tap 16 100 ps late against the lock
-point that the model expects (the detector's offset included). The check judges that vctrl rose
-and the error shrank over cycles 2 to 11, that four edges a cycle reached the farthest lane
-throughout, and the duty cycle and spacing at the lanes over its last four cycles, once the
-combiner and spine have settled from the DC start. The model then runs the settling run's step
-from the same point, and the two responses are compared cycle by cycle.
+The settling run covers 72 reference cycles in manual mode from a preset 100 ps error, judged
+over cycles 40 to 47, with a 100 ps reference step at cycle 48. The divider is behavioural and
+the line is a reduced behavioural line whose stages end only at the taps that the detector and
+tapsamp read (0, 4, 5, 8, 11, 15, 16 and 17), each stage a fixed share of the tap 0 to tap 16
+delay from that corner's rise and fall tables, through the measured bias lag. The combiner and
+spine, which sit outside the loop, are left off. Its ramps switch on the cube of a soft
+threshold, so their timing does not depend on where the time points fall, and the run takes a
+20 ps step. The model then runs the same step from the same point, and the two responses are
+compared cycle by cycle.
+
+The check run has every block on transistors. A DC start leaves vctrl free to move before the
+first reference edge (band0 rises and couples into vctrl through 26 fF of the drawn line's
+wiring, and the floating band plates start to swing), so the run holds vctrl through a
+conductance at the model's lock point, measures the error of cycle 3, moves the hold to the
+transistors' own lock point and releases it. Cycles 5 to 8 then run free in lock and give the
+supply power, the duty cycle at every lane tap and the spacing at the farthest lane. The hold
+then sets tap 16 100 ps late for cycle 10, and cycles 11 to 16 must show the error shrinking
+with vctrl rising and four edges a cycle at lane 3. Each release's first error must lie within
+25 ps of the error it was held for (row loop_check_start). `make loop-whole` runs the whole
+72-cycle transistor loop at any corner instead.
 
 From the loop bench in the CI run (extracted line; the settling runs at slow and fast have the
 fitted behavioural line and divider, fitted to the extracted line's characterisation).
