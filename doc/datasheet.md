@@ -103,7 +103,7 @@ same two ways.
 
 The rows of the specification, with the runs that made them, are in the README. The figures
 below add the detail behind them. "CI run" is the whole `.ci/run` on a clean clone of commit
-55098fe. The delay line is its drawn layout's extraction (capacitance only, fingers merged)
+f710d50 unless a section names the earlier run on 55098fe. The delay line is its drawn layout's extraction (capacitance only, fingers merged)
 in every bench that uses it, marked extracted; the other blocks are schematics with junction
 areas and estimated wire loads. Figures marked model come from the real-number model on the
 parameters that the same run measured.
@@ -158,8 +158,12 @@ pfdbuf leave each stage on met2 at its top edge. The GDS is written to `build/gd
 
 ![Drawn line, first two stages](plots/vcdl_layout.png)
 
-`signoff run signoff/vcdl.toml` in the CI run: zero DRC errors in the kit's KLayout deck and in
-Magic's full rules, an LVS match with netgen, area 3017 um2 and 998 fF of wiring. Each mid
+`signoff run signoff/vcdl.toml` in the CI run: SIGNOFF PASS, with zero DRC errors in the kit's
+KLayout deck and in Magic's full rules and an LVS match with netgen for the line and for its stage
+cell alone, area 3017 um2 (the stage cell 170 um2) and 998 fF of wiring. Its one row, the fastest
+delay (band 0 at Vhi), is judged on the extraction by `bench/line_fastest.sp`, a single transient
+of the line bench's point with the schematic vbias and vwin included by the deck. The planted
+layout fault, a band capacitor's bottom plate left unjoined, fails LVS. Each mid
 node carries about 7.6 fF of wiring, each tap 6.8 fF, and the floating bottom plates of band 0
 about 2.7 fF (bot1) and 5.1 fF (bot2); the schematic had carried 2 fF on mid and tap. The
 benches simulate the project's own C-only Magic extraction (`layout/vcdl_extract.tcl`), in
@@ -168,6 +172,9 @@ same 324 transistors as Magic's netlist (504 fingers). Before the switches were 
 bench at typical gave the same delays on both netlists to every printed digit, for 28% less CPU
 time on ours. signoff checks that it matches the schematic before any bench
 uses it. The stage cell is written and extracted alone as well, for the spe bench's short lines.
+The script writes every element sorted and renumbered, so two builds from source give the same
+netlist byte for byte (`tests/test_layout_repeat.py`). Before, Magic's capacitor order changed
+from run to run and moved the spe figures by up to 2 ps.
 
 The drawn wiring made the line 31% slower than the schematic that had been sized on wire
 estimates (fastest delay 8.14 ns at slow against 7.1 ns), so every stage's starve devices and
@@ -183,9 +190,9 @@ switches are now 1.5 times wider. The table puts the three side by side.
 
 The widening moved the lock points back near the schematic's, and the 125 MHz lock point at
 typical now sits 1 mV above the guard, in band 0, so a mismatch sample may lock there in band 0
-or band 1 (the quad bench saw both). signoff calls every row on these benches "met on the
-schematic", because the blocks beside the line are not drawn; the rows `*_line_extracted`
-record that each command bench had the extraction.
+or band 1 (the quad bench saw both). In the design's own configuration signoff calls every row
+on these benches "met on the schematic", because the blocks beside the line are not drawn; the
+rows `*_line_extracted` record that each command bench had the extraction.
 
 ### Model
 
@@ -198,14 +205,14 @@ after one level near them. Its figures in the CI run:
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Loop bandwidth, smallest and largest (model) | 1.94 to 7.92 MHz | 1.33 to 5.05 MHz | 1.66 to 13.5 MHz |
-| beta over bands and window ends (model) | 0.105 to 0.299 | 0.073 to 0.203 | 0.091 to 0.454 |
+| Loop bandwidth, smallest and largest (model) | 1.94 to 7.94 MHz | 1.33 to 5.05 MHz | 1.67 to 13.5 MHz |
+| beta over bands and window ends (model) | 0.105 to 0.300 | 0.073 to 0.203 | 0.091 to 0.453 |
 | Cold start, worst of 110, 125 and 140 MHz (model) | 2.01 us | 2.32 us | 2.34 us |
 | Capacitance on vctrl | 5.46 pF | 6.01 pF | 4.93 pF |
-| Bias lag time constant | 0.68 ns | 0.75 ns | 0.70 ns |
+| Bias lag time constant | 0.62 ns | 0.75 ns | 0.52 ns |
 | Detector reset pulse | 210 ps | 266 ps | 163 ps |
-| Detector and pump offset, nominal | +3.9 ps | +1.6 ps | -6.8 ps |
-| Characterisation CPU | 12.3 min | 11.2 min | 17.2 min |
+| Detector and pump offset, nominal | +3.9 ps | +1.6 ps | -6.6 ps |
+| Characterisation CPU | 11.3 min | 10.4 min | 15.2 min |
 
 The bandwidth rows are those of the corrected model, which takes the line's gain on the inner
 side at an end of its table; before, a centred step off the table's end read half the slope at
@@ -247,32 +254,34 @@ with vctrl rising and four edges a cycle at lane 3. Each release's first error m
 25 ps of the error it was held for (row loop_check_start). `make loop-whole` runs the whole
 72-cycle transistor loop at any corner instead.
 
-From the loop bench in the CI run (extracted line; the settling runs at slow and fast have the
+From the loop bench in the CI run (extracted line in the check run; the settling runs have the
 fitted behavioural line and divider, fitted to the extracted line's characterisation).
 
-| Figure | Typical, whole loop | Slow, split | Fast, split |
+| Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Band, 125 MHz lock vctrl | 0, 0.964 V | 0, 1.001 V | 1, 0.969 V |
-| Lock error, cycles 40 to 47 | 4.22 ps | 0.14 ps | 6.56 ps |
-| Duty, every lane tap | 49.14 to 49.47% | 49.19 to 50.44% | 48.43 to 49.93% |
-| Spacing error, farthest lane | 5.24 ps | 14.1 ps | 25.3 ps |
-| Power | 4.42 mW | | |
-| Agreement with the model, 100 ps step | 2.71% | 0.68% | 1.45% |
-| beta on the step, transistors and model | 0.214 and 0.230 (ratio 1.07) | 0.157 and 0.151 (ratio 0.96) | 0.276 and 0.288 (ratio 1.04) |
+| Lock error, cycles 40 to 47, settling run | 2.79 ps | 0.22 ps | 6.58 ps |
+| Model's lock point against the held transistor line | -36.1 ps | -15.2 ps | -29.7 ps |
+| First error after each release, against its command | 2.8 and 3.0 ps | 3.0 and 11.1 ps | 3.0 and 5.9 ps |
+| Duty, every lane tap, check run in lock | 49.13 to 49.47% | 49.20 to 50.43% | 48.87 to 49.39% |
+| Spacing error, farthest lane, check run in lock | 5.53 ps | 14.2 ps | 8.22 ps |
+| Power, check run in lock | 4.42 mW | | |
+| Agreement with the model, 100 ps step | 1.09% | 0.88% | 1.60% |
+| beta ratio, model over settling run | 0.97 | 0.96 | 1.06 |
 | Edges a cycle at lane 3, check | 4 | 4 | 4 |
-| Tap 16's error over the check | -17.7 to 4.0 ps | 28.2 to 9.7 ps | -293 to -16.1 ps |
-| CPU, characterisation and loop runs | 8.3 and 30.8 min | 8.1 and 11.5 min | 12.1 and 12.5 min |
+| CPU, characterisation and loop runs | 8.2 and 12.3 min | 7.6 and 12.1 min | 11.2 and 14.2 min |
 
-The check starts 100 ps late against the model's lock point, and tap 16's first error shows how
-far the transistor loop's lock point lies from it: about 118 ps at typical, 72 ps at slow and
-393 ps at fast on the extracted line, against 33 to 60 ps before the line was drawn. The rows
-hold, because the check judges the direction and the shrinking of the error, and at fast what is
-left of that start is most of the 25.3 ps of spacing error; the cause of the larger offset at
-fast was not found in this version. At typical the whole loop took 30.8 minutes on one core,
-just past the 30 minutes after which the specification lets the split serve instead.
+The model's lock point comes from line tables run at an 80 ps step, which read the delay 15 to
+38 ps long at lock against a 10 ps step. No row depends on it now, because the check run steers
+to the transistors' own lock point, and it is listed as open. At typical the check run gives the
+same power and duty as the whole transistor loop of the previous CI run (4.421 against 4.421 mW,
+49.13 to 49.48% against 49.14 to 49.47%) and 0.4 ps more spacing, in a `signoff sim` run of the
+loop bench on the extracted line. The slow corner's 14 ps of spacing is the combiner and spine's
+at slow, since the check run judges it in lock.
 
-`make loop-whole CORNER=slow` and `CORNER=fast` run the whole transistor loop without the split.
-They were not run for this version.
+`make loop-whole` runs the whole transistor loop without the split at any corner. At typical a
+20 ps maximum step gave the same figures within 0.5 ps and 0.1% but took 30.3 against 26.8 CPU
+minutes, so the 10 ps step stays. It was not run at slow or fast for this version.
 
 ### Blocks
 
@@ -311,9 +320,14 @@ was band 0 where the loop locks in band 1.
 
 | | Typical | Slow | Fast |
 |---|---|---|---|
-| Nominal devices | 5.6 ps | 6.5 ps | 6.1 ps |
-| Worst of 12 mismatch samples | 14.8 ps | 15.8 ps | 21.9 ps |
-| Values over 15 ps | 0 of 36 | 1 of 36 | 4 of 36 |
+| Nominal devices | 5.5 ps | 5.6 ps | 6.5 ps |
+| Worst of 12 mismatch samples | 14.2 ps | 16.0 ps | 17.8 ps |
+| Values over 15 ps | 0 of 36 | 2 of 36 | 4 of 36 |
+
+The CI run on commit 55098fe, before the extraction was written in a fixed order, read 5.6, 6.5
+and 6.1 ps nominal and 14.8, 15.8 and 21.9 ps worst. The fixed order renumbers the stage cell's
+devices, so every sample now draws its mismatch anew, and the two runs are different sets of
+twelve samples.
 
 In three fast samples no band's 110 MHz lock point lay at or above the guard, where the search
 would reject band 3 too and set cal_fail; the bench measures the detector there at band 3's lock
@@ -337,15 +351,16 @@ spacings at lane 3 over the last two closed cycles. The mismatch row is judged a
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|
-| Band | 0 | 0 | 1 | 0 | 0 | 1 |
-| Largest spacing error | 26.8 ps | 30.9 ps | 18.9 ps | 29.0 ps | 23.3 ps | 30.2 ps |
-| CPU | 3.3 min | 3.2 min | 3.8 min | 3.1 min | 3.3 min | 3.7 min |
+| Largest spacing error | 34.8 ps | 27.9 ps | 24.1 ps | 44.5 ps | 32.6 ps | 23.7 ps |
+| CPU | 3.1 min | 3.0 min | 3.6 min | 3.0 min | 3.1 min | 3.6 min |
 
-Two samples miss the 30 ps row and all six the 15 ps stretch row. Tap 16 still drifts by up to
-6 ps over the judged cycles, so the loop has not fully settled and part of each figure is that
-residual. On the schematic line two samples had shown one edge of the farthest lane about 37 ps
-out in both judged cycles, which points at a single combiner stack; the combiner's minimum
-low-threshold stacks and the bench's settling are the next things to change.
+Three samples miss the 30 ps row and all six the 15 ps stretch row. The samples drew their
+mismatch anew once the extraction was written in a fixed order, so they are not those of the
+CI run on commit 55098fe (26.8, 30.9, 18.9, 29.0, 23.3 and 30.2 ps). Tap 16 still drifts by a few
+picoseconds over the judged cycles, so part of each figure is loop residual, and on the schematic
+line two samples had shown one edge of the farthest lane about 37 ps out in both judged cycles,
+which points at a single combiner stack. The combiner's minimum low-threshold stacks and the
+bench's settling are the next things to change.
 
 ### Lock pattern
 
@@ -399,35 +414,42 @@ controller must be held in reset until the supply is up.
 
 ### Run time
 
-CPU minutes of each run of a bench in the CI run, as spe, quad, model and loop print them. line,
-lockpat, reset and tapsamp print no time of their own; they are what is left of the whole.
+CPU minutes of each bench in the CI run on commit f710d50, as spe, quad, model and loop print
+them. The decks print no time of their own; they are in what is left of the whole.
 
-| Bench | Runs per sign-off | CPU per run |
+| Bench | Runs per sign-off | CPU |
 |---|---|---|
-| spe | 39 (12 mismatch samples and one nominal run at each corner) | 1.0 to 2.6 min, 67.7 min in all |
-| quad | 6 (mismatch samples at typical) | 3.1 to 3.8 min, 20.5 min in all |
-| model | 3 | 12.7 (typical), 11.7 (slow), 17.4 (fast), most of it the characterisation |
-| loop | 3 | 39.1 (typical: characterisation 8.3, whole loop 30.8), 19.5 (slow, split: 8.1 and 11.5), 24.6 (fast, split: 12.1 and 12.5) |
-| line (both configurations), lockpat, reset, tapsamp, logic, the planted faults, the tests and the layout | | about 84 min together (297 less the benches above) |
+| spe | 39 (12 mismatch samples and one nominal run at each corner) | 69.9 min, 1.3 to 2.3 a run |
+| loop | 3 | 20.5 (typical), 19.6 (slow), 25.4 (fast); characterisation 8.2, 7.6 and 11.2 of them |
+| model | 3 | 11.5 (typical), 10.7 (slow), 15.6 (fast), most of it the characterisation |
+| quad | 6 (mismatch samples at typical) | 19.3 min, 3.0 to 3.6 a run |
+| tapsamp | 3 | 1.3 min |
+| line (both configurations), lockpat, reset, logic, the planted faults, the tests, the layout and the controller builds | | 62.5 min together (256 less the benches above) |
 
-The whole of `.ci/run` took 50.1 minutes on eight cores and 297 CPU minutes (measured with
-`/usr/bin/time`), over the 45 minutes and 200 CPU minutes that CI must fit (35.4 and 196 on
-commit 68726bf, before the line was drawn). On two cores it would pass CI's 120 minutes. The
-extracted line costs about 1.3 times the schematic's CPU in every bench that runs it (a line bench
-takes about 5 minutes a corner against 3), the quad bench and the drawn line's own configuration
-(15 CPU minutes, its line bench at three corners beside DRC, LVS and the layout fault) are new, and
-the typical whole loop now starts about 13 minutes into the run and sets the wall time. This is
-listed in `signoff/pending`.
+The whole of `.ci/run` took 40.2 minutes on eight cores and 256 CPU minutes (measured with
+`/usr/bin/time`), within the 45 minutes but over the 200 CPU minutes that CI must fit. On a
+two-core machine it would take about 128 minutes, an estimate from the CPU divided by two, which
+is past CI's 120. The CI run on commit 55098fe took 50.1 minutes and 297 CPU minutes. The split at
+typical took the typical loop bench from 39.1 to 20.5 CPU minutes, and the drawn line's own
+configuration from about 15 to 2 CPU minutes, but the check run now holds, steers and judges 17
+cycles and costs 7 to 9 CPU minutes a corner. Measured one at a time with `signoff sim` at fast,
+the lock pattern deck takes about 10 CPU minutes and the reset deck 3, the controller builds 2.
+The attempts that did not cut the CPU are in `doc/failures.md`: one ngspice process per spe
+circuit (7%), a shorter settle in the characterisation (it moves the tables), a 20 ps step for
+the whole loop, and a shorter lock pattern search (its margin moves by 2 ps).
 
 ## Limitations
 
-The loop bandwidth misses its 1.5 to 8 MHz at slow (1.33 MHz) and fast (13.5 MHz), once the
-model's gain at Vlo was corrected; beta spreads too far across the control window. The static
-phase error under mismatch misses its limit at slow and fast after four recorded attempts
-(21.9 ps worst, at fast). The quadrature spacing under
-mismatch reads 30.9 ps against 30 ps after one attempt. The sign-off run is over its CI budget
-(50.1 minutes, 297 CPU minutes). The line's delay follows vctrl with a lag of about 0.7 ns, which
-the model carries. The lock pattern bench gives no figures at one crossing (fast transistors with
-resistors and capacitors high), and the crossings, the block power figures and the lag and spur
-benches were not rerun on the drawn line. The jitter estimate and budget and the controller's
-flow are not built. Each open item is listed with its best figure in `signoff/pending`.
+The loop bandwidth misses its 1.5 to 8 MHz at slow (1.33 MHz) and fast (13.5 MHz), because beta
+spreads too far across the control window. The static phase error under mismatch misses its
+limit at slow and fast after four recorded attempts (17.8 ps worst, at fast). The quadrature
+spacing under mismatch reads 44.5 ps against 30 ps after one attempt. The sign-off run is over
+its CI budget in CPU (256 CPU minutes against 200). The model's lock point lies 15 to 36 ps off
+the transistor line, and a band switch kicks vctrl by about 10 mV through the drawn line's
+wiring, which neither the model nor the band search carries. The line's delay follows vctrl with
+a lag of about 0.7 ns, which the model carries. The logic bench's case three_periods_manual fails
+on the drawn line's parameters and stands as a listed miss. The lock pattern bench gives no
+figures at one crossing (fast transistors with resistors and capacitors high), and the crossings,
+the block power figures and the lag and spur benches were not rerun on the drawn line. The
+jitter estimate and budget and the controller's flow are not built. Each open item is listed with
+its best figure in `signoff/pending`.

@@ -488,6 +488,12 @@ from 454.15 to 450.79 ps with the lock point unchanged. The line bench's early s
 the source's own breakpoints (12.7 ns), which leaves its delays the same to ten digits. The lock
 pattern margin carries about 2 ps of time-step noise, so its search was left as it is.
 
+**The quad bench refused a converged operating point.** With the extraction written in a fixed
+order, one typical mismatch sample's operating point needed true gmin stepping after dynamic
+gmin stepping failed. The bench's strict check refused the note "Dynamic gmin stepping failed"
+although the next method completed, and the sample gave no value, which failed the CI run on
+commit 273a33e. Strict runs now accept a failed stepping method only where a later one completes.
+
 ## Layout
 
 **Multi-finger devices came out merged and vias went missing.** The layout script set Magic's
