@@ -141,12 +141,6 @@ let window_guard_v = -1
 * end of the timed reference edge
 let timed_edge = 12.7e-9
 
-* Each run pauses as soon as the timed edge has reached tap 16. Until then, for any line delay
-* under 24 ns, the falling edge before it holds tap 8 or tap 16 low. A run that pauses without the
-* edge all the same is run again to its end. The pause starts at the end of the timed edge, one of
-* the source's own breakpoints, so the time steps are those of a run without it.
-stop when time > $&timed_edge when v(tap8) > $&half when v(tap16) > $&half
-
 * every band at both window limits and at the band search's guard
 let band = 0
 while band < 4
@@ -154,8 +148,8 @@ while band < 4
   let bit1 = 2*half*floor(band/2)
   alter vband0 dc = $&bit0
   alter vband1 dc = $&bit1
-  * The levels run from slowest to fastest (Vlo, guard, Vhi), and each run would end 2 ns after
-  * tap 16 rises at the delay of the run before. Vlo allows twice the band below's delay, and band 0
+  * The levels run from slowest to fastest (Vlo, guard, Vhi), and each run ends 2 ns after tap 16
+  * would rise at the delay of the run before. Vlo allows twice the band below's delay, and band 0
   * at Vlo, with nothing before it, runs to 60 ns.
   * The loop index must not share a name with a node, or after each tran the node's vector is read instead.
   let level_index = 0
@@ -186,21 +180,6 @@ while band < 4
       alter vguardlevel dc = 0
     end
     tran 20p $&end_time
-    let arrival = -1
-    meas tran arrival when v(tap16)=$&half rise=1
-    if arrival < 0
-      destroy all
-      delete all
-      save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
-      save v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16)
-      save v(xwin.vlo_ref) v(xwin.vhi_ref) v(xwin.vgd_ref)
-      tran 20p $&end_time
-      delete all
-      save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
-      save v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16)
-      save v(xwin.vlo_ref) v(xwin.vhi_ref) v(xwin.vgd_ref)
-      stop when time > $&timed_edge when v(tap8) > $&half when v(tap16) > $&half
-    end
 
     * window limits
     if band = 0

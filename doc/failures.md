@@ -494,6 +494,13 @@ gmin stepping failed. The bench's strict check refused the note "Dynamic gmin st
 although the next method completed, and the sample gave no value, which failed the CI run on
 commit 273a33e. Strict runs now accept a failed stepping method only where a later one completes.
 
+**The line bench's early stop failed at the slow, cold crossing.** Each of its runs paused once
+tap 8 and tap 16 were both high after the timed edge, which holds only for line delays under
+about 24 ns. At ss, -40 C, 1.71 V and RC high band 3 reaches 23.1 ns, the pause came before the
+timed edge reached tap 16, and the measure that decided the rerun failed in the log, which voids
+the run for signoff (`make crossings` after the CI run on commit f710d50). The early stop was
+taken out again; it had saved about 3 CPU minutes a sign-off run.
+
 ## Layout
 
 **Multi-finger devices came out merged and vias went missing.** The layout script set Magic's
