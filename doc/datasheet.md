@@ -437,6 +437,8 @@ the lock pattern deck takes about 10 CPU minutes and the reset deck 3, the contr
 The attempts that did not cut the CPU are in `doc/failures.md`: one ngspice process per spe
 circuit (7%), a shorter settle in the characterisation (it moves the tables), a 20 ps step for
 the whole loop, and a shorter lock pattern search (its margin moves by 2 ps).
+After the CI run the line bench's early stop, which had saved about 3 CPU minutes, was taken out
+again because it failed at the slow, cold crossing.
 
 ## Limitations
 
