@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
 finding below was shown with a concrete failing case and the plan was changed.
 A second set of cases came from a later reading of the plan and the specification
 (S1 to S5), a third from the review of the first closed loop on transistors (L1 to
-L6), and a fourth from the review of the drawn line (D1 to D7). "Covered by" names the test or run that shows the finding fixed, or the
+L6), and a fourth from the review of the drawn line (D1 to D8). "Covered by" names the test or run that shows the finding fixed, or the
 part that will carry it where that part is not built yet (listed in
 ``signoff/pending``).
 
@@ -341,3 +341,12 @@ part that will carry it where that part is not built yet (listed in
        297), within the 45 minutes but not the 200 CPU minutes. The CPU of each bench is in
        the datasheet's run-time table, and the item ci_budget in ``signoff/pending`` stays
        open with three recorded attempts.
+   * - D8
+     - ``make crossings`` had not run on the drawn and resized line, and on the schematic line
+       the lock pattern bench gave no figures at fast transistors, -40 C, 1.89 V and RC high.
+     - minor
+     - Run once after D6 for the benches that use the line (line, lockpat, reset) and
+       tapsamp. Every row is met at all four crossings, lockpat at fast, -40 C and RC high
+       with a 322 ps margin. The line bench's early stop failed at the slow, cold crossing
+       and was taken out.
+     - ``make crossings`` on commit 370c8d2, recorded in the datasheet's Crossings section.

@@ -77,7 +77,7 @@ fit (about 128 minutes on two cores, an estimate from CPU divided by two). The d
 run-time table says where the time goes, and `signoff/pending` lists it.
 
 Open rows and unbuilt parts are listed in `signoff/pending`, and `doc/datasheet.md` has the
-per-block figures, the drawn line, the crossings and the run times.
+per-block figures, the drawn line, the crossings on the drawn line and the run times.
 
 ## Using it
 

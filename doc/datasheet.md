@@ -394,23 +394,25 @@ carries the bias lag as a measured time constant (bias_tau).
 Each block's shortest bench was run once outside CI at the crossings of the specification's
 ranges, with `signoff sim ... --at` for the first two and, for the last two, the same decks
 with the kit's transistor sections swapped (`make crossings`, which runs
-`scripts/crossings.sh`). lockpat and reset ran on the cells and decks of commit 68726bf. The
-line ran on commit 52b75c5 (the 50 mV guard) and the other blocks on commit 2f9e536, and they were
-not rerun after the detector and pump change of commit 3cb861b. All figures are schematic.
+`scripts/crossings.sh`). The line, lockpat, reset and tapsamp benches ran on the drawn line's
+extraction and the cells of commit 370c8d2, after the CI run on f710d50. The line bench ran with
+the early stop of that commit at the last three crossings, where its figures equal those of the
+full runs, and without it at the first, where the stop failed (`doc/failures.md`). refbuf, clkdiv
+and the combiner and spine, which do not use the line, were not rerun; their figures are from
+commit 2f9e536 (schematic).
 
-| Crossing | refbuf, clkdiv, tapsamp, combiner and spine | reset | line | lockpat |
-|---|---|---|---|---|
-| ss, -40 C, 1.71 V, RC high | work, every block within its power budget, pattern read | all 5 rows met, park 0.45 ns | all 5 rows met, fastest 5.80 ns | met, margin 434 ps |
-| ff, 125 C, 1.71 V, RC low | work | all 5 rows met, park 0.35 ns | all 5 rows met, fastest 4.68 ns | met, margin 451 ps |
-| ff, -40 C, 1.89 V, RC high | work | all 5 rows met, park 0.33 ns | all 5 rows met, fastest 3.74 ns | **no figures** |
-| ss, 125 C, 1.71 V, RC low | work | all 5 rows met, park 0.41 ns | all 5 rows met, guard overlap 14.2% | met, margin 447 ps |
+| Crossing | refbuf, clkdiv, combiner and spine (2f9e536) | tapsamp | reset | line (extracted) | lockpat (extracted line) |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.71 V, RC high | work, within their power budgets | pattern read | all 5 rows met, park 0.45 ns | all 5 rows met, fastest 5.77 ns, least guard overlap 44.4% | met, margin 380 ps |
+| ff, 125 C, 1.71 V, RC low | work | pattern read | all 5 rows met, park 0.35 ns | all 5 rows met, fastest 4.81 ns, least guard overlap 49.3% | met, margin 450 ps |
+| ff, -40 C, 1.89 V, RC high | work | pattern read | all 5 rows met, park 0.33 ns | all 5 rows met, fastest 3.90 ns, least guard overlap 46.5% | met, margin 322 ps |
+| ss, 125 C, 1.71 V, RC low | work | pattern read | all 5 rows met, park 0.41 ns | all 5 rows met, fastest 5.85 ns, least guard overlap 40.4% | met, margin 445 ps |
 
-The lock pattern bench gives no figures at fast transistors with resistors and capacitors high:
-the lock point that its search finds on the third edge after the DC start does not hold in the
-judged cycles (tap 16 reads about 320 ps early), most likely because band 0's floating capacitor
-plates are still settling at -40 C. This crossing is listed in `signoff/pending`. The divider
-also starts with a short first period when the supply ramps with the reference running, so the
-controller must be held in reset until the supply is up.
+The lock pattern bench, which gave no figures at fast transistors with resistors and capacitors
+high on the schematic line, now meets both rows there on the drawn and widened line, with its
+least margin at tap 11 (322 ps at 40% reference duty). The divider starts with a short first
+period when the supply ramps with the reference running, so the controller must be held in reset
+until the supply is up.
 
 ### Run time
 
