@@ -452,8 +452,8 @@ its CI budget in CPU (256 CPU minutes against 200). The model's lock point lies 
 the transistor line, and a band switch kicks vctrl by about 10 mV through the drawn line's
 wiring, which neither the model nor the band search carries. The line's delay follows vctrl with
 a lag of about 0.7 ns, which the model carries. The logic bench's case three_periods_manual fails
-on the drawn line's parameters and stands as a listed miss. The lock pattern bench gives no
-figures at one crossing (fast transistors with resistors and capacitors high), and the crossings,
-the block power figures and the lag and spur benches were not rerun on the drawn line. The
+on the drawn line's parameters and stands as a listed miss. The block power figures and the
+lag and spur benches were not rerun on the drawn line, and refbuf, clkdiv and the combiner and
+spine were not rerun at the crossings. The
 jitter estimate and budget and the controller's flow are not built. Each open item is listed with
 its best figure in `signoff/pending`.
