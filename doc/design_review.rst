@@ -337,6 +337,8 @@ part that will carry it where that part is not built yet (listed in
        any corner. The drawn line's configuration runs its one transient (D1). A 20 ps
        step for the whole loop, one ngspice process per spe circuit and a shorter line
        settle in the characterisation were tried and not adopted (``doc/failures.md``).
+       One characterisation read by both the model and the loop bench is ruled out,
+       because benches share no results and write no cache.
      - The CI run on commit f710d50 took 40.2 minutes and 256 CPU minutes (from 50.1 and
        297), within the 45 minutes but not the 200 CPU minutes. The CPU of each bench is in
        the datasheet's run-time table, and the item ci_budget in ``signoff/pending`` stays
