@@ -9,7 +9,7 @@ BANDS := 0 1 2 3
 # CTRL for the loop bench: enable, manual, band in bits 4:3
 loop_ctrl = $(shell echo $$(( 0x05 | ($(1) << 3) )))
 
-.PHONY: all cosim test own-tests signoff pending loop loop-whole loop-behavioural line spe model model-params logic tuning plots clean lag spur crossings layout layout-plot
+.PHONY: budget all cosim test own-tests signoff pending loop loop-whole loop-behavioural line spe model model-params logic tuning plots clean lag spur crossings layout layout-plot
 
 all: cosim
 
@@ -60,6 +60,10 @@ model-params: cosim layout
 	test -s $(PARAMS_RUN)/spec/model/typical/model.params && \
 	{ echo "# make model-params: model bench at typical on the extracted line, commit $$commit"; \
 	  cat $(PARAMS_RUN)/spec/model/typical/model.params; } > tests/cases/model_typical.params
+
+# The plan's jitter budget and its comparison factor against a ring PLL
+budget:
+	$(PYTHON) budget/jitter_budget.py budget/fairtap.toml
 
 # Controller tests and the logic bench around the model, in Icarus
 logic:
