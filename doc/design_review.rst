@@ -342,7 +342,9 @@ part that will carry it where that part is not built yet (listed in
      - The CI run on commit f710d50 took 40.2 minutes and 256 CPU minutes (from 50.1 and
        297), within the 45 minutes but not the 200 CPU minutes. The CPU of each bench is in
        the datasheet's run-time table, and the item ci_budget in ``signoff/pending`` stays
-       open with three recorded attempts.
+       open with three recorded attempts. The CI run on commit 3dfc88b gave the same figures in
+       44.7 minutes (other runs sharing the machine) and 241 CPU minutes, spe taking 57.4 of them
+       where it had taken 69.9 beside the characterisations' worker pools.
    * - D8
      - ``make crossings`` had not run on the drawn and resized line, and on the schematic line
        the lock pattern bench gave no figures at fast transistors, -40 C, 1.89 V and RC high.
