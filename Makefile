@@ -98,10 +98,17 @@ own-tests: cosim
 
 # Both configurations at once: the drawn line's own, then every row of the design. The line's
 # log is printed after the design's, so each verdict stands at the end of its own output.
+# Simulations run at once slow each other down. On eight cores already carrying a load of about
+# two, one spe detector deck took 19.2 s of CPU alone, 24.0 s with eight copies at once and
+# 31.1 s with twenty. So the design's run takes three quarters of the cores, and each bench at
+# most two ngspice runs at once.
+CORES := $(shell nproc)
+SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) - $(CORES) / 4 )))
+NGSPICE_JOBS ?= 2
 signoff: cosim layout
 	@mkdir -p $(BUILD)
 	signoff run -j 2 signoff/vcdl.toml > $(BUILD)/signoff-vcdl.log 2>&1 & drawn=$$!; \
-	signoff run signoff/fairtap.toml; design=$$?; \
+	FAIRTAP_NGSPICE_JOBS=$(NGSPICE_JOBS) signoff run -j $(SIGNOFF_JOBS) signoff/fairtap.toml; design=$$?; \
 	wait $$drawn; line=$$?; \
 	echo "== signoff run signoff/vcdl.toml"; cat $(BUILD)/signoff-vcdl.log; \
 	[ $$design -eq 0 ] && [ $$line -eq 0 ]
