@@ -9,7 +9,7 @@ BANDS := 0 1 2 3
 # CTRL for the loop bench: enable, manual, band in bits 4:3
 loop_ctrl = $(shell echo $$(( 0x05 | ($(1) << 3) )))
 
-.PHONY: all cosim test own-tests signoff pending loop loop-whole loop-behavioural line spe model model-params logic tuning plots clean lag spur crossings layout layout-plot
+.PHONY: all cosim test own-tests signoff pending loop loop-whole loop-behavioural line spe model model-params logic tuning plots clean lag spur crossings layout layout-plot jitter-plot
 
 all: cosim
 
@@ -71,6 +71,17 @@ tuning:
 
 plots: tuning
 	$(PYTHON) scripts/plot_figures.py --tuning $(BUILD)/tuning/tuning.csv --loop $(BUILD)/loop-whole/typical
+
+# Phase noise by source at the farthest lane tap, from the jitter bench at the slow corner on the
+# extracted line (about 5 CPU minutes). signoff sim exits non-zero on any missed row, so the plot
+# is drawn once the bench has printed cpu_min and written its density table.
+JITTER_RUN := $(BUILD)/jitter
+jitter-plot: layout
+	commit=$$(git describe --always --dirty); \
+	signoff sim signoff/fairtap.toml jitter --corner slow --out $(JITTER_RUN); \
+	grep -q '^cpu_min = ' $(JITTER_RUN)/spec/jitter/slow/command.log && \
+	$(PYTHON) scripts/plot_jitter.py $(JITTER_RUN)/spec/jitter/slow/jitter_density.csv doc/plots/jitter.png \
+		--title "Random jitter estimate by source, slow corner, extracted line (make jitter-plot, commit $$commit)"
 
 # Drawn delay line from the kit's Magic device generators, its extraction with merged fingers for
 # simulation, and its picture for the datasheet. BUILD=folder draws and extracts into another folder.
