@@ -171,6 +171,19 @@ def test_white_pump_charge_through_the_loop():
         vctrl_density(frequencies, np.full(frequencies.size, -white), pulse, capacitance, beta, period, gain)
 
 
+def test_slow_pump_noise_counts_as_pulse_times_current():
+    # 1/f above a white floor: the excess charge is pulse * i, far less than the white gating gives
+    period, pulse, capacitance, beta, gain = 8e-9, 150e-12, 5e-12, 0.2, 20e-9
+    frequencies = np.geomspace(10e3, 62.5e6, 200)
+    current = 1e-23 + 1e-15 / frequencies
+    density = vctrl_density(frequencies, current, pulse, capacitance, beta, period, gain)
+    transfer = loop_transfer(frequencies, beta, period)
+    white = current.min()
+    expected = gain ** 2 / capacitance ** 2 * transfer * (white * pulse * period + (current - white) * pulse ** 2)
+    assert density == pytest.approx(expected)
+    assert density[0] < gain ** 2 / capacitance ** 2 * transfer[0] * current[0] * pulse * period / 10
+
+
 # Spectrum files
 
 def test_read_spectrum_squares_the_density():

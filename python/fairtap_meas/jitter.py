@@ -167,9 +167,9 @@ def vctrl_density(frequencies, current, pulse, capacitance, beta, period, gain):
     """Timing PSD (s^2/Hz, one-sided) of the pump's noise charge on vctrl, through the loop and line gain.
 
     current is the pump's noise current PSD (A^2/Hz) on the frequency grid while its sources
-    conduct, which they do for pulse seconds each cycle. Each cycle's charge is taken as white
-    noise gated by the pulse, of variance current/2 * pulse, at the local level of the spectrum.
-    For slow noise, whose charge is pulse times the current, this overstates it by period/pulse.
+    conduct, which they do for pulse seconds each cycle. The spectrum's lowest level is taken as
+    white: gated by the pulse, it gives each cycle a charge of variance white/2 * pulse. The rest
+    moves little within a pulse, so its charge is pulse times the current.
     """
     frequencies = samples("frequencies", frequencies)
     current = samples("current", current)
@@ -178,7 +178,8 @@ def vctrl_density(frequencies, current, pulse, capacitance, beta, period, gain):
         raise MeasurementError("negative pump noise")
     pulse, capacitance = positive("pulse", pulse), positive("capacitance", capacitance)
     period, gain = positive("period", period), number("gain", gain)
-    charge = current * pulse * period
+    white = float(np.min(current))
+    charge = white * pulse * period + (current - white) * pulse ** 2
     return gain ** 2 * charge / capacitance ** 2 * loop_transfer(frequencies, beta, period)
 
 
