@@ -656,10 +656,11 @@ def other_frequencies(setting, grid, table, guard, band, vlock):
         other_band, other_lock, _ = choose_band(setting, grid, table, 1 / frequency, guard)
         print(f"{frequency / 1e6:.0f} MHz: band {other_band}, vctrl {other_lock:.4f} V "
               f"({(other_lock - vlock) * 1e3:+.1f} mV from 125 MHz)", file=sys.stderr)
-    print("110 MHz is expected to be the worse end: its stages are 14% longer, and a stage's jitter grows about "
-          "as its delay, whether it locks in this band at lower vctrl or in the next band with more load. "
-          "The estimate runs at 125 MHz alone, because a second run would double the bench's CPU time",
-          file=sys.stderr)
+    # This bench run once at 110 MHz outside CI (band 1, commit 68b360c) gave 2.72 ps against 2.83 ps
+    # at 125 MHz, with the line's share alike, so the estimate runs at 125 MHz alone
+    print("neither end of the reference range is run here: 110 MHz locks in the next band and 140 MHz higher in "
+          "this one, both at higher vctrl, and 125 MHz sits lowest in band 0, at the longest stage delay the "
+          "band search keeps there", file=sys.stderr)
 
 
 def main():

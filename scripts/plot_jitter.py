@@ -3,6 +3,7 @@
 import argparse
 import csv
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -47,7 +48,7 @@ def main():
     axis.set_ylabel("phase noise at 500 MHz (dBc/Hz)")
     axis.set_xlim(frequencies[0], frequencies[-1])
     axis.grid(True, which="major", color="0.85", linewidth=0.6)
-    axis.set_title(options.title, fontsize=8)
+    axis.set_title(textwrap.fill(options.title, 80), fontsize=7.5)
     axis.legend(fontsize=6.5, loc="lower left")
     figure.tight_layout()
     figure.savefig(options.out)
