@@ -757,6 +757,8 @@ def main():
     print(f"rj_ps = {math.sqrt(sum(shares.values())) * 1e12:.3f}")
     for name in ("line", "bias", "vctrl", "refbuf", "combiner", "spine"):
         print(f"rj_{name}_ps = {math.sqrt(shares[name]) * 1e12:.3f}")
+    print("rj_white_ps and rj_flicker_ps split the kicked blocks' share (line, reference buffer, combiner and "
+          "spine); the bias and pump terms come from their own spectra", file=sys.stderr)
     print(f"rj_white_ps = {math.sqrt(white_total) * 1e12:.3f}")
     print(f"rj_flicker_ps = {math.sqrt(flicker_total) * 1e12:.3f}")
     print(f"band = {band}")
