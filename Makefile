@@ -9,7 +9,7 @@ BANDS := 0 1 2 3
 # CTRL for the loop bench: enable, manual, band in bits 4:3
 loop_ctrl = $(shell echo $$(( 0x05 | ($(1) << 3) )))
 
-.PHONY: all cosim test own-tests signoff pending loop loop-whole loop-behavioural line spe model model-params logic tuning plots clean lag spur crossings layout layout-plot
+.PHONY: all cosim test own-tests signoff pending loop loop-whole loop-behavioural line spe model model-params logic tuning plots clean lag spur crossings layout layout-plot flow flow-plot
 
 all: cosim
 
@@ -87,6 +87,19 @@ layout:
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(BUILD)/gds/vcdl.gds doc/plots/vcdl_layout.png
+
+# The controller through the kit's stock OpenROAD flow on sky130hd, up to its final report, and the
+# picture of the routed block for the datasheet
+FLOW_GDS := $(BUILD)/flow/results/sky130hd/fairtap_ctrl/base/6_final.gds
+
+flow:
+	bash flow/run.sh $(BUILD)/flow
+
+$(FLOW_GDS):
+	bash flow/run.sh $(BUILD)/flow
+
+flow-plot: $(FLOW_GDS)
+	$(KLAYOUT_PYTHON) scripts/plot_flow.py $(FLOW_GDS) doc/plots/fairtap_ctrl_layout.png
 
 # Tests
 own-tests: cosim

@@ -1,0 +1,1 @@
+"""Figures of the controller's OpenROAD flow, read from the flow's own reports."""
