@@ -95,7 +95,7 @@ FLOW_GDS := $(BUILD)/flow/results/sky130hd/fairtap_ctrl/base/6_final.gds
 flow:
 	bash flow/run.sh $(BUILD)/flow
 
-$(FLOW_GDS):
+$(FLOW_GDS): rtl/fairtap_ctrl.sv flow/run.sh flow/config.mk flow/constraint.sdc flow/corner_slack.tcl
 	bash flow/run.sh $(BUILD)/flow
 
 flow-plot: $(FLOW_GDS)
