@@ -41,9 +41,12 @@ def _read(path):
 
 def _metrics(path):
     try:
-        return json.loads(_read(path))
+        metrics = json.loads(_read(path))
     except json.JSONDecodeError as error:
         raise FlowReportError(f"{path} is not JSON: {error}") from None
+    if not isinstance(metrics, dict):
+        raise FlowReportError(f"{path} holds no metrics by name")
+    return metrics
 
 
 def _metric(metrics, key, source):
