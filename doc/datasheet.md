@@ -389,6 +389,80 @@ Before clkdiv got its own clock buffer the even-odd difference was 322 to 377 fs
 (typical). The first-edge share misses the 90% aimed for at typical and slow, so the model
 carries the bias lag as a measured time constant (bias_tau).
 
+### Random jitter
+
+Random jitter at the farthest lane tap is an estimate, because ngspice has no periodic noise
+analysis and its devices are silent in a transient. The jitter bench (`bench/jitter.py`) runs at
+the slow corner and 125 MHz, where the line locks in band 0 at 0.998 V. In one transient it kicks
+the nodes of a nine-stage chain of the extracted stage cell, the reference buffer, the combiner
+and the spine with 20 to 33 small charges each, and reads each edge's shift, which gives the
+impulse sensitivity of every node. `.noise` at eight instants across each node's transition gives
+the noise current into the node. Each stage's white and flicker parts are summed over its
+transition, and the stages add in squares from the reference edge to the latest edge at lane 3,
+because the line starts afresh at every reference edge. The noise of vbp is common to every stage
+and adds coherently along the line, and the pump's noise reaches the taps through the line's
+gain on vctrl (23.1 ns/V here).
+
+| Source | Estimate | Plan's budget |
+|---|---|---|
+| Line, stages 1 to 15 | 2.33 ps | 6 ps |
+| Bias (vbp) | 1.29 ps | 3 ps with vctrl |
+| Pump on vctrl | 0.38 ps | |
+| Reference buffer and stage 0 | 0.61 ps | 2 ps |
+| Combiner | 0.46 ps | 2 ps |
+| Spine | 0.19 ps | 3 ps |
+| Total, in squares | 2.81 ps | 7.9 ps |
+
+The figures are from `make jitter-plot` (`signoff sim` of the jitter bench at the slow corner on
+commit b1f4ddf, extracted line, the other blocks schematic), 4.55 CPU minutes. The first
+inverter's falling mid node dominates each stage, most of it flicker of the starve device, so a
+longer starve device would be the first change if margin were needed. The estimate leaves
+several things out. It gives the loop no credit below its bandwidth, where the loop pulls
+tap 16 back and removes most of the bias term, so it reads high at low offsets. The pump's pulse
+is taken as 0.3 of a stage delay from the detector's design, not measured. The kicked chain runs
+at 250 MHz, so a stage rests 2 ns between edges instead of 4 ns. The combiner's qb, x and bb
+nodes are taken equal to their kicked partners, and the fast edges of the reference buffer,
+combiner and spine carry about 0.3 ps of numerical noise in their sensitivities, which overstates
+their share. A run at 110 MHz outside CI, on an earlier pump model, gave 2.72 ps against 2.83 ps
+at 125 MHz on the same code.
+
+![Phase noise by source](plots/jitter.png)
+
+The plan's jitter budget (`make budget`, `budget/jitter_budget.py` on `budget/fairtap.toml`) sums
+the plan's figures for each source the same way, without accumulation, to 7.87 ps. It also gives
+the comparison factor h = alpha·m/sqrt(N) of Li and Qiu's "The Jitter Performance Comparison
+Between DLL and PLL-Based RF CMOS Oscillators" (Section 2, Eq. 6): with alpha = 25 and m = 5 as in
+their worked case and N = 4 for our multiplication, a ring PLL of the same stages would show
+h = 62.5 times this line's jitter. The estimate of 2.8 ps lies well inside the budget's 7.9 ps,
+mostly because the spine and combiner came out at a tenth of their share and the line at 40%.
+
+### Controller layout
+
+The controller goes through the kit's stock OpenROAD flow on sky130hd (`flow/run.sh`, bench
+`flow`, `make flow`), synthesised from the SystemVerilog by Yosys with read_slang, and stops
+before the flow's `make lvs`, which fails as installed. clk_half is constrained at 14.28 ns
+(140 MHz divided by two) with a 5% derate on early and late delays. The register port gets 40%
+of the period on each side, and the comparator and tap sample inputs and the band, park, arm,
+lock and cal_fail levels, which cross to or from the analog blocks, get a 2 ns bound.
+
+| Figure | Value |
+|---|---|
+| Worst setup slack, slow and fast | 0.339 ns (slow, the 2 ns bound on park) |
+| Worst hold slack, slow and fast | 0.127 ns (fast) |
+| Derate | 5% |
+| Detailed routing violations | 0 |
+| Die | 91.1 x 91.1 um (8293 um2), 53% utilisation |
+| Cells | 475, 62 of them registers |
+| Logic power | 0.43 mW (slow) and 0.62 mW (fast) at 70 MHz, default activity |
+
+The figures are from the flow's own reports in `signoff sim` of the flow bench on commit 55ae489,
+6.3 CPU minutes. The kit has no hd Liberty at 125 C, so the flow's slow corner is ss at 100 C and
+1.60 V and its fast corner ff at -40 C and 1.95 V, both supplies outside the specification's
+range. The power is at the 70 MHz constraint clock with the tool's default switching activity;
+about 80% of it is clock tree and registers.
+
+![Routed controller](plots/fairtap_ctrl_layout.png)
+
 ### Crossings
 
 Each block's shortest bench was run once outside CI at the crossings of the specification's
