@@ -49,9 +49,11 @@ schematic", because vbias, vwin and the other blocks beside the line are not dra
 | Spacing error, farthest lane, worst of 6 mismatch samples | at most 30 ps (15 ps stretch) | 44.5 ps | | | CI run, quad, extracted line | open after one attempt |
 | Power | at most 12 mW | 4.42 mW | | | CI run, loop, check run, extracted line | met |
 | Model against transistors, 100 ps step | at most 20% | 1.09% | 0.88% | 1.60% | CI run, loop, settling run fitted to the extracted line | met |
-| Random jitter | at most 10 ps rms | | | | jitter estimate | not built |
+| Random jitter, farthest lane tap, 10 kHz to 250 MHz (estimate) | at most 10 ps rms (6 ps stretch) | | 2.81 ps | | CI run, jitter, kick sensitivities and `.noise` on the extracted stage cell | met, stretch met |
 | Logic bench failures and cases (model) | 0 and at least 6 | 0 of 12, one listed miss | | | CI run, logic | met |
 | Controller reset, unknown outputs | 0 | 0 | | | CI run, logic | met |
+| Controller setup and hold slack, flow's slow and fast corners, 5% derate | at least 0 ns | 0.339 and 0.127 ns | | | CI run, flow, routed by the stock OpenROAD flow | met |
+| Controller routing violations | 0 | 0 | | | CI run, flow | met |
 
 The drawn line is clean: `signoff run signoff/vcdl.toml` ends SIGNOFF PASS with zero DRC errors
 in the kit's KLayout deck and in Magic's full rules, an LVS match with netgen for the line and
@@ -96,6 +98,10 @@ logic bench's parameter file `tests/cases/model_typical.params` from the model b
 while designing, and `make logic` the controller's tests and the logic bench in Icarus.
 `make crossings` runs the deck benches at the four crossings of process, supply, temperature
 and RC corner.
+`make flow` takes the controller through the stock OpenROAD flow on sky130hd and prints its
+slack and routing figures, and `make flow-plot` redraws its picture. `make jitter-plot` runs the
+jitter estimate at the slow corner and redraws its phase noise plot, and `make budget` prints
+the plan's jitter budget with its comparison factor against a ring PLL.
 `make layout` draws the line into `build/gds` and writes its extraction for simulation, and
 `make layout-plot` redraws its picture in `doc/plots/` with KLayout.
 `make loop-behavioural` runs the loop with every analog block behavioural; its figures are
@@ -116,10 +122,12 @@ list of open items in `signoff/pending`, which CI prints.
 | `spice/behavioural/` | Behavioural stand-ins with the same ports; the line and divider take a corner's fitted tables for the split loop |
 | `rtl/` | The controller in SystemVerilog |
 | `model/` | The real-number SystemVerilog model of line, detector, pump and combiner, and its testbench |
-| `bench/` | ngspice decks, command benches (`model.py` for the model and loop benches, `spe.py`, `lag.py`, `spur.py`), the logic bench and the co-simulation wrapper |
-| `python/` | Waveform measurements (`fairtap_meas`), the characterisation and the closed-loop runner (`fairtap_bench`) |
+| `bench/` | ngspice decks, command benches (`model.py` for the model and loop benches, `spe.py`, `quad.py`, `jitter.py`, `lag.py`, `spur.py`), the logic bench and the co-simulation wrapper |
+| `python/` | Waveform and noise measurements (`fairtap_meas`), the characterisation and the closed-loop runner (`fairtap_bench`), and the flow's report reader (`fairtap_flow`) |
 | `tests/` | pytest tests of the measurements, the controller's Icarus tests, test inputs (`cases/`) and planted faults (`faults/`) |
 | `layout/` | The Magic script that draws the line and the one that extracts it for simulation |
+| `flow/` | The controller's OpenROAD flow settings, constraints and run script |
+| `budget/` | The jitter budget program and the plan's budget |
 | `scripts/` | The co-simulated controller's build, the crossings runner, the datasheet plots and the layout picture |
 | `signoff/` | Sign-off configuration, locked limits and open items |
 | `doc/` | Datasheet, design review table and the log of design failures |
