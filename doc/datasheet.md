@@ -307,6 +307,20 @@ combiner and spine bench, driven by ideal taps, gives 50.06 to 50.07% duty at la
 and phase spacings within 0.02 ps at the typical corner. With six mismatch samples its spacing
 error reaches 18.3 ps, more than the 9 ps that the budget gives the combiner and trunks.
 
+### Area
+
+Only the line and the controller are laid out. The line's figures are those that
+`signoff run signoff/vcdl.toml` prints from the drawn cells, and the controller's is the die of
+its OpenROAD flow. For the other blocks we give only the capacitors, which dominate the pump.
+
+| Block | Area | From |
+|---|---|---|
+| vcdl, 18 stages with band capacitors and tap buffers | 3017 um2 | drawn, `signoff run signoff/vcdl.toml` |
+| vcdl_stage, one stage | 170 um2 | drawn, the same run |
+| Controller | 8293 um2 (91.1 x 91.1 um die, 53% utilisation) | routed, flow bench |
+| cpump's loop filter and Miller capacitors | 2352 and 144 um2 of MIM | schematic sizes |
+| refbuf, clkdiv, vbias, pfd, vwin, tapsamp, combiner, spine | not drawn | |
+
 ### Static phase error
 
 From the spe bench in the CI run: the detector path alone (tap 0 from refbuf and stages 0 to 2,
