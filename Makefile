@@ -69,12 +69,19 @@ budget:
 logic:
 	bash bench/logic/run.sh
 
-# Datasheet plots, from the tuning sweep and the typical whole transistor loop of 'make loop-whole'
+# Tuning sweep of the schematic line, every band over vctrl
 tuning:
 	$(PYTHON) bench/tuning.py --dir $(BUILD)/tuning
 
-plots: tuning
-	$(PYTHON) scripts/plot_figures.py --tuning $(BUILD)/tuning/tuning.csv --loop $(BUILD)/loop-whole/typical
+# Datasheet plots from the last whole sign-off run (make test): the model bench's typical line
+# tables and the loop bench's typical settling run, both on the drawn line's extraction
+SIGNOFF_RUN := $(BUILD)/signoff/fairtap/spec
+plots:
+	commit=$$(git describe --always --dirty); \
+	$(PYTHON) scripts/plot_figures.py --params $(SIGNOFF_RUN)/model/typical/model.params \
+		--loop $(SIGNOFF_RUN)/loop/typical \
+		--tuning-title "Line tuning, typical, extracted line (model bench, sign-off run on $$commit)" \
+		--lock-title "Settling run, typical, line fitted to its extraction (loop bench, sign-off run on $$commit)"
 
 # Phase noise by source at the farthest lane tap, from the jitter bench at the slow corner on the
 # extracted line (about 5 CPU minutes). signoff sim exits non-zero on any missed row, so the plot

@@ -105,7 +105,7 @@ the plan's jitter budget with its comparison factor against a ring PLL.
 `make layout` draws the line into `build/gds` and writes its extraction for simulation, and
 `make layout-plot` redraws its picture in `doc/plots/` with KLayout.
 `make loop-behavioural` runs the loop with every analog block behavioural; its figures are
-behavioural, never a row's. `make plots` redraws the tuning curves in `doc/plots/` (it needs
+behavioural, never a row's. `make plots` redraws the tuning curves and the lock transient in `doc/plots/` from the last `make test` (it needs
 matplotlib).
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine. It
