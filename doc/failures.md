@@ -564,3 +564,37 @@ between CI runs with nothing changed. The extraction script writes every element
 renumbered, and a test builds the layout twice and compares the two netlists byte for byte.
 The script also stops on any line of Magic's output that it cannot place; before, Magic's
 `$ **FLOATING` notes on 222 substrate capacitors had passed through unread.
+
+## Jitter estimate
+
+**Kick sensitivities carried numerical jitter.** At a 40 ps maximum step the clean edges of the
+kicked chain wandered by 0.4 ps rms from cycle to cycle, as large as the shifts being read. The
+kick run uses a 20 ps step, where the floor on the line's slow edges is 0.095 ps (a 10 ps step
+gave 0.015 ps for 1.8 times the CPU).
+
+**Flicker noise is not 1/f.** A fixed 1/f fit of the kit's noise currents missed points by up to
+56%. The exponent is fitted for each node (0.84 to 1.18).
+
+**A wire resistor held at both ends added its thermal noise to the probe.** In `.noise` the
+spine's wire resistors sat between two held nodes, so their noise went into the probe current.
+The spine's noise circuit uses two copies, one for each end.
+
+**The chain's first cycles after DC were irregular**, because the combiner's latches start in
+either state. The bench takes its timing from a later cycle.
+
+## Controller flow
+
+**The flow's worst-slack metric mixes its corners.** With CORNERS = slow fast the flow's final
+metrics hold only the worst slack over both corners. A hook in the final report session
+(`flow/corner_slack.tcl`) writes each corner's worst setup and hold slack to its own report, and
+the bench checks them against the flow's own metric.
+
+## Run time
+
+**CI over its CPU budget because simulations slowed each other down.** The CI run on commit
+3dfc88b gave the same figures as the one on f710d50 in 241 CPU minutes against 256, spe taking
+57.4 against 69.9 where it ran first, at a load of 8 to 11, instead of beside the
+characterisations' worker pools (a load of up to 27 on eight cores). One spe detector deck took
+19.2 s of CPU alone, 24.0 s with eight copies at once and 31.1 s with twenty, on eight cores
+already carrying a load of about two. The sign-off run now takes three quarters of the cores, and
+each bench at most two ngspice runs at once.
