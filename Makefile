@@ -131,10 +131,9 @@ own-tests: cosim
 # log is printed after the design's, so each verdict stands at the end of its own output.
 # Simulations run at once slow each other down. On eight cores already carrying a load of about
 # two, one spe detector deck took 19.2 s of CPU alone, 24.0 s with eight copies at once and
-# 31.1 s with twenty. So the design's run takes three quarters of the cores, and each bench at
-# most two ngspice runs at once.
-CORES := $(shell nproc)
-SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) - $(CORES) / 4 )))
+# 31.1 s with twenty. So each bench runs at most two ngspice runs at once, where the model and
+# loop benches' characterisations ran three each beside the others.
+SIGNOFF_JOBS ?= $(shell nproc)
 NGSPICE_JOBS ?= 2
 signoff: cosim layout
 	@mkdir -p $(BUILD)

@@ -596,5 +596,6 @@ the bench checks them against the flow's own metric.
 57.4 against 69.9 where it ran first, at a load of 8 to 11, instead of beside the
 characterisations' worker pools (a load of up to 27 on eight cores). One spe detector deck took
 19.2 s of CPU alone, 24.0 s with eight copies at once and 31.1 s with twenty, on eight cores
-already carrying a load of about two. The sign-off run now takes three quarters of the cores, and
-each bench at most two ngspice runs at once.
+already carrying a load of about two. Each bench now runs at most two ngspice runs at once. A
+sign-off run on six of the eight cores (the release try on commit 65f78ba, with other runs
+sharing the machine) took 59.5 minutes, so the run keeps every core.
