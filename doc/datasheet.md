@@ -530,6 +530,18 @@ the whole loop, and a shorter lock pattern search (its margin moves by 2 ps).
 After the CI run the line bench's early stop, which had saved about 3 CPU minutes, was taken out
 again because it failed at the slow, cold crossing.
 
+## Release
+
+`signoff run --release` was tried on both configurations. On the drawn line's own
+(`signoff/vcdl.toml`, commit 3dfc88b) it ended SIGNOFF PASS: zero DRC errors, an LVS match for
+the line and its stage cell, its row met on the extraction at every corner and its layout fault
+caught. On the design's (`signoff/fairtap.toml`, a clean clone of commit 65f78ba) it ended
+SIGNOFF FAIL, because a release allows no open item: 44 of the 48 rows passed, the flow's four and
+the jitter estimate among them, and the three planted faults were caught. The four rows that
+failed are those on the open list: static_phase_error (17.8 ps at fast), quadrature_spacing
+(44.5 ps), loop_bandwidth (13.5 MHz at fast) and logic_listed_misses (one case). The try took
+59.5 minutes and 275 CPU minutes on six of the eight cores, with other runs sharing the machine.
+
 ## Limitations
 
 The loop bandwidth misses its 1.5 to 8 MHz at slow (1.33 MHz) and fast (13.5 MHz), because beta
