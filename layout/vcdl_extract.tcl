@@ -137,7 +137,9 @@ dict for {key number} $fingers {
     set ps [expr {[dict get $perimeter [list $key $source]] / $number}]
     set device [format "%s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%s l=%s" \
         $drain $gate $source $bulk $model $ad $pd $as $ps $width $length]
-    if {$number > 1} { append device " m=$number" }
+    # The kit draws a device's mismatch from mult, not from ngspice's m, so a merged device without
+    # mult would carry one finger's mismatch for all of its fingers
+    if {$number > 1} { append device " m=$number mult=$number" }
     lappend devices $device
 }
 

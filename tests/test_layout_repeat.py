@@ -47,3 +47,17 @@ def test_two_builds_give_the_same_extraction(tmp_path):
         assert f".subckt {cell} " in text
         assert "\nXM0 " in text and "\nC0 " in text and text.rstrip().endswith(".ends")
         assert first[cell] == second[cell], f"{cell}.spice differs between builds, {first_difference(first[cell], second[cell])}"
+
+
+def test_merged_fingers_carry_their_mismatch_area(tmp_path):
+    texts = build_layout(tmp_path / "build")
+
+    for cell in CELLS:
+        merged = 0
+        for line in texts[cell].decode().splitlines():
+            if not line.startswith("XM"):
+                continue
+            values = dict(word.split("=", 1) for word in line.split()[6:])
+            assert values.get("m", "1") == values.get("mult", "1"), f"{cell}: m and mult differ in {line!r}"
+            merged += "m" in values
+        assert merged > 0, f"{cell} has no merged transistor, so the check above saw nothing"
