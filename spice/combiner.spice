@@ -64,13 +64,13 @@ xc2p0a ab0 bb0 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744
 xc2n0a ab0 bb0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xc2p0b bb0 ab0 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
 xc2n0b bb0 ab0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xop0 ph0 ab0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ drives the spine input of about 6 fF, left at its size because doubling it cost 0.08 mW for no better matching
+xop0 ph0 ab0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ drives the spine input of about 12 fF, left at its size because doubling it cost 0.08 mW for no better matching
 xon0 ph0 ab0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xdp0 phb0 bb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ load balance for bb
 xdn0 phb0 bb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 * the spine input and route that ph0 drives, so the dummy's edges and their Miller kick on bb
 * match those on ab (left unloaded, the node also took Newton a third more iterations at -40 C)
-cphb0 phb0 VSS 16f
+cphb0 phb0 VSS 22f
 
 * phase 1 set stacks, as phase 0
 xs1t sb1 tap1 ns1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -127,7 +127,7 @@ xop1 ph1 ab1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 p
 xon1 ph1 ab1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xdp1 phb1 bb1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xdn1 phb1 bb1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-cphb1 phb1 VSS 16f
+cphb1 phb1 VSS 22f
 
 * phase 2 set stacks, as phase 0
 xs2t sb2 tap2 ns2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -184,7 +184,7 @@ xop2 ph2 ab2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 p
 xon2 ph2 ab2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xdp2 phb2 bb2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xdn2 phb2 bb2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-cphb2 phb2 VSS 16f
+cphb2 phb2 VSS 22f
 
 * phase 3 set stacks, as phase 0
 xs3t sb3 tap3 ns3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -241,7 +241,7 @@ xop3 ph3 ab3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 p
 xon3 ph3 ab3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xdp3 phb3 bb3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xdn3 phb3 bb3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-cphb3 phb3 VSS 16f
+cphb3 phb3 VSS 22f
 
 * tap16 and mid17 dummy stacks
 * They pull a pulse node of their own, so tap16 and mid17 carry the same load as

@@ -7,10 +7,10 @@
 * Lane L taps its trunk at 200*(L+1) um through a 50 um stub.
 
 * trunk 0 root repeater
-xr0p1 in0 ph0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 as=0.551 ad=0.551 ps=4.38 pd=4.38 $ p/n ratio for equal rise and fall
-xr0n1 in0 ph0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ small load on the combiner output
+xr0p1 in0 ph0 VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 as=1.102 ad=1.102 ps=8.18 pd=8.18 $ p/n ratio for equal rise and fall
+xr0n1 in0 ph0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ doubled for matching, because this pair set most of a trunk's skew spread
 xr0p2 t0_0 in0 VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ about 130 fF of wire and lanes
-xr0n2 t0_0 in0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ fanout of about 5 from the first stage
+xr0n2 t0_0 in0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ fanout of about 2.5 from the first stage
 
 * trunk 0 wire, 0 to 400 um (wire estimate)
 cw0_0a t0_0 VSS 10f
@@ -27,8 +27,8 @@ rw0_3 t0_3 t0_4 16
 cw0_3b t0_4 VSS 10f
 
 * trunk 0 mid repeater at 400 um
-xm0p1 m0 t0_4 VDD VDD sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 as=0.986 ad=0.986 ps=7.38 pd=7.38 $ wider than the root input for a sharp edge
-xm0n1 m0 t0_4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ about one sampler of load on the trunk
+xm0p1 m0 t0_4 VDD VDD sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 as=1.972 ad=1.972 ps=14.18 pd=14.18 $ doubled for matching, as the root input
+xm0n1 m0 t0_4 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ about two samplers of load on the trunk
 xm0p2 t0_4r m0 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58 $ about 120 fF of wire and lanes
 xm0n2 t0_4r m0 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ p/n trimmed so lane 3 matches lane 0
 
@@ -83,8 +83,8 @@ xs0_3p2 ckb0_3 ck0_3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=
 xs0_3n2 ckb0_3 ck0_3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * trunk 1 root repeater, as trunk 0
-xr1p1 in1 ph1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 as=0.551 ad=0.551 ps=4.38 pd=4.38
-xr1n1 in1 ph1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xr1p1 in1 ph1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 as=1.102 ad=1.102 ps=8.18 pd=8.18
+xr1n1 in1 ph1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xr1p2 t1_0 in1 VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58
 xr1n2 t1_0 in1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
@@ -103,8 +103,8 @@ rw1_3 t1_3 t1_4 16
 cw1_3b t1_4 VSS 10f
 
 * trunk 1 mid repeater at 400 um, as trunk 0
-xm1p1 m1 t1_4 VDD VDD sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 as=0.986 ad=0.986 ps=7.38 pd=7.38
-xm1n1 m1 t1_4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xm1p1 m1 t1_4 VDD VDD sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 as=1.972 ad=1.972 ps=14.18 pd=14.18
+xm1n1 m1 t1_4 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xm1p2 t1_4r m1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58
 xm1n2 t1_4r m1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
@@ -159,8 +159,8 @@ xs1_3p2 ckb1_3 ck1_3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=
 xs1_3n2 ckb1_3 ck1_3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * trunk 2 root repeater, as trunk 0
-xr2p1 in2 ph2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 as=0.551 ad=0.551 ps=4.38 pd=4.38
-xr2n1 in2 ph2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xr2p1 in2 ph2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 as=1.102 ad=1.102 ps=8.18 pd=8.18
+xr2n1 in2 ph2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xr2p2 t2_0 in2 VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58
 xr2n2 t2_0 in2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
@@ -179,8 +179,8 @@ rw2_3 t2_3 t2_4 16
 cw2_3b t2_4 VSS 10f
 
 * trunk 2 mid repeater at 400 um, as trunk 0
-xm2p1 m2 t2_4 VDD VDD sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 as=0.986 ad=0.986 ps=7.38 pd=7.38
-xm2n1 m2 t2_4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xm2p1 m2 t2_4 VDD VDD sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 as=1.972 ad=1.972 ps=14.18 pd=14.18
+xm2n1 m2 t2_4 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xm2p2 t2_4r m2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58
 xm2n2 t2_4r m2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
@@ -235,8 +235,8 @@ xs2_3p2 ckb2_3 ck2_3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=
 xs2_3n2 ckb2_3 ck2_3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * trunk 3 root repeater, as trunk 0
-xr3p1 in3 ph3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 as=0.551 ad=0.551 ps=4.38 pd=4.38
-xr3n1 in3 ph3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xr3p1 in3 ph3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 as=1.102 ad=1.102 ps=8.18 pd=8.18
+xr3n1 in3 ph3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xr3p2 t3_0 in3 VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58
 xr3n2 t3_0 in3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
@@ -255,8 +255,8 @@ rw3_3 t3_3 t3_4 16
 cw3_3b t3_4 VSS 10f
 
 * trunk 3 mid repeater at 400 um, as trunk 0
-xm3p1 m3 t3_4 VDD VDD sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 as=0.986 ad=0.986 ps=7.38 pd=7.38
-xm3n1 m3 t3_4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xm3p1 m3 t3_4 VDD VDD sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 as=1.972 ad=1.972 ps=14.18 pd=14.18
+xm3n1 m3 t3_4 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xm3p2 t3_4r m3 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58
 xm3n2 t3_4r m3 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
