@@ -71,8 +71,8 @@ def loaded_line(tag, band, vctrl, arm, pump_out, vdd_node="vdd"):
     lines += [f"cw{node}{tag} {node}{tag} 0 {farads}f" for node, farads in wires.items()]
     # the spine's first inverter on every phase
     for p in range(4):
-        lines += [f"xsp{p}{tag} sp{p}{tag} ph{p}{tag} {vdd_node} {vdd_node} sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 "
-                  "as=0.551 ad=0.551 ps=4.38 pd=4.38",
-                  f"xsn{p}{tag} sp{p}{tag} ph{p}{tag} 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 "
-                  "as=0.2436 ad=0.2436 ps=2.26 pd=2.26"]
+        lines += [f"xsp{p}{tag} sp{p}{tag} ph{p}{tag} {vdd_node} {vdd_node} sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 "
+                  "as=1.102 ad=1.102 ps=8.18 pd=8.18",
+                  f"xsn{p}{tag} sp{p}{tag} ph{p}{tag} 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 "
+                  "as=0.4872 ad=0.4872 ps=3.94 pd=3.94"]
     return lines
