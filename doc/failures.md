@@ -565,6 +565,25 @@ renumbered, and a test builds the layout twice and compares the two netlists byt
 The script also stops on any line of Magic's output that it cannot place; before, Magic's
 `$ **FLOATING` notes on 222 substrate capacitors had passed through unread.
 
+**Merged fingers carried one finger's mismatch.** The extraction wrote a merged device as
+`m=N`, but the kit's mismatch term reads `mult`, so the N fingers shared one draw with the spread
+of a single finger, sqrt(N) times too wide. Twenty samples at typical gave a 4.6% current spread
+for `w=3.96 m=7`, 1.3% for seven separate fingers and 1.5% with `mult=7`. The extraction now writes
+`mult=N` beside `m=N`, nominal runs are unchanged, and a test checks that the two agree.
+
+## Quadrature spacing
+
+**The quadrature spacing is set by the line, not the combiner.** Split by part (quad bench,
+six samples, typical), the stage-to-stage delay spread is 8.7 to 13.9 ps rms, the combiner's 4 to
+11 and the spine's 2.5 to 6. Every 500 MHz edge waits on the first inverter's 2.25/0.3 starve
+NMOS, whose area sets most of the stage spread. Doubling the combiner's latch and deskew devices
+and the spine's repeater inputs took the worst sample only from 44.5 to 41.5 ps. A trial with
+that starve device at three times its area read 31.1 ps.
+
+**A smaller part can raise one sample.** With the spine's spread reduced, sample 5 rose from 29.2
+to 32.6 ps, because its spine error had cancelled part of its stage error. A change is judged by
+each part's rms as well as by the worst of six.
+
 ## Jitter estimate
 
 **Kick sensitivities carried numerical jitter.** At a 40 ps maximum step the clean edges of the
