@@ -297,15 +297,17 @@ raised it to 4.42 mW (CI run, loop bench, extracted line).
 | refbuf | 22 uW | 0.2 mW | `refbuf.sp` |
 | clkdiv | 11.7 uW | 0.05 mW | `clkdiv.sp` |
 | tapsamp | 12.8 uW | 0.1 mW | `tapsamp.sp` |
-| combiner | 0.75 mW | 1.5 mW | `combiner_spine.sp` |
-| spine | 2.01 mW | 3.0 mW | `combiner_spine.sp` |
+| combiner | 1.44 mW (1.35 slow, 1.57 fast) | 1.5 mW | `combiner_spine.sp`, commit 791fc37 |
+| spine | 2.09 mW (1.92 slow, 2.28 fast) | 3.0 mW | `combiner_spine.sp`, commit 791fc37 |
 | vwin | 57 uW (75 uW at fast) | 0.1 mW | a DC sweep of vwin alone with the corner's kit sections, run by hand on the present vwin, vctrl at 1.0 V (schematic) |
 
 vwin's output inverters conduct through while vctrl sits within a few millivolts of a
 threshold, which raised it to 121 to 182 uW at the fast corner in the lock pattern bench. The
-combiner and spine bench, driven by ideal taps, gives 50.06 to 50.07% duty at lanes 0 and 3
-and phase spacings within 0.02 ps at the typical corner. With six mismatch samples its spacing
-error reaches 18.3 ps, more than the 9 ps that the budget gives the combiner and trunks.
+combiner and spine bench, driven by ideal taps, gives 49.44% duty at lane 3 at the typical
+corner (49.94 to 50.50% at slow, 48.89 to 49.08% at fast) since the combiner's latches and the
+spine's first repeaters were doubled for matching (commit 791fc37). With six mismatch samples its
+spacing error reaches 14.1 ps (18.3 ps before), still more than the 9 ps that the budget gives
+the combiner and trunks.
 
 ### Area
 
@@ -365,16 +367,43 @@ spacings at lane 3 over the last two closed cycles. The mismatch row is judged a
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|
-| Largest spacing error | 34.8 ps | 27.9 ps | 24.1 ps | 44.5 ps | 32.6 ps | 23.7 ps |
-| CPU | 3.1 min | 3.0 min | 3.6 min | 3.0 min | 3.1 min | 3.6 min |
+| Largest spacing error | QUAD_FIGURES |
+| CPU | QUAD_CPU |
 
-Three samples miss the 30 ps row and all six the 15 ps stretch row. The samples drew their
-mismatch anew once the extraction was written in a fixed order, so they are not those of the
-CI run on commit 55098fe (26.8, 30.9, 18.9, 29.0, 23.3 and 30.2 ps). Tap 16 still drifts by a few
-picoseconds over the judged cycles, so part of each figure is loop residual, and on the schematic
-line two samples had shown one edge of the farthest lane about 37 ps out in both judged cycles,
-which points at a single combiner stack. The combiner's minimum low-threshold stacks and the
-bench's settling are the next things to change.
+Every 500 MHz edge comes from a different tap, so each spacing is one stage delay plus the
+difference of two combiner paths and two spine trunks, and the wrap from phase 3 to the next
+phase 0 also carries the static phase error. A copy of the bench that also saved the taps and
+the combiner's outputs split each spacing into these parts (`signoff sim` on commit 3dfc88b,
+rms over each sample's 32 spacings):
+
+| Sample | Worst spacing | Stage part | Combiner part | Spine part | rms stage, combiner, spine |
+|---|---|---|---|---|---|
+| 1 | 34.8 ps, ph0 to ph1 | 18.8 ps | 14.8 ps | 1.1 ps | 8.9, 11.3, 2.6 ps |
+| 2 | 27.9 ps, ph0 to ph1 | -16.7 ps | -6.5 ps | -4.7 ps | 11.7, 5.8, 3.6 ps |
+| 3 | 24.1 ps, ph2 to ph3 | 21.5 ps | -0.6 ps | 3.2 ps | 8.8, 4.2, 2.5 ps |
+| 4 | 44.5 ps, ph2 to ph3 | -33.7 ps | -9.7 ps | -1.1 ps | 14.4, 8.2, 4.9 ps |
+| 5 | 32.6 ps, ph0 to ph1 | 27.4 ps | 12.1 ps | -6.9 ps | 11.3, 10.6, 5.7 ps |
+| 6 | 23.7 ps, ph1 to ph2 | 20.6 ps | -3.1 ps | 6.1 ps | 11.8, 9.4, 4.4 ps |
+
+The stage part comes first. Six samples of the extracted line alone, held at lock in band 0,
+spread the stage delay by 11.9 ps rms, and giving the first inverter's starve NMOS (2.25/0.3) alone
+four times its area cut that to 4.6 ps. The combiner's part came from its minimum latch and
+deskew devices, because its set and reset pulses fall slowly. Three attempts are recorded, each
+with `signoff sim` of the quad bench on the extracted line:
+
+| Attempt | Samples 1 to 6 | Worst |
+|---|---|---|
+| CI run on commit 3dfc88b | 34.8, 27.9, 24.1, 44.5, 32.6, 23.7 ps | 44.5 ps |
+| Merged fingers of the extraction with `mult` (a fix of the simulation, not an attempt) | 33.8, 27.3, 24.0, 43.3, 33.1, 24.4 ps | 43.3 ps |
+| Combiner latch and deskew devices at twice their width | 29.9, 25.2, 23.7, 41.9, 29.2, 23.9 ps | 41.9 ps |
+| Spine root and mid repeater inputs at twice their width as well (kept) | 29.2, 23.4, 22.7, 41.5, 32.6, 23.3 ps | 41.5 ps |
+| Trial: starve NMOS at 1.7/0.6 in two fingers, edited into extraction and schematic | 20.5, 18.8, 12.4, 31.1, 19.0, 16.4 ps | 31.1 ps |
+
+The kept change costs power: the combiner takes 1.44 mW against its 1.5 mW budget and the spine
+2.09 mW (combiner and spine bench, typical, nominal devices, lane duty 49.44%). With ideal taps
+and six samples that bench now gives a 14.1 ps worst spacing (18.3 ps before). The next change is
+the drawn stage's starve NMOS. Its NMOS row is full, so the stage pitch grows from 13.8 to about
+14.8 um, and vbias's replica should follow it.
 
 ### Lock pattern
 
