@@ -31,7 +31,7 @@ at the same corner. In the table, "extracted line" marks the figures of benches 
 drawn line. signoff itself calls every such row of the design's configuration "met on the
 schematic", because vbias, vwin and the other blocks beside the line are not drawn; the rows
 `*_line_extracted` show that each command bench had the extraction. "CI run" is the whole
-`.ci/run` on a clean clone of commit f710d50, whose `signoff run signoff/fairtap.toml` and
+`.ci/run` on a clean clone of commit 5797c86, whose `signoff run signoff/fairtap.toml` and
 `signoff run signoff/vcdl.toml` made every figure below.
 
 | Row of the specification | Limit | Typical | Slow | Fast | Run | Status |
@@ -40,16 +40,16 @@ schematic", because vbias, vwin and the other blocks beside the line are not dra
 | Slowest line delay, band 3 at Vlo | at least 9.1 ns | 16.5 ns | 18.7 ns | 14.0 ns | CI run, line, extracted line | met |
 | Overlap of adjacent bands | at least 10% | 81.5% | 68.0% | 88.6% | CI run, line, extracted line | met |
 | Static phase error, nominal devices | at most 15 ps | 5.5 ps | 5.6 ps | 6.5 ps | CI run, spe, extracted stages | met |
-| Static phase error, worst of 12 mismatch samples | at most 15 ps | 14.2 ps | 16.0 ps | 17.8 ps | CI run, spe, extracted stages | open after four attempts |
-| Loop bandwidth, every band and window end, 110 to 140 MHz (model) | 1.5 to 8 MHz | 1.94 to 7.94 MHz | 1.33 to 5.05 MHz | 1.67 to 13.5 MHz | CI run, model, extracted line | open, no attempt yet |
+| Static phase error, worst of 12 mismatch samples | at most 15 ps | 13.7 ps | 16.7 ps | 20.0 ps | CI run, spe, extracted stages | open after four attempts |
+| Loop bandwidth, every band and window end, 110 to 140 MHz (model) | 1.5 to 8 MHz | 1.96 to 7.86 MHz | 1.34 to 5.08 MHz | 1.73 to 12.9 MHz | CI run, model, extracted line | open, no attempt yet |
 | Cold start with band search, worst of 110, 125 and 140 MHz (model) | at most 5 us | | 2.32 us | | CI run, model, extracted line | met |
-| Lock, tap 16 against the reference, cycles 40 to 47 | at most 15 ps | 2.79 ps | 0.22 ps | 6.58 ps | CI run, loop, split settling run fitted to the extracted line | met |
-| Duty cycle, every lane tap | 47 to 53% | 49.13 to 49.47% | 49.20 to 50.43% | 48.87 to 49.39% | CI run, loop, check run, extracted line | met |
-| Spacing error, farthest lane, nominal devices | at most 30 ps | 5.53 ps | 14.2 ps | 8.22 ps | CI run, loop, check run, extracted line | met |
-| Spacing error, farthest lane, worst of 6 mismatch samples | at most 30 ps (15 ps stretch) | 44.5 ps | | | CI run, quad, extracted line | open after one attempt |
-| Power | at most 12 mW | 4.42 mW | | | CI run, loop, check run, extracted line | met |
-| Model against transistors, 100 ps step | at most 20% | 1.09% | 0.88% | 1.60% | CI run, loop, settling run fitted to the extracted line | met |
-| Random jitter, farthest lane tap, 10 kHz to 250 MHz (estimate) | at most 10 ps rms (6 ps stretch) | | 2.81 ps | | CI run, jitter, kick sensitivities and `.noise` on the extracted stage cell | met, stretch met |
+| Lock, tap 16 against the reference, cycles 40 to 47 | at most 15 ps | 3.03 ps | 0.35 ps | 6.43 ps | CI run, loop, split settling run fitted to the extracted line | met |
+| Duty cycle, every lane tap | 47 to 53% | 48.72 to 49.11% | 49.41 to 50.71% | 47.99 to 48.58% | CI run, loop, check run, extracted line | met |
+| Spacing error, farthest lane, nominal devices | at most 30 ps | 6.31 ps | 13.1 ps | 7.25 ps | CI run, loop, check run, extracted line | met |
+| Spacing error, farthest lane, worst of 6 mismatch samples | at most 30 ps (15 ps stretch) | 41.5 ps | | | CI run, quad, extracted line | open after three attempts, stretch missed |
+| Power | at most 12 mW | 5.09 mW | | | CI run, loop, check run, extracted line | met |
+| Model against transistors, 100 ps step | at most 20% | 0.82% | 0.89% | 1.72% | CI run, loop, settling run fitted to the extracted line | met |
+| Random jitter, farthest lane tap, 10 kHz to 250 MHz (estimate) | at most 10 ps rms (6 ps stretch) | | 2.82 ps | | CI run, jitter, kick sensitivities and `.noise` on the extracted stage cell | met, stretch met |
 | Logic bench failures and cases (model) | 0 and at least 6 | 0 of 12, one listed miss | | | CI run, logic | met |
 | Controller reset, unknown outputs | 0 | 0 | | | CI run, logic | met |
 | Controller setup and hold slack, flow's slow and fast corners, 5% derate | at least 0 ns | 0.339 and 0.127 ns | | | CI run, flow, routed by the stock OpenROAD flow | met |
@@ -63,23 +63,34 @@ from source give the same extraction byte for byte.
 
 The loop runs the specification's split at every corner. The check run on transistors holds
 vctrl at the model's lock point, steers the hold to the transistors' own lock point and releases
-it, so it starts in lock at every corner (first error within 3.0, 11.1 and 5.9 ps of its command
+it, so it starts in lock at every corner (first error within 2.5, 10.6 and 6.7 ps of its command
 at typical, slow and fast), and the duty, spacing and power come from four settled cycles there.
-The model's own lock point lies 15 to 36 ps off the held transistor line. `make loop-whole` runs
+The model's own lock point lies 6 to 50 ps off the held transistor line. `make loop-whole` runs
 the whole 72-cycle transistor loop.
 
-The design's configuration ended SIGNOFF OPEN, every failure on the list of open items, with
-its three planted faults caught. With the extraction written in a fixed order the mismatch
-samples drew anew, so the spe and quad figures differ from the earlier runs: the static phase
-error's worst sample improved at fast and slow, and the quad bench's worst sample rose to
-44.5 ps. The logic bench reads the model bench's own parameters of the drawn line now, and its
-case three_periods_manual fails there as a listed miss. The whole `.ci/run` took 40.2 minutes on
-eight cores and 256 CPU minutes, within the 45 minutes but over the 200 CPU minutes that CI must
-fit (about 128 minutes on two cores, an estimate from CPU divided by two). The datasheet's
-run-time table says where the time goes, and `signoff/pending` lists it.
+The random jitter is an estimate from charge-kick sensitivities and `.noise` at the cycle's bias
+points (2.8 ps at slow, the line's stages 2.3 ps of it), well inside the plan's budget of 7.9 ps.
+The controller is routed by the stock OpenROAD flow with no violation and positive slack at its
+slow and fast corners. Every part of the specification is now built.
 
-Open rows and unbuilt parts are listed in `signoff/pending`, and `doc/datasheet.md` has the
-per-block figures, the drawn line, the crossings on the drawn line and the run times.
+The design's configuration ended SIGNOFF OPEN, every failure on the list of open items, with
+its three planted faults caught. Four rows stay open: the static phase error under mismatch
+(four attempts), the quadrature spacing under mismatch (three attempts; the drawn stage's
+starve device sets most of it), the loop bandwidth at slow and fast (no attempt yet) and one
+listed miss of the logic bench. Merged fingers of the extraction now draw the mismatch of their
+whole width, which moved the spe samples (the worst at fast rose from 17.8 to 20.0 ps). The
+combiner's latches and the spine's first repeaters were doubled for matching, which raised the
+power from 4.42 to 5.09 mW. `signoff run --release` was tried on both configurations: the drawn
+line's passes, and the design's fails on exactly those four open rows.
+
+The whole `.ci/run` took 40.1 minutes on eight cores and 255 CPU minutes, within the 45 minutes
+but over the 200 CPU minutes that CI must fit (about 127 minutes on two cores, an estimate from
+CPU divided by two, past CI's 120). The datasheet's run-time table says where the time goes, and
+`signoff/pending` lists it.
+
+Open rows are listed in `signoff/pending` with their best figures and attempts, and
+`doc/datasheet.md` has the per-block figures, the drawn line and the controller, the jitter
+estimate, the crossings on the drawn line and the run times.
 
 ## Using it
 
