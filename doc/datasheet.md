@@ -103,7 +103,10 @@ same two ways.
 
 The rows of the specification, with the runs that made them, are in the README. The figures
 below add the detail behind them. "CI run" is the whole `.ci/run` on a clean clone of commit
-f710d50 unless a section names the earlier run on 55098fe. The delay line is its drawn layout's extraction (capacitance only, fingers merged)
+f710d50 unless a section names another run. The closed loop, static phase error, quadrature
+spacing, lock pattern, jitter, controller and run-time sections give the CI run on commit 5797c86,
+after the combiner's latches and the spine's first repeaters were doubled and the extraction's
+merged fingers took `mult`. The delay line is its drawn layout's extraction (capacitance only, fingers merged)
 in every bench that uses it, marked extracted; the other blocks are schematics with junction
 areas and estimated wire loads. Figures marked model come from the real-number model on the
 parameters that the same run measured.
@@ -254,29 +257,30 @@ with vctrl rising and four edges a cycle at lane 3. Each release's first error m
 25 ps of the error it was held for (row loop_check_start). `make loop-whole` runs the whole
 72-cycle transistor loop at any corner instead.
 
-From the loop bench in the CI run (extracted line in the check run; the settling runs have the
-fitted behavioural line and divider, fitted to the extracted line's characterisation).
+From the loop bench in the CI run on commit 5797c86 (extracted line in the check run; the
+settling runs have the fitted behavioural line and divider, fitted to the extracted line's
+characterisation).
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Band, 125 MHz lock vctrl | 0, 0.964 V | 0, 1.001 V | 1, 0.969 V |
-| Lock error, cycles 40 to 47, settling run | 2.79 ps | 0.22 ps | 6.58 ps |
-| Model's lock point against the held transistor line | -36.1 ps | -15.2 ps | -29.7 ps |
-| First error after each release, against its command | 2.8 and 3.0 ps | 3.0 and 11.1 ps | 3.0 and 5.9 ps |
-| Duty, every lane tap, check run in lock | 49.13 to 49.47% | 49.20 to 50.43% | 48.87 to 49.39% |
-| Spacing error, farthest lane, check run in lock | 5.53 ps | 14.2 ps | 8.22 ps |
-| Power, check run in lock | 4.42 mW | | |
-| Agreement with the model, 100 ps step | 1.09% | 0.88% | 1.60% |
-| beta ratio, model over settling run | 0.97 | 0.96 | 1.06 |
+| Lock error, cycles 40 to 47, settling run | 3.03 ps | 0.35 ps | 6.43 ps |
+| Model's lock point against the held transistor line | -29.7 ps | -5.6 ps | -50.2 ps |
+| First error after each release, against its command | 2.1 and 2.5 ps | 1.7 and 10.6 ps | 4.4 and 6.7 ps |
+| Duty, every lane tap, check run in lock | 48.72 to 49.11% | 49.41 to 50.71% | 47.99 to 48.58% |
+| Spacing error, farthest lane, check run in lock | 6.31 ps | 13.1 ps | 7.25 ps |
+| Power, check run in lock | 5.09 mW | 4.68 mW | 5.61 mW |
+| Agreement with the model, 100 ps step | 0.82% | 0.89% | 1.72% |
+| beta ratio, model over settling run | 0.98 | 0.96 | 1.05 |
 | Edges a cycle at lane 3, check | 4 | 4 | 4 |
-| CPU, characterisation and loop runs | 8.2 and 12.3 min | 7.6 and 12.1 min | 11.2 and 14.2 min |
+| CPU, characterisation and loop runs | 7.5 and 12.8 min | 7.0 and 12.1 min | 11.0 and 13.8 min |
 
-The model's lock point comes from line tables run at an 80 ps step, which read the delay 15 to
-38 ps long at lock against a 10 ps step. No row depends on it now, because the check run steers
-to the transistors' own lock point, and it is listed as open. At typical the check run gives the
-same power and duty as the whole transistor loop of the previous CI run (4.421 against 4.421 mW,
+The model's lock point comes from line tables run at an 80 ps step, which read the delay 6 to
+50 ps long at lock against a 10 ps step. No row depends on it now, because the check run steers
+to the transistors' own lock point, and it is listed as open. Before the combiner and spine were resized, the check run at
+typical gave the same power and duty as the whole transistor loop (4.421 against 4.421 mW,
 49.13 to 49.48% against 49.14 to 49.47%) and 0.4 ps more spacing, in a `signoff sim` run of the
-loop bench on the extracted line. The slow corner's 14 ps of spacing is the combiner and spine's
+loop bench on the extracted line. The larger latches and repeaters raised the power to 5.09 mW. The slow corner's 14 ps of spacing is the combiner and spine's
 at slow, since the check run judges it in lock.
 
 `make loop-whole` runs the whole transistor loop without the split at any corner. At typical a
@@ -325,7 +329,7 @@ its OpenROAD flow. For the other blocks we give only the capacitors, which domin
 
 ### Static phase error
 
-From the spe bench in the CI run: the detector path alone (tap 0 from refbuf and stages 0 to 2,
+From the spe bench in the CI run on commit 5797c86: the detector path alone (tap 0 from refbuf and stages 0 to 2,
 tap 16 from stages 14 to 17 on their own refbuf, both through their own tap buffers), detector
 and pump, worst of 110, 125 and 140 MHz. The stages are the drawn stage cell, extracted alone
 (extracted). Each frequency sweeps three offsets 20 ps apart, one reference cycle each after a
@@ -337,10 +341,12 @@ was band 0 where the loop locks in band 1.
 | | Typical | Slow | Fast |
 |---|---|---|---|
 | Nominal devices | 5.5 ps | 5.6 ps | 6.5 ps |
-| Worst of 12 mismatch samples | 14.2 ps | 16.0 ps | 17.8 ps |
+| Worst of 12 mismatch samples | 13.7 ps | 16.7 ps | 20.0 ps |
 | Values over 15 ps | 0 of 36 | 2 of 36 | 4 of 36 |
 
-The CI run on commit 55098fe, before the extraction was written in a fixed order, read 5.6, 6.5
+The CI run on commit f710d50, where the extraction's merged fingers still drew the mismatch of
+a single finger, read 14.2, 16.0 and 17.8 ps worst, so the fix made the fast corner worse. The
+CI run on commit 55098fe, before the extraction was written in a fixed order, read 5.6, 6.5
 and 6.1 ps nominal and 14.8, 15.8 and 21.9 ps worst. The fixed order renumbers the stage cell's
 devices, so every sample now draws its mismatch anew, and the two runs are different sets of
 twelve samples.
@@ -358,7 +364,7 @@ detector path cost three times the CPU and was dropped.
 
 ### Quadrature spacing under mismatch
 
-From the quad bench in the CI run: the top level with the line extracted, detector, pump,
+From the quad bench in the CI run on commit 5797c86: the top level with the line extracted, detector, pump,
 combiner and spine, the logic replaced by bench sources holding the band, park low and arm high,
 at 125 MHz. In one ngspice run per sample, the bench finds the band that the search would take,
 holds vctrl at two levels to fit the line's delay, reads the detector's charge at two known
@@ -367,8 +373,10 @@ spacings at lane 3 over the last two closed cycles. The mismatch row is judged a
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|
-| Largest spacing error | QUAD_FIGURES |
-| CPU | QUAD_CPU |
+| Largest spacing error | 29.2 ps | 23.4 ps | 22.7 ps | 41.5 ps | 32.6 ps | 23.3 ps |
+| CPU | 2.6 min | 2.5 min | 3.1 min | 2.7 min | 2.7 min | 3.2 min |
+
+Two samples miss the 30 ps row and all six the 15 ps stretch row.
 
 Every 500 MHz edge comes from a different tap, so each spacing is one stage delay plus the
 difference of two combiner paths and two spine trunks, and the wrap from phase 3 to the next
@@ -407,13 +415,16 @@ the drawn stage's starve NMOS. Its NMOS row is full, so the stage pitch grows fr
 
 ### Lock pattern
 
-From the lockpat bench in the CI run (extracted line): the real line at its 125 MHz lock point in
+From the lockpat bench in the CI run on commit f710d50 (extracted line): the real line at its 125 MHz lock point in
 the band the search takes, tapsamp reading taps 4, 5, 11, 15 and 17.
 
 | | Typical | Slow | Fast |
 |---|---|---|---|
 | Pattern at 40% and 60% duty | read | read | read |
 | Least margin, 40% and 60% duty | 445 and 446 ps | 439 and 441 ps | 394 and 454 ps |
+
+In the CI run on commit 5797c86, with the spine's first repeaters doubled, the pattern was read at
+every corner and the least margin at fast was 399.5 and 454.4 ps.
 
 ### Bias lag and the half-reference spur
 
@@ -452,12 +463,14 @@ gain on vctrl (23.1 ns/V here).
 | Bias (vbp) | 1.29 ps | 3 ps with vctrl |
 | Pump on vctrl | 0.38 ps | |
 | Reference buffer and stage 0 | 0.61 ps | 2 ps |
-| Combiner | 0.46 ps | 2 ps |
-| Spine | 0.19 ps | 3 ps |
-| Total, in squares | 2.81 ps | 7.9 ps |
+| Combiner | 0.53 ps | 2 ps |
+| Spine | 0.22 ps | 3 ps |
+| Total, in squares | 2.82 ps | 7.9 ps |
 
-The figures are from `make jitter-plot` (`signoff sim` of the jitter bench at the slow corner on
-commit b1f4ddf, extracted line, the other blocks schematic), 4.55 CPU minutes. The first
+The figures are from the jitter bench in the CI run on commit 5797c86 (slow corner, extracted
+line, the other blocks schematic), 6.0 CPU minutes. The plot is from `make jitter-plot` on commit
+b1f4ddf, before the combiner and spine were resized, which gave 0.46 and 0.19 ps for them and
+2.81 ps in all. The first
 inverter's falling mid node dominates each stage, most of it flicker of the starve device, so a
 longer starve device would be the first change if margin were needed. The estimate leaves
 several things out. It gives the loop no credit below its bandwidth, where the loop pulls
@@ -477,7 +490,8 @@ the comparison factor h = alpha·m/sqrt(N) of Li and Qiu's "The Jitter Performan
 Between DLL and PLL-Based RF CMOS Oscillators" (Section 2, Eq. 6): with alpha = 25 and m = 5 as in
 their worked case and N = 4 for our multiplication, a ring PLL of the same stages would show
 h = 62.5 times this line's jitter. The estimate of 2.8 ps lies well inside the budget's 7.9 ps,
-mostly because the spine and combiner came out at a tenth of their share and the line at 40%.
+mostly because the spine and combiner came out at a tenth to a quarter of their share and the
+line at 40%.
 
 ### Controller layout
 
@@ -498,8 +512,8 @@ lock and cal_fail levels, which cross to or from the analog blocks, get a 2 ns b
 | Cells | 475, 62 of them registers |
 | Logic power | 0.43 mW (slow) and 0.62 mW (fast) at 70 MHz, default activity |
 
-The figures are from the flow's own reports in `signoff sim` of the flow bench on commit 55ae489,
-6.3 CPU minutes. The kit has no hd Liberty at 125 C, so the flow's slow corner is ss at 100 C and
+The figures are from the flow's own reports in the CI run on commit 5797c86 (the same as a
+`signoff sim` of the flow bench on commit 55ae489), 6.4 CPU minutes. The kit has no hd Liberty at 125 C, so the flow's slow corner is ss at 100 C and
 1.60 V and its fast corner ff at -40 C and 1.95 V, both supplies outside the specification's
 range. The power is at the 70 MHz constraint clock with the tool's default switching activity;
 about 80% of it is clock tree and registers.
@@ -533,31 +547,37 @@ until the supply is up.
 
 ### Run time
 
-CPU minutes of each bench in the CI run on commit f710d50, as spe, quad, model and loop print
-them. The decks print no time of their own; they are in what is left of the whole.
+CPU minutes of each bench in the CI run on commit 5797c86, as the command benches print them.
+The decks print no time of their own; they are in what is left of the whole.
 
 | Bench | Runs per sign-off | CPU |
 |---|---|---|
-| spe | 39 (12 mismatch samples and one nominal run at each corner) | 69.9 min, 1.3 to 2.3 a run |
-| loop | 3 | 20.5 (typical), 19.6 (slow), 25.4 (fast); characterisation 8.2, 7.6 and 11.2 of them |
-| model | 3 | 11.5 (typical), 10.7 (slow), 15.6 (fast), most of it the characterisation |
-| quad | 6 (mismatch samples at typical) | 19.3 min, 3.0 to 3.6 a run |
-| tapsamp | 3 | 1.3 min |
-| line (both configurations), lockpat, reset, logic, the planted faults, the tests, the layout and the controller builds | | 62.5 min together (256 less the benches above) |
+| spe | 39 (12 mismatch samples and one nominal run at each corner) | 61.0 min, 1.1 to 2.1 a run |
+| loop | 3 | 20.4 (typical), 19.1 (slow), 24.8 (fast); characterisation 7.5, 7.0 and 11.0 of them |
+| model | 3 | 11.0 (typical), 10.3 (slow), 16.3 (fast), most of it the characterisation |
+| quad | 6 (mismatch samples at typical) | 16.7 min, 2.5 to 3.2 a run |
+| flow | 1 | 6.4 min |
+| jitter | 1 (slow) | 6.0 min |
+| line (both configurations), lockpat, reset, tapsamp, logic, the planted faults, the tests, the layout and the controller builds | | 62.6 min together (255 less the benches above) |
 
-The whole of `.ci/run` took 40.2 minutes on eight cores and 256 CPU minutes (measured with
-`/usr/bin/time`), within the 45 minutes but over the 200 CPU minutes that CI must fit. On a
-two-core machine it would take about 128 minutes, an estimate from the CPU divided by two, which
-is past CI's 120. The CI run on commit 55098fe took 50.1 minutes and 297 CPU minutes. The split at
-typical took the typical loop bench from 39.1 to 20.5 CPU minutes, and the drawn line's own
-configuration from about 15 to 2 CPU minutes, but the check run now holds, steers and judges 17
-cycles and costs 7 to 9 CPU minutes a corner. Measured one at a time with `signoff sim` at fast,
-the lock pattern deck takes about 10 CPU minutes and the reset deck 3, the controller builds 2.
-The attempts that did not cut the CPU are in `doc/failures.md`: one ngspice process per spe
-circuit (7%), a shorter settle in the characterisation (it moves the tables), a 20 ps step for
-the whole loop, and a shorter lock pattern search (its margin moves by 2 ps).
-After the CI run the line bench's early stop, which had saved about 3 CPU minutes, was taken out
-again because it failed at the slow, cold crossing.
+The whole of `.ci/run` took 40.1 minutes on eight cores and 255 CPU minutes (measured with
+`/usr/bin/time`; another run of two simulations shared the machine for its first minutes), within
+the 45 minutes but over the 200 CPU minutes that CI must fit. On a two-core machine it would take
+about 127 minutes, an estimate from the CPU divided by two, which is past CI's 120. The run on
+commit 3dfc88b, before the flow and jitter benches, took 241 CPU minutes; on f710d50, 256; on
+55098fe, 50.1 minutes and 297 CPU minutes.
+
+Simulations run at once slow each other down: one spe detector deck took 19.2 s of CPU alone,
+24.0 s with eight copies at once and 31.1 s with twenty. In the run on 3dfc88b spe took 57.4 CPU
+minutes where it ran first, against 69.9 in the run on f710d50 beside the characterisations'
+worker pools. Each bench now runs at most two ngspice runs at once, but the run on 5797c86 took
+2.4 CPU minutes more than the one on 3dfc88b once the two new benches are taken out, so the cap
+did not cut the CPU. Measured one at a time with `signoff sim` at fast, the lock pattern deck
+takes about 10 CPU minutes and the reset deck 3, the controller builds 2. The attempts that did
+not cut the CPU are in `doc/failures.md`: one ngspice process per spe circuit (7%), a shorter
+settle in the characterisation (it moves the tables), a 20 ps step for the whole loop, and a
+shorter lock pattern search (its margin moves by 2 ps). The model and loop benches each run a
+characterisation, and benches share no results, so the loop bench can only run less of it.
 
 ## Release
 
@@ -573,16 +593,18 @@ failed are those on the open list: static_phase_error (17.8 ps at fast), quadrat
 
 ## Limitations
 
-The loop bandwidth misses its 1.5 to 8 MHz at slow (1.33 MHz) and fast (13.5 MHz), because beta
+The loop bandwidth misses its 1.5 to 8 MHz at slow (1.34 MHz) and fast (12.9 MHz), because beta
 spreads too far across the control window. The static phase error under mismatch misses its
-limit at slow and fast after four recorded attempts (17.8 ps worst, at fast). The quadrature
-spacing under mismatch reads 44.5 ps against 30 ps after one attempt. The sign-off run is over
-its CI budget in CPU (256 CPU minutes against 200). The model's lock point lies 15 to 36 ps off
-the transistor line, and a band switch kicks vctrl by about 10 mV through the drawn line's
-wiring, which neither the model nor the band search carries. The line's delay follows vctrl with
-a lag of about 0.7 ns, which the model carries. The logic bench's case three_periods_manual fails
-on the drawn line's parameters and stands as a listed miss. The block power figures and the
-lag and spur benches were not rerun on the drawn line, and refbuf, clkdiv and the combiner and
-spine were not rerun at the crossings. The
-jitter estimate and budget and the controller's flow are not built. Each open item is listed with
-its best figure in `signoff/pending`.
+limit at slow and fast after four recorded attempts (20.0 ps worst, at fast). The quadrature
+spacing under mismatch reads 41.5 ps against 30 ps after three attempts, and the drawn stage's
+starve device is the next change. The sign-off run is over its CI budget in CPU (255 CPU minutes
+against 200). The model's lock point lies 6 to 50 ps off the transistor line, and a band switch
+kicks vctrl by about 10 mV through the drawn line's wiring, which neither the model nor the band
+search carries. The line's delay follows vctrl with a lag of about 0.7 ns, which the model
+carries. The logic bench's case three_periods_manual fails on the drawn line's parameters and
+stands as a listed miss. The random jitter is an estimate that gives the loop no credit below its
+bandwidth and takes the pump's pulse from the detector's design. The controller's flow times it
+at the kit's nearest Liberty corners, which are not the specification's. The block power figures
+other than the combiner's and spine's, and the lag and spur benches, were not rerun on the drawn
+line, and refbuf, clkdiv and the combiner and spine were not rerun at the crossings. Each open
+item is listed with its best figure in `signoff/pending`.
