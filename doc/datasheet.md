@@ -127,9 +127,8 @@ extracted line in the CI run. The window is 0.923 to 1.145 V here, and the band 
 | 1.100 | 5.22 | 6.28 | 7.28 | 8.24 |
 | 1.150 | 4.73 | 5.65 | 6.51 | 7.34 |
 
-The plot below is older. It shows the schematic line before the tap buffers were enlarged, the
-window raised and the line drawn (`make tuning` on commit 4573b80), and is kept for the shape
-of the curves.
+The plot shows the same rising-edge tables of the extracted line from the model bench in the
+CI run on commit 5797c86 (`make plots`), with the window marked.
 
 ![Line tuning](plots/tuning.png)
 
@@ -282,6 +281,12 @@ typical gave the same power and duty as the whole transistor loop (4.421 against
 49.13 to 49.48% against 49.14 to 49.47%) and 0.4 ps more spacing, in a `signoff sim` run of the
 loop bench on the extracted line. The larger latches and repeaters raised the power to 5.09 mW. The slow corner's 14 ps of spacing is the combiner and spine's
 at slow, since the check run judges it in lock.
+
+The settling run at typical in the same CI run starts 100 ps late, settles within about 12
+cycles, holds the judged cycles 40 to 47 and answers the 100 ps reference step at cycle 48
+(`make plots`; line and divider behavioural, fitted to the extracted line).
+
+![Lock transient](plots/lock.png)
 
 `make loop-whole` runs the whole transistor loop without the split at any corner. At typical a
 20 ps maximum step gave the same figures within 0.5 ps and 0.1% but took 30.3 against 26.8 CPU
