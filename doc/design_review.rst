@@ -344,7 +344,9 @@ part that will carry it where that part is not built yet (listed in
        the datasheet's run-time table, and the item ci_budget in ``signoff/pending`` stays
        open with three recorded attempts. The CI run on commit 3dfc88b gave the same figures in
        44.7 minutes (other runs sharing the machine) and 241 CPU minutes, spe taking 57.4 of them
-       where it had taken 69.9 beside the characterisations' worker pools.
+       where it had taken 69.9 beside the characterisations' worker pools. The CI run on
+       commit 5797c86, with the flow and jitter benches added and each bench held to two
+       ngspice runs at once, took 40.1 minutes and 255 CPU minutes; the cap did not cut the CPU.
    * - D8
      - ``make crossings`` had not run on the drawn and resized line, and on the schematic line
        the lock pattern bench gave no figures at fast transistors, -40 C, 1.89 V and RC high.
