@@ -19,7 +19,7 @@ from fairtap_meas import MeasurementError, crossings, read_wrdata  # noqa: E402
 from fairtap_meas.jitter import (band_variance, baseline_shifts, cycle_edges, flicker_area,  # noqa: E402
                                  flicker_variance, impulse_sensitivity, vctrl_density, white_flicker,
                                  read_spectrum, white_variance)
-from spe import choose_band  # noqa: E402
+from spe import COMBINER_GATE, choose_band  # noqa: E402
 
 BLOCKS = ["refbuf", "vcdl", "vcdl_stage", "vbias", "cpump", "vwin", "combiner", "spine"]
 FREQUENCY = 125e6
@@ -29,7 +29,6 @@ STAGES = 16
 GRID_POINTS = 5
 EDGE = 200e-12
 SOURCE_OHMS = 50
-COMBINER_GATE = "sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26"
 
 # The kicks run on a chain of line stages from the reference buffer into the real combiner and
 # spine, not on the whole line, which costs about 20 CPU seconds a reference cycle at slow. Nine

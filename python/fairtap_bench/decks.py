@@ -1,5 +1,10 @@
 """Deck fragments shared by the command benches."""
 
+import re
+from pathlib import Path
+
+SPINE = Path(__file__).resolve().parents[2] / "spice" / "spine.spice"
+
 
 def combiner_loads(suffix):
     """Two stack gates on every tap 0..16 and mid 1..17, as the combiner puts there."""
@@ -36,3 +41,19 @@ def line_instance(suffix, band, vctrl, real_loads=False):
         f"{vctrl} vdd 0 cpump",
         f"xsamp{suffix} tb0{suffix} tb4{suffix} tb5{suffix} tb11{suffix} tb15{suffix} tb17{suffix} "
         f"s4{suffix} s5{suffix} s11{suffix} s15{suffix} s17{suffix} vdd 0 tapsamp"]
+
+
+def spine_roots(suffix, vdd="vdd", ground="0", spine=SPINE):
+    """The spine's first inverter on every phase ph0..3, copied from its netlist, driving sp0..3."""
+    lines = []
+    for line in Path(spine).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or not re.fullmatch(r"ph[0-3]", words[2]):
+            continue
+        phase = words[2][2]
+        rails = {"VDD": vdd, "VSS": ground}
+        lines.append(" ".join([f"{words[0]}_load{suffix}", f"sp{phase}{suffix}", f"ph{phase}{suffix}",
+                               rails.get(words[3], words[3]), rails.get(words[4], words[4]), *words[5:]]))
+    if len(lines) != 8:
+        raise ValueError(f"found {len(lines)} spine input devices on ph0 to ph3 in {spine}, expected eight")
+    return lines

@@ -1,6 +1,6 @@
 """The loop's band and lock voltage from a quick scan, and a line loaded as in the loop."""
 
-from .decks import line_instance
+from .decks import line_instance, spine_roots
 from .ngspice import measures, run, window
 from fairtap_meas import choose_band
 
@@ -69,10 +69,4 @@ def loaded_line(tag, band, vctrl, arm, pump_out, vdd_node="vdd"):
     wires.update({f"tb{k}": 15 for k in (0, 4, 6, 10, 15, 17)})
     wires.update({f"ph{p}": 10 for p in range(4)})
     lines += [f"cw{node}{tag} {node}{tag} 0 {farads}f" for node, farads in wires.items()]
-    # the spine's first inverter on every phase
-    for p in range(4):
-        lines += [f"xsp{p}{tag} sp{p}{tag} ph{p}{tag} {vdd_node} {vdd_node} sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 "
-                  "as=1.102 ad=1.102 ps=8.18 pd=8.18",
-                  f"xsn{p}{tag} sp{p}{tag} ph{p}{tag} 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 "
-                  "as=0.4872 ad=0.4872 ps=3.94 pd=3.94"]
-    return lines
+    return lines + spine_roots(tag, vdd_node)
