@@ -326,10 +326,10 @@ its OpenROAD flow. For the other blocks we give only the capacitors, which domin
 
 | Block | Area | From |
 |---|---|---|
-| vcdl, 18 stages with band capacitors and tap buffers | 3017 um2 | drawn, `signoff run signoff/vcdl.toml` |
+| vcdl, 18 stages with band capacitors and tap buffers | 3017 um2 | drawn, `signoff run signoff/vcdl.toml` in the CI run on commit 5797c86 |
 | vcdl_stage, one stage | 170 um2 | drawn, the same run |
-| Controller | 8293 um2 (91.1 x 91.1 um die, 53% utilisation) | routed, flow bench |
-| cpump's loop filter and Miller capacitors | 2352 and 144 um2 of MIM | schematic sizes |
+| Controller | 8293 um2 (91.1 x 91.1 um die, 53% utilisation) | routed, flow bench in the same CI run |
+| cpump's loop filter and Miller capacitors | 2352 and 144 um2 of MIM | schematic sizes in `spice/cpump.spice` |
 | refbuf, clkdiv, vbias, pfd, vwin, tapsamp, combiner, spine | not drawn | |
 
 ### Static phase error
