@@ -346,7 +346,8 @@ part that will carry it where that part is not built yet (listed in
        44.7 minutes (other runs sharing the machine) and 241 CPU minutes, spe taking 57.4 of them
        where it had taken 69.9 beside the characterisations' worker pools. The CI run on
        commit 5797c86, with the flow and jitter benches added and each bench held to two
-       ngspice runs at once, took 40.1 minutes and 255 CPU minutes; the cap did not cut the CPU.
+       ngspice runs at once, took 40.1 minutes and 255 CPU minutes with other work on the
+       machine, and the one on 693b6d3, alone on it, 36.4 minutes and 230 CPU minutes.
    * - D8
      - ``make crossings`` had not run on the drawn and resized line, and on the schematic line
        the lock pattern bench gave no figures at fast transistors, -40 C, 1.89 V and RC high.

@@ -83,9 +83,10 @@ combiner's latches and the spine's first repeaters were doubled for matching, wh
 power from 4.42 to 5.09 mW. `signoff run --release` was tried on both configurations: the drawn
 line's passes, and the design's fails on exactly those four open rows.
 
-The whole `.ci/run` took 40.1 minutes on eight cores and 255 CPU minutes, within the 45 minutes
-but over the 200 CPU minutes that CI must fit (about 127 minutes on two cores, an estimate from
-CPU divided by two, past CI's 120). The datasheet's run-time table says where the time goes, and
+The whole `.ci/run` on a clean clone of commit 693b6d3, with nothing else on the machine, gave
+the same figures in 36.4 minutes on eight cores and 230 CPU minutes, within the 45 minutes but
+over the 200 CPU minutes that CI must fit (about 115 minutes on two cores, an estimate from CPU
+divided by two, inside CI's 120 with little margin). The datasheet's run-time table says where the time goes, and
 `signoff/pending` lists it.
 
 Open rows are listed in `signoff/pending` with their best figures and attempts, and

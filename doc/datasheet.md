@@ -104,7 +104,8 @@ same two ways.
 The rows of the specification, with the runs that made them, are in the README. The figures
 below add the detail behind them. "CI run" is the whole `.ci/run` on a clean clone of commit
 f710d50 unless a section names another run. The closed loop, static phase error, quadrature
-spacing, lock pattern, jitter, controller and run-time sections give the CI run on commit 5797c86,
+spacing, lock pattern, jitter and controller sections give the CI run on commit 5797c86, the
+run-time section the one on 693b6d3 with the same figures,
 after the combiner's latches and the spine's first repeaters were doubled and the extraction's
 merged fingers took `mult`. The delay line is its drawn layout's extraction (capacitance only, fingers merged)
 in every bench that uses it, marked extracted; the other blocks are schematics with junction
@@ -552,32 +553,32 @@ until the supply is up.
 
 ### Run time
 
-CPU minutes of each bench in the CI run on commit 5797c86, as the command benches print them.
-The decks print no time of their own; they are in what is left of the whole.
+CPU minutes of each bench in the CI run on commit 693b6d3, with nothing else on the machine, as
+the command benches print them. Its figures are those of the CI run on commit 5797c86. The decks
+print no time of their own; they are in what is left of the whole.
 
 | Bench | Runs per sign-off | CPU |
 |---|---|---|
-| spe | 39 (12 mismatch samples and one nominal run at each corner) | 61.0 min, 1.1 to 2.1 a run |
-| loop | 3 | 20.4 (typical), 19.1 (slow), 24.8 (fast); characterisation 7.5, 7.0 and 11.0 of them |
-| model | 3 | 11.0 (typical), 10.3 (slow), 16.3 (fast), most of it the characterisation |
-| quad | 6 (mismatch samples at typical) | 16.7 min, 2.5 to 3.2 a run |
-| flow | 1 | 6.4 min |
-| jitter | 1 (slow) | 6.0 min |
-| line (both configurations), lockpat, reset, tapsamp, logic, the planted faults, the tests, the layout and the controller builds | | 62.6 min together (255 less the benches above) |
+| spe | 39 (12 mismatch samples and one nominal run at each corner) | 51.4 min, 0.9 to 1.8 a run |
+| loop | 3 | 18.2 (typical), 16.8 (slow), 22.5 (fast); characterisation 6.8, 6.2 and 9.7 of them |
+| model | 3 | 10.1 (typical), 9.2 (slow), 14.6 (fast), most of it the characterisation |
+| quad | 6 (mismatch samples at typical) | 16.5 min, 2.5 to 3.1 a run |
+| flow | 1 | 5.7 min |
+| jitter | 1 (slow) | 5.2 min |
+| line (both configurations), lockpat, reset, tapsamp, logic, the planted faults, the tests, the layout and the controller builds | | 60.1 min together (230 less the benches above) |
 
-The whole of `.ci/run` took 40.1 minutes on eight cores and 255 CPU minutes (measured with
-`/usr/bin/time`; another run of two simulations shared the machine for its first minutes), within
-the 45 minutes but over the 200 CPU minutes that CI must fit. On a two-core machine it would take
-about 127 minutes, an estimate from the CPU divided by two, which is past CI's 120. The run on
-commit 3dfc88b, before the flow and jitter benches, took 241 CPU minutes; on f710d50, 256; on
-55098fe, 50.1 minutes and 297 CPU minutes.
+The whole of `.ci/run` took 36.4 minutes on eight cores and 230 CPU minutes (measured with
+`/usr/bin/time`), within the 45 minutes but over the 200 CPU minutes that CI must fit. On a
+two-core machine it would take about 115 minutes, an estimate from the CPU divided by two, inside
+CI's 120 with little margin. The run on commit 5797c86 took 40.1 minutes and 255 CPU minutes while
+another run of two simulations shared the machine for its first minutes; the run on 3dfc88b,
+before the flow and jitter benches, 241; on f710d50, 256; on 55098fe, 50.1 minutes and 297.
 
 Simulations run at once slow each other down: one spe detector deck took 19.2 s of CPU alone,
 24.0 s with eight copies at once and 31.1 s with twenty. In the run on 3dfc88b spe took 57.4 CPU
 minutes where it ran first, against 69.9 in the run on f710d50 beside the characterisations'
-worker pools. Each bench now runs at most two ngspice runs at once, but the run on 5797c86 took
-2.4 CPU minutes more than the one on 3dfc88b once the two new benches are taken out, so the cap
-did not cut the CPU. Measured one at a time with `signoff sim` at fast, the lock pattern deck
+worker pools. Each bench now runs at most two ngspice runs at once; whether that saves CPU is not clear from
+these runs, since the machine's other load differed between them. Measured one at a time with `signoff sim` at fast, the lock pattern deck
 takes about 10 CPU minutes and the reset deck 3, the controller builds 2. The attempts that did
 not cut the CPU are in `doc/failures.md`: one ngspice process per spe circuit (7%), a shorter
 settle in the characterisation (it moves the tables), a 20 ps step for the whole loop, and a

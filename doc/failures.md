@@ -617,4 +617,5 @@ characterisations' worker pools (a load of up to 27 on eight cores). One spe det
 19.2 s of CPU alone, 24.0 s with eight copies at once and 31.1 s with twenty, on eight cores
 already carrying a load of about two. Each bench now runs at most two ngspice runs at once. A
 sign-off run on six of the eight cores (the release try on commit 65f78ba, with other runs
-sharing the machine) took 59.5 minutes, so the run keeps every core.
+sharing the machine) took 59.5 minutes, so the run keeps every core. The CI run on commit 693b6d3,
+alone on the machine, took 230 CPU minutes, still over the 200.
