@@ -2,6 +2,7 @@
 """Static phase error of the detector path, with the line's lock point and gain."""
 
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -30,12 +31,19 @@ ZERO_GUESS_PS = -2
 FIRST_RISE_PERIODS = 1.1
 STOP_PERIODS = 0.65
 CHARGE_TOLERANCE = "3e-17"
+# ngspice's own default
+DEFAULT_CHARGE_TOLERANCE = "1e-14"
 PROBE_STEP_S = 20e-12
 GRID_POINTS = 5
 STAGES = 16
 EDGE_S = 200e-12
 SOURCE_OHMS = 50
 CAPACITANCE_STEP_V = 0.008
+# A coarse step under the lead, so that every threshold lies inside its fine sweep
+WINDOW_START_V = 0.3
+WINDOW_COARSE_V = 0.02
+WINDOW_FINE_V = 0.002
+WINDOW_LEAD_V = 0.024
 COMBINER_GATE = "sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26"
 
 
@@ -78,18 +86,133 @@ def band_bits(band, vdd):
     return [vdd if band & 1 else 0.0, vdd if band & 2 else 0.0]
 
 
-def run(setting, name, body, stop, vectors, max_step, options=""):
-    control = (f"tran 5p {stop:.6e} 0 {max_step:.3e}\n"
-               f"wrdata {name}.txt {' '.join(vectors)}")
-    text = (f".option klu {options}\nvdd vdd 0 {setting.vdd}\n" + "\n".join(body) +
-            f"\n.control\nset wr_singlescale\nset wr_vecnames\n{control}\n.endc")
-    ngspice.run(setting, name, text, title=f"spe {name}", strict=True)
-    return read_wrdata(setting.folder / f"{name}.txt", vectors)
+class Circuit:
+    """A bench netlist loaded once, whose sources take each run's values.
+
+    Runs of one netlist differ only in their sources' values and the charge tolerance, so they
+    share one ngspice session and its mismatch draws, and a run whose netlist differs in any
+    other line raises. Every waveform came out bit for bit as from its own ngspice run
+    (signoff sim at typical, and at fast with samples 1 to 3, commit 2838f06).
+    """
+
+    def __init__(self, setting, name, saved):
+        self.setting = setting
+        self.name = name
+        self.saved = saved
+        self.session = None
+        self.fixed = None
+
+    def run(self, name, body, stop, vectors, max_step, charge_tolerance=DEFAULT_CHARGE_TOLERANCE):
+        fixed, sources = split_sources(body)
+        if self.session is None:
+            text = f".option klu\nvdd vdd 0 {self.setting.vdd}\n" + "\n".join(body)
+            self.session = ngspice.Session(self.setting, self.name, text, title=f"spe {self.name}")
+            self.fixed = fixed
+            first = [f"save {' '.join(self.saved)}"]
+        elif fixed != self.fixed:
+            raise BenchError(f"{name}: the netlist differs from the one loaded for {self.name}")
+        else:
+            first = []
+        if not set(vectors) <= set(self.saved):
+            raise BenchError(f"{name}: {self.name} does not save {sorted(set(vectors) - set(self.saved))}")
+
+        # Keeping only the listed vectors took 10 to 14% off the CPU time of a detector run
+        # (typical f110_0, two runs side by side)
+        commands = [*first, f"option chgtol={charge_tolerance}", *alterations(sources),
+                    f"tran 5p {stop:.6e} 0 {max_step:.3e}",
+                    f"wrdata {name}.txt {' '.join(vectors)}",
+                    "destroy all"]
+        self.session.run(name, "\n".join(commands), strict=True)
+        return read_wrdata(self.setting.folder / f"{name}.txt", vectors)
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+
+
+def split_sources(body):
+    """The body's lines with each independent voltage source's value cut off, and those values by name."""
+    fixed, sources = [], {}
+    for line in body:
+        words = line.split(maxsplit=3)
+        if words[0][0].lower() == "v":
+            if len(words) != 4:
+                raise BenchError(f"source without a value: {line}")
+            sources[words[0]] = words[3]
+            line = " ".join(words[:3])
+        fixed.append(line)
+    return fixed, sources
+
+
+def netlist_value(text):
+    """A plain decimal number as an expression that alter evaluates to the netlist reader's value.
+
+    The netlist reader gathers the digits into a whole number and scales it by a power of ten,
+    and alter read some numbers (1.014728) one bit away from that. One bit in vline moved the
+    zero by 0.06 to 0.08 ps (typical, 125 and 140 MHz), so alter is given that same product.
+    """
+    match = re.fullmatch(r"([+-]?)(\d*)(?:\.(\d*))?(?:[eE]([+-]?\d+))?", text)
+    if not match or not (match.group(2) or match.group(3)):
+        raise BenchError(f"not a plain number: {text!r}")
+    sign, whole, fraction, exponent = match.groups()
+    digits = (whole + (fraction or "")).lstrip("0") or "0"
+    if len(digits) > 15:
+        raise BenchError(f"too many digits to carry exactly: {text!r}")
+    power = int(exponent or 0) - len(fraction or "")
+    if digits == "0" or power == 0:
+        return f"{sign}{digits}".lstrip("+")
+    return f"{sign}{digits} * 1e{power}".lstrip("+")
+
+
+def alterations(sources):
+    """ngspice alter commands that give each source the value its netlist line would."""
+    commands = []
+    for name, value in sources.items():
+        if value.startswith("pwl(") and value.endswith(")"):
+            commands.append(f"alter @{name}[pwl] = [ {value[4:-1]} ]")
+        else:
+            commands.append(f"alter @{name}[dc] = {netlist_value(value)}")
+    return commands
+
+
+# Window thresholds
+
+def thresholds(setting, name):
+    """Vlo, Vguard and Vhi of vwin as a dict: a coarse DC sweep of its input, then a fine one around each threshold.
+
+    The fine sweeps step on the points of the whole 2 mV sweep from 0.3 V to vdd that the other
+    benches run, from WINDOW_LEAD_V below each coarse threshold to as far above it. They gave
+    exactly that sweep's thresholds (signoff sim at typical, and at fast with samples 1 to 3,
+    commit 2838f06) at a third of its CPU time.
+    """
+    vdd = setting.vdd
+    levels = {"vlo": ("vlow", "fall"), "vguard": ("vguard", "fall"), "vhi": ("vhigh", "rise")}
+    commands = ["save v(vc) v(vlow) v(vhigh) v(vguard)",
+                f"dc vctrl {WINDOW_START_V} {vdd} {WINDOW_COARSE_V}"]
+    for threshold, (node, edge) in levels.items():
+        commands.append(f"meas dc coarse_{threshold} find v(vc) when v({node})={vdd / 2} {edge}=1")
+    for threshold in levels:
+        steps = f"floor((coarse_{threshold} - {WINDOW_START_V}) / {WINDOW_FINE_V})"
+        commands += [f"let start = {WINDOW_START_V} + {WINDOW_FINE_V} * {steps} - {WINDOW_LEAD_V}",
+                     f"let stop = start + {2 * WINDOW_LEAD_V}",
+                     f'set start_{threshold} = "$&start"',
+                     f'set stop_{threshold} = "$&stop"']
+    for threshold, (node, edge) in levels.items():
+        commands += [f"dc vctrl $start_{threshold} $stop_{threshold} {WINDOW_FINE_V}",
+                     f"meas dc {threshold} find v(vc) when v({node})={vdd / 2} {edge}=1"]
+    body = "\n".join([f"vdd vdd 0 {vdd}",
+                      "vctrl vc 0 0",
+                      "xwin vc vlow vhigh vguard vdd 0 vwin",
+                      ".control", *commands, ".endc"])
+    values = ngspice.measures(ngspice.run(setting, name, body), list(levels))
+    if not 0 < values["vlo"] < values["vguard"] < values["vhi"] < vdd:
+        raise BenchError(f"vwin thresholds out of order: {values}")
+    return values
 
 
 # Line gain
 
-def band_delays(setting, band, grid):
+def band_delays(circuit, band, grid):
     """Line delay of one band on a vctrl grid from Vhi down to Vlo, as sixteen times a stage's.
 
     Four stages run from a reference buffer, and the two middle ones, driven and loaded by
@@ -103,6 +226,7 @@ def band_delays(setting, band, grid):
         switch = rises[index] - step / 4
         levels += [(switch, grid[index - 1]), (switch + 1e-9, grid[index])]
 
+    setting = circuit.setting
     bits = band_bits(band, setting.vdd)
     body, ref_sq = reference("r", rises, setting.vdd, step / 2)
     body += [f"vc vc 0 {pwl(levels)}",
@@ -113,7 +237,7 @@ def band_delays(setting, band, grid):
              "xdio ist ist 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58",
              *stages(["0", "1", "2", "3"], ref_sq, "vc", "vbp", "b0 b1")]
     vectors = ["v(t0)", "v(t2)"]
-    t, waves = run(setting, f"band{band}", body, rises[-1] + step * 0.45, vectors, 50e-12)
+    t, waves = circuit.run(f"band{band}", body, rises[-1] + step * 0.45, vectors, 50e-12)
 
     first = crossings(t, waves["v(t0)"], setting.vdd / 2, "rise")
     third = crossings(t, waves["v(t2)"], setting.vdd / 2, "rise")
@@ -122,7 +246,7 @@ def band_delays(setting, band, grid):
     return STAGES * following_delays(first, third, step / 2) / 2
 
 
-def choose_band(setting, grid, table, period, guard):
+def choose_band(circuit, grid, table, period, guard):
     """The sequencer's choice, the first band whose lock point lies at or above the guard, with its lock point and gain.
 
     Where every band's lock point lies under the guard, the search rejects band 3 too and sets
@@ -132,7 +256,7 @@ def choose_band(setting, grid, table, period, guard):
     under = None
     for band in range(4):
         if band not in table:
-            table[band] = band_delays(setting, band, grid)
+            table[band] = band_delays(circuit, band, grid)
         delays = table[band]
         if delays[-1] >= period:
             if delays[0] > period:
@@ -165,7 +289,7 @@ def clock(name, rises, vdd, high, first_fall=None):
             f"cw{name} q{name} 0 6f"], f"q{name}"
 
 
-def detector_path(setting, name, band, period, vlock, centre, probe=False):
+def detector_path(circuit, name, band, period, vlock, centre, probe=False):
     """Tap 0 and tap 16 from starved stages into the detector and pump, with vctrl held at the lock point.
 
     Tap 0 comes from stage 0 behind its own reference buffer, loaded by stages 1 and 2. Tap 16
@@ -179,7 +303,7 @@ def detector_path(setting, name, band, period, vlock, centre, probe=False):
     charge tolerance, and returns the bench's own offset there, tap 16 against tap 0 less the
     commanded offset.
     """
-    vdd = setting.vdd
+    vdd = circuit.setting.vdd
     offsets = (np.array(OFFSETS_PS[:1] + OFFSETS_PS) + centre) * 1e-12
     rises = FIRST_RISE_PERIODS * period + period * np.arange(offsets.size)
     feedback = rises - period * 2 / STAGES + offsets
@@ -211,7 +335,7 @@ def detector_path(setting, name, band, period, vlock, centre, probe=False):
 
     vectors = ["v(t0)", "v(t16)", "v(pb0)", "v(pb16)", "i(vvc)"]
     if probe:
-        t, waves = run(setting, name, body, rises[0] + period / 4, vectors[:2], PROBE_STEP_S)
+        t, waves = circuit.run(name, body, rises[0] + period / 4, vectors[:2], PROBE_STEP_S)
         tap0 = crossings(t, waves["v(t0)"], vdd / 2, "rise")
         tap16 = crossings(t, waves["v(t16)"], vdd / 2, "rise")
         if tap0.size != 1 or tap16.size != 1:
@@ -224,7 +348,7 @@ def detector_path(setting, name, band, period, vlock, centre, probe=False):
     # and the zero with them (5.2 to 6.9 ps at 125 MHz over five grids). At 0.03 fC it read
     # 6.15 to 6.64 ps, and 6.09 to 6.45 ps over three grids at 0.01 fC with 8% more iterations.
     stop = rises[-1] + STOP_PERIODS * period
-    t, waves = run(setting, name, body, stop, vectors, 200e-12, f"chgtol={CHARGE_TOLERANCE}")
+    t, waves = circuit.run(name, body, stop, vectors, 200e-12, CHARGE_TOLERANCE)
     tap0 = crossings(t, waves["v(t0)"], vdd / 2, "rise")
     tap16 = crossings(t, waves["v(t16)"], vdd / 2, "rise")
     if tap0.size != rises.size:
@@ -246,7 +370,7 @@ def detector_path(setting, name, band, period, vlock, centre, probe=False):
     return measured, charges, float(np.mean(late16 - late0)), capacitance
 
 
-def static_phase_error(setting, frequency, band, vlock, centre):
+def static_phase_error(circuit, frequency, band, vlock, centre):
     """Zero of the charge, swept once more around its estimate when it falls outside the first sweep.
 
     centre (ps) is the commanded offset at the middle of the first sweep. Returns the zero, the
@@ -255,7 +379,7 @@ def static_phase_error(setting, frequency, band, vlock, centre):
     """
     period = 1e-6 / frequency
     for attempt in range(2):
-        measured, charges, skew, capacitance = detector_path(setting, f"f{frequency}_{attempt}", band, period,
+        measured, charges, skew, capacitance = detector_path(circuit, f"f{frequency}_{attempt}", band, period,
                                                              vlock, centre)
         own = float(np.mean(measured)) - (centre + np.mean(OFFSETS_PS)) * 1e-12
         try:
@@ -267,27 +391,14 @@ def static_phase_error(setting, frequency, band, vlock, centre):
     raise BenchError(f"{frequency} MHz: the charge has no zero inside the swept offsets, twice")
 
 
-def main():
-    if "SIGNOFF_DIR" not in os.environ:
-        raise BenchError("run by signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD")
-    setting = ngspice.Setting()
-    setting.require_cells(["refbuf", "vcdl_stage", "vbias", "pfd", "cpump", "vwin"])
-    # The stand-in stages are the drawn stage cell, extracted on its own
-    source = setting.line_source("vcdl_stage")
-    print(f"line stages: the {source} netlist", file=sys.stderr)
-    print(f"line_extracted = {int(source == 'extracted')}", flush=True)
-    window = ngspice.thresholds(setting, "window")
-    vlo, vhi = window["vlo"], window["vhi"]
-    grid = np.linspace(vhi, vlo, GRID_POINTS)
-    table = {}
+def measure_frequencies(bands, path, grid, table, guard):
     previous = None
-
     for frequency in FREQUENCIES_MHZ:
-        band, vlock, gain = choose_band(setting, grid, table, 1e-6 / frequency, window["vguard"])
+        band, vlock, gain = choose_band(bands, grid, table, 1e-6 / frequency, guard)
         if previous is None or band != previous[1]:
             # Mismatch moves tap 16 against tap 0 by up to about 160 ps in this bench, differently
             # in every band, so a short probe finds it first.
-            own = detector_path(setting, f"f{frequency}_probe", band, 1e-6 / frequency, vlock, 0, probe=True)
+            own = detector_path(path, f"f{frequency}_probe", band, 1e-6 / frequency, vlock, 0, probe=True)
             centre = round((ZERO_GUESS_PS * 1e-12 - own) * 1e12)
             print(f"{frequency} MHz probe: tap 16 lands {own * 1e12:+.1f} ps from its commanded offset",
                   file=sys.stderr)
@@ -296,7 +407,7 @@ def main():
             # moves by a picosecond or two between frequencies.
             centre = round((zero - own * (previous[0] / frequency) ** 2) * 1e12)
         zero, current, skew, capacitance, measured, charges, own = static_phase_error(
-            setting, frequency, band, vlock, centre)
+            path, frequency, band, vlock, centre)
         previous = frequency, band
         print(f"{frequency} MHz band {band}: offsets (ps) {np.round(measured * 1e12, 2).tolist()}, "
               f"charge (fC) {np.round(charges * 1e15, 3).tolist()}, buffer skew {skew * 1e12:.2f} ps",
@@ -309,6 +420,29 @@ def main():
         print(f"cvctrl_pf = {capacitance * 1e12:.3f}")
         print(f"beta = {gain * current / capacitance:.4f}")
         print(f"band = {band}")
+
+
+def main():
+    if "SIGNOFF_DIR" not in os.environ:
+        raise BenchError("run by signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD")
+    setting = ngspice.Setting()
+    setting.require_cells(["refbuf", "vcdl_stage", "vbias", "pfd", "cpump", "vwin"])
+    # The stand-in stages are the drawn stage cell, extracted on its own
+    source = setting.line_source("vcdl_stage")
+    print(f"line stages: the {source} netlist", file=sys.stderr)
+    print(f"line_extracted = {int(source == 'extracted')}", flush=True)
+    window = thresholds(setting, "window")
+    vlo, vhi = window["vlo"], window["vhi"]
+    grid = np.linspace(vhi, vlo, GRID_POINTS)
+    table = {}
+    bands = Circuit(setting, "bands", ["v(t0)", "v(t2)"])
+    path = Circuit(setting, "path", ["v(t0)", "v(t16)", "v(pb0)", "v(pb16)", "i(vvc)"])
+    try:
+        measure_frequencies(bands, path, grid, table, window["vguard"])
+    finally:
+        for circuit in (bands, path):
+            circuit.close()
+
     print(f"vlo_v = {vlo:.4f}", file=sys.stderr)
     print(f"vhi_v = {vhi:.4f}", file=sys.stderr)
     for band, delays in sorted(table.items()):

@@ -273,6 +273,12 @@ def run(setting, name, body, title=None, strict=False):
 
     if returncode != 0:
         raise BenchError(f"ngspice exited {returncode} on {deck}; see {log}")
+    check_log(text, deck, log, strict)
+    return text
+
+
+def check_log(text, deck, log, strict=False, analysis=True):
+    """Raise on an error, a failed measure, or (strict) a refused line in one run's output."""
     if match := ERROR.search(text):
         raise BenchError(f"ngspice reported '{match.group(0).strip()}' on {deck}; see {log}")
     failed = [next(filter(None, found)) for found in FAILED_MEASURE.findall(text)]
@@ -280,9 +286,87 @@ def run(setting, name, body, title=None, strict=False):
         raise BenchError(f"measure {', '.join(failed)} failed in {deck}; see {log}")
     if strict and (line := strict_failure(text)):
         raise BenchError(f"ngspice reported '{line}' on {deck}; see {log}")
-    if not re.search(r"(?i)transient analysis|doing analysis", text):
+    if analysis and not re.search(r"(?i)transient analysis|doing analysis", text):
         raise BenchError(f"{deck} ran no analysis; see {log}")
-    return text
+
+
+class Session:
+    """One netlist loaded once into ngspice in pipe mode, then run many times with altered sources.
+
+    Loading the kit's models and expanding a few hundred transistors took about 2 s of every
+    short run of the spe bench, so runs of one netlist share a process. Each run's log holds its
+    own output, and the first one also the loading. The CPU time printed for a run is what the
+    process used since the one before.
+    """
+
+    def __init__(self, setting, name, body, title=None):
+        self.setting = setting
+        self.deck = setting.folder / f"{name}.sp"
+        includes = "".join(f".include \"{path}\"\n" for path in [setting.header, setting.netlist, *setting.includes])
+        self.deck.write_text(f"* {title or name}\n{includes}{body}\n.end\n")
+        command = ["nice", "-n", str(setting.niceness), "ngspice", "-p", str(self.deck)]
+        self.process = subprocess.Popen(command, cwd=setting.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        with RUNNING_LOCK:
+            RUNNING.add(self.process)
+        self.count = 0
+        self.used = 0.0
+        self.pending = self._send("set wr_singlescale\nset wr_vecnames")
+        check_log(self.pending, self.deck, self.deck, analysis=False)
+
+    def _cpu(self):
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def _send(self, commands):
+        """Send commands and return the output up to a marker echoed after them."""
+        self.count += 1
+        marker = f"fairtap_session_mark_{self.count}"
+        try:
+            self.process.stdin.write(f"{commands}\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"ngspice on {self.deck} has stopped") from None
+        lines = []
+        for line in self.process.stdout:
+            if line.strip() == marker:
+                return "".join(lines)
+            lines.append(line)
+        raise BenchError(f"ngspice on {self.deck} stopped before the end of its commands; last output: "
+                         f"{''.join(lines[-5:]).strip()}")
+
+    def run(self, name, commands, strict=False):
+        """Run control commands as one named run; its log is NAME.log, and any error raises."""
+        log = self.setting.folder / f"{name}.log"
+        if SLOTS is not None:
+            with SLOTS:
+                output = self._send(commands)
+        else:
+            output = self._send(commands)
+        used = self._cpu()
+        print(f"ngspice {name}: {used - self.used:.1f} s CPU", file=sys.stderr, flush=True)
+        self.used = used
+        text = "\n".join(line for line in (self.pending + output).splitlines() if "Reference value" not in line)
+        self.pending = ""
+        log.write_text(text)
+        check_log(text, self.deck, log, strict)
+        return text
+
+    def close(self):
+        """Quit ngspice and reap it; an exit code other than 0 raises."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.stdout.read()
+        self.process.stdout.close()
+        _, status, _ = os.wait4(self.process.pid, 0)
+        with RUNNING_LOCK:
+            RUNNING.discard(self.process)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        if self.process.returncode != 0:
+            raise BenchError(f"ngspice exited {self.process.returncode} on {self.deck}")
 
 
 def measures(log, names):
