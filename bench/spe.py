@@ -125,9 +125,9 @@ class Circuit:
         self.session.run(name, "\n".join(commands), strict=True)
         return read_wrdata(self.setting.folder / f"{name}.txt", vectors)
 
-    def close(self):
+    def close(self, failed=False):
         if self.session is not None:
-            self.session.close()
+            self.session.close(failed)
 
 
 def split_sources(body):
@@ -439,9 +439,12 @@ def main():
     path = Circuit(setting, "path", ["v(t0)", "v(t16)", "v(pb0)", "v(pb16)", "i(vvc)"])
     try:
         measure_frequencies(bands, path, grid, table, window["vguard"])
-    finally:
+    except BaseException:
         for circuit in (bands, path):
-            circuit.close()
+            circuit.close(failed=True)
+        raise
+    for circuit in (bands, path):
+        circuit.close()
 
     print(f"vlo_v = {vlo:.4f}", file=sys.stderr)
     print(f"vhi_v = {vhi:.4f}", file=sys.stderr)

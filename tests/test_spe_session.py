@@ -107,3 +107,9 @@ def test_session_that_stopped_raises(bare_setting):
     with pytest.raises(BenchError, match="stopped"):
         session.run("gone", "quit")
     session.close()
+
+
+def test_session_of_a_failed_bench_closes_quietly(bare_setting):
+    session = Session(bare_setting, "divider", "v1 a 0 1\nr1 a 0 1k")
+    session.close(failed=True)
+    assert session.process.returncode != 0

@@ -352,8 +352,10 @@ class Session:
         check_log(text, self.deck, log, strict)
         return text
 
-    def close(self):
-        """Quit ngspice and reap it; an exit code other than 0 raises."""
+    def close(self, failed=False):
+        """Quit ngspice and reap it; an exit code other than 0 raises, unless the bench has already failed."""
+        if failed:
+            self.process.kill()
         try:
             self.process.stdin.write("quit\n")
             self.process.stdin.close()
@@ -365,7 +367,7 @@ class Session:
         with RUNNING_LOCK:
             RUNNING.discard(self.process)
         self.process.returncode = os.waitstatus_to_exitcode(status)
-        if self.process.returncode != 0:
+        if self.process.returncode != 0 and not failed:
             raise BenchError(f"ngspice exited {self.process.returncode} on {self.deck}")
 
 
