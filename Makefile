@@ -31,7 +31,7 @@ $(COSIM)/fairtap_ctrl_manual.so: rtl/fairtap_ctrl.sv bench/cosim/fairtap_ctrl_co
 loop: cosim layout
 	$(PYTHON) bench/model.py --bench loop --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)
 
-# The whole 72-cycle transistor loop at any corner, without the split (25 to 50 CPU minutes)
+# The whole 60-cycle transistor loop at any corner, without the split (25 to 50 CPU minutes at 72 cycles)
 loop-whole: cosim layout
 	$(PYTHON) bench/model.py --bench loop --whole --corner $(CORNER) --dir $(BUILD)/loop-whole/$(CORNER)
 

@@ -26,10 +26,15 @@ LANES = [f"lane{lane}_ph{phase}" for lane in range(4) for phase in range(4)]
 SAVED = ["v(ref_in)", "v(xtop.tap0)", "v(xtop.tap16)", "v(xtop.vctrl)", "i(vdd)"] + [f"v({lane})" for lane in LANES]
 
 FREQUENCY = 125e6
-CYCLES = 72
 JUDGED = (40, 47)
 STEP_CYCLE = 48
 STEP = 100e-12
+# The step response is fitted over the step cycle and the eleven after it, which leave (1 - beta)^11
+# of the first correction: 6% at typical and 3% at fast. Fitted on to cycle 71, the beta ratio read
+# 0.9839 against 0.9840 at typical and 1.0453 against 1.0494 at fast, and agree_pct did not move
+# (signoff sim at each corner, commit 2838f06). A second step at cycle 60 would end by cycle 71.
+STEP_FOLLOWED = 11
+CYCLES = STEP_CYCLE + STEP_FOLLOWED + 1
 PRESET = 100e-12
 DECAY = (1, 12)
 # Edge count and correction in the whole loop, from its second cycle, because the first tap 16
@@ -47,19 +52,30 @@ WHOLE_CHECK_CYCLES = 10
 # error of cycle 3 to the transistors' own lock point, and let go half a period before cycle 5's
 # tap 0 edge, once the pump's pulse of cycle 4 has gone into the hold. Cycles 5 to 8 run free in
 # lock for the lanes and the supply. The hold then takes vctrl again for cycle 10, 100 ps late,
-# and from cycle 11 the loop must correct that. Steered on cycle 2, the creep still to come read
-# 7.3 against 5.6 ps of spacing at typical.
+# and from cycle 11 the loop must correct that. Steered on cycle 2, with every later cycle one
+# earlier, the creep still to come read 8.26 against 6.31 ps of spacing at typical (commit 2838f06).
 CHECK_STEER = 3
 CHECK_FIRST = 5
+# The error still rises after the release, and cycle 8 sets the spacing: over cycles 5 to 7 alone
+# it read 5.78 against 6.31 ps at typical (commit 2838f06)
 CHECK_LANES = (5, 8)
 CHECK_LATE = 11
 CHECK_LAST = 16
+# Lane 3's edges are counted over the free cycles up to the one before the last corrected cycle, so
+# the run can end soon after tap 0's edge of cycle 16, which closes the correction
+CHECK_COUNTED = (5, 15)
 CHECK_PRESET = 100e-12
+# The run ends this long after the reference edge of cycle CHECK_LAST. Lane 3's boundary that closes
+# cycle 15 lies less than an output period after tap 0 (1.3 ns after that edge at typical, 1.2 ns
+# at fast), and check_figures() fails a run that ends before it.
+CHECK_TAIL = 4e-9
 # Hold conductance in siemens, 0.04 mV off at the pump's 40 uA
 HOLD_SIEMENS = 1.0
 HOLD_RAMP = 100e-12
 EDGE = 200e-12
 SOURCE_OHMS = 50
+# At 20 ps the check run took 22% fewer time points, but in its first 30 ns it rejected 771 steps
+# against 49 and needed 3% more Newton iterations (typical, commit 2838f06)
 MAX_STEP = 10e-12
 # The split line's delay does not move with the time points, so the settling run takes 20 ps
 # steps, and tap 16's error at lock alternated by 0.02 ps (slow) and 0.11 ps (fast) between even
@@ -68,7 +84,7 @@ FITTED_MAX_STEP = 20e-12
 # The all-behavioural loop keeps the full fitted line, and with it the 5 ps step
 BEHAVIOURAL_MAX_STEP = 5e-12
 
-# Transistor corners that take the whole 72-cycle loop; the others take the split
+# Transistor corners that take the whole loop; the others take the split
 WHOLE_LOOP_CORNERS = ()
 
 
@@ -415,7 +431,7 @@ def run_check(setting, name, edges, stop, library, hold):
 
 
 def start_whole(setting, tables, cosim=None):
-    """The whole 72-cycle transistor run, started in a thread from the line's tables alone.
+    """The whole transistor run, started in a thread from the line's tables alone.
 
     It needs nothing but the lock point, so it runs beside the rest of the characterisation.
     Returns the operating point and the run's future, for run() to take up.
@@ -463,7 +479,7 @@ def lane_figures(setting, time, waves, period, start, end):
 
 
 def lock_figures(setting, time, waves, period, power=True, lanes=True):
-    """Lock, decay and, where asked, power and the lane figures over the judged cycles of a 72-cycle run."""
+    """Lock, decay and, where asked, power and the lane figures over the judged cycles of a settling run."""
     tap0, errors = edge_lists(setting, time, waves)
     first, last = JUDGED
     start, end = tap0[first], tap0[last + 1]
@@ -486,13 +502,15 @@ def lock_figures(setting, time, waves, period, power=True, lanes=True):
     return found, errors, settled
 
 
-def check_figures(setting, time, waves, period, first, last, corrected_from, corrected):
-    """Rising edges per reference cycle at the farthest lane over cycles first to last, and the correction of
-    the error over the corrected cycles from corrected_from."""
+def check_figures(setting, time, waves, period, counted, corrected):
+    """Rising edges per reference cycle at the farthest lane over the counted cycles, and the correction of
+    the error over the corrected cycles, each given as its first and last cycle."""
     half = setting.vdd / 2
     tap0, errors = edge_lists(setting, time, waves)
-    if last + 1 >= tap0.size or last >= errors.size:
-        raise BenchError(f"the run ends before cycle {last} is complete")
+    (first, last), (corrected_from, final) = counted, corrected
+    # A counted cycle ends on the next tap 0 edge, and a corrected one is read on its own
+    if max(last + 1, final) >= tap0.size or max(last, final) >= errors.size:
+        raise BenchError(f"the run ends before cycle {max(last, final)} is complete")
     counts = []
     for phase in range(4):
         rises = crossings(time, waves[f"v(lane3_ph{phase})"], half, "rise")
@@ -500,9 +518,6 @@ def check_figures(setting, time, waves, period, first, last, corrected_from, cor
         if boundaries[-1] > time[-1]:
             raise BenchError(f"lane 3 phase {phase} is not on record to the end of cycle {last}")
         counts += list(edges_per_cycle(boundaries, rises))
-    final = corrected_from + corrected - 1
-    if final > last:
-        raise BenchError(f"the correction runs to cycle {final}, past the last checked cycle {last}")
     vctrl = np.interp(tap0[corrected_from:final + 1], time, waves["v(xtop.vctrl)"])
     return {
         "check_edges": [min(counts), max(counts)],
@@ -518,8 +533,8 @@ def check_run_figures(setting, time, waves, period, hold, steering):
     first cycle lies from the error it was held for, supply and lanes over the cycles in lock, and the
     edge count and the correction of the late start."""
     tap0, errors = edge_lists(setting, time, waves)
-    if CHECK_LAST + 1 >= tap0.size or CHECK_LAST >= errors.size:
-        raise BenchError(f"the check run ends before cycle {CHECK_LAST} is complete")
+    if CHECK_LAST >= tap0.size or CHECK_LAST >= errors.size:
+        raise BenchError(f"the check run ends before cycle {CHECK_LAST} is read")
 
     # The steering read from the waves must be the one that ngspice applied
     held = errors[CHECK_STEER]
@@ -542,8 +557,7 @@ def check_run_figures(setting, time, waves, period, hold, steering):
         "power_mw": [average_power(time, -waves["i(vdd)"], setting.vdd, start, end) * 1e3],
     }
     found.update(lane_figures(setting, time, waves, period, start, end))
-    found.update(check_figures(setting, time, waves, period, CHECK_FIRST, CHECK_LAST, CHECK_LATE,
-                               CHECK_LAST - CHECK_LATE + 1))
+    found.update(check_figures(setting, time, waves, period, CHECK_COUNTED, (CHECK_LATE, CHECK_LAST)))
     return found
 
 
@@ -592,7 +606,7 @@ def model_step(setting, params_file, point, preset):
 
 
 def comparison(transistor_errors, model_errors):
-    """Agreement and fitted loop gains of the two step responses over cycles 48 to 71."""
+    """Agreement and fitted loop gains of the two step responses, from the step cycle to the last one."""
     first, last = JUDGED
     model = np.array([model_errors[cycle] for cycle in range(1, CYCLES)])
     transistors = np.asarray(transistor_errors[1:CYCLES], dtype=float)
@@ -641,9 +655,9 @@ def run(setting, params, params_file=None, cosim=None, behavioural=(), whole=Fal
     combiner and spine left off. Beside it the check run, on transistors alone, holds vctrl at the
     model's lock point, steers the hold to the transistors' own and runs free in lock for the
     supply power, duty cycle and spacing, then holds tap 16 100 ps late for one cycle and gives the
-    correction and the edge count over the six free cycles after it. The model then runs the same
-    step as the settling run, and the bench prints the comparison.
-    Blocks named in behavioural replace their transistor cells in one 72-cycle run at any corner,
+    correction over the six free cycles after it and the edge count from lock. The model then runs
+    the same step as the settling run, and the bench prints the comparison.
+    Blocks named in behavioural replace their transistor cells in one settling run at any corner,
     whose figures are behavioural, and whole asks for the whole transistor loop at any corner.
     started holds what start_whole() returned, where the whole loop is already running.
     """
@@ -663,15 +677,15 @@ def run(setting, params, params_file=None, cosim=None, behavioural=(), whole=Fal
     edges = reference_edges(period, CYCLES, STEP_CYCLE)
     start = point["vlock"] - PRESET / point["kd"]
     if behavioural:
-        print(f"settling run: {', '.join(behavioural)} behavioural, 72 cycles; its figures are behavioural")
+        print(f"settling run: {', '.join(behavioural)} behavioural, {CYCLES} cycles; its figures are behavioural")
         loop_setting = fitted_setting(setting, params, behavioural)
     elif whole:
-        print("settling run: every block on transistors, 72 cycles")
+        print(f"settling run: every block on transistors, {CYCLES} cycles")
         loop_setting = setting
     else:
         check_fit(setting, params, point)
         print("settling run: line and clkdiv behavioural, fitted at this corner, combiner and spine left off, "
-              "every other block on transistors, 72 cycles")
+              f"every other block on transistors, {CYCLES} cycles")
         loop_setting = fitted_setting(setting, params, FITTED, OUTSIDE)
     step = MAX_STEP if loop_setting is setting else BEHAVIOURAL_MAX_STEP if behavioural else FITTED_MAX_STEP
 
@@ -692,8 +706,9 @@ def run(setting, params, params_file=None, cosim=None, behavioural=(), whole=Fal
             print(f"check run: every block on transistors, vctrl held at {hold['volts']:.5f} V and steered by "
                   f"cycle {CHECK_STEER}'s error, free in lock from cycle {CHECK_FIRST}, lanes and supply over "
                   f"cycles {CHECK_LANES[0]} to {CHECK_LANES[1]}, held {CHECK_PRESET * 1e12:.0f} ps late again for "
-                  f"cycle {CHECK_LATE - 1} and corrected over cycles {CHECK_LATE} to {CHECK_LAST}", flush=True)
-            check = jobs.submit(run_check, setting, "loop_check", edges_check, edges_check[CHECK_LAST + 1] + period,
+                  f"cycle {CHECK_LATE - 1} and corrected over cycles {CHECK_LATE} to {CHECK_LAST}, lane 3's edges "
+                  f"counted over cycles {CHECK_COUNTED[0]} to {CHECK_COUNTED[1]}", flush=True)
+            check = jobs.submit(run_check, setting, "loop_check", edges_check, edges_check[CHECK_LAST] + CHECK_TAIL,
                                 library, hold)
         time, waves = settling.result()
         if not whole:
@@ -705,8 +720,8 @@ def run(setting, params, params_file=None, cosim=None, behavioural=(), whole=Fal
                                     lanes=transistors or bool(behavioural))
     write_errors(setting.folder / "loop_errors.csv", errors)
     if whole:
-        found.update(check_figures(setting, time, waves, period, WHOLE_CHECK_FIRST, CYCLES - 2, WHOLE_CHECK_FIRST,
-                                   WHOLE_CHECK_CYCLES))
+        found.update(check_figures(setting, time, waves, period, (WHOLE_CHECK_FIRST, CYCLES - 2),
+                                   (WHOLE_CHECK_FIRST, WHOLE_CHECK_FIRST + WHOLE_CHECK_CYCLES - 1)))
     else:
         found.update(check_run_figures(setting, time_check, waves_check, period, hold, steering))
     found["loop_cpu_min"] = [cpu_minutes() - before]

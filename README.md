@@ -66,7 +66,7 @@ vctrl at the model's lock point, steers the hold to the transistors' own lock po
 it, so it starts in lock at every corner (first error within 2.5, 10.6 and 6.7 ps of its command
 at typical, slow and fast), and the duty, spacing and power come from four settled cycles there.
 The model's own lock point lies 6 to 50 ps off the held transistor line. `make loop-whole` runs
-the whole 72-cycle transistor loop.
+the whole 60-cycle transistor loop.
 
 The random jitter is an estimate from charge-kick sensitivities and `.noise` at the cycle's bias
 points (2.8 ps at slow, the line's stages 2.3 ps of it), well inside the plan's budget of 7.9 ps.
@@ -104,7 +104,7 @@ ngspice 45, Verilator, Icarus Verilog, Magic, Netgen, KLayout and `signoff` on t
 | `make test` | Runs the project's own tests, draws and extracts the line (`make layout`), then `signoff run signoff/fairtap.toml` whole beside `signoff run signoff/vcdl.toml`, then prints the open items in `signoff/pending`. This is what CI runs. |
 
 `make loop CORNER=slow` runs the same at another corner, and `make loop-whole CORNER=slow` the
-whole 72-cycle transistor loop there (25 to 50 CPU minutes). `make model-params` rewrites the
+whole 60-cycle transistor loop there (25 to 50 CPU minutes at 72 cycles). `make model-params` rewrites the
 logic bench's parameter file `tests/cases/model_typical.params` from the model bench at typical.
 `make model`, `make line`, `make spe`, `make lag` and `make spur` run one bench at one corner
 while designing, and `make logic` the controller's tests and the logic bench in Icarus.
