@@ -30,9 +30,10 @@ JUDGED = (40, 47)
 STEP_CYCLE = 48
 STEP = 100e-12
 # The step response is fitted over the step cycle and the eleven after it, which leave (1 - beta)^11
-# of the first correction: 6% at typical and 3% at fast. Fitted on to cycle 71, the beta ratio read
-# 0.9839 against 0.9840 at typical and 1.0453 against 1.0494 at fast, and agree_pct did not move
-# (signoff sim at each corner, commit 2838f06). A second step at cycle 60 would end by cycle 71.
+# of the first correction: 6% at typical and 3% at fast. The beta ratio read 0.9840 at typical and
+# 1.0494 at fast against 0.9839 and 1.0453 fitted on to cycle 71, and agree_pct stayed at 0.8202
+# and 1.7242 (signoff sim at each corner, commits 2fcd4ec and 2838f06). A second step at cycle 60
+# would end by cycle 71.
 STEP_FOLLOWED = 11
 CYCLES = STEP_CYCLE + STEP_FOLLOWED + 1
 PRESET = 100e-12
@@ -67,7 +68,7 @@ CHECK_COUNTED = (5, 15)
 CHECK_PRESET = 100e-12
 # The run ends this long after the reference edge of cycle CHECK_LAST. Lane 3's boundary that closes
 # cycle 15 lies less than an output period after tap 0 (1.3 ns after that edge at typical, 1.2 ns
-# at fast), and check_figures() fails a run that ends before it.
+# at fast, signoff sim at commit 2fcd4ec), and check_figures() fails a run that ends before it.
 CHECK_TAIL = 4e-9
 # Hold conductance in siemens, 0.04 mV off at the pump's 40 uA
 HOLD_SIEMENS = 1.0
