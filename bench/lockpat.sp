@@ -201,7 +201,10 @@ end
 * A band is taken as the controller takes it, the first whose lock point lies above the guard. The scan
 * reference has a 40 ns period so that the slowest line still delivers each edge within one period.
 * A scan run ends at 39 ns, 2 ns after an edge delayed by two periods, and the Vhi run 2 ns after the
-* edge at the band's delay at the guard.
+* edge at the band's delay at the guard. Both pause as soon as tap 16 has risen after the reference's
+* rise at 20.5 ns, one of the source's own breakpoints, so the pause adds no time step: the scan
+* delays came out the same to seven digits as runs to the end (signoff sim at typical and fast on
+* commit 2838f06).
 alter @vsrc[pulse] = [ $&supply 0 0.5n 200p 200p 19.8n 40n ]
 alter vctrl dc = $&window_guard_v
 let trial = 0
@@ -210,6 +213,8 @@ while trial < 4
   let bit1 = supply*floor(trial/2)
   alter vband0 dc = $&bit0
   alter vband1 dc = $&bit1
+  delete all
+  stop when time > 20.5n when v(tap16) > $&half
   tran 10p 39n 0 50p
   let delay = -1
   meas tran delay trig v(tap0) val=$&half rise=1 targ v(tap16) val=$&half rise=1
@@ -232,6 +237,8 @@ if band < 0
 else
   alter vctrl dc = $&window_hi_v
   let scan_end = 20.7e-9 + scan_guard + 2e-9
+  delete all
+  stop when time > 20.5n when v(tap16) > $&half
   tran 10p $&scan_end 0 50p
   let delay = -1
   meas tran delay trig v(tap0) val=$&half rise=1 targ v(tap16) val=$&half rise=1
@@ -247,13 +254,15 @@ else
 end
 
 * lock point and pattern at each duty
-* From a guess with the starve current linear in vctrl, a secant on the log of the delay of the third
-* edge runs until tap 16 lands within a picosecond of the next tap 0, and the run at the lock point is
-* judged. The 60% search starts from the 40% lock point and takes its first step along the last 40%
-* secant, so that no secant mixes the errors of the two duties.
-* Every search run is set up as a judged run and paused at 28 ns, once the third edge has arrived.
-* Only the run at the lock point is resumed, to 56 ns, which covers the last crossing that a margin
-* can read (60% of a period after the last judged clock).
+* From a guess with the starve current linear in vctrl, and a first step along the slope of that
+* line, a secant on the log of the delay of the third edge runs until tap 16 lands within a
+* picosecond of the next tap 0, and the run at the lock point is judged. The 60% search starts from
+* the 40% lock point and takes its first step along the last 40% secant, so that no secant mixes the
+* errors of the two duties.
+* Every search run is set up as a judged run and paused as soon as the third edge has reached tap
+* 16, on the first time step after 25 ns (a source breakpoint) with tap 16 high. Only the run at
+* the lock point is resumed, to 56 ns, which covers the last crossing that a margin can read (60% of
+* a period after the last judged clock).
 * 'delete all' clears the pause before each run and before the resume. It also clears any save
 * list, so this bench keeps every vector.
 if failed = 0
@@ -269,7 +278,7 @@ if failed = 0
     while tries < 6
       alter vctrl dc = $&volts
       delete all
-      stop when time > 28n
+      stop when time > 25n when v(tap16) > $&half
       tran 10p 56n 0 20p
       let start = -1
       let arrival = -1
@@ -297,7 +306,7 @@ if failed = 0
       end
       destroy all
       if volts_old < 0
-        let shift = log_now*(window_hi_v - window_guard_v)/ln(scan_guard/scan_hi)
+        let shift = log_now*(window_hi_v - window_guard_v)/(period*(1/scan_hi - 1/scan_guard))
       else
         if tries = 0
           let shift = -log_now/slope
