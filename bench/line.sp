@@ -12,6 +12,11 @@ vband0 band0 0 0
 vband1 band1 0 0
 vlevel level 0 0
 vguardlevel guardlevel 0 0
+
+* pause thresholds on taps 16 and 17, out of reach until each run arms them
+vquietarm quietarm 0 -10
+vfallarm fallarm 0 -10
+vrisearm risearm 0 10
 evctrl vctrl 0 vol='v(xwin.vlo_ref) + v(level)*(v(xwin.vhi_ref) - v(xwin.vlo_ref)) + v(guardlevel)*(v(xwin.vgd_ref) - v(xwin.vlo_ref))'
 
 * cells
@@ -126,7 +131,8 @@ set noaskquit
 * probes that the measurements read
 save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
 save v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16)
-save v(xwin.vlo_ref) v(xwin.vhi_ref) v(xwin.vgd_ref)
+save v(tap17) v(xwin.vlo_ref) v(xwin.vhi_ref) v(xwin.vgd_ref)
+save v(quietarm) v(fallarm) v(risearm)
 
 let half = @vdd[dc]/2
 let lo_delay = vector(4)
@@ -138,8 +144,26 @@ let failed = 0
 let window_lo_v = -1
 let window_hi_v = -1
 let window_guard_v = -1
-* end of the timed reference edge
-let timed_edge = 12.7e-9
+
+* pauses and time steps
+* Every run pauses on its way, and each pause arms the next by its threshold, because a stop can
+* only be taken back by its number. Once the first reference edge has passed tap 17, the line is
+* quiet until the timed edge starts at 12.6 ns, one of the source's own breakpoints, and the run
+* takes long steps up to there: with nostepsizelimit and no maximum step, ngspice limits the step
+* to a fiftieth of the run (1.2 ns), and it reads the limit again on every resume. From 12.6 ns the
+* limit is the 20 ps tran step. A line still high at 12.6 ns first pauses on tap 16's fall. The run
+* ends at its first time point with tap 16 above half after the timed edge, and a run without that
+* edge by 60 ns gives no figures.
+* Against 20 ps steps all through (signoff sim at typical and fast, commit 2838f06), no line or
+* stage delay moved by more than 0.03 ps. Long steps from 0 ns, through the first edge, took a
+* third more Newton iterations at the fast corner than 20 ps steps did, so they start once the
+* edge has passed tap 17.
+let lead_end = 12.6e-9
+let end_time = 60e-9
+stop when time = $&lead_end
+stop when v(tap17) < v(quietarm)
+stop when v(tap16) < v(fallarm)
+stop when v(tap16) > v(risearm)
 
 * every band at both window limits and at the band search's guard
 let band = 0
@@ -148,30 +172,19 @@ while band < 4
   let bit1 = 2*half*floor(band/2)
   alter vband0 dc = $&bit0
   alter vband1 dc = $&bit1
-  * The levels run from slowest to fastest (Vlo, guard, Vhi), and each run ends 2 ns after tap 16
-  * would rise at the delay of the run before. Vlo allows twice the band below's delay, and band 0
-  * at Vlo, with nothing before it, runs to 60 ns.
   * The loop index must not share a name with a node, or after each tran the node's vector is read instead.
   let level_index = 0
   while level_index < 3
+    * Vlo, the guard and Vhi
     if level_index = 0
       let point = 0
-      if band = 0
-        let bound = 60e-9 - timed_edge - 2e-9
-      else
-        let below = band - 1
-        let bound = 2*lo_delay[below]
-      end
     end
     if level_index = 1
       let point = 2
-      let bound = lo_delay[band]
     end
     if level_index = 2
       let point = 1
-      let bound = guard_delay[band]
     end
-    let end_time = timed_edge + bound + 2e-9
     if point = 2
       alter vlevel dc = 0
       alter vguardlevel dc = 1
@@ -179,7 +192,32 @@ while band < 4
       alter vlevel dc = $&point
       alter vguardlevel dc = 0
     end
+    alter vquietarm dc = $&half
+    alter vfallarm dc = -10
+    alter vrisearm dc = 10
     tran 20p $&end_time
+    alter vquietarm dc = -10
+    if time[length(time) - 1] < lead_end
+      set nostepsizelimit
+      resume
+      unset nostepsizelimit
+    end
+    if abs(time[length(time) - 1] - lead_end) > 1e-15
+      echo "line bench: band $&band level $&point did not pause at the timed edge"
+      let failed = failed + 1
+    else
+      if v(tap16)[length(time) - 1] > half
+        alter vfallarm dc = $&half
+        resume
+        alter vfallarm dc = -10
+      end
+      if v(tap16)[length(time) - 1] < half
+        if time[length(time) - 1] < end_time - 1e-9
+          alter vrisearm dc = $&half
+          resume
+        end
+      end
+    end
 
     * window limits
     if band = 0

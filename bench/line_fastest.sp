@@ -12,6 +12,11 @@ vband0 band0 0 0
 vband1 band1 0 0
 vlevel level 0 1
 vguardlevel guardlevel 0 0
+
+* pause thresholds, out of reach until the run arms them
+vquietarm quietarm 0 -10
+vfallarm fallarm 0 -10
+vrisearm risearm 0 10
 evctrl vctrl 0 vol='v(xwin.vlo_ref) + v(level)*(v(xwin.vhi_ref) - v(xwin.vlo_ref)) + v(guardlevel)*(v(xwin.vgd_ref) - v(xwin.vlo_ref))'
 
 * cells, vbias and vwin from their schematics beside the drawn line
@@ -127,18 +132,57 @@ xcp17 pfdbuf17 vdd 0 clock_input
 set noaskquit
 set num_threads=1
 
-save v(tap0) v(tap16) v(xwin.vhi_ref)
+save v(tap0) v(tap16) v(tap17) v(xwin.vhi_ref) v(quietarm) v(fallarm) v(risearm)
 
 let half = @vdd[dc]/2
 * The timed reference edge ends at 12.7 ns. The run allows a line delay of up to 20 ns, far
 * beyond the row's limit, so a slow line still gives a figure.
 let end_time = 12.7e-9 + 20e-9 + 2e-9
+
+* pauses and time steps
+* Once the first reference edge has passed tap 17, the line is quiet until the timed edge starts at
+* 12.6 ns, one of the source's own breakpoints. The run pauses there and takes long steps up to
+* 12.6 ns (with nostepsizelimit and no maximum step, a fiftieth of the run), and 20 ps steps from
+* there. It pauses for good at its first time point with tap 16 above half after the timed edge.
+* Against 20 ps steps all through (signoff sim at typical, commit 2838f06), the delay moved by
+* 0.003 ps.
+let lead_end = 12.6e-9
+stop when time = $&lead_end
+stop when v(tap17) < v(quietarm)
+stop when v(tap16) < v(fallarm)
+stop when v(tap16) > v(risearm)
+alter vquietarm dc = $&half
 tran 20p $&end_time
+alter vquietarm dc = -10
+if time[length(time) - 1] < lead_end
+  set nostepsizelimit
+  resume
+  unset nostepsizelimit
+end
+let on_time = 0
+if abs(time[length(time) - 1] - lead_end) < 1e-15
+  let on_time = 1
+  if v(tap16)[length(time) - 1] > half
+    alter vfallarm dc = $&half
+    resume
+    alter vfallarm dc = -10
+  end
+  if v(tap16)[length(time) - 1] < half
+    if time[length(time) - 1] < end_time - 1e-9
+      alter vrisearm dc = $&half
+      resume
+    end
+  end
+end
 
 let line = -1
 let window_hi_v = -1
 meas tran line trig v(tap0) val=$&half rise=1 targ v(tap16) val=$&half rise=1
 meas tran window_hi_v find v(xwin.vhi_ref) at=1n
+if on_time = 0
+  let line = -1
+  echo "line bench: the run did not pause at the timed edge"
+end
 if line < 0
   echo "line bench: the line delay was not measured, no figure printed"
 else

@@ -143,7 +143,27 @@ cwarm arm 0 20f
 .control
 * probes that the measurements read
 save rst_n park arm vctrl clk_half tap16
+
+* time steps
+* ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices. The park delay needs that
+* around reset (with trtol 7 all through, signoff sim at typical on commit 2838f06 gave 375.8 ps
+* instead of 367.5 ps), but neither the dead line before reset nor the live line after park does.
+* The run pauses at 200 ns and at 206 ns, by which time park and arm have settled with the
+* controller held in reset, and takes trtol 1 only between the two. Against trtol 1 all through
+* (signoff sim at typical and fast, commit 2838f06), vctrl at 280 ns moved by 3 uV and 8 uV, and
+* no other figure moved.
+stop when time = 200n
+stop when time = 206n
+set xtrtol=7
 tran 5p 281n 0 200p
+if abs(time[length(time) - 1] - 200e-9) < 1e-15
+  unset xtrtol
+  resume
+  if abs(time[length(time) - 1] - 206e-9) < 1e-15
+    set xtrtol=7
+    resume
+  end
+end
 
 * reset to park
 meas tran t_reset when v(rst_n)=0.9 fall=1
