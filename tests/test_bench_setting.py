@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from fairtap_bench.characterise import BandNotMeasured, lock_point, probe_top, write_params  # noqa: E402
+from fairtap_bench.characterise import BandNotMeasured, lock_point, probe_top, pump_diode, write_params  # noqa: E402
 from fairtap_meas import fitted_delay  # noqa: E402
 from fairtap_bench.closedloop import drop_subckts, left_off, load_params  # noqa: E402
 from fairtap_bench.ngspice import JOBS_VARIABLE, BenchError, Setting, job_slots, run  # noqa: E402
@@ -95,9 +95,16 @@ def test_drop_subckts_rejects_unterminated_cell():
 
 # Probe top levels of the characterisation
 
+def probe_cells(folder):
+    cells = {}
+    for block in probe_top(folder).read_text().split(".subckt ")[1:]:
+        cells[block.split()[0]] = block.split(".ends")[0]
+    return cells
+
+
 def test_light_probe_keeps_the_combiner_up_to_its_latches(tmp_path):
-    text = probe_top(tmp_path).read_text()
-    full, light = text.split(".subckt fairtap_probe_light")
+    cells = probe_cells(tmp_path)
+    full, light = cells["fairtap_probe"], cells["fairtap_probe_light"]
     assert "\nxcomb " in full and "\nxcomb " not in light
     kept = [line.split() for line in light.splitlines() if line.startswith("x") and "_in " in line]
     gates = sorted(words[2] for words in kept if words[2].startswith(("tap", "mid")))
@@ -112,6 +119,34 @@ def test_light_probe_keeps_the_combiner_up_to_its_latches(tmp_path):
     assert loads == sorted(f"comb_{side}{phase}" for side in "xy" for phase in range(4))
     # Nothing is left on the phases, which only the output stages drive
     assert not any(word in ("ph0", "ph1", "ph2", "ph3") for line in light.splitlines() for word in line.split())
+
+
+def test_held_probes_leave_off_the_detector_and_keep_the_pump_diode(tmp_path):
+    cells = probe_cells(tmp_path)
+    assert sorted(cells) == ["fairtap_probe", "fairtap_probe_held", "fairtap_probe_light", "fairtap_probe_light_held"]
+    for name in ("fairtap_probe", "fairtap_probe_light"):
+        plain = [line.split() for line in cells[name].splitlines() if line.strip() and not line.startswith("*")]
+        held = [line.split() for line in cells[f"{name}_held"].splitlines()
+                if line.strip() and not line.startswith("*")]
+        assert any(words[:1] == ["xpump"] for words in plain) and any(words[:1] == ["xpfd"] for words in plain)
+        starts = {words[0] for words in held}
+        assert not starts & {"xpfd", "xpump", "cwup", "cwupb", "cwdn", "cwdnb"}
+        # Nothing drives or loads the detector's outputs any more
+        assert not any(set(words[1:]) & {"up", "upb", "dn", "dnb"} for words in held)
+        # The diode on istarve and its switch, at the pump's own sizes
+        diode = [words for words in held if words[0] == "xdio_pump"]
+        switch = [words for words in held if words[0] == "xsdio_pump"]
+        assert diode and diode[0][1:5] == ["istarve", "istarve", "pump_sdio", "VSS"] and "w=10" in diode[0]
+        assert switch and switch[0][1:5] == ["pump_sdio", "VDD", "VSS", "VSS"]
+        # and every other line of the top level stays
+        dropped = [words for words in plain if words[0] in ("xpfd", "xpump", "cwup", "cwupb", "cwdn", "cwdnb")]
+        assert len(held) == len(plain) - len(dropped) + 2
+    assert "xcomb" in cells["fairtap_probe_held"] and "xcomb" not in cells["fairtap_probe_light_held"]
+
+
+def test_pump_diode_needs_the_pump_instance():
+    with pytest.raises(BenchError):
+        pump_diode(".subckt fairtap a b\nxline a b vcdl\n.ends\n")
 
 
 def test_left_off_block_keeps_its_pins_and_ties_them():

@@ -35,6 +35,8 @@ SOURCE_OHMS = 50
 # tables mean. In band 0's run at typical on the extracted line, the fall at Vlo came out 1.7%
 # shorter with 12 ns and 1.6% longer with 40 ns, the rise 0.6% shorter and 0.4% longer.
 SETTLE = 20e-9
+# Each paced level's vctrl switch follows the last pulse's fall at tap 16 by this much
+AFTER_PULSE = 2e-9
 
 # Line levels and the written grid
 LINE_LEVELS = 5
@@ -124,6 +126,7 @@ def probe_top(folder):
     wire estimate of the top stays. A second copy, fairtap_probe_light, keeps the combiner
     only up to its latches' first inverters, which load the taps exactly as before, and leaves
     off the deskew pairs and output stages, whose fighting inverters cost Newton iterations.
+    Each has a copy ending in _held, without the detector and pump, for the stop probes.
     """
     top = (ROOT / "spice" / "fairtap.spice").read_text()
     spine = (ROOT / "spice" / "spine.spice").read_text()
@@ -145,22 +148,59 @@ def probe_top(folder):
                    _drop_instances(light, {"xcomb", "cwph0", "cwph1", "cwph2", "cwph3"}), count=1)
     top = re.sub(r"(?im)^\.ends\b", "\n".join(["* spine inputs", *roots, ".ends"]), top, count=1)
 
+    diode = pump_diode(top)
+    held = [re.sub(r"(?im)^\.ends\b", "\n".join(["* pump input", *diode, ".ends"]),
+                   _drop_instances(text, {"xpfd", "xpump", "cwup", "cwupb", "cwdn", "cwdnb"}), count=1)
+            for text in (top, light)]
+    held = [re.sub(r"(?im)^\.subckt fairtap_probe(_light)?\s", r".subckt fairtap_probe\1_held ", text, count=1)
+            for text in held]
+
     path = folder / "fairtap_probe.spice"
-    path.write_text(top + "\n" + light)
+    path.write_text("\n".join([top, light, *held]))
     return path
 
 
-def top_instance(name, vctrl, ref_in, band_nodes, park, arm, combiner=False):
+def pump_diode(top):
+    """The pump's input diode and its series switch, on the nets of the pump's instance in top.
+
+    The stop probes hold vctrl from a source and leave off the detector and pump, which load
+    only the line's detector buffers and vctrl. The diode stays, so that the bias's pump copy
+    keeps its operating point and its coupling back into vbp.
+    """
+    pump = (ROOT / "spice" / "cpump.spice").read_text()
+    header = re.search(r"(?ims)^\.subckt\s+cpump\s+(.*?)\n(?!\+)", pump)
+    instance = re.search(r"(?ims)^xpump\s+(.*?)\n(?!\+)", top)
+    if not header or not instance:
+        raise BenchError("cannot find the pump's port list or its instance in the top level")
+    ports = header.group(1).replace("\n+", " ").split()
+    nets = instance.group(1).replace("\n+", " ").split()[:-1]
+    if len(ports) != len(nets) or "istarve" not in ports:
+        raise BenchError(f"pump has {len(ports)} ports and its instance {len(nets)} nets")
+    outside = dict(zip(ports, nets))
+
+    devices = [words for words in ngspice.subckt_lines(pump, "cpump") if words[0].lower().startswith("x")]
+    diodes = [words for words in devices if words[1] == words[2] == "istarve"]
+    if len(diodes) != 1:
+        raise BenchError(f"found {len(diodes)} diodes on the pump's istarve, expected one")
+    switches = [words for words in devices if words[1] == diodes[0][3]]
+    if len(switches) != 1:
+        raise BenchError(f"found {len(switches)} devices under the pump's input diode, expected one")
+    return [" ".join([f"{words[0]}_pump", *(outside.get(name, f"pump_{name}") for name in words[1:5]), *words[5:]])
+            for words in diodes + switches]
+
+
+def top_instance(name, vctrl, ref_in, band_nodes, park, arm, combiner=False, held=False):
+    """An instance of the probe top level; held leaves off the detector and pump, for vctrl held by a source."""
     # The outputs of the blocks left off would float, so they are grounded
     unused = " ".join(["0"] * 24)
-    top = "fairtap_probe" if combiner else "fairtap_probe_light"
+    top = ("fairtap_probe" if combiner else "fairtap_probe_light") + ("_held" if held else "")
     return f"x{name} {vctrl} {ref_in} {band_nodes[0]} {band_nodes[1]} {park} {arm} {name}_half {unused} vdd 0 {top}"
 
 
 def transient(setting, name, body, probes, stop, max_step=MAX_STEP):
     """Run a transient deck and return its time and waves."""
     text = "\n".join([f"vdd vdd 0 {setting.vdd}", *body, ".option klu method=trap",
-                      ".control", "set wr_singlescale", "set wr_vecnames",
+                      ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}",
                       f"tran {max_step / 10:.4e} {stop:.6e} 0 {max_step:.4e}",
                       f"wrdata {name}.txt {' '.join(probes)}", ".endc"])
     ngspice.run(setting, name, text, title=f"characterise {name}")
@@ -186,8 +226,9 @@ def expected_delay(band, vctrl, window_volts):
     return 6.5e-9 * (1 + 0.35 * band) * reach ** 1.8 * 1.25
 
 
-def line_run(setting, band, levels, window_volts, lag=None, probes=(), tag=None, max_step=LINE_MAX_STEP):
-    """Rising and falling delays of one band at each level, with every block around the line.
+def line_run(setting, band, levels, window_volts, lag=None, probes=(), tag=None, max_step=LINE_MAX_STEP,
+             paced=False):
+    """Rising and falling delays of one band at each level, with every block that loads the line.
 
     One pulse a level, a whole 125 MHz period wide, once the level has settled. The pulse
     shrinks along a slow line, and at the fast corner band 3 swallows a half-period pulse at
@@ -195,6 +236,14 @@ def line_run(setting, band, levels, window_volts, lag=None, probes=(), tag=None,
     vctrl after), the run goes on with a small step of vctrl and a pulse a quarter period after
     it, then the step back and a pulse a period after that. Probe levels come last, with pulses
     half a period wide as the reference gives, and only record whether one reaches tap 16.
+
+    The run ends once tap 16 has passed the last pulse, and every time point up to there is
+    that of the whole run. A paced run also starts each level once tap 16 has passed the pulse
+    before (_pacing), so the waits below only bound it, and leaves off the detector and pump.
+    Both move the timed delays by more than the tables allow. Paced and without those blocks,
+    band 1's fall at Vlo came out 0.5% longer, and without them alone band 0's rise at 0.993 V
+    came out 0.35% shorter (model bench, signoff sim at fast, commit 2838f06 with each change).
+    So only the stop probes, which read only whether an edge passes, are paced.
     """
     vdd = setting.vdd
     tag = tag or f"line{band}"
@@ -209,11 +258,10 @@ def line_run(setting, band, levels, window_volts, lag=None, probes=(), tag=None,
     reference = [(0.0, vdd), (2e-9, vdd), (2e-9 + EDGE, 0.0)]
     control = [(0.0, schedule[0][0])]
     time = 2e-9 + EDGE
-    starts, spans, switches = [], [], []
+    starts, spans = [], []
     for index, (level, wait, kind) in enumerate(schedule):
         if index:
             control += [(time, schedule[index - 1][0]), (time + 1e-9, level)]
-        switches.append(time + 0.5e-9)
         rise = time + wait
         high = PERIOD / 2 if kind == "probe" else PERIOD
         reference += [(rise, 0.0), (rise + EDGE, vdd), (rise + high, vdd), (rise + high + EDGE, 0.0)]
@@ -226,12 +274,27 @@ def line_run(setting, band, levels, window_volts, lag=None, probes=(), tag=None,
             f"rref{tag} src{tag} in{tag} {SOURCE_OHMS}",
             f"vvc{tag} vc{tag} 0 {pwl(control)}",
             *(f"vb{bit}{tag} b{bit}{tag} 0 {value}" for bit, value in enumerate(bits(band, vdd))),
-            top_instance(tag, f"vc{tag}", f"in{tag}", (f"b0{tag}", f"b1{tag}"), "0", "0", band == COMBINER_BAND)]
+            top_instance(tag, f"vc{tag}", f"in{tag}", (f"b0{tag}", f"b1{tag}"), "0", "0", band == COMBINER_BAND,
+                         held=paced)]
     nodes = {"in": f"v(in{tag})", "ref_sq": f"v(x{tag}.ref_sq)", "half": f"v({tag}_half)",
              **{f"tap{k}": f"v(x{tag}.tap{k})" for k in range(0, 17, 2)}}
     if band == COMBINER_BAND:
         nodes["ph0"] = f"v(x{tag}.ph0)"
-    t, waves = transient(setting, tag, body, list(nodes.values()), time, max_step)
+    if paced:
+        # The bound of each level's wait moves the run's end by at most a step and AFTER_PULSE
+        longest = time + len(schedule) * (max_step + AFTER_PULSE)
+        lines = _pacing(tag, vdd, schedule, reference[:7], control[:1], spans, longest, max_step)
+        names = [f"{name}{index}" for index in range(len(schedule)) for name in ("start", "done")]
+        t, waves, times = controlled_transient(setting, tag, body, lines, list(nodes.values()), names)
+        starts = [times[f"start{index}"] for index in range(len(schedule))]
+        ends = [times[f"done{index}"] + AFTER_PULSE for index in range(len(schedule) - 1)] + [t[-1]]
+        spans = [end - start for start, end in zip(starts, ends)]
+    else:
+        # A stop at a given time would place a time point there, so the run counts tap 16's pulses
+        go = f"tran {max_step / 10:.4e} {time:.6e} 0 {max_step:.4e}"
+        lines = _waits(f"v(x{tag}.tap16)", vdd / 2, "<" + "><" * len(schedule), go=go)
+        t, waves, _ = controlled_transient(setting, tag, body, lines, list(nodes.values()), [])
+        spans[-1] = t[-1] - starts[-1]
 
     half = vdd / 2
     edges = {name: (crossings(t, waves[probe], half, "rise"), crossings(t, waves[probe], half, "fall"))
@@ -242,8 +305,73 @@ def line_run(setting, band, levels, window_volts, lag=None, probes=(), tag=None,
         raise MeasurementError(f"band {band}: {error}") from None
     timed = [index for index, (_, _, kind) in enumerate(schedule) if kind != "probe"]
     measured["levels"] = np.array([schedule[index][0] for index in timed])
-    measured["elapsed"] = np.array(starts)[timed] + EDGE / 2 - np.array(switches)[timed]
+    measured["elapsed"] = np.array([schedule[index][1] for index in timed]) + EDGE / 2 - 0.5e-9
     return measured
+
+
+def _pacing(tag, vdd, schedule, reference, control, spans, longest, max_step):
+    """Control lines that start each level AFTER_PULSE after tap 16 has passed the last pulse.
+
+    reference and control hold the first level only. Level k's pulse starts at start<k>. The
+    run pauses once tap 16 is low, once it has risen and once it has fallen again, or at
+    spans[k] after start<k> where it does not, at done<k>. The next level's vctrl switch comes
+    AFTER_PULSE after that, and its pulse the level's wait after the switch.
+    """
+    half = vdd / 2
+    tap16 = f"v(x{tag}.tap16)"
+    points = {"ref": [f"{time:.6e} {value:.6g}" for time, value in reference],
+              "vc": [f"{time:.6e} {value:.6g}" for time, value in control]}
+    lines = [f"let start0 = {reference[3][0]:.6e}"]
+    for index, (level, wait, kind) in enumerate(schedule):
+        if index:
+            width = PERIOD / 2 if kind == "probe" else PERIOD
+            lines += [f"let switch{index} = done{index - 1} + {AFTER_PULSE:.6e}",
+                      f"let switched{index} = switch{index} + 1e-9",
+                      f"let start{index} = switch{index} + {wait:.6e}",
+                      f"let high{index} = start{index} + {EDGE:.6e}",
+                      f"let fall{index} = start{index} + {width:.6e}",
+                      f"let low{index} = fall{index} + {EDGE:.6e}"]
+            points["vc"] += [f"$&switch{index} {schedule[index - 1][0]:.6g}", f"$&switched{index} {level:.6g}"]
+            points["ref"] += [f"$&start{index} 0", f"$&high{index} {vdd:.6g}", f"$&fall{index} {vdd:.6g}",
+                              f"$&low{index} 0"]
+            lines += [f"alter @vvc{tag}[pwl] = [ {' '.join(points['vc'])} ]",
+                      f"alter @vref{tag}[pwl] = [ {' '.join(points['ref'])} ]"]
+        lines.append(f"let limit{index} = start{index} + {spans[index]:.6e}")
+        go = "resume" if index else f"tran {max_step / 10:.4e} {longest:.6e} 0 {max_step:.4e}"
+        # Tap 16 starts high, and a pulse that its bound cut off may still be on its way, so each
+        # level first waits for tap 16 to be low
+        lines += [*_waits(tap16, half, "<><", f"$&limit{index}", go), f"let done{index} = time[length(time) - 1]"]
+    for index in range(len(schedule)):
+        lines += [f"print start{index}", f"print done{index}"]
+    return lines
+
+
+def _waits(tap16, half, conditions, limit=None, go="resume"):
+    """Control lines that run on until tap 16 is below half, above it and so on as conditions
+    ("<" or ">") give, or until limit. go starts the first wait.
+
+    A stop on a node's value leaves the time points as they were, and one at a time does not.
+    """
+    lines = []
+    for condition in conditions:
+        lines += ["delete all", f"stop when {tap16} {condition} {half:.6g}"]
+        lines += [f"stop when time = {limit}"] if limit else []
+        lines.append(go)
+        go = "resume"
+    return lines
+
+
+def controlled_transient(setting, name, body, lines, probes, names):
+    """Run a transient deck whose control lines run it; its time, waves and the named values it prints.
+
+    Only the probes are saved, so the control lines' stop conditions must read probes.
+    """
+    text = "\n".join([f"vdd vdd 0 {setting.vdd}", *body, ".option klu method=trap",
+                      ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}", *lines,
+                      f"wrdata {name}.txt {' '.join(probes)}", ".endc"])
+    log = ngspice.run(setting, name, text, title=f"characterise {name}")
+    t, waves = read_wrdata(setting.folder / f"{name}.txt", probes)
+    return t, waves, ngspice.measures(log, names)
 
 
 def _line_edges(edges, schedule, starts, spans):
@@ -455,7 +583,7 @@ def detector_run(setting, band, vctrl):
     stop = warm + (len(targets) - 1 + DETECTOR_STOP + 0.5) * PERIOD
     max_step = PERIOD / 200
     text = "\n".join([f"vdd vdd 0 {vdd}", *body, f".option klu method=trap chgtol={DETECTOR_CHARGE_TOLERANCE}",
-                      ".control", "set wr_singlescale", "set wr_vecnames",
+                      ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}",
                       f"stop when time = {warm + DETECTOR_LOOKOUT * PERIOD:.6e}",
                       f"tran {max_step / 10:.4e} {stop:.6e} 0 {max_step:.4e}",
                       *_steering(reference, vdd, f"{warm:.6e}", targets[1:]),
@@ -524,13 +652,15 @@ def vctrl_node(setting, vctrl):
 def park_run(setting):
     """Time constant of vctrl's rise from 0 V with park asserted, fitted from 10% to 90% of the supply.
 
-    Nothing switches but the park device and vwin, so a 2 ns step is used here.
+    Nothing switches but the park device and vwin, so a 2 ns step is used here. The run ends
+    once vctrl is past 95% of the supply.
     """
     vdd = setting.vdd
     body = [*cluster("park", "vp", vdd, "vdd"), ".ic v(vp)=0"]
-    t, waves = transient(setting, "park", body, ["v(vp)"], PARK_TIME, max_step=2e-9)
+    lines = [f"stop when v(vp) > {0.95 * vdd:.6g}", f"tran {0.2e-9:.4e} {PARK_TIME:.6e} 0 {2e-9:.4e}"]
+    t, waves, _ = controlled_transient(setting, "park", body, lines, ["v(vp)"], [])
     if waves["v(vp)"][-1] < 0.95 * vdd:
-        raise MeasurementError(f"park left vctrl at {waves['v(vp)'][-1]:.3f} V after {PARK_TIME * 1e9:.0f} ns")
+        raise MeasurementError(f"park left vctrl at {waves['v(vp)'][-1]:.3f} V after {t[-1] * 1e9:.0f} ns")
     return exponential_time_constant(t, waves["v(vp)"], vdd, 0.1 * vdd, 0.9 * vdd)
 
 
@@ -597,8 +727,9 @@ def characterise(setting, on_tables=None, lock_bands=False):
         first = sorted({0, COMBINER_BAND}) if lock_bands else (0, 3, 1, 2)
         lines = {band: pool.submit(line_run, setting, band, levels, window_volts) for band in first}
         steps_run = pool.submit(line_run, setting, 0, [middle], window_volts, steps, tag="lag")
-        # Whether an edge gets through needs no fine step, and the waits are long
-        stops = pool.submit(line_run, setting, 3, [], window_volts, probes=probes, tag="stop", max_step=MAX_STEP)
+        # Whether an edge gets through needs no fine step and no exact timing, so the probes are paced
+        stops = pool.submit(line_run, setting, 3, [], window_volts, probes=probes, tag="stop", max_step=MAX_STEP,
+                            paced=True)
         pump = pool.submit(pump_run, setting, levels_pump)
         node = pool.submit(vctrl_node, setting, middle)
         park = pool.submit(park_run, setting)
