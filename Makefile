@@ -129,16 +129,18 @@ own-tests: cosim
 
 # Both configurations at once: the drawn line's own, then every row of the design. The line's
 # log is printed after the design's, so each verdict stands at the end of its own output.
-# Simulations run at once slow each other down. On eight cores already carrying a load of about
-# two, one spe detector deck took 19.2 s of CPU alone, 24.0 s with eight copies at once and
-# 31.1 s with twenty. So each bench runs at most two ngspice runs at once, where the model and
-# loop benches' characterisations ran three each beside the others.
+# Simulations run at once slow each other down: eight copies of one spe detector deck took 9% more
+# CPU time each than six, twelve 19% and sixteen 33%. So each bench runs at most two ngspice runs
+# at once, and the command benches together leave two cores for the decks that signoff runs itself.
 SIGNOFF_JOBS ?= $(shell nproc)
 NGSPICE_JOBS ?= 2
+NGSPICE_SLOTS ?= $(shell n=$$(nproc); echo $$(( n > 3 ? n - 2 : 1 )))
 signoff: cosim layout
 	@mkdir -p $(BUILD)
-	signoff run -j 2 signoff/vcdl.toml > $(BUILD)/signoff-vcdl.log 2>&1 & drawn=$$!; \
-	FAIRTAP_NGSPICE_JOBS=$(NGSPICE_JOBS) signoff run -j $(SIGNOFF_JOBS) signoff/fairtap.toml; design=$$?; \
+	signoff run -j 1 signoff/vcdl.toml > $(BUILD)/signoff-vcdl.log 2>&1 & drawn=$$!; \
+	FAIRTAP_NGSPICE_JOBS=$(NGSPICE_JOBS) FAIRTAP_NGSPICE_SLOTS=$(NGSPICE_SLOTS) \
+	FAIRTAP_NGSPICE_SLOT_DIR=$(abspath $(BUILD))/ngspice-slots \
+	signoff run -j $(SIGNOFF_JOBS) signoff/fairtap.toml; design=$$?; \
 	wait $$drawn; line=$$?; \
 	echo "== signoff run signoff/vcdl.toml"; cat $(BUILD)/signoff-vcdl.log; \
 	[ $$design -eq 0 ] && [ $$line -eq 0 ]

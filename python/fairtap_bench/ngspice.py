@@ -1,10 +1,13 @@
 """ngspice runs for command benches, inside or outside the sign-off tool."""
 import argparse
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
 import sys
 import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -217,6 +220,64 @@ def job_slots(environment=os.environ):
 
 SLOTS = job_slots()
 
+# FAIRTAP_NGSPICE_SLOTS caps the ngspice runs of every bench on the machine at once, through lock
+# files in FAIRTAP_NGSPICE_SLOT_DIR. Eight copies of one spe detector deck took 9% more CPU time
+# each than six, twelve 19% and sixteen 33%, all run together on this machine.
+MACHINE_VARIABLE = "FAIRTAP_NGSPICE_SLOTS"
+MACHINE_DIR_VARIABLE = "FAIRTAP_NGSPICE_SLOT_DIR"
+SLOT_POLL_S = 0.2
+
+
+def machine_slots(environment=os.environ):
+    """(folder, count) of the machine-wide cap, or None without one; a bad or half-given setting raises."""
+    text = environment.get(MACHINE_VARIABLE, "").strip()
+    folder = environment.get(MACHINE_DIR_VARIABLE, "").strip()
+    if not text and not folder:
+        return None
+    if not text.isdigit() or int(text) < 1:
+        raise BenchError(f"{MACHINE_VARIABLE} must be a whole number of at least 1, got {text!r}")
+    if not folder:
+        raise BenchError(f"{MACHINE_VARIABLE} is set but {MACHINE_DIR_VARIABLE} is not")
+    path = Path(folder)
+    path.mkdir(parents=True, exist_ok=True)
+    return path, int(text)
+
+
+MACHINE = machine_slots()
+
+
+@contextlib.contextmanager
+def machine_slot(machine=None):
+    """Hold one of the machine's slots for as long as the block runs."""
+    machine = machine or MACHINE
+    if machine is None:
+        yield None
+        return
+    folder, count = machine
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL_S)
+
+
+@contextlib.contextmanager
+def slot():
+    """The bench's own cap, then the machine's."""
+    with SLOTS if SLOTS is not None else contextlib.nullcontext():
+        with machine_slot():
+            yield
+
 
 def _ngspice(deck, folder, niceness=0):
     """ngspice in batch mode on one deck: its output, exit code and own CPU seconds.
@@ -226,10 +287,8 @@ def _ngspice(deck, folder, niceness=0):
     """
     # nice execs ngspice in its own process, so the CPU time read below is still ngspice's
     command = ["nice", "-n", str(niceness), "ngspice", "-b", str(deck)]
-    if SLOTS is not None:
-        with SLOTS:
-            return _ngspice_now(command, folder)
-    return _ngspice_now(command, folder)
+    with slot():
+        return _ngspice_now(command, folder)
 
 
 def _ngspice_now(command, folder):
@@ -338,10 +397,7 @@ class Session:
     def run(self, name, commands, strict=False):
         """Run control commands as one named run; its log is NAME.log, and any error raises."""
         log = self.setting.folder / f"{name}.log"
-        if SLOTS is not None:
-            with SLOTS:
-                output = self._send(commands)
-        else:
+        with slot():
             output = self._send(commands)
         used = self._cpu()
         print(f"ngspice {name}: {used - self.used:.1f} s CPU", file=sys.stderr, flush=True)
