@@ -131,10 +131,10 @@ own-tests: cosim
 # log is printed after the design's, so each verdict stands at the end of its own output.
 # Simulations run at once slow each other down: eight copies of one spe detector deck took 9% more
 # CPU time each than six, twelve 19% and sixteen 33%. So each bench runs at most two ngspice runs
-# at once, and the command benches together leave two cores for the decks that signoff runs itself.
+# at once, and the command benches together leave a core for the decks that signoff runs itself.
 SIGNOFF_JOBS ?= $(shell nproc)
 NGSPICE_JOBS ?= 2
-NGSPICE_SLOTS ?= $(shell n=$$(nproc); echo $$(( n > 3 ? n - 2 : 1 )))
+NGSPICE_SLOTS ?= $(shell n=$$(nproc); echo $$(( n > 2 ? n - 1 : 1 )))
 signoff: cosim layout
 	@mkdir -p $(BUILD)
 	signoff run -j 1 signoff/vcdl.toml > $(BUILD)/signoff-vcdl.log 2>&1 & drawn=$$!; \

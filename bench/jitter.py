@@ -19,7 +19,7 @@ from fairtap_meas import MeasurementError, crossings, read_wrdata  # noqa: E402
 from fairtap_meas.jitter import (band_variance, baseline_shifts, cycle_edges, flicker_area,  # noqa: E402
                                  flicker_variance, impulse_sensitivity, vctrl_density, white_flicker,
                                  read_spectrum, white_variance)
-from spe import COMBINER_GATE, choose_band  # noqa: E402
+from spe import COMBINER_GATE, Circuit, choose_band  # noqa: E402
 
 BLOCKS = ["refbuf", "vcdl", "vcdl_stage", "vbias", "cpump", "vwin", "combiner", "spine"]
 FREQUENCY = 125e6
@@ -649,10 +649,10 @@ def write_densities(path, frequencies, found):
             writer.writerow([f"{frequency:.6e}", *(f"{value:.6e}" for value in values), f"{sum(values):.6e}"])
 
 
-def other_frequencies(setting, grid, table, guard, band, vlock):
+def other_frequencies(bands, grid, table, guard, band, vlock):
     """Lock points at the ends of the reference range, from the same band tables, and which end would be worse."""
     for frequency in OTHER_FREQUENCIES:
-        other_band, other_lock, _ = choose_band(setting, grid, table, 1 / frequency, guard)
+        other_band, other_lock, _ = choose_band(bands, grid, table, 1 / frequency, guard)
         print(f"{frequency / 1e6:.0f} MHz: band {other_band}, vctrl {other_lock:.4f} V "
               f"({(other_lock - vlock) * 1e3:+.1f} mV from 125 MHz)", file=sys.stderr)
     # This bench run once at 110 MHz outside CI (band 1, commit 68b360c) gave 2.72 ps against 2.83 ps
@@ -676,9 +676,15 @@ def main():
     window = ngspice.thresholds(setting, "window")
     grid = np.linspace(window["vhi"], window["vlo"], GRID_POINTS)
     table = {}
-    band, vlock, gain = choose_band(setting, grid, table, period, window["vguard"])
-    print(f"125 MHz: band {band}, vctrl {vlock:.4f} V, line gain {gain * 1e9:.2f} ns/V", file=sys.stderr)
-    other_frequencies(setting, grid, table, window["vguard"], band, vlock)
+    bands = Circuit(setting, "bands", ["v(t0)", "v(t2)"])
+    try:
+        band, vlock, gain = choose_band(bands, grid, table, period, window["vguard"])
+        print(f"125 MHz: band {band}, vctrl {vlock:.4f} V, line gain {gain * 1e9:.2f} ns/V", file=sys.stderr)
+        other_frequencies(bands, grid, table, window["vguard"], band, vlock)
+    except BaseException:
+        bands.close(failed=True)
+        raise
+    bands.close()
 
     # Clean run of the chain for its timing and bias points, and the line's vbp gain
     body = chain_deck(setting, band, vlock, gain_chains(band))

@@ -236,8 +236,9 @@ only in band 0, in the combiner's band 1 and in any further band up to the one t
 125 MHz, and leaves the other bands out of its parameter file. It takes the lock point, Kd and
 band from those tables. At every corner it runs the specification's split, two runs side by side.
 
-The settling run covers 72 reference cycles in manual mode from a preset 100 ps error, judged
-over cycles 40 to 47, with a 100 ps reference step at cycle 48. The divider is behavioural and
+The settling run covers 60 reference cycles in manual mode from a preset 100 ps error, judged
+over cycles 40 to 47, with a 100 ps reference step at cycle 48 whose response is compared over
+cycles 48 to 59. The divider is behavioural and
 the line is a reduced behavioural line whose stages end only at the taps that the detector and
 tapsamp read (0, 4, 5, 8, 11, 15, 16 and 17), each stage a fixed share of the tap 0 to tap 16
 delay from that corner's rise and fall tables, through the measured bias lag. The combiner and
@@ -253,9 +254,9 @@ conductance at the model's lock point, measures the error of cycle 3, moves the 
 transistors' own lock point and releases it. Cycles 5 to 8 then run free in lock and give the
 supply power, the duty cycle at every lane tap and the spacing at the farthest lane. The hold
 then sets tap 16 100 ps late for cycle 10, and cycles 11 to 16 must show the error shrinking
-with vctrl rising and four edges a cycle at lane 3. Each release's first error must lie within
+with vctrl rising and four edges a cycle at lane 3 (counted over cycles 5 to 15). Each release's first error must lie within
 25 ps of the error it was held for (row loop_check_start). `make loop-whole` runs the whole
-72-cycle transistor loop at any corner instead.
+60-cycle transistor loop at any corner instead.
 
 From the loop bench in the CI run on commit 5797c86 (extracted line in the check run; the
 settling runs have the fitted behavioural line and divider, fitted to the extracted line's

@@ -619,3 +619,54 @@ already carrying a load of about two. Each bench now runs at most two ngspice ru
 sign-off run on six of the eight cores (the release try on commit 65f78ba, with other runs
 sharing the machine) took 59.5 minutes, so the run keeps every core. The CI run on commit 693b6d3,
 alone on the machine, took 230 CPU minutes, still over the 200.
+
+**Most of the simulated time was spent where no figure looks.** Run with `signoff sim`
+side by side with the unchanged bench (commit 2838f06), the benches gave the same figures for less
+CPU once each run ended where its last read edge had passed:
+
+| Bench | Change | CPU before and after | Figures |
+|---|---|---|---|
+| line deck | ends once tap 16's timed edge is in (a stop armed only after tap 16 has fallen, so it cannot fire on the edge launched at 0.5 ns), long steps while the line is quiet | 257 to 191 s (typical), 242 to 177 s (fast) | within 0.03 ps |
+| reset deck | trtol 1 only from 200 to 206 ns | 142 to 69 s (typical), 192 to 114 s (fast) | park delay unchanged |
+| lock pattern deck | scan and search runs pause at tap 16's edge, first search step along the guess's own slope | 418 to 344 s (typical), 602 to 585 s (fast) | margins within 0.7 ps |
+| characterisation | stop probes paced by tap 16, line, lag and park runs end after their last read edge | 7.86 to 7.24 CPU min (typical), 12.06 to 11.29 (fast) | parameter file the same byte for byte |
+| loop | settling run 60 cycles (step compared over 48 to 59), check run ends after its last corrected cycle | 710 to 623 s (typical), 834 to 729 s (fast) | the same, beta ratio within 0.005 |
+| spe | one ngspice process per circuit, only the read vectors kept, a coarse window sweep with fine ones around each threshold | 17% less over five runs | the same bit for bit |
+
+**ngspice tightens trtol to 1 in any circuit with XSPICE devices.** The reset deck's park delay
+moved by 8 ps with trtol 7 all through, so it keeps 1 around reset only. In the loop's settling
+run trtol 7 took lock_err from 3.03 to 4.65 ps and agree_pct from 0.82 to 3.55, so that run
+keeps 1.
+
+**A stop at a given time changes the rest of the run.** `stop when time = X` adds a time point
+even where X is a corner of a PWL source, and at fast a characterisation line run diverged from
+there on (band 1's fall table moved 0.54%). A stop on a node's voltage leaves every earlier time
+point as it was, so the runs above end or pause on tap 16's edges.
+
+**alter read some numbers one bit away from the netlist reader.** The spe bench's shared ngspice
+process gives each run its source values by alter, and 1.014728 came out one bit off, which
+moved the zero by 0.06 to 0.08 ps (typical, 125 and 140 MHz). The bench hands alter the reader's
+own product of the digits and a power of ten. The zero moves by up to 0.6 ps with any change of a
+detector run's numerics (10 uV more on vline moved it from 5.19 to 4.56 ps), so a change there is
+compared bit for bit.
+
+**Not taken, because figures moved.** Pacing every timed level of the characterisation's line
+runs (the fall at Vlo moved 0.5% at fast, the tables below Vlo up to 2.1%); the lag steps paced
+(bias_tau 0.667 to 0.576 ns); device bypass (tap 16 edges up to 33 ps in the check run); the
+combiner cut to its latches' first inverters in the lock pattern deck (fast margins 3.0 and
+3.3 ps); source stepping for the lock pattern deck's operating points (erratic lock points at
+fast); a 20 ps step for the check run (22% fewer time points but more rejected steps, no CPU
+saved); the settling run without tapsamp (agree_pct 0.82 to 0.67); a 200 ps step for the spe band
+runs (band choice changed at typical). A nodeset for the combiner's latches in the lock pattern
+deck saved 3.6% at fast and moved the window thresholds by 20 uV, so it was dropped.
+
+**Simulations crowding the cores.** Run together on this machine, eight copies of one spe
+detector deck took 9% more CPU time each than six, twelve 19% and sixteen 33%. The same deck
+took 18.5 s and, an hour later, 25.6 s with six copies, so the machine's own speed moves too. The
+command benches now share a cap of seven ngspice runs on eight cores (lock files under the build
+folder, set by the Makefile), and the drawn line's configuration runs one bench at a time.
+
+**The jitter bench lost its band search when the spe bench's runs moved into shared sessions.**
+It imports the spe bench's band choice, which now takes a session of the band circuit, and still
+handed it its setting, so the CI run on commit 3343738 failed random_jitter with an
+AttributeError. It now opens its own band session; `signoff sim` at slow read 2.815 ps again.
