@@ -348,6 +348,11 @@ part that will carry it where that part is not built yet (listed in
        commit 5797c86, with the flow and jitter benches added and each bench held to two
        ngspice runs at once, took 40.1 minutes and 255 CPU minutes with other work on the
        machine, and the one on 693b6d3, alone on it, 36.4 minutes and 230 CPU minutes.
+       Runs that end once their last read edge is in, shared spe sessions and a cap of
+       seven ngspice runs cut each bench by 3 to 45% side by side with the same figures, but the
+       CI run on commit 61597f6 still took 40.9 minutes and 235 CPU minutes, since the
+       machine's speed moved by more between runs (the unchanged quad bench 16.5 and 18.6 CPU
+       minutes). The item stays open.
    * - D8
      - ``make crossings`` had not run on the drawn and resized line, and on the schematic line
        the lock pattern bench gave no figures at fast transistors, -40 C, 1.89 V and RC high.

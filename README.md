@@ -32,7 +32,8 @@ drawn line. signoff itself calls every such row of the design's configuration "m
 schematic", because vbias, vwin and the other blocks beside the line are not drawn; the rows
 `*_line_extracted` show that each command bench had the extraction. "CI run" is the whole
 `.ci/run` on a clean clone of commit 5797c86, whose `signoff run signoff/fairtap.toml` and
-`signoff run signoff/vcdl.toml` made every figure below.
+`signoff run signoff/vcdl.toml` made every figure below; the CI run on commit 61597f6 gave the
+same figures.
 
 | Row of the specification | Limit | Typical | Slow | Fast | Run | Status |
 |---|---|---|---|---|---|---|
@@ -83,11 +84,13 @@ combiner's latches and the spine's first repeaters were doubled for matching, wh
 power from 4.42 to 5.09 mW. `signoff run --release` was tried on both configurations: the drawn
 line's passes, and the design's fails on exactly those four open rows.
 
-The whole `.ci/run` on a clean clone of commit 693b6d3, with nothing else on the machine, gave
-the same figures in 36.4 minutes on eight cores and 230 CPU minutes, within the 45 minutes but
-over the 200 CPU minutes that CI must fit (about 115 minutes on two cores, an estimate from CPU
-divided by two, inside CI's 120 with little margin). The datasheet's run-time table says where the time goes, and
-`signoff/pending` lists it.
+The whole `.ci/run` on a clean clone of commit 61597f6, with nothing else on the machine, gave
+the same figures (the lock pattern margins and beta ratios within 0.2 ps and 0.005) in 40.9
+minutes on eight cores and 235 CPU minutes, within the 45 minutes but over the 200 CPU minutes
+that CI must fit (about 117 minutes on two cores, an estimate from CPU divided by two). The
+benches do the same work for 3 to 45% less CPU than before, measured side by side, but this
+machine's speed moved by more than that between runs. The datasheet's run-time table says where
+the time goes, and `signoff/pending` lists it.
 
 Open rows are listed in `signoff/pending` with their best figures and attempts, and
 `doc/datasheet.md` has the per-block figures, the drawn line and the controller, the jitter

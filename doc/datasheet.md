@@ -431,7 +431,8 @@ the band the search takes, tapsamp reading taps 4, 5, 11, 15 and 17.
 | Least margin, 40% and 60% duty | 445 and 446 ps | 439 and 441 ps | 394 and 454 ps |
 
 In the CI run on commit 5797c86, with the spine's first repeaters doubled, the pattern was read at
-every corner and the least margin at fast was 399.5 and 454.4 ps.
+every corner and the least margin at fast was 399.5 and 454.4 ps; in the one on 61597f6, with the
+search runs pausing at tap 16's edge, 399.5 and 454.2 ps.
 
 ### Bias lag and the half-reference spur
 
@@ -554,37 +555,36 @@ until the supply is up.
 
 ### Run time
 
-CPU minutes of each bench in the CI run on commit 693b6d3, with nothing else on the machine, as
-the command benches print them. Its figures are those of the CI run on commit 5797c86. The decks
+CPU minutes of each bench in the CI run on commit 61597f6, with nothing else on the machine, as
+the command benches print them. Its figures are those of the CI run on commit 5797c86, but for
+the lock pattern margins and the beta ratios, which moved by at most 0.2 ps and 0.005. The decks
 print no time of their own; they are in what is left of the whole.
 
 | Bench | Runs per sign-off | CPU |
 |---|---|---|
-| spe | 39 (12 mismatch samples and one nominal run at each corner) | 51.4 min, 0.9 to 1.8 a run |
-| loop | 3 | 18.2 (typical), 16.8 (slow), 22.5 (fast); characterisation 6.8, 6.2 and 9.7 of them |
-| model | 3 | 10.1 (typical), 9.2 (slow), 14.6 (fast), most of it the characterisation |
-| quad | 6 (mismatch samples at typical) | 16.5 min, 2.5 to 3.1 a run |
-| flow | 1 | 5.7 min |
-| jitter | 1 (slow) | 5.2 min |
-| line (both configurations), lockpat, reset, tapsamp, logic, the planted faults, the tests, the layout and the controller builds | | 60.1 min together (230 less the benches above) |
+| spe | 39 (12 mismatch samples and one nominal run at each corner) | 59.9 min |
+| loop | 3 | 17.5 (typical), 15.6 (slow), 22.6 (fast); characterisation 6.8, 5.9 and 9.7 of them |
+| model | 3 | 9.4 (typical), 8.5 (slow), 14.3 (fast), most of it the characterisation |
+| quad | 6 (mismatch samples at typical) | 18.6 min |
+| flow | 1 | 5.8 min |
+| jitter | 1 (slow) | 5.7 min |
+| planted faults | 3 | 8.3 min of ngspice, most of it the model bench at slow |
+| line (both configurations), lockpat, reset, tapsamp, logic, the tests, the layout and the controller builds | | about 50 min together |
 
-The whole of `.ci/run` took 36.4 minutes on eight cores and 230 CPU minutes (measured with
+The whole of `.ci/run` took 40.9 minutes on eight cores and 235 CPU minutes (measured with
 `/usr/bin/time`), within the 45 minutes but over the 200 CPU minutes that CI must fit. On a
-two-core machine it would take about 115 minutes, an estimate from the CPU divided by two, inside
-CI's 120 with little margin. The run on commit 5797c86 took 40.1 minutes and 255 CPU minutes while
-another run of two simulations shared the machine for its first minutes; the run on 3dfc88b,
-before the flow and jitter benches, 241; on f710d50, 256; on 55098fe, 50.1 minutes and 297.
+two-core machine it would take about 117 minutes, an estimate from the CPU divided by two. The
+runs on commits 693b6d3 and 3343738 took 230 and 237 CPU minutes (36.4 and 42.7 minutes).
 
-Simulations run at once slow each other down: one spe detector deck took 19.2 s of CPU alone,
-24.0 s with eight copies at once and 31.1 s with twenty. In the run on 3dfc88b spe took 57.4 CPU
-minutes where it ran first, against 69.9 in the run on f710d50 beside the characterisations'
-worker pools. Each bench now runs at most two ngspice runs at once; whether that saves CPU is not clear from
-these runs, since the machine's other load differed between them. Measured one at a time with `signoff sim` at fast, the lock pattern deck
-takes about 10 CPU minutes and the reset deck 3, the controller builds 2. The attempts that did
-not cut the CPU are in `doc/failures.md`: one ngspice process per spe circuit (7%), a shorter
-settle in the characterisation (it moves the tables), a 20 ps step for the whole loop, and a
-shorter lock pattern search (its margin moves by 2 ps). The model and loop benches each run a
-characterisation, and benches share no results, so the loop bench can only run less of it.
+Run side by side with the unchanged bench under `signoff sim`, the benches now do the same work
+for less CPU: the line deck 26%, the reset deck 45%, the lock pattern deck 3% (fast) to 18%
+(typical), the characterisation 7%, the loop's two runs 12% and spe 17%, each with the same
+figures (`doc/failures.md`, Run time). The whole did not shrink, because this machine's speed
+moves from run to run: the unchanged quad bench took 16.5 CPU minutes on 693b6d3 and 18.6 on
+61597f6, and one spe detector deck alone took 14.9 to 21.1 s within one morning. Simulations run
+at once also slow each other down (eight copies of that deck took 9% more CPU each than six,
+sixteen 33%), so the command benches share a cap of seven ngspice runs on eight cores. The
+budget needs about a fifth less simulation than today, and the item stays open.
 
 ## Release
 
