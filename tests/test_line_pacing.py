@@ -1,4 +1,3 @@
-import shutil
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from fairtap_bench.characterise import (AFTER_PULSE, EDGE, PERIOD, _pacing, _waits,  # noqa: E402
                                         controlled_transient, pwl)
-from fairtap_bench.ngspice import BenchError, Setting  # noqa: E402
+from fairtap_bench.ngspice import BenchError  # noqa: E402
 from fairtap_meas import crossings, exponential_time_constant  # noqa: E402
 
 # A matched transmission line stands in for the delay line, so tap 16 is the reference 3 ns late
@@ -23,13 +22,8 @@ NAMES = [f"{name}{index}" for index in range(3) for name in ("start", "done")]
 
 
 @pytest.fixture
-def paced(monkeypatch, tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on the path"
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
-        monkeypatch.delenv(name, raising=False)
-    setting = Setting(tmp_path / "run", "typical")
-    setting.header.write_text("* no models\n")
-    setting.netlist.write_text("* no cells\n")
+def paced(bare_setting):
+    setting = bare_setting
     vdd = setting.vdd
     rise = 2e-9 + EDGE + WAIT
     reference = [(0.0, vdd), (2e-9, vdd), (2e-9 + EDGE, 0.0), (rise, 0.0), (rise + EDGE, vdd),

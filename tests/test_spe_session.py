@@ -1,5 +1,4 @@
 import importlib.util
-import shutil
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ SPEC = importlib.util.spec_from_file_location("spe_bench", ROOT / "bench" / "spe
 spe = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(spe)
 
-from fairtap_bench.ngspice import BenchError, Session, Setting  # noqa: E402
+from fairtap_bench.ngspice import BenchError, Session  # noqa: E402
 from fairtap_meas import read_wrdata  # noqa: E402
 
 
@@ -62,18 +61,6 @@ def test_run_on_another_netlist_fails():
 
 
 # Session
-
-@pytest.fixture
-def bare_setting(monkeypatch, tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on the path"
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
-        monkeypatch.delenv(name, raising=False)
-    setting = Setting(tmp_path / "run", "typical")
-    # No kit library, which takes seconds to load and plays no part here
-    setting.header.write_text("* no models\n")
-    setting.netlist.write_text("* no cells\n")
-    return setting
-
 
 def divider_run(session, name, volts):
     session.run(name, f"alter @v1[dc] = {volts}\ntran 1n 10n\nwrdata {name}.txt v(b)\ndestroy all")

@@ -82,6 +82,19 @@ def _drop_instances(text, names):
     return "\n".join(kept) + "\n"
 
 
+def instance_nets(cell_text, cell, top, instance):
+    """Each port of cell mapped to the net of its instance in top."""
+    header = re.search(rf"(?ims)^\.subckt\s+{cell}\s+(.*?)\n(?!\+)", cell_text)
+    found = re.search(rf"(?ims)^{instance}\s+(.*?)\n(?!\+)", top)
+    if not header or not found:
+        raise BenchError(f"cannot find {cell}'s port list or its instance {instance} in the top level")
+    ports = header.group(1).replace("\n+", " ").split()
+    nets = found.group(1).replace("\n+", " ").split()[:-1]
+    if len(ports) != len(nets):
+        raise BenchError(f"{cell} has {len(ports)} ports and its instance {len(nets)} nets")
+    return dict(zip(ports, nets))
+
+
 def combiner_inputs(top):
     """The combiner up to its latches' first inverters, on the nets of its instance in top.
 
@@ -89,15 +102,7 @@ def combiner_inputs(top):
     sees its whole load, stacks, pulse nodes and latches included.
     """
     combiner = (ROOT / "spice" / "combiner.spice").read_text()
-    header = re.search(r"(?ims)^\.subckt\s+combiner\s+(.*?)\n(?!\+)", combiner)
-    instance = re.search(r"(?ims)^xcomb\s+(.*?)\n(?!\+)", top)
-    if not header or not instance:
-        raise BenchError("cannot find the combiner's port list or its instance in the top level")
-    ports = header.group(1).replace("\n+", " ").split()
-    nets = instance.group(1).replace("\n+", " ").split()[:-1]
-    if len(ports) != len(nets):
-        raise BenchError(f"combiner has {len(ports)} ports and its instance {len(nets)} nets")
-    outside = dict(zip(ports, nets))
+    outside = instance_nets(combiner, "combiner", top, "xcomb")
 
     devices = [line.split("$")[0].split() for line in combiner.splitlines()]
     devices = [words for words in devices if len(words) > 5 and words[0].lower().startswith("x")]
@@ -168,15 +173,9 @@ def pump_diode(top):
     keeps its operating point and its coupling back into vbp.
     """
     pump = (ROOT / "spice" / "cpump.spice").read_text()
-    header = re.search(r"(?ims)^\.subckt\s+cpump\s+(.*?)\n(?!\+)", pump)
-    instance = re.search(r"(?ims)^xpump\s+(.*?)\n(?!\+)", top)
-    if not header or not instance:
-        raise BenchError("cannot find the pump's port list or its instance in the top level")
-    ports = header.group(1).replace("\n+", " ").split()
-    nets = instance.group(1).replace("\n+", " ").split()[:-1]
-    if len(ports) != len(nets) or "istarve" not in ports:
-        raise BenchError(f"pump has {len(ports)} ports and its instance {len(nets)} nets")
-    outside = dict(zip(ports, nets))
+    outside = instance_nets(pump, "cpump", top, "xpump")
+    if "istarve" not in outside:
+        raise BenchError("the pump has no istarve port")
 
     devices = [words for words in ngspice.subckt_lines(pump, "cpump") if words[0].lower().startswith("x")]
     diodes = [words for words in devices if words[1] == words[2] == "istarve"]
