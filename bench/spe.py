@@ -15,10 +15,11 @@ sys.path.insert(0, str(ROOT / "python"))
 from fairtap_bench import ngspice  # noqa: E402
 from fairtap_bench.ngspice import BenchError  # noqa: E402
 from fairtap_meas import (MeasurementError, crossings, cycle_charges, cycle_offsets,  # noqa: E402
-                          fitted_lock_voltage, net_charge, read_wrdata)
+                          fitted_delay_at, fitted_lock_voltage, net_charge, read_wrdata, search_gaps)
 from fairtap_meas.detector import ZeroOutside, charge_zero, following_delays  # noqa: E402
 
 FREQUENCIES_MHZ = (110, 125, 140)
+REFERENCE_RANGE_HZ = (110e6, 140e6)
 # The charge is close to straight within the detector's reset pulse. Over the 117 sweeps of five
 # offsets 15 ps apart in the CI run on commit 614d51f, a line through the outer three moved the
 # zero by 1.0 ps at most (0.3 ps rms) from the five-point fit, at 60% of the simulated cycles.
@@ -272,6 +273,23 @@ def choose_band(circuit, grid, table, period, guard):
     raise BenchError(f"no band locks {period * 1e9:.3f} ns at or above the guard")
 
 
+def search_coverage(circuit, grid, table, guard):
+    """Each band's delay at the guard and at Vhi, and the parts of the reference range that no band takes.
+
+    Bands are simulated in the search's order until one reaches the longest period at the guard.
+    """
+    low, high = REFERENCE_RANGE_HZ
+    reach = []
+    for band in range(4):
+        if band not in table:
+            table[band] = band_delays(circuit, band, grid)
+        at_guard = fitted_delay_at(grid, table[band], guard)
+        reach.append((at_guard, float(table[band][0])))
+        if at_guard >= 1 / low:
+            break
+    return reach, search_gaps(reach, low, high)
+
+
 # Detector path
 
 def clock(name, rises, vdd, high, first_fall=None):
@@ -438,6 +456,13 @@ def main():
     bands = Circuit(setting, "bands", ["v(t0)", "v(t2)"])
     path = Circuit(setting, "path", ["v(t0)", "v(t16)", "v(pb0)", "v(pb16)", "i(vvc)"])
     try:
+        reach, gaps = search_coverage(bands, grid, table, window["vguard"])
+        for band, (at_guard, at_vhi) in enumerate(reach):
+            print(f"band {band}: {at_guard * 1e9:.3f} ns at the guard, {at_vhi * 1e9:.3f} ns at Vhi", file=sys.stderr)
+        for start, end in gaps:
+            print(f"the band search finds no band from {start / 1e6:.2f} to {end / 1e6:.2f} MHz", file=sys.stderr)
+        print(f"search_gap_mhz = {sum(end - start for start, end in gaps) / 1e6:.3f}")
+        print(f"guard_height_mv = {(window['vguard'] - vlo) * 1e3:.1f}", flush=True)
         measure_frequencies(bands, path, grid, table, window["vguard"])
     except BaseException:
         for circuit in (bands, path):

@@ -53,3 +53,18 @@ def test_band_out_of_window_fails():
     table = {0: band_table(4.8e-9, 7.0e-9), 1: band_table(8.5e-9, 14e-9)}
     with pytest.raises(spe.BenchError, match="cannot reach"):
         spe.choose_band(None, GRID, table, PERIOD, guard=0.95)
+
+
+def test_coverage_stops_at_the_band_that_reaches_110_mhz():
+    table = {0: band_table(4.8e-9, 8.2e-9), 1: band_table(5.7e-9, 11.8e-9)}
+    reach, gaps = spe.search_coverage(None, GRID, table, guard=0.95)
+    assert len(reach) == 2 and gaps == []
+    assert reach[0][1] == 4.8e-9 and reach[0][0] == pytest.approx(spe.fitted_delay_at(GRID, table[0], 0.95))
+
+
+def test_coverage_gap_under_the_guard():
+    # Band 3 reaches 9.09 ns only under the guard, so the lowest references find no band
+    table = {band: band_table(3.0e-9 + band * 0.4e-9, 7.6e-9 + band * 0.5e-9) for band in range(4)}
+    reach, gaps = spe.search_coverage(None, GRID, table, guard=0.95)
+    assert len(reach) == 4
+    assert gaps[0][0] == 110e6 and gaps[0][1] == pytest.approx(1 / reach[3][0])

@@ -7,7 +7,8 @@ from .fits import (exponential_time_constant, fit_delay, fitted_delay, fitted_ga
                    lag_time_constant, paired_delays, stop_level)
 from .hold import detector_zero, power_law_level
 from .inputs import MeasurementError
-from .line import NotBracketed, choose_band, edge_delays, fitted_lock_voltage, lane_window, lock_voltage
+from .line import (NotBracketed, choose_band, edge_delays, fitted_delay_at, fitted_lock_voltage, lane_window,
+                   lock_voltage, search_gaps)
 from .loopgain import loop_beta
 from .search import zero_crossing
 from .step import step_agreement, step_beta, step_response
@@ -32,6 +33,7 @@ __all__ = [
     "exponential_time_constant",
     "fit_delay",
     "fitted_delay",
+    "fitted_delay_at",
     "fitted_gain",
     "fitted_lock_voltage",
     "fitted_voltage",
@@ -47,6 +49,7 @@ __all__ = [
     "pick_band",
     "power_law_level",
     "read_wrdata",
+    "search_gaps",
     "spacing_errors",
     "start_error",
     "static_phase_error",

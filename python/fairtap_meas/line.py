@@ -24,20 +24,26 @@ def edge_delays(tap0_rises, tap16_rises, period):
     return np.array(delays)
 
 
+def _curve(vctrl, delays, minimum):
+    """A delay curve's points in order of rising vctrl."""
+    vctrl = samples("vctrl", vctrl, minimum=minimum)
+    delays = samples("delays", delays, minimum=minimum)
+    same_length("vctrl", vctrl, "delays", delays)
+    order = np.argsort(vctrl)
+    vctrl, delays = vctrl[order], delays[order]
+    if np.any(np.diff(vctrl) <= 0):
+        raise MeasurementError("vctrl repeats a value")
+    return vctrl, delays
+
+
 def fitted_lock_voltage(vctrl, delays, period):
     """vctrl at which the delay equals the period, and the delay gain there (s/V, positive).
 
     The log of the delay is fitted by a parabola through the three points nearest the period.
     The answer may lie up to one point spacing outside them.
     """
-    vctrl = samples("vctrl", vctrl, minimum=2)
-    delays = samples("delays", delays, minimum=2)
-    same_length("vctrl", vctrl, "delays", delays)
+    vctrl, delays = _curve(vctrl, delays, 2)
     period = positive("period", period)
-    order = np.argsort(vctrl)
-    vctrl, delays = vctrl[order], delays[order]
-    if np.any(np.diff(vctrl) <= 0):
-        raise MeasurementError("vctrl repeats a value")
     if np.any(np.diff(delays) >= 0) or np.any(delays <= 0):
         raise MeasurementError("delay does not fall as vctrl rises")
 
@@ -56,6 +62,57 @@ def fitted_lock_voltage(vctrl, delays, period):
     lock = roots[np.argmin(np.abs(roots - points[np.argmin(np.abs(values))]))]
     gain = -np.polyval(np.polyder(fit), lock) * period
     return float(lock), float(gain)
+
+
+def fitted_delay_at(vctrl, delays, level):
+    """Delay at vctrl = level, from a parabola in the log of the delay through the three points nearest it.
+
+    level must lie inside the points' span.
+    """
+    vctrl, delays = _curve(vctrl, delays, 3)
+    level = number("level", level)
+    if np.any(delays <= 0):
+        raise MeasurementError("delays must be positive")
+    if not vctrl[0] <= level <= vctrl[-1]:
+        raise MeasurementError(f"{level:.4f} V lies outside {vctrl[0]:.4f} to {vctrl[-1]:.4f} V")
+
+    nearest = np.sort(np.argsort(np.abs(vctrl - level))[:3])
+    fit = np.polyfit(vctrl[nearest], np.log(delays[nearest]), 2)
+    return float(np.exp(np.polyval(fit, level)))
+
+
+def search_gaps(bands, low, high):
+    """Parts of the reference range from low to high (Hz) where the band search finds no band.
+
+    bands lists each band's delay at the guard and at Vhi, in the order the search tries them.
+    The search takes the first band whose lock point lies at or above the guard, which is the
+    first whose delay at the guard reaches the period, and that band holds the period only if
+    its delay at Vhi is no longer. Returns (from, to) pairs in Hz, lowest first.
+    """
+    low, high = positive("low", low), positive("high", high)
+    if not low < high:
+        raise MeasurementError(f"reference range {low:.6g} to {high:.6g} Hz is empty or reversed")
+    if isinstance(bands, (str, bytes)) or not hasattr(bands, "__len__") or not len(bands):
+        raise MeasurementError(f"bands must list (delay at the guard, delay at Vhi) pairs, got {bands!r}")
+
+    shortest, longest = 1 / high, 1 / low
+    gaps, start = [], shortest
+    for band, pair in enumerate(bands):
+        at_guard, at_vhi = _two(pair, f"band {band}: expected (delay at the guard, delay at Vhi)")
+        at_guard = positive(f"band {band} delay at the guard", at_guard)
+        at_vhi = positive(f"band {band} delay at Vhi", at_vhi)
+        if not at_vhi < at_guard:
+            raise MeasurementError(f"band {band}: delay at Vhi {at_vhi:.4g} s is not below {at_guard:.4g} s "
+                                   "at the guard")
+        end = min(at_guard, longest)
+        if end > start:
+            # Periods from start to end fall to this band; those under its delay at Vhi are lost
+            if at_vhi > start:
+                gaps.append((start, min(at_vhi, end)))
+            start = end
+    if start < longest:
+        gaps.append((start, longest))
+    return sorted((1 / late, 1 / early) for early, late in gaps)
 
 
 def lock_voltage(volts, delays, period):
