@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
 finding below was shown with a concrete failing case and the plan was changed.
 A second set of cases came from a later reading of the plan and the specification
 (S1 to S5), a third from the review of the first closed loop on transistors (L1 to
-L6), and a fourth from the review of the drawn line (D1 to D8). "Covered by" names the test or run that shows the finding fixed, or the
+L6), a fourth from the review of the drawn line (D1 to D8), and M1 from a mismatch run of the band search. "Covered by" names the test or run that shows the finding fixed, or the
 part that will carry it where that part is not built yet (listed in
 ``signoff/pending``).
 
@@ -362,3 +362,9 @@ part that will carry it where that part is not built yet (listed in
        with a 322 ps margin. The line bench's early stop failed at the slow, cold crossing
        and was taken out.
      - ``make crossings`` on commit 370c8d2, recorded in the datasheet's Crossings section.
+   * - M1
+     - Fast corner, vwin mismatch: the guard sits up to 58 mV high, band 3 locks 110 MHz inside
+       it, and the search ends in cal_fail.
+     - serious
+     - Larger vwin diode and comparator devices, so the guard moves 6.7 mV rms.
+     - Row band_search_mismatch.
