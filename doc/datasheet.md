@@ -17,9 +17,10 @@ estimated wire loads.
 ## Operation
 
 The line's delay falls as vctrl rises. vwin makes its own window, Vlo = Vthn + 0.32 V and
-Vhi = Vthn + 0.55 V (about 0.92 and 1.15 V at the typical corner), from a diode-connected
-device of the starve device's type, so the window follows
-the NMOS threshold over process and temperature. Two band bits switch one and two units of
+Vhi = Vthn + 0.55 V (about 0.92 and 1.15 V at the typical corner), from a diode of the starve
+device's type, so the window follows the NMOS threshold over process and temperature. The diode
+is sixteen units in four series strings and the three comparators have large input pairs, so
+mismatch moves each trip point by only 5 to 10 mV rms. Two band bits switch one and two units of
 MIM capacitance onto the first inverter of every stage. Band 0 is the fastest.
 
 The detector compares tap 16 with the next reference edge as seen at tap 0, through two
@@ -81,7 +82,7 @@ uses this mode to start near lock.
 | arm | in | Enables the detector, from the controller |
 | clk_half | out | Reference divided by two, the controller's clock |
 | vlow, vhigh | out | vctrl below Vlo, above Vhi |
-| vguard | out | vctrl below the band search's guard, 36 to 45 mV above Vlo |
+| vguard | out | vctrl below the band search's guard, 36 to 45 mV above Vlo with nominal devices (7 mV rms with mismatch) |
 | s4, s5, s11, s15, s17 | out | Taps 4, 5, 11, 15 and 17 sampled at tap 0 |
 | VDD, VSS | supply | 1.8 V ± 5% |
 
