@@ -31,25 +31,25 @@ at the same corner. In the table, "extracted line" marks the figures of benches 
 drawn line. signoff itself calls every such row of the design's configuration "met on the
 schematic", because vbias, vwin and the other blocks beside the line are not drawn; the rows
 `*_line_extracted` show that each command bench had the extraction. "CI run" is the whole
-`.ci/run` on a clean clone of commit 5797c86, whose `signoff run signoff/fairtap.toml` and
-`signoff run signoff/vcdl.toml` made every figure below; the CI run on commit 61597f6 gave the
-same figures.
+`.ci/run` on a clean clone of commit edfe77d, whose `signoff run signoff/fairtap.toml` and
+`signoff run signoff/vcdl.toml` made every figure below.
 
 | Row of the specification | Limit | Typical | Slow | Fast | Run | Status |
 |---|---|---|---|---|---|---|
-| Fastest line delay, band 0 at Vhi | at most 7.1 ns | 4.78 ns | 6.20 ns | 3.64 ns | CI run, line, extracted line (both configurations) | met |
-| Slowest line delay, band 3 at Vlo | at least 9.1 ns | 16.5 ns | 18.7 ns | 14.0 ns | CI run, line, extracted line | met |
-| Overlap of adjacent bands | at least 10% | 81.5% | 68.0% | 88.6% | CI run, line, extracted line | met |
-| Static phase error, nominal devices | at most 15 ps | 5.5 ps | 5.6 ps | 6.5 ps | CI run, spe, extracted stages | met |
-| Static phase error, worst of 12 mismatch samples | at most 15 ps | 13.7 ps | 16.7 ps | 20.0 ps | CI run, spe, extracted stages | open after four attempts |
-| Loop bandwidth, every band and window end, 110 to 140 MHz (model) | 1.5 to 8 MHz | 1.96 to 7.86 MHz | 1.34 to 5.08 MHz | 1.73 to 12.9 MHz | CI run, model, extracted line | open, no attempt yet |
+| Fastest line delay, band 0 at Vhi | at most 7.1 ns | 4.74 ns | 6.16 ns | 3.61 ns | CI run, line, extracted line (both configurations) | met |
+| Slowest line delay, band 3 at Vlo | at least 9.1 ns | 16.2 ns | 18.4 ns | 13.7 ns | CI run, line, extracted line | met |
+| Overlap of adjacent bands | at least 10% | 81.1% | 67.4% | 88.3% | CI run, line, extracted line | met |
+| Reference range with no band for the search, worst of 12 mismatch samples (project row) | 0 MHz | 0 MHz | 0 MHz | 0 MHz | CI run, spe, vwin's own trip points, extracted stages | met |
+| Static phase error, nominal devices | at most 15 ps | 5.8 ps | 5.6 ps | 6.0 ps | CI run, spe, extracted stages | met |
+| Static phase error, worst of 12 mismatch samples | at most 15 ps | 12.3 ps | 16.0 ps | 21.2 ps | CI run, spe, extracted stages | open after four attempts |
+| Loop bandwidth, every band and window end, 110 to 140 MHz (model) | 1.5 to 8 MHz | 1.94 to 7.80 MHz | 1.33 to 5.05 MHz | 1.73 to 13.0 MHz | CI run, model, extracted line | open, no attempt yet |
 | Cold start with band search, worst of 110, 125 and 140 MHz (model) | at most 5 us | | 2.32 us | | CI run, model, extracted line | met |
-| Lock, tap 16 against the reference, cycles 40 to 47 | at most 15 ps | 3.03 ps | 0.35 ps | 6.43 ps | CI run, loop, split settling run fitted to the extracted line | met |
-| Duty cycle, every lane tap | 47 to 53% | 48.72 to 49.11% | 49.41 to 50.71% | 47.99 to 48.58% | CI run, loop, check run, extracted line | met |
-| Spacing error, farthest lane, nominal devices | at most 30 ps | 6.31 ps | 13.1 ps | 7.25 ps | CI run, loop, check run, extracted line | met |
+| Lock, tap 16 against the reference, cycles 40 to 47 | at most 15 ps | 2.91 ps | 0.56 ps | 6.72 ps | CI run, loop, split settling run fitted to the extracted line | met |
+| Duty cycle, every lane tap | 47 to 53% | 48.72 to 49.11% | 49.41 to 50.71% | 47.98 to 48.60% | CI run, loop, check run, extracted line | met |
+| Spacing error, farthest lane, nominal devices | at most 30 ps | 6.32 ps | 13.2 ps | 7.82 ps | CI run, loop, check run, extracted line | met |
 | Spacing error, farthest lane, worst of 6 mismatch samples | at most 30 ps (15 ps stretch) | 41.5 ps | | | CI run, quad, extracted line | open after three attempts, stretch missed |
-| Power | at most 12 mW | 5.09 mW | | | CI run, loop, check run, extracted line | met |
-| Model against transistors, 100 ps step | at most 20% | 0.82% | 0.89% | 1.72% | CI run, loop, settling run fitted to the extracted line | met |
+| Power | at most 12 mW | 5.06 mW | | | CI run, loop, check run, extracted line | met |
+| Model against transistors, 100 ps step | at most 20% | 0.87% | 0.67% | 1.15% | CI run, loop, settling run fitted to the extracted line | met |
 | Random jitter, farthest lane tap, 10 kHz to 250 MHz (estimate) | at most 10 ps rms (6 ps stretch) | | 2.82 ps | | CI run, jitter, kick sensitivities and `.noise` on the extracted stage cell | met, stretch met |
 | Logic bench failures and cases (model) | 0 and at least 6 | 0 of 12, one listed miss | | | CI run, logic | met |
 | Controller reset, unknown outputs | 0 | 0 | | | CI run, logic | met |
@@ -64,9 +64,9 @@ from source give the same extraction byte for byte.
 
 The loop runs the specification's split at every corner. The check run on transistors holds
 vctrl at the model's lock point, steers the hold to the transistors' own lock point and releases
-it, so it starts in lock at every corner (first error within 2.5, 10.6 and 6.7 ps of its command
+it, so it starts in lock at every corner (first error within 2.6, 10.6 and 7.2 ps of its command
 at typical, slow and fast), and the duty, spacing and power come from four settled cycles there.
-The model's own lock point lies 6 to 50 ps off the held transistor line. `make loop-whole` runs
+The model's own lock point lies 4 to 47 ps off the held transistor line. `make loop-whole` runs
 the whole 60-cycle transistor loop.
 
 The random jitter is an estimate from charge-kick sensitivities and `.noise` at the cycle's bias
@@ -78,19 +78,17 @@ The design's configuration ended SIGNOFF OPEN, every failure on the list of open
 its three planted faults caught. Four rows stay open: the static phase error under mismatch
 (four attempts), the quadrature spacing under mismatch (three attempts; the drawn stage's
 starve device sets most of it), the loop bandwidth at slow and fast (no attempt yet) and one
-listed miss of the logic bench. Merged fingers of the extraction now draw the mismatch of their
-whole width, which moved the spe samples (the worst at fast rose from 17.8 to 20.0 ps). The
-combiner's latches and the spine's first repeaters were doubled for matching, which raised the
-power from 4.42 to 5.09 mW. `signoff run --release` was tried on both configurations: the drawn
-line's passes, and the design's fails on exactly those four open rows.
+listed miss of the logic bench. vwin's reference diode and comparators are sized for offset, so
+in every mismatch sample at every corner the band search finds a band for the whole 110 to
+140 MHz range. `signoff run --release` was tried on both configurations: the drawn line's passes,
+and the design's fails on exactly the open rows.
 
-The whole `.ci/run` on a clean clone of commit 61597f6, with nothing else on the machine, gave
-the same figures (the lock pattern margins and beta ratios within 0.2 ps and 0.005) in 40.9
-minutes on eight cores and 235 CPU minutes, within the 45 minutes but over the 200 CPU minutes
-that CI must fit (about 117 minutes on two cores, an estimate from CPU divided by two). The
-benches do the same work for 3 to 45% less CPU than before, measured side by side, but this
-machine's speed moved by more than that between runs. The datasheet's run-time table says where
-the time goes, and `signoff/pending` lists it.
+The CI run on commit edfe77d, with nothing else on the machine, took 15.6 minutes on eight cores
+and 86 CPU minutes (about 43 minutes on two cores, an estimate from CPU divided by two). The
+benches were not changed, yet each took about 2.7 times less CPU than in the run on commit
+61597f6 (235 CPU minutes), so this machine ran faster than that one, and on a machine of that
+speed the run would still be over its 200 CPU minutes. The datasheet's run-time table says where
+the time goes, and `signoff/pending` keeps the item open.
 
 Open rows are listed in `signoff/pending` with their best figures and attempts, and
 `doc/datasheet.md` has the per-block figures, the drawn line and the controller, the jitter

@@ -104,11 +104,8 @@ same two ways.
 
 The rows of the specification, with the runs that made them, are in the README. The figures
 below add the detail behind them. "CI run" is the whole `.ci/run` on a clean clone of commit
-f710d50 unless a section names another run. The closed loop, static phase error, quadrature
-spacing, lock pattern, jitter and controller sections give the CI run on commit 5797c86, the
-run-time section the one on 693b6d3 with the same figures,
-after the combiner's latches and the spine's first repeaters were doubled and the extraction's
-merged fingers took `mult`. The delay line is its drawn layout's extraction (capacitance only, fingers merged)
+edfe77d unless a section names another run. The delay line is its drawn layout's extraction
+(capacitance only, fingers merged)
 in every bench that uses it, marked extracted; the other blocks are schematics with junction
 areas and estimated wire loads. Figures marked model come from the real-number model on the
 parameters that the same run measured.
@@ -117,7 +114,7 @@ parameters that the same run measured.
 
 Tap 0 to tap 16 delay of a rising edge (ns) at the typical corner, with every tap loaded by
 the real combiner, detector and sampler, as the model bench measured and fitted it on the
-extracted line in the CI run. The window is 0.923 to 1.145 V here, and the band search's guard
+extracted line in the CI run on commit 5797c86. The window is 0.923 to 1.145 V here, and the band search's guard
 0.963 V.
 
 | vctrl (V) | band 0 | band 1 | band 2 | band 3 |
@@ -136,18 +133,19 @@ CI run on commit 5797c86 (`make plots`), with the window marked.
 
 ### Line rows
 
-From the line bench in the CI run, on the extracted line. The guard figures take the faster
-band of each pair at the band search's guard instead of Vlo. The drawn line's own configuration
+From the line bench in the CI run, on the extracted line. The bench sets vctrl from vwin's
+reference nodes, which lie about 1 mV under the comparators' trip points. The guard figures take
+the faster band of each pair at the band search's guard instead of Vlo. The drawn line's own configuration
 ran the same bench on the same extraction and gave the same fastest delays.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Fastest delay, band 0 at Vhi | 4.78 ns | 6.20 ns | 3.64 ns |
-| Slowest delay, band 3 at Vlo | 16.5 ns | 18.7 ns | 14.0 ns |
-| Band overlap, least pair | 81.5% | 68.0% | 88.6% |
-| Guard overlap, least pair | 47.3% | 36.4% | 51.2% |
-| Slowest delay the search accepts, band 3 at the guard | 13.5 ns | 16.0 ns | 10.8 ns |
-| Stage delay spread | 1.43 ps | 2.07 ps | 1.17 ps |
+| Fastest delay, band 0 at Vhi | 4.74 ns | 6.16 ns | 3.61 ns |
+| Slowest delay, band 3 at Vlo | 16.2 ns | 18.4 ns | 13.7 ns |
+| Band overlap, least pair | 81.1% | 67.4% | 88.3% |
+| Guard overlap, least pair | 47.0% | 35.7% | 51.1% |
+| Slowest delay the search accepts, band 3 at the guard | 13.2 ns | 15.8 ns | 10.6 ns |
+| Stage delay spread | 1.45 ps | 2.02 ps | 1.36 ps |
 
 ### Drawn line
 
@@ -184,7 +182,7 @@ The drawn wiring made the line 31% slower than the schematic that had been sized
 estimates (fastest delay 8.14 ns at slow against 7.1 ns), so every stage's starve devices and
 switches are now 1.5 times wider. The table puts the three side by side.
 
-| Figure | Schematic, 2 fF estimates (CI run on 68726bf) | Drawn, same sizes (first drawing, not committed, `signoff run signoff/vcdl.toml`) | Drawn, 1.5 times wider (CI run) |
+| Figure | Schematic, 2 fF estimates (CI run on 68726bf) | Drawn, same sizes (first drawing, not committed, `signoff run signoff/vcdl.toml`) | Drawn, 1.5 times wider (CI run on commit 5797c86) |
 |---|---|---|---|
 | Fastest delay, typical / slow / fast | 4.71 / 6.20 / 3.52 ns | 6.19 / 8.14 / 4.62 ns | 4.78 / 6.20 / 3.64 ns |
 | Stage delay spread, typical / slow / fast | 2.49 / 2.78 / 2.30 ps | 2.53 / 3.33 / 2.38 ps | 1.43 / 2.07 / 1.17 ps |
@@ -209,14 +207,14 @@ after one level near them. Its figures in the CI run:
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Loop bandwidth, smallest and largest (model) | 1.94 to 7.94 MHz | 1.33 to 5.05 MHz | 1.67 to 13.5 MHz |
-| beta over bands and window ends (model) | 0.105 to 0.300 | 0.073 to 0.203 | 0.091 to 0.453 |
-| Cold start, worst of 110, 125 and 140 MHz (model) | 2.01 us | 2.32 us | 2.34 us |
-| Capacitance on vctrl | 5.46 pF | 6.01 pF | 4.93 pF |
-| Bias lag time constant | 0.62 ns | 0.75 ns | 0.52 ns |
+| Loop bandwidth, smallest and largest (model) | 1.94 to 7.80 MHz | 1.33 to 5.05 MHz | 1.73 to 13.0 MHz |
+| beta over bands and window ends (model) | 0.105 to 0.295 | 0.073 to 0.203 | 0.094 to 0.442 |
+| Cold start, worst of 110, 125 and 140 MHz (model) | 2.03 us | 2.32 us | 2.34 us |
+| Capacitance on vctrl | 5.51 pF | 6.06 pF | 4.98 pF |
+| Bias lag time constant | 0.65 ns | 0.74 ns | 0.52 ns |
 | Detector reset pulse | 210 ps | 266 ps | 163 ps |
-| Detector and pump offset, nominal | +3.9 ps | +1.6 ps | -6.6 ps |
-| Characterisation CPU | 11.3 min | 10.4 min | 15.2 min |
+| Detector and pump offset, nominal | +3.9 ps | +1.5 ps | -6.7 ps |
+| Characterisation CPU | 3.2 min | 2.9 min | 4.6 min |
 
 The bandwidth rows are those of the corrected model, which takes the line's gain on the inner
 side at an end of its table; before, a centred step off the table's end read half the slope at
@@ -225,8 +223,8 @@ spread of beta across the window now misses the row at slow (Vhi) and fast (band
 is listed as open. The detector's offset comes from the whole drawn line now; the stand-in stages
 used before gave a bent charge curve that read 6.8 against 1.7 ps at typical.
 
-The line reaches from band 3 at the search's guard to band 0 at Vhi, which is 74.2 to 209 MHz at
-typical, 62.5 to 161 MHz at slow and 92.6 to 275 MHz at fast (line bench, extracted). The model
+The line reaches from band 3 at the search's guard to band 0 at Vhi, which is 75.5 to 211 MHz at
+typical, 63.4 to 162 MHz at slow and 94.8 to 277 MHz at fast (line bench, extracted). The model
 locked from a cold start at 110, 125 and 140 MHz at every corner and read 0 failed assertions.
 It was not run at the ends of that range.
 
@@ -259,33 +257,33 @@ with vctrl rising and four edges a cycle at lane 3 (counted over cycles 5 to 15)
 25 ps of the error it was held for (row loop_check_start). `make loop-whole` runs the whole
 60-cycle transistor loop at any corner instead.
 
-From the loop bench in the CI run on commit 5797c86 (extracted line in the check run; the
+From the loop bench in the CI run (extracted line in the check run; the
 settling runs have the fitted behavioural line and divider, fitted to the extracted line's
 characterisation).
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Band, 125 MHz lock vctrl | 0, 0.964 V | 0, 1.001 V | 1, 0.969 V |
-| Lock error, cycles 40 to 47, settling run | 3.03 ps | 0.35 ps | 6.43 ps |
-| Model's lock point against the held transistor line | -29.7 ps | -5.6 ps | -50.2 ps |
-| First error after each release, against its command | 2.1 and 2.5 ps | 1.7 and 10.6 ps | 4.4 and 6.7 ps |
-| Duty, every lane tap, check run in lock | 48.72 to 49.11% | 49.41 to 50.71% | 47.99 to 48.58% |
-| Spacing error, farthest lane, check run in lock | 6.31 ps | 13.1 ps | 7.25 ps |
-| Power, check run in lock | 5.09 mW | 4.68 mW | 5.61 mW |
-| Agreement with the model, 100 ps step | 0.82% | 0.89% | 1.72% |
-| beta ratio, model over settling run | 0.98 | 0.96 | 1.05 |
+| Lock error, cycles 40 to 47, settling run | 2.91 ps | 0.56 ps | 6.72 ps |
+| Model's lock point against the held transistor line | -30.0 ps | -3.9 ps | -46.9 ps |
+| First error after each release, against its command | 2.1 and 2.6 ps | 1.6 and 10.6 ps | 4.6 and 7.2 ps |
+| Duty, every lane tap, check run in lock | 48.72 to 49.11% | 49.41 to 50.71% | 47.98 to 48.60% |
+| Spacing error, farthest lane, check run in lock | 6.32 ps | 13.2 ps | 7.82 ps |
+| Power, check run in lock | 5.06 mW | 4.68 mW | 5.61 mW |
+| Agreement with the model, 100 ps step | 0.87% | 0.67% | 1.15% |
+| beta ratio, model over settling run | 0.98 | 0.97 | 1.02 |
 | Edges a cycle at lane 3, check | 4 | 4 | 4 |
-| CPU, characterisation and loop runs | 7.5 and 12.8 min | 7.0 and 12.1 min | 11.0 and 13.8 min |
+| CPU, characterisation and loop runs | 2.3 and 4.6 min | 1.9 and 4.3 min | 3.8 and 4.5 min |
 
-The model's lock point comes from line tables run at an 80 ps step, which read the delay 6 to
-50 ps long at lock against a 10 ps step. No row depends on it now, because the check run steers
+The model's lock point comes from line tables run at an 80 ps step, which read the delay 4 to
+47 ps long at lock against a 10 ps step. No row depends on it now, because the check run steers
 to the transistors' own lock point, and it is listed as open. Before the combiner and spine were resized, the check run at
 typical gave the same power and duty as the whole transistor loop (4.421 against 4.421 mW,
 49.13 to 49.48% against 49.14 to 49.47%) and 0.4 ps more spacing, in a `signoff sim` run of the
-loop bench on the extracted line. The larger latches and repeaters raised the power to 5.09 mW. The slow corner's 14 ps of spacing is the combiner and spine's
+loop bench on the extracted line. The larger latches and repeaters raised the power to 5.06 mW. The slow corner's 13 ps of spacing is the combiner and spine's
 at slow, since the check run judges it in lock.
 
-The settling run at typical in the same CI run starts 100 ps late, settles within about 12
+The settling run at typical in the CI run on commit 5797c86 starts 100 ps late, settles within about 12
 cycles, holds the judged cycles 40 to 47 and answers the 100 ps reference step at cycle 48
 (`make plots`; line and divider behavioural, fitted to the extracted line).
 
@@ -302,7 +300,7 @@ Supply power at 125 MHz, typical corner, from each block's own bench (plain ngsp
 except clkdiv, which is from its bench after its clock buffer was added. None was rerun after the
 loads on the unused tap buffer outputs and the combiner's dummy outputs were added, which raised
 the whole loop's power from 4.04 to 4.24 mW, or after the line was drawn and widened, which
-raised it to 4.42 mW (CI run, loop bench, extracted line).
+raised it to 4.42 mW (CI run on commit f710d50, loop bench, extracted line).
 
 | Block | Power | Budget | Bench |
 |---|---|---|---|
@@ -311,7 +309,7 @@ raised it to 4.42 mW (CI run, loop bench, extracted line).
 | tapsamp | 12.8 uW | 0.1 mW | `tapsamp.sp` |
 | combiner | 1.44 mW (1.35 slow, 1.57 fast) | 1.5 mW | `combiner_spine.sp`, commit 791fc37 |
 | spine | 2.09 mW (1.92 slow, 2.28 fast) | 3.0 mW | `combiner_spine.sp`, commit 791fc37 |
-| vwin | 57 uW (75 uW at fast) | 0.1 mW | a DC sweep of vwin alone with the corner's kit sections, run by hand on the present vwin, vctrl at 1.0 V (schematic) |
+| vwin | 59 uW (77 uW at fast) | 0.1 mW | an operating point of vwin alone at vctrl = 1.0 V with the corner's kit sections, outside the benches, on commit 9da55a4 (schematic) |
 
 vwin's output inverters conduct through while vctrl sits within a few millivolts of a
 threshold, which raised it to 121 to 182 uW at the fast corner in the lock pattern bench. The
@@ -329,7 +327,7 @@ its OpenROAD flow. For the other blocks we give only the capacitors, which domin
 
 | Block | Area | From |
 |---|---|---|
-| vcdl, 18 stages with band capacitors and tap buffers | 3017 um2 | drawn, `signoff run signoff/vcdl.toml` in the CI run on commit 5797c86 |
+| vcdl, 18 stages with band capacitors and tap buffers | 3017 um2 | drawn, `signoff run signoff/vcdl.toml` in the CI run |
 | vcdl_stage, one stage | 170 um2 | drawn, the same run |
 | Controller | 8293 um2 (91.1 x 91.1 um die, 53% utilisation) | routed, flow bench in the same CI run |
 | cpump's loop filter and Miller capacitors | 2352 and 144 um2 of MIM | schematic sizes in `spice/cpump.spice` |
@@ -337,42 +335,51 @@ its OpenROAD flow. For the other blocks we give only the capacitors, which domin
 
 ### Static phase error
 
-From the spe bench in the CI run on commit 5797c86: the detector path alone (tap 0 from refbuf and stages 0 to 2,
+From the spe bench in the CI run: the detector path alone (tap 0 from refbuf and stages 0 to 2,
 tap 16 from stages 14 to 17 on their own refbuf, both through their own tap buffers), detector
 and pump, worst of 110, 125 and 140 MHz. The stages are the drawn stage cell, extracted alone
 (extracted). Each frequency sweeps three offsets 20 ps apart, one reference cycle each after a
 warm-up cycle, and the zero of the pump's net charge is read from a straight line through them.
-The bench now takes the band that the search takes, the first whose lock point lies at or above
-the guard; before, it took the first that reached the period at Vlo, which at typical and fast
-was band 0 where the loop locks in band 1.
+The bench takes the band that the search takes, the first whose lock point lies at or above the
+guard.
 
 | | Typical | Slow | Fast |
 |---|---|---|---|
-| Nominal devices | 5.5 ps | 5.6 ps | 6.5 ps |
-| Worst of 12 mismatch samples | 13.7 ps | 16.7 ps | 20.0 ps |
-| Values over 15 ps | 0 of 36 | 2 of 36 | 4 of 36 |
+| Nominal devices | 5.8 ps | 5.6 ps | 6.0 ps |
+| Worst of 12 mismatch samples | 12.3 ps | 16.0 ps | 21.2 ps |
+| Values over 15 ps | 0 of 36 | 1 of 36 | 4 of 36 |
 
-The CI run on commit f710d50, where the extraction's merged fingers still drew the mismatch of
-a single finger, read 14.2, 16.0 and 17.8 ps worst, so the fix made the fast corner worse. The
-CI run on commit 55098fe, before the extraction was written in a fixed order, read 5.6, 6.5
-and 6.1 ps nominal and 14.8, 15.8 and 21.9 ps worst. The fixed order renumbers the stage cell's
-devices, so every sample now draws its mismatch anew, and the two runs are different sets of
-twelve samples.
+The row misses its 15 ps at slow and fast after four recorded attempts. The bench's short lines
+carry the mismatch of two stages scaled eightfold, so they overstate the line's part of the
+error. It is good to about 2 ps under mismatch: the same samples moved by up to 2 ps between two
+CI runs (0.1 to 0.5 ps nominal) when only the order in which Magic wrote the stage cell's
+capacitors had changed. Any change to a block's device list draws every sample's mismatch anew,
+so runs on different netlists are different sets of twelve samples. A try with the whole drawn
+line in the detector path cost three times the CPU and was dropped.
 
-In three fast samples no band's 110 MHz lock point lay at or above the guard, where the search
-would reject band 3 too and set cal_fail; the bench measures the detector there at band 3's lock
-point, which the loop holds in manual mode (one of them gave the 16.8 ps of the fast figures).
-The bench's short lines carry the mismatch of two stages scaled eightfold, and vwin's guard moves
-by up to about 45 mV with mismatch, so this is as much the bench as the design. The row misses
-its 15 ps at slow and fast after four recorded attempts. The CI run on commit f07f6ba, where
-those three samples gave no value, read 21.6 ps at fast, and the same samples moved by up to
-2 ps between the two runs (0.1 to 0.5 ps nominal) with nothing changed but the order in which
-Magic wrote the stage cell's capacitors, so the bench is good to about 2 ps under mismatch. A try with the whole drawn line in the
-detector path cost three times the CPU and was dropped.
+### Band search under mismatch
+
+The same spe runs read vwin's three trip points from a DC sweep of each sample's own vwin, and
+the line's delay from the short line of that sample on a grid from Vhi down to Vlo. From each
+band's delay at the guard and at Vhi they find the part of the 110 to 140 MHz range for which the
+search would find no band: the first band whose delay at the guard reaches the period must also
+reach it at Vhi (row band_search_mismatch, `spe.search_gap_mhz`).
+
+| | Typical | Slow | Fast |
+|---|---|---|---|
+| Reference range without a band, worst of 12 samples | 0 MHz | 0 MHz | 0 MHz |
+| Guard above Vlo, nominal devices | 40 mV | 36 mV | 46 mV |
+| Guard above Vlo, 12 mismatch samples | 30 to 54 mV | 24 to 50 mV | 34 to 58 mV |
+| Band 3 at the guard, fast samples that need band 3 | | | 9.96 to 10.20 ns |
+
+vwin's diode is sixteen units in four series strings, and its comparators' input pairs and loads
+are large, so each trip point moves by 5 to 10 mV rms. At fast, band 3 reaches 9.09 ns (110 MHz)
+about 30 mV above the nominal guard, which is about four and a half standard deviations of the
+guard's position (6.7 mV rms in 30 samples of vwin alone at fast).
 
 ### Quadrature spacing under mismatch
 
-From the quad bench in the CI run on commit 5797c86: the top level with the line extracted, detector, pump,
+From the quad bench in the CI run: the top level with the line extracted, detector, pump,
 combiner and spine, the logic replaced by bench sources holding the band, park low and arm high,
 at 125 MHz. In one ngspice run per sample, the bench finds the band that the search would take,
 holds vctrl at two levels to fit the line's delay, reads the detector's charge at two known
@@ -381,8 +388,8 @@ spacings at lane 3 over the last two closed cycles. The mismatch row is judged a
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|
-| Largest spacing error | 29.2 ps | 23.4 ps | 22.7 ps | 41.5 ps | 32.6 ps | 23.3 ps |
-| CPU | 2.6 min | 2.5 min | 3.1 min | 2.7 min | 2.7 min | 3.2 min |
+| Largest spacing error | 29.3 ps | 21.5 ps | 25.1 ps | 41.5 ps | 32.5 ps | 22.7 ps |
+| CPU | 1.3 min | 1.3 min | 1.1 min | 1.2 min | 1.2 min | 1.2 min |
 
 Two samples miss the 30 ps row and all six the 15 ps stretch row.
 
@@ -423,17 +430,13 @@ the drawn stage's starve NMOS. Its NMOS row is full, so the stage pitch grows fr
 
 ### Lock pattern
 
-From the lockpat bench in the CI run on commit f710d50 (extracted line): the real line at its 125 MHz lock point in
+From the lockpat bench in the CI run (extracted line): the real line at its 125 MHz lock point in
 the band the search takes, tapsamp reading taps 4, 5, 11, 15 and 17.
 
 | | Typical | Slow | Fast |
 |---|---|---|---|
 | Pattern at 40% and 60% duty | read | read | read |
-| Least margin, 40% and 60% duty | 445 and 446 ps | 439 and 441 ps | 394 and 454 ps |
-
-In the CI run on commit 5797c86, with the spine's first repeaters doubled, the pattern was read at
-every corner and the least margin at fast was 399.5 and 454.4 ps; in the one on 61597f6, with the
-search runs pausing at tap 16's edge, 399.5 and 454.2 ps.
+| Least margin, 40% and 60% duty | 445 and 446 ps | 439 and 441 ps | 399 and 454 ps |
 
 ### Bias lag and the half-reference spur
 
@@ -476,8 +479,8 @@ gain on vctrl (23.1 ns/V here).
 | Spine | 0.22 ps | 3 ps |
 | Total, in squares | 2.82 ps | 7.9 ps |
 
-The figures are from the jitter bench in the CI run on commit 5797c86 (slow corner, extracted
-line, the other blocks schematic), 6.0 CPU minutes. The plot is from `make jitter-plot` on commit
+The figures are from the jitter bench in the CI run (slow corner, extracted line, the other
+blocks schematic), 2.1 CPU minutes. The plot is from `make jitter-plot` on commit
 b1f4ddf, before the combiner and spine were resized, which gave 0.46 and 0.19 ps for them and
 2.81 ps in all. The first
 inverter's falling mid node dominates each stage, most of it flicker of the starve device, so a
@@ -521,8 +524,7 @@ lock and cal_fail levels, which cross to or from the analog blocks, get a 2 ns b
 | Cells | 475, 62 of them registers |
 | Logic power | 0.43 mW (slow) and 0.62 mW (fast) at 70 MHz, default activity |
 
-The figures are from the flow's own reports in the CI run on commit 5797c86 (the same as a
-`signoff sim` of the flow bench on commit 55ae489), 6.4 CPU minutes. The kit has no hd Liberty at 125 C, so the flow's slow corner is ss at 100 C and
+The figures are from the flow's own reports in the CI run, 2.5 CPU minutes. The kit has no hd Liberty at 125 C, so the flow's slow corner is ss at 100 C and
 1.60 V and its fast corner ff at -40 C and 1.95 V, both supplies outside the specification's
 range. The power is at the 70 MHz constraint clock with the tool's default switching activity;
 about 80% of it is clock tree and registers.
@@ -534,58 +536,47 @@ about 80% of it is clock tree and registers.
 Each block's shortest bench was run once outside CI at the crossings of the specification's
 ranges, with `signoff sim ... --at` for the first two and, for the last two, the same decks
 with the kit's transistor sections swapped (`make crossings`, which runs
-`scripts/crossings.sh`). The line, lockpat, reset and tapsamp benches ran on the drawn line's
-extraction and the cells of commit 370c8d2, after the CI run on f710d50. The line bench ran with
-the early stop of that commit at the last three crossings, where its figures equal those of the
-full runs, and without it at the first, where the stop failed (`doc/failures.md`). refbuf, clkdiv
-and the combiner and spine, which do not use the line, were not rerun; their figures are from
-commit 2f9e536 (schematic).
+`scripts/crossings.sh`). The line, lockpat and reset benches, which hold vwin, ran on the drawn
+line's extraction and the cells of commit 842e3c6, and tapsamp on those of commit 370c8d2.
+refbuf, clkdiv and the combiner and spine, which do not use the line, were not rerun; their
+figures are from commit 2f9e536 (schematic).
 
 | Crossing | refbuf, clkdiv, combiner and spine (2f9e536) | tapsamp | reset | line (extracted) | lockpat (extracted line) |
 |---|---|---|---|---|---|
-| ss, -40 C, 1.71 V, RC high | work, within their power budgets | pattern read | all 5 rows met, park 0.45 ns | all 5 rows met, fastest 5.77 ns, least guard overlap 44.4% | met, margin 380 ps |
-| ff, 125 C, 1.71 V, RC low | work | pattern read | all 5 rows met, park 0.35 ns | all 5 rows met, fastest 4.81 ns, least guard overlap 49.3% | met, margin 450 ps |
-| ff, -40 C, 1.89 V, RC high | work | pattern read | all 5 rows met, park 0.33 ns | all 5 rows met, fastest 3.90 ns, least guard overlap 46.5% | met, margin 322 ps |
-| ss, 125 C, 1.71 V, RC low | work | pattern read | all 5 rows met, park 0.41 ns | all 5 rows met, fastest 5.85 ns, least guard overlap 40.4% | met, margin 445 ps |
+| ss, -40 C, 1.71 V, RC high | work, within their power budgets | pattern read | all 5 rows met, park 0.45 ns | all 5 rows met, fastest 5.77 ns, least guard overlap 44.4%, band 3 at the guard 18.5 ns | met, margin 380 ps |
+| ff, 125 C, 1.71 V, RC low | work | pattern read | all 5 rows met, park 0.35 ns | all 5 rows met, fastest 4.73 ns, least guard overlap 48.3%, band 3 at the guard 10.8 ns | met, margin 450 ps |
+| ff, -40 C, 1.89 V, RC high | work | pattern read | all 5 rows met, park 0.33 ns | all 5 rows met, fastest 3.84 ns, least guard overlap 46.3%, band 3 at the guard 15.3 ns | met, margin 326 ps |
+| ss, 125 C, 1.71 V, RC low | work | pattern read | all 5 rows met, park 0.41 ns | all 5 rows met, fastest 5.83 ns, least guard overlap 40.1%, band 3 at the guard 11.5 ns | met, margin 445 ps |
 
-The lock pattern bench, which gave no figures at fast transistors with resistors and capacitors
-high on the schematic line, now meets both rows there on the drawn and widened line, with its
-least margin at tap 11 (322 ps at 40% reference duty). The divider starts with a short first
-period when the supply ramps with the reference running, so the controller must be held in reset
-until the supply is up.
+The lock pattern bench has its least margin at fast transistors, -40 C and RC high, at tap 11
+(326 ps at 40% reference duty). The divider starts with a short first period when the supply
+ramps with the reference running, so the controller must be held in reset until the supply is up.
 
 ### Run time
 
-CPU minutes of each bench in the CI run on commit 61597f6, with nothing else on the machine, as
-the command benches print them. Its figures are those of the CI run on commit 5797c86, but for
-the lock pattern margins and the beta ratios, which moved by at most 0.2 ps and 0.005. The decks
-print no time of their own; they are in what is left of the whole.
+CPU minutes of each bench in the CI run, with nothing else on the machine, as the command benches
+print them. The decks print no time of their own; they are in what is left of the whole.
 
 | Bench | Runs per sign-off | CPU |
 |---|---|---|
-| spe | 39 (12 mismatch samples and one nominal run at each corner) | 59.9 min |
-| loop | 3 | 17.5 (typical), 15.6 (slow), 22.6 (fast); characterisation 6.8, 5.9 and 9.7 of them |
-| model | 3 | 9.4 (typical), 8.5 (slow), 14.3 (fast), most of it the characterisation |
-| quad | 6 (mismatch samples at typical) | 18.6 min |
-| flow | 1 | 5.8 min |
-| jitter | 1 (slow) | 5.7 min |
-| planted faults | 3 | 8.3 min of ngspice, most of it the model bench at slow |
-| line (both configurations), lockpat, reset, tapsamp, logic, the tests, the layout and the controller builds | | about 50 min together |
+| spe | 39 (12 mismatch samples and one nominal run at each corner) | 20.9 min |
+| loop | 3 | 6.9 (typical), 6.2 (slow), 8.3 (fast); characterisation 2.3, 1.9 and 3.8 of them |
+| model | 3 | 3.3 (typical), 3.0 (slow), 4.8 (fast), most of it the characterisation |
+| quad | 6 (mismatch samples at typical) | 7.3 min |
+| flow | 1 | 2.5 min |
+| jitter | 1 (slow) | 2.1 min |
+| planted faults | 3 | about 3.5 min, most of it the model bench at slow |
+| line (both configurations), lockpat, reset, tapsamp, logic, the tests, the layout and the controller builds | | about 20 min together |
 
-The whole of `.ci/run` took 40.9 minutes on eight cores and 235 CPU minutes (measured with
-`/usr/bin/time`), within the 45 minutes but over the 200 CPU minutes that CI must fit. On a
-two-core machine it would take about 117 minutes, an estimate from the CPU divided by two. The
-runs on commits 693b6d3 and 3343738 took 230 and 237 CPU minutes (36.4 and 42.7 minutes).
-
-Run side by side with the unchanged bench under `signoff sim`, the benches now do the same work
-for less CPU: the line deck 26%, the reset deck 45%, the lock pattern deck 3% (fast) to 18%
-(typical), the characterisation 7%, the loop's two runs 12% and spe 17%, each with the same
-figures (`doc/failures.md`, Run time). The whole did not shrink, because this machine's speed
-moves from run to run: the unchanged quad bench took 16.5 CPU minutes on 693b6d3 and 18.6 on
-61597f6, and one spe detector deck alone took 14.9 to 21.1 s within one morning. Simulations run
-at once also slow each other down (eight copies of that deck took 9% more CPU each than six,
-sixteen 33%), so the command benches share a cap of seven ngspice runs on eight cores. The
-budget needs about a fifth less simulation than today, and the item stays open.
+The whole of `.ci/run` took 15.6 minutes on eight cores and 86 CPU minutes (measured with
+`/usr/bin/time`), within the 45 minutes and the 200 CPU minutes that CI must fit. On a two-core
+machine it would take about 43 minutes, an estimate from the CPU divided by two. The benches
+were the same as in the CI run on commit 61597f6, which took 235 CPU minutes (spe 59.9, quad
+18.6), so this machine ran them about 2.7 times faster than that one did, and on that machine
+the run would still be over the budget. The item stays open until a run on a machine of that
+speed fits too. Simulations run at once slow each other down (eight copies of one spe deck took
+9% more CPU each than six, sixteen 33%), so the command benches share a cap of seven ngspice runs
+on eight cores.
 
 ## Release
 
@@ -601,12 +592,13 @@ failed are those on the open list: static_phase_error (17.8 ps at fast), quadrat
 
 ## Limitations
 
-The loop bandwidth misses its 1.5 to 8 MHz at slow (1.34 MHz) and fast (12.9 MHz), because beta
+The loop bandwidth misses its 1.5 to 8 MHz at slow (1.33 MHz) and fast (13.0 MHz), because beta
 spreads too far across the control window. The static phase error under mismatch misses its
-limit at slow and fast after four recorded attempts (20.0 ps worst, at fast). The quadrature
+limit at slow and fast after four recorded attempts (21.2 ps worst, at fast). The quadrature
 spacing under mismatch reads 41.5 ps against 30 ps after three attempts, and the drawn stage's
-starve device is the next change. The sign-off run is over its CI budget in CPU (255 CPU minutes
-against 200). The model's lock point lies 6 to 50 ps off the transistor line, and a band switch
+starve device is the next change. The sign-off run fits its CI budget on the machine that ran it
+(86 CPU minutes), but took 235 on an earlier machine, which is over the 200. The model's lock
+point lies 4 to 47 ps off the transistor line, and a band switch
 kicks vctrl by about 10 mV through the drawn line's wiring, which neither the model nor the band
 search carries. The line's delay follows vctrl with a lag of about 0.7 ns, which the model
 carries. The logic bench's case three_periods_manual fails on the drawn line's parameters and
