@@ -20,7 +20,8 @@ The line's delay falls as vctrl rises. vwin makes its own window, Vlo = Vthn + 0
 Vhi = Vthn + 0.55 V (about 0.92 and 1.15 V at the typical corner), from a diode of the starve
 device's type, so the window follows the NMOS threshold over process and temperature. The diode
 is sixteen units in four series strings and the three comparators have large input pairs, so
-mismatch moves each trip point by only 5 to 10 mV rms. Two band bits switch one and two units of
+mismatch moves Vlo and the guard by about 5 mV rms and Vhi by about 10 mV rms (schematic vwin,
+12 samples a corner in the spe bench of the CI run). Two band bits switch one and two units of
 MIM capacitance onto the first inverter of every stage. Band 0 is the fastest.
 
 The detector compares tap 16 with the next reference edge as seen at tap 0, through two
@@ -82,7 +83,7 @@ uses this mode to start near lock.
 | arm | in | Enables the detector, from the controller |
 | clk_half | out | Reference divided by two, the controller's clock |
 | vlow, vhigh | out | vctrl below Vlo, above Vhi |
-| vguard | out | vctrl below the band search's guard, 36 to 45 mV above Vlo with nominal devices (7 mV rms with mismatch) |
+| vguard | out | vctrl below the band search's guard, 36 to 45 mV above Vlo with nominal devices, 7 to 8 mV rms with mismatch (spe bench, CI run) |
 | s4, s5, s11, s15, s17 | out | Taps 4, 5, 11, 15 and 17 sampled at tap 0 |
 | VDD, VSS | supply | 1.8 V ± 5% |
 
@@ -359,8 +360,9 @@ line in the detector path cost three times the CPU and was dropped.
 
 ### Band search under mismatch
 
-The same spe runs read vwin's three trip points from a DC sweep of each sample's own vwin, and
-the line's delay from the short line of that sample on a grid from Vhi down to Vlo. From each
+The same spe runs read vwin's three trip points from a DC sweep of each sample's own vwin
+(schematic), and the line's delay from the short line of that sample (extracted stage cell) on a
+grid from Vhi down to Vlo. From each
 band's delay at the guard and at Vhi they find the part of the 110 to 140 MHz range for which the
 search would find no band: the first band whose delay at the guard reaches the period must also
 reach it at Vhi (row band_search_mismatch, `spe.search_gap_mhz`).
@@ -370,12 +372,12 @@ reach it at Vhi (row band_search_mismatch, `spe.search_gap_mhz`).
 | Reference range without a band, worst of 12 samples | 0 MHz | 0 MHz | 0 MHz |
 | Guard above Vlo, nominal devices | 40 mV | 36 mV | 46 mV |
 | Guard above Vlo, 12 mismatch samples | 30 to 54 mV | 24 to 50 mV | 34 to 58 mV |
+| Guard position, 12 mismatch samples | 0.955 to 0.975 V, 5.4 mV rms | 0.953 to 0.975 V, 5.7 mV rms | 0.957 to 0.977 V, 5.2 mV rms |
 | Band 3 at the guard, fast samples that need band 3 | | | 9.96 to 10.20 ns |
 
-vwin's diode is sixteen units in four series strings, and its comparators' input pairs and loads
-are large, so each trip point moves by 5 to 10 mV rms. At fast, band 3 reaches 9.09 ns (110 MHz)
-about 30 mV above the nominal guard, which is about four and a half standard deviations of the
-guard's position (6.7 mV rms in 30 samples of vwin alone at fast).
+At fast, band 3 reaches 9.09 ns (110 MHz) about 30 mV above the nominal guard (0.964 V), which
+is more than five standard deviations of the guard's position in these samples. A DC sweep of
+vwin alone over 30 samples at fast, run outside the benches on commit 9da55a4, gave 6.7 mV rms.
 
 ### Quadrature spacing under mismatch
 

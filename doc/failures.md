@@ -51,20 +51,21 @@ carries the lag as a measured time constant (0.7 to 0.9 ns).
 
 **Band search found no band for 110 MHz in some fast-corner parts.** Each of vwin's three limits
 came from its own comparator with a w=1 l=0.5 input pair and mirror load, on a reference from one
-minimum diode (w=0.42 l=0.45), and each moved by about 20 mV rms with mismatch (vwin alone, 30
-samples at fast: guard 0.933 to 1.022 V against 0.964 V nominal). At fast, band 3 reaches 9.09 ns
-only about 30 mV above the nominal guard, so where the guard sat 45 mV or more high, band 3
-locked 110 MHz inside the guard and the search ended in cal_fail. The spe bench now prints the
-part of the 110 to 140 MHz range that the search leaves without a band, from each sample's own
-trip points and line, and the row band_search_mismatch holds it at zero. On the old vwin it read
-13.7, 6.4 and 6.2 MHz in 3 of 12 fast samples (signoff sim of the spe bench). The diode is now
-sixteen units of its own length in four series strings, the input pairs are w=4 l=2 and the loads
-w=4 l=1, and the guard and step resistors are wider, so the guard moves by 6.7 mV rms (4.4 mV
-from the reference and 4.3 mV from the comparator). A single long diode of the same W/L was tried
-first and moved the trip points by 20 to 28 mV between corners, where the series strings keep
-the old trip points within 0.6 mV at the three corners. With the new vwin every sample finds a
-band at every corner (signoff sim of the spe bench, 12 samples at each corner), and where band 3
-is needed at fast it reaches 9.96 to 10.20 ns at the guard.
+minimum diode (w=0.42 l=0.45), and each moved by about 20 mV rms with mismatch (a DC sweep of vwin
+alone outside the benches, 30 samples at fast: guard 0.933 to 1.022 V against 0.964 V nominal). At
+fast, band 3 reaches 9.09 ns only about 30 mV above the nominal guard, so where the guard sat 45
+mV or more high, band 3 locked 110 MHz inside the guard and the search ended in cal_fail. The spe
+bench now prints the part of the 110 to 140 MHz range that the search leaves without a band, from
+each sample's own trip points and line, and the row band_search_mismatch holds it at zero. On the
+old vwin it read 13.7, 6.4 and 6.2 MHz in 3 of 12 fast samples (signoff sim of the spe bench). The
+diode is now sixteen units of its own length in four series strings, the input pairs are w=4 l=2
+and the loads w=4 l=1, and the guard and step resistors are wider, so the guard moves by 6.7 mV
+rms (4.4 mV from the reference and 4.3 mV from the comparator, in a DC sweep of vwin alone outside
+the benches). A single long diode of the same W/L was tried first and moved the trip points by 20
+to 28 mV between corners, where the series strings keep the old trip points within 0.6 mV at the
+three corners. With the new vwin every sample finds a band at every corner (signoff sim of the spe
+bench and the CI run on commit edfe77d, 12 samples at each corner), and where band 3 is needed at
+fast it reaches 9.96 to 10.20 ns at the guard.
 
 ## Combiner and spine
 
