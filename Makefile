@@ -44,7 +44,7 @@ line spe model lag spur:
 	signoff sim signoff/fairtap.toml $@ --corner $(CORNER)
 
 # Deck benches at the four crossings of process, supply, temperature and RC (outside CI)
-CROSSING_BENCHES ?= refbuf clkdiv tapsamp combiner_spine line lockpat reset
+CROSSING_BENCHES ?= refbuf clkdiv tapsamp combiner_spine lanes line lockpat reset
 crossings: cosim
 	scripts/crossings.sh $(BUILD)/crossings $(CROSSING_BENCHES)
 

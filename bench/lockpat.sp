@@ -11,8 +11,8 @@ xn out in VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1
 .subckt spine_input ph VDD VSS
 xp1 in ph VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 as=1.102 ad=1.102 ps=8.18 pd=8.18
 xn1 in ph VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xp2 VDD in VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58
-xn2 VSS in VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp2 VDD in VDD VDD sky130_fd_pr__pfet_01v8 w=19 l=0.15 as=5.51 ad=5.51 ps=38.58 pd=38.58
+xn2 VSS in VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 as=2.088 ad=2.088 ps=14.98 pd=14.98
 .ends spine_input
 
 * supply and reference

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
 finding below was shown with a concrete failing case and the plan was changed.
 A second set of cases came from a later reading of the plan and the specification
 (S1 to S5), a third from the review of the first closed loop on transistors (L1 to
-L6), a fourth from the review of the drawn line (D1 to D8), and M1 from a mismatch run of the band search. "Covered by" names the test or run that shows the finding fixed, or the
+L6), a fourth from the review of the drawn line (D1 to D8), M1 from a mismatch run of the band search, and M2 from the lane duty at a cold crossing. "Covered by" names the test or run that shows the finding fixed, or the
 part that will carry it where that part is not built yet (listed in
 ``signoff/pending``).
 
@@ -368,3 +368,9 @@ part that will carry it where that part is not built yet (listed in
      - serious
      - Larger vwin diode and comparator devices, so the guard moves 6.7 mV rms.
      - Row band_search_mismatch.
+   * - M2
+     - Slow transistors, -40 C, 1.71 V, RC high: the spine's repeaters shorten the high time,
+       and lanes 2 and 3 read 45.4% duty.
+     - serious
+     - Each repeater's second stage widened for equal effort in both stages.
+     - Row lane_duty_crossings.

@@ -5,12 +5,14 @@
 
 * Wire estimates are met3 at 0.16 ohm/um and 0.2 fF/um, one pi section per 100 um.
 * Lane L taps its trunk at 200*(L+1) um through a 50 um stub.
+* Both stages of every repeater carry the same load per micron of their own width, so that the
+* duty cycle holds as the p and n strengths move apart with temperature and supply.
 
 * trunk 0 root repeater
 xr0p1 in0 ph0 VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 as=1.102 ad=1.102 ps=8.18 pd=8.18 $ p/n ratio for equal rise and fall
 xr0n1 in0 ph0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ doubled for matching, because this pair set most of a trunk's skew spread
-xr0p2 t0_0 in0 VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ about 130 fF of wire and lanes
-xr0n2 t0_0 in0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ fanout of about 2.5 from the first stage
+xr0p2 t0_0 in0 VDD VDD sky130_fd_pr__pfet_01v8 w=19 l=0.15 as=5.51 ad=5.51 ps=38.58 pd=38.58 $ about 130 fF of wire and lanes, as much load per micron as the first stage drives
+xr0n2 t0_0 in0 VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 as=2.088 ad=2.088 ps=14.98 pd=14.98 $ with equal effort in both stages, a change of p against n strength moves rise and fall alike; p/n centres the lanes' duty
 
 * trunk 0 wire, 0 to 400 um (wire estimate)
 cw0_0a t0_0 VSS 10f
@@ -27,10 +29,10 @@ rw0_3 t0_3 t0_4 16
 cw0_3b t0_4 VSS 10f
 
 * trunk 0 mid repeater at 400 um
-xm0p1 m0 t0_4 VDD VDD sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 as=1.972 ad=1.972 ps=14.18 pd=14.18 $ doubled for matching, as the root input
-xm0n1 m0 t0_4 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ about two samplers of load on the trunk
-xm0p2 t0_4r m0 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58 $ about 120 fF of wire and lanes
-xm0n2 t0_4r m0 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ p/n trimmed so lane 3 matches lane 0
+xm0p1 m0 t0_4 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 as=2.088 ad=2.088 ps=14.98 pd=14.98 $ doubled for matching, as the root input
+xm0n1 m0 t0_4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ about two samplers of load on the trunk
+xm0p2 t0_4r m0 VDD VDD sky130_fd_pr__pfet_01v8 w=19 l=0.15 as=5.51 ad=5.51 ps=38.58 pd=38.58 $ about 120 fF of wire and lanes, equal effort as in the root
+xm0n2 t0_4r m0 VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 as=1.885 ad=1.885 ps=13.58 pd=13.58 $ p/n trimmed so lanes 2 and 3 match lanes 0 and 1
 
 * trunk 0 wire, 400 to 800 um (wire estimate)
 cw0_4a t0_4r VSS 10f
@@ -85,8 +87,8 @@ xs0_3n2 ckb0_3 ck0_3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=
 * trunk 1 root repeater, as trunk 0
 xr1p1 in1 ph1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 as=1.102 ad=1.102 ps=8.18 pd=8.18
 xr1n1 in1 ph1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xr1p2 t1_0 in1 VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58
-xr1n2 t1_0 in1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xr1p2 t1_0 in1 VDD VDD sky130_fd_pr__pfet_01v8 w=19 l=0.15 as=5.51 ad=5.51 ps=38.58 pd=38.58
+xr1n2 t1_0 in1 VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 as=2.088 ad=2.088 ps=14.98 pd=14.98
 
 * trunk 1 wire, 0 to 400 um (wire estimate)
 cw1_0a t1_0 VSS 10f
@@ -103,10 +105,10 @@ rw1_3 t1_3 t1_4 16
 cw1_3b t1_4 VSS 10f
 
 * trunk 1 mid repeater at 400 um, as trunk 0
-xm1p1 m1 t1_4 VDD VDD sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 as=1.972 ad=1.972 ps=14.18 pd=14.18
-xm1n1 m1 t1_4 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xm1p2 t1_4r m1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58
-xm1n2 t1_4r m1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xm1p1 m1 t1_4 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 as=2.088 ad=2.088 ps=14.98 pd=14.98
+xm1n1 m1 t1_4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 as=0.812 ad=0.812 ps=6.18 pd=6.18
+xm1p2 t1_4r m1 VDD VDD sky130_fd_pr__pfet_01v8 w=19 l=0.15 as=5.51 ad=5.51 ps=38.58 pd=38.58
+xm1n2 t1_4r m1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 as=1.885 ad=1.885 ps=13.58 pd=13.58
 
 * trunk 1 wire, 400 to 800 um (wire estimate)
 cw1_4a t1_4r VSS 10f
@@ -161,8 +163,8 @@ xs1_3n2 ckb1_3 ck1_3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=
 * trunk 2 root repeater, as trunk 0
 xr2p1 in2 ph2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 as=1.102 ad=1.102 ps=8.18 pd=8.18
 xr2n1 in2 ph2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xr2p2 t2_0 in2 VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58
-xr2n2 t2_0 in2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xr2p2 t2_0 in2 VDD VDD sky130_fd_pr__pfet_01v8 w=19 l=0.15 as=5.51 ad=5.51 ps=38.58 pd=38.58
+xr2n2 t2_0 in2 VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 as=2.088 ad=2.088 ps=14.98 pd=14.98
 
 * trunk 2 wire, 0 to 400 um (wire estimate)
 cw2_0a t2_0 VSS 10f
@@ -179,10 +181,10 @@ rw2_3 t2_3 t2_4 16
 cw2_3b t2_4 VSS 10f
 
 * trunk 2 mid repeater at 400 um, as trunk 0
-xm2p1 m2 t2_4 VDD VDD sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 as=1.972 ad=1.972 ps=14.18 pd=14.18
-xm2n1 m2 t2_4 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xm2p2 t2_4r m2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58
-xm2n2 t2_4r m2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xm2p1 m2 t2_4 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 as=2.088 ad=2.088 ps=14.98 pd=14.98
+xm2n1 m2 t2_4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 as=0.812 ad=0.812 ps=6.18 pd=6.18
+xm2p2 t2_4r m2 VDD VDD sky130_fd_pr__pfet_01v8 w=19 l=0.15 as=5.51 ad=5.51 ps=38.58 pd=38.58
+xm2n2 t2_4r m2 VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 as=1.885 ad=1.885 ps=13.58 pd=13.58
 
 * trunk 2 wire, 400 to 800 um (wire estimate)
 cw2_4a t2_4r VSS 10f
@@ -237,8 +239,8 @@ xs2_3n2 ckb2_3 ck2_3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=
 * trunk 3 root repeater, as trunk 0
 xr3p1 in3 ph3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 as=1.102 ad=1.102 ps=8.18 pd=8.18
 xr3n1 in3 ph3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xr3p2 t3_0 in3 VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58
-xr3n2 t3_0 in3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xr3p2 t3_0 in3 VDD VDD sky130_fd_pr__pfet_01v8 w=19 l=0.15 as=5.51 ad=5.51 ps=38.58 pd=38.58
+xr3n2 t3_0 in3 VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 as=2.088 ad=2.088 ps=14.98 pd=14.98
 
 * trunk 3 wire, 0 to 400 um (wire estimate)
 cw3_0a t3_0 VSS 10f
@@ -255,10 +257,10 @@ rw3_3 t3_3 t3_4 16
 cw3_3b t3_4 VSS 10f
 
 * trunk 3 mid repeater at 400 um, as trunk 0
-xm3p1 m3 t3_4 VDD VDD sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 as=1.972 ad=1.972 ps=14.18 pd=14.18
-xm3n1 m3 t3_4 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xm3p2 t3_4r m3 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58
-xm3n2 t3_4r m3 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xm3p1 m3 t3_4 VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 as=2.088 ad=2.088 ps=14.98 pd=14.98
+xm3n1 m3 t3_4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 as=0.812 ad=0.812 ps=6.18 pd=6.18
+xm3p2 t3_4r m3 VDD VDD sky130_fd_pr__pfet_01v8 w=19 l=0.15 as=5.51 ad=5.51 ps=38.58 pd=38.58
+xm3n2 t3_4r m3 VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 as=1.885 ad=1.885 ps=13.58 pd=13.58
 
 * trunk 3 wire, 400 to 800 um (wire estimate)
 cw3_4a t3_4r VSS 10f

@@ -86,6 +86,19 @@ to 7.5 um.
 **Dummy load on tap 16 was 0.18 fF light at slow and cold.** The idle stack drains and the NAND
 input are copied onto the dummy nodes.
 
+**Lane duty of 45.4% at slow transistors, -40 C, 1.71 V, RC high.** Each spine repeater's first
+stage drove only the second's gates (fanout about 2.5 in the root, 1.5 in the mid-trunk
+repeater) while the second drove 120 to 130 fF, so the second stage's PMOS set the output's rise
+and its weakening at cold went uncancelled: the root took 1.7% off every lane and the mid-trunk
+repeater 1.3% more off lanes 2 and 3. The duty row was judged only at the three corners, where the
+fast corner, the only cold one, read 47.99%. The lane duty bench now judges every crossing of the
+supply and temperature ends (row lane_duty_crossings). The second stages are now about twice as
+wide (root 19/7.2, mid 19/6.5), so both stages carry the same load per micron and a shift of p
+against n strength moves rise and fall alike, and their p/n ratio centres the lanes: 48.48 to
+51.20% over the twelve crossings, from 45.43 to 51.01% (lane duty bench, signoff sim, line
+extracted). A first try at equal effort with the old p/n ratios read 47.96 to 50.42%, its low end
+at fast transistors, -40 C and 1.71 V.
+
 ## Detector and pump
 
 **Replica amplifier lost regulation above 1.2 V.** The kit's standard PMOS loads left the input
