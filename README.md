@@ -46,6 +46,7 @@ schematic", because vbias, vwin and the other blocks beside the line are not dra
 | Cold start with band search, worst of 110, 125 and 140 MHz (model) | at most 5 us | | 2.32 us | | CI run, model, extracted line | met |
 | Lock, tap 16 against the reference, cycles 40 to 47 | at most 15 ps | 2.91 ps | 0.56 ps | 6.72 ps | CI run, loop, split settling run fitted to the extracted line | met |
 | Duty cycle, every lane tap | 47 to 53% | 48.72 to 49.11% | 49.41 to 50.71% | 47.98 to 48.60% | CI run, loop, check run, extracted line | met |
+| Duty cycle, every lane tap, 140 MHz, the four crossings of -40 and 125 C with 1.71 and 1.89 V (project row) | 47 to 53% | 48.82 to 50.65% | 48.59 to 51.20% | 48.48 to 50.35% | signoff sim on commit 0633ec3, lanes, extracted line | met |
 | Spacing error, farthest lane, nominal devices | at most 30 ps | 6.32 ps | 13.2 ps | 7.82 ps | CI run, loop, check run, extracted line | met |
 | Spacing error, farthest lane, worst of 6 mismatch samples | at most 30 ps (15 ps stretch) | 41.5 ps | | | CI run, quad, extracted line | open after three attempts, stretch missed |
 | Power | at most 12 mW | 5.06 mW | | | CI run, loop, check run, extracted line | met |
@@ -135,7 +136,7 @@ list of open items in `signoff/pending`, which CI prints.
 | `spice/behavioural/` | Behavioural stand-ins with the same ports; the line and divider take a corner's fitted tables for the split loop |
 | `rtl/` | The controller in SystemVerilog |
 | `model/` | The real-number SystemVerilog model of line, detector, pump and combiner, and its testbench |
-| `bench/` | ngspice decks, command benches (`model.py` for the model and loop benches, `spe.py`, `quad.py`, `jitter.py`, `lag.py`, `spur.py`), the logic bench and the co-simulation wrapper |
+| `bench/` | ngspice decks, command benches (`model.py` for the model and loop benches, `spe.py`, `quad.py`, `jitter.py`, `lag.py`, `spur.py`), the lane duty deck's post step (`lanes.py`), the logic bench and the co-simulation wrapper |
 | `python/` | Waveform and noise measurements (`fairtap_meas`), the characterisation and the closed-loop runner (`fairtap_bench`), and the flow's report reader (`fairtap_flow`) |
 | `tests/` | pytest tests of the measurements, the controller's Icarus tests, test inputs (`cases/`) and planted faults (`faults/`) |
 | `layout/` | The Magic script that draws the line and the one that extracts it for simulation |

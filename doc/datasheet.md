@@ -308,17 +308,18 @@ raised it to 4.42 mW (CI run on commit f710d50, loop bench, extracted line).
 | refbuf | 22 uW | 0.2 mW | `refbuf.sp` |
 | clkdiv | 11.7 uW | 0.05 mW | `clkdiv.sp` |
 | tapsamp | 12.8 uW | 0.1 mW | `tapsamp.sp` |
-| combiner | 1.44 mW (1.35 slow, 1.57 fast) | 1.5 mW | `combiner_spine.sp`, commit 791fc37 |
-| spine | 2.09 mW (1.92 slow, 2.28 fast) | 3.0 mW | `combiner_spine.sp`, commit 791fc37 |
+| combiner | 1.44 mW (1.35 slow, 1.57 fast) | 1.5 mW | `combiner_spine.sp`, commit 0633ec3 |
+| spine | 2.45 mW (2.26 slow, 2.66 fast) | 3.0 mW | `combiner_spine.sp`, commit 0633ec3 |
 | vwin | 59 uW (77 uW at fast) | 0.1 mW | an operating point of vwin alone at vctrl = 1.0 V with the corner's kit sections, outside the benches, on commit 9da55a4 (schematic) |
 
 vwin's output inverters conduct through while vctrl sits within a few millivolts of a
 threshold, which raised it to 121 to 182 uW at the fast corner in the lock pattern bench. The
-combiner and spine bench, driven by ideal taps, gives 49.44% duty at lane 3 at the typical
-corner (49.94 to 50.50% at slow, 48.89 to 49.08% at fast) since the combiner's latches and the
-spine's first repeaters were doubled for matching (commit 791fc37). With six mismatch samples its
-spacing error reaches 14.1 ps (18.3 ps before), still more than the 9 ps that the budget gives
-the combiner and trunks.
+combiner and spine bench, driven by ideal taps at 125 MHz, gives 50.44 to 50.79% duty at lanes 0
+and 3 at the typical corner (50.58 to 50.96% at slow, 49.96 to 50.00% at fast), and with six
+mismatch samples at typical a 12.4 ps worst spacing, still more than the 9 ps that the budget
+gives the combiner and trunks (`signoff sim` on commit 0633ec3, schematic). The spine's
+repeaters carry equal effort in both stages, which costs 0.36 mW at typical against the earlier
+sizing and holds the lanes' duty at every crossing (Lane duty).
 
 ### Area
 
@@ -424,9 +425,8 @@ with `signoff sim` of the quad bench on the extracted line:
 | Spine root and mid repeater inputs at twice their width as well (kept) | 29.2, 23.4, 22.7, 41.5, 32.6, 23.3 ps | 41.5 ps |
 | Trial: starve NMOS at 1.7/0.6 in two fingers, edited into extraction and schematic | 20.5, 18.8, 12.4, 31.1, 19.0, 16.4 ps | 31.1 ps |
 
-The kept change costs power: the combiner takes 1.44 mW against its 1.5 mW budget and the spine
-2.09 mW (combiner and spine bench, typical, nominal devices, lane duty 49.44%). With ideal taps
-and six samples that bench now gives a 14.1 ps worst spacing (18.3 ps before). The next change is
+The kept change costs power: the combiner takes 1.44 mW against its 1.5 mW budget (Blocks).
+The next change is
 the drawn stage's starve NMOS. Its NMOS row is full, so the stage pitch grows from 13.8 to about
 14.8 um, and vbias's replica should follow it.
 
@@ -439,6 +439,29 @@ the band the search takes, tapsamp reading taps 4, 5, 11, 15 and 17.
 |---|---|---|---|
 | Pattern at 40% and 60% duty | read | read | read |
 | Least margin, 40% and 60% duty | 445 and 446 ps | 439 and 441 ps | 399 and 454 ps |
+
+### Lane duty
+
+The lane duty bench (`bench/lanes.sp`, with its post step `bench/lanes.py`) holds the real line
+at its 140 MHz lock point in the band that the search takes, 50% reference duty, and drives the
+combiner and the whole spine, every lane tap loaded with its sampler's input and wire estimate.
+Every output cycle of the sixteen lane taps from tap 0's fourth to its eighth edge is judged at
+VDD/2, 240 in all. Row lane_duty_crossings holds it to 47 to 53% at the twelve crossings of
+-40 and 125 C with 1.71 and 1.89 V, each process with its own RC corner (nominal, high, low).
+The figures are from `signoff sim` on commit 0633ec3 (extracted line, other blocks schematic).
+
+| Crossing | Typical | Slow | Fast |
+|---|---|---|---|
+| -40 C, 1.71 V | 48.82 to 49.58% | 48.59 to 49.78% | 48.48 to 48.72% |
+| -40 C, 1.89 V | 49.39 to 49.83% | 49.12 to 50.30% | 48.94 to 49.05% |
+| 125 C, 1.71 V | 50.16 to 50.57% | 49.93 to 51.20% | 49.81 to 50.28% |
+| 125 C, 1.89 V | 50.17 to 50.65% | 50.11 to 51.13% | 49.84 to 50.35% |
+| Combiner's outputs, all four crossings | 48.77 to 50.10% | 48.40 to 50.52% | 48.97 to 49.89% |
+
+The duty falls at cold and low supply in the combiner as in the spine. Both stages of each
+spine repeater carry the same load per micron of their own width, so a change of p against n
+strength moves both edges alike: at each crossing the least and most duty at the lanes lie
+between 0.5% below and 0.8% above the combiner's own.
 
 ### Bias lag and the half-reference spur
 
@@ -538,17 +561,19 @@ about 80% of it is clock tree and registers.
 Each block's shortest bench was run once outside CI at the crossings of the specification's
 ranges, with `signoff sim ... --at` for the first two and, for the last two, the same decks
 with the kit's transistor sections swapped (`make crossings`, which runs
-`scripts/crossings.sh`). The line, lockpat and reset benches, which hold vwin, ran on the drawn
-line's extraction and the cells of commit 842e3c6, and tapsamp on those of commit 370c8d2.
-refbuf, clkdiv and the combiner and spine, which do not use the line, were not rerun; their
-figures are from commit 2f9e536 (schematic).
+`scripts/crossings.sh`, which also runs a bench's post step). The line and reset benches, which
+hold vwin, ran on the drawn line's extraction and the cells of commit 842e3c6, and tapsamp on
+those of commit 370c8d2. The combiner and spine, lane duty and lock pattern benches ran on commit
+0633ec3 (the last two on the extracted line), the lane duty bench's figure being the least and
+most duty over its 240 lane cycles. refbuf and clkdiv, which do not use the line, were not rerun;
+their figures are from commit 2f9e536 (schematic).
 
-| Crossing | refbuf, clkdiv, combiner and spine (2f9e536) | tapsamp | reset | line (extracted) | lockpat (extracted line) |
-|---|---|---|---|---|---|
-| ss, -40 C, 1.71 V, RC high | work, within their power budgets | pattern read | all 5 rows met, park 0.45 ns | all 5 rows met, fastest 5.77 ns, least guard overlap 44.4%, band 3 at the guard 18.5 ns | met, margin 380 ps |
-| ff, 125 C, 1.71 V, RC low | work | pattern read | all 5 rows met, park 0.35 ns | all 5 rows met, fastest 4.73 ns, least guard overlap 48.3%, band 3 at the guard 10.8 ns | met, margin 450 ps |
-| ff, -40 C, 1.89 V, RC high | work | pattern read | all 5 rows met, park 0.33 ns | all 5 rows met, fastest 3.84 ns, least guard overlap 46.3%, band 3 at the guard 15.3 ns | met, margin 326 ps |
-| ss, 125 C, 1.71 V, RC low | work | pattern read | all 5 rows met, park 0.41 ns | all 5 rows met, fastest 5.83 ns, least guard overlap 40.1%, band 3 at the guard 11.5 ns | met, margin 445 ps |
+| Crossing | refbuf, clkdiv (2f9e536) | combiner and spine, ideal taps: lanes 0 and 3, combiner and spine power | lane duty (extracted line) | tapsamp | reset | line (extracted) | lockpat (extracted line) |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.71 V, RC high | work, within their power budgets | duty 50.50 to 50.81%, 1.21 and 2.17 mW | 48.59 to 49.78% | pattern read | all 5 rows met, park 0.45 ns | all 5 rows met, fastest 5.77 ns, least guard overlap 44.4%, band 3 at the guard 18.5 ns | met, margin 380 ps |
+| ff, 125 C, 1.71 V, RC low | work | duty 50.44 to 50.77%, 1.41 and 2.32 mW | 49.81 to 50.28% | pattern read | all 5 rows met, park 0.35 ns | all 5 rows met, fastest 4.73 ns, least guard overlap 48.3%, band 3 at the guard 10.8 ns | met, margin 450 ps |
+| ff, -40 C, 1.89 V, RC high | work | duty 49.96 to 50.00%, 1.57 and 2.67 mW | 48.94 to 49.05% | pattern read | all 5 rows met, park 0.33 ns | all 5 rows met, fastest 3.84 ns, least guard overlap 46.3%, band 3 at the guard 15.3 ns | met, margin 326 ps |
+| ss, 125 C, 1.71 V, RC low | work | duty 50.58 to 50.96%, 1.35 and 2.26 mW | 49.95 to 51.18% | pattern read | all 5 rows met, park 0.41 ns | all 5 rows met, fastest 5.83 ns, least guard overlap 40.1%, band 3 at the guard 11.5 ns | met, margin 445 ps |
 
 The lock pattern bench has its least margin at fast transistors, -40 C and RC high, at tap 11
 (326 ps at 40% reference duty). The divider starts with a short first period when the supply
@@ -608,5 +633,5 @@ stands as a listed miss. The random jitter is an estimate that gives the loop no
 bandwidth and takes the pump's pulse from the detector's design. The controller's flow times it
 at the kit's nearest Liberty corners, which are not the specification's. The block power figures
 other than the combiner's and spine's, and the lag and spur benches, were not rerun on the drawn
-line, and refbuf, clkdiv and the combiner and spine were not rerun at the crossings. Each open
+line, and refbuf and clkdiv were not rerun at the crossings. Each open
 item is listed with its best figure in `signoff/pending`.
