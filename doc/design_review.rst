@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
 finding below was shown with a concrete failing case and the plan was changed.
 A second set of cases came from a later reading of the plan and the specification
 (S1 to S5), a third from the review of the first closed loop on transistors (L1 to
-L6), a fourth from the review of the drawn line (D1 to D8), M1 from a mismatch run of the band search, and M2 from the lane duty at a cold crossing. "Covered by" names the test or run that shows the finding fixed, or the
+L6), a fourth from the review of the drawn line (D1 to D8), M1 from a mismatch run of the band search, M2 from the lane duty at a cold crossing, and M3 from the datasheet's lock statements. "Covered by" names the test or run that shows the finding fixed, or the
 part that will carry it where that part is not built yet (listed in
 ``signoff/pending``).
 
@@ -144,8 +144,8 @@ part that will carry it where that part is not built yet (listed in
      - serious
      - Held for the plan. The search must use thresholds inside Vlo and Vhi with a
        guard for drift after lock, and the band overlap must cover the guard.
-     - vwin's third comparator (vguard, Vlo plus 45 to 56 mV, 2.3 times the
-       worst drift measured for a 5% supply step and 50 C); the controller rejects
+     - vwin's third comparator (vguard, Vlo plus 36 to 45 mV with nominal devices, about
+       twice the worst drift measured for a 5% supply step and 50 C); the controller rejects
        a band that locks with vguard high; rows band_guard_overlap and
        band_search_slowest_delay (``line`` bench); the planted fault
        ``vwin_guard_resistors_swapped`` (row cold_start).
@@ -374,3 +374,9 @@ part that will carry it where that part is not built yet (listed in
      - serious
      - Each repeater's second stage widened for equal effort in both stages.
      - Row lane_duty_crossings.
+   * - M3
+     - Datasheet promised lock through all drift and after a reference stop; -40 C, 1.71 V to
+       125 C, 1.89 V, or a stopped reference, drops it until a restart.
+     - minor
+     - States the nominal cover and the restart.
+     - Datasheet text.

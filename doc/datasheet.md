@@ -51,7 +51,14 @@ sample reads s4 = 0, s5 = 0, s11 = 1, s15 = 1 and s17 = 0 with vlow and vhigh bo
 samples of taps 4, 5 and 11 rule out a line at two or three periods for a reference duty of 40
 to 60%, and those of taps 15 and 17 hold tap 16 within a stage of the reference. When a trial reaches lock the band is accepted only if vguard is low,
 that is, vctrl sits at least the guard above Vlo. A lock inside the guard rejects the band as
-vlow would, so a locked loop keeps room for supply and temperature drift before vlow drops it.
+vlow would, so a locked loop keeps room for drift before vlow drops it. With nominal devices the
+guard is 36 to 45 mV, about twice what a 5% supply rise with 50 C of heating moves a lock point
+(up to 19 mV at typical, 16 mV at slow and 13 mV at fast, on the schematic line of commit
+2f9e536, when the guard was sized); vwin's
+mismatch moves the guard's height by 7 to 8 mV rms (Band search under mismatch), so a part whose
+guard sits low keeps less room. A move across both whole ranges at once, from -40 C and 1.71 V to
+125 C and 1.89 V, takes the lock point below Vlo and vlow drops lock, though the phases stay right;
+a restart or auto_relock then searches the bands again.
 
 The search ends with cal_fail, park asserted and arm low, in three cases:
 
@@ -64,9 +71,12 @@ The search ends with cal_fail, park asserted and arm low, in three cases:
 Once locked, unlock_count + 1 consecutive bad samples (4 by default), or one vlow or vhigh
 sample, drop lock and set lol_sticky. With auto_relock set the search restarts from band 0.
 Without it the loop stays armed in its band (the hold state) and lock returns by the same
-rule. A reference that stops leaves the detector pulling vctrl down and stops clk_half. When
-the reference returns the controller sees vlow and drops lock. While the reference is absent
-the lock output holds its last value, so the SoC must check it with its own clock.
+rule while the reference keeps running and vctrl stays inside the window. A reference that stops
+leaves the detector pulling vctrl down through the whole gap and stops clk_half, and a line left
+longer than two periods defeats the arming on tap 8. When the reference returns the controller
+sees vlow and drops lock, and lock returns only through a restart: the restart bit, clearing and
+setting enable, or auto_relock. While the reference is absent the lock output holds its last
+value, so the SoC must check it with its own clock.
 
 In manual mode the band comes from CTRL and the detector is armed at once without parking.
 Lock detection still runs, but there is no search and no cal_fail. The transistor loop bench
@@ -83,7 +93,7 @@ uses this mode to start near lock.
 | arm | in | Enables the detector, from the controller |
 | clk_half | out | Reference divided by two, the controller's clock |
 | vlow, vhigh | out | vctrl below Vlo, above Vhi |
-| vguard | out | vctrl below the band search's guard, 36 to 45 mV above Vlo with nominal devices, 7 to 8 mV rms with mismatch (spe bench, CI run) |
+| vguard | out | vctrl below the band search's guard, 36 to 45 mV above Vlo with nominal devices; vwin's mismatch moves that height by 7 to 8 mV rms (spe bench, CI run) |
 | s4, s5, s11, s15, s17 | out | Taps 4, 5, 11, 15 and 17 sampled at tap 0 |
 | VDD, VSS | supply | 1.8 V ± 5% |
 
