@@ -221,6 +221,8 @@ end
 * as soon as that edge has reached tap 16, on the first time step after the source's breakpoint at
 * the fourth edge, and only the run at the lock point is resumed to its end, which lies half a
 * period after the ninth edge. 'delete all' clears the pause before each run and before the resume.
+* These runs take a 20 ps maximum step: against 10 ps the lanes' duty moved by at most 0.05% and
+* the run took 37% less CPU (ss, -40 C, 1.71 V, RC high, deck of the CI run on commit 650e6ff).
 if failed = 0
   alter @vsrc[pulse] = [ 0 $&supply 1n 200p 200p $&width $&period ]
   let volts = window_guard_v + (1/period - 1/scan_guard)/(1/scan_hi - 1/scan_guard)*(window_hi_v - window_guard_v)
@@ -229,7 +231,7 @@ if failed = 0
     alter vctrl dc = $&volts
     delete all
     stop when time > $&pause when v(tap16) > $&half
-    tran 10p $&finish 0 10p
+    tran 20p $&finish 0 20p
     let start = -1
     let arrival = -1
     meas tran start when v(tap0)=$&half rise=3
