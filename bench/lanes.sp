@@ -221,8 +221,9 @@ end
 * as soon as that edge has reached tap 16, on the first time step after the source's breakpoint at
 * the fourth edge, and only the run at the lock point is resumed to its end, which lies half a
 * period after the ninth edge. 'delete all' clears the pause before each run and before the resume.
-* These runs take a 20 ps maximum step: against 10 ps the lanes' duty moved by at most 0.05% and
-* the run took 37% less CPU (ss, -40 C, 1.71 V, RC high, deck of the CI run on commit 650e6ff).
+* These runs take a 20 ps maximum step: against 10 ps the lanes' duty moved by up to 0.14% over
+* the twelve crossings (CI runs on commits 650e6ff and 53749c7), and the run at ss, -40 C, 1.71 V
+* and RC high took 37% less CPU.
 if failed = 0
   alter @vsrc[pulse] = [ 0 $&supply 1n 200p 200p $&width $&period ]
   let volts = window_guard_v + (1/period - 1/scan_guard)/(1/scan_hi - 1/scan_guard)*(window_hi_v - window_guard_v)

@@ -31,7 +31,7 @@ at the same corner. In the table, "extracted line" marks the figures of benches 
 drawn line. signoff itself calls every such row of the design's configuration "met on the
 schematic", because vbias, vwin and the other blocks beside the line are not drawn; the rows
 `*_line_extracted` show that each command bench had the extraction. "CI run" is the whole
-`.ci/run` on a clean clone of commit edfe77d, whose `signoff run signoff/fairtap.toml` and
+`.ci/run` on a clean clone of commit 53749c7, whose `signoff run signoff/fairtap.toml` and
 `signoff run signoff/vcdl.toml` made every figure below.
 
 | Row of the specification | Limit | Typical | Slow | Fast | Run | Status |
@@ -45,13 +45,13 @@ schematic", because vbias, vwin and the other blocks beside the line are not dra
 | Loop bandwidth, every band and window end, 110 to 140 MHz (model) | 1.5 to 8 MHz | 1.94 to 7.80 MHz | 1.33 to 5.05 MHz | 1.73 to 13.0 MHz | CI run, model, extracted line | open, no attempt yet |
 | Cold start with band search, worst of 110, 125 and 140 MHz (model) | at most 5 us | | 2.32 us | | CI run, model, extracted line | met |
 | Lock, tap 16 against the reference, cycles 40 to 47 | at most 15 ps | 2.91 ps | 0.56 ps | 6.72 ps | CI run, loop, split settling run fitted to the extracted line | met |
-| Duty cycle, every lane tap | 47 to 53% | 48.72 to 49.11% | 49.41 to 50.71% | 47.98 to 48.60% | CI run, loop, check run, extracted line | met |
-| Duty cycle, every lane tap, 140 MHz, the four crossings of -40 and 125 C with 1.71 and 1.89 V (project row) | 47 to 53% | 48.82 to 50.65% | 48.59 to 51.20% | 48.48 to 50.35% | signoff sim on commit 0633ec3, lanes, extracted line | met |
-| Spacing error, farthest lane, nominal devices | at most 30 ps | 6.32 ps | 13.2 ps | 7.82 ps | CI run, loop, check run, extracted line | met |
-| Spacing error, farthest lane, worst of 6 mismatch samples | at most 30 ps (15 ps stretch) | 41.5 ps | | | CI run, quad, extracted line | open after three attempts, stretch missed |
-| Power | at most 12 mW | 5.06 mW | | | CI run, loop, check run, extracted line | met |
+| Duty cycle, every lane tap | 47 to 53% | 49.56 to 50.29% | 49.96 to 51.07% | 48.87 to 49.34% | CI run, loop, check run, extracted line | met |
+| Duty cycle, every lane tap, 140 MHz, the four crossings of -40 and 125 C with 1.71 and 1.89 V (project row) | 47 to 53% | 48.71 to 50.67% | 48.59 to 51.18% | 48.34 to 50.36% | CI run, lanes, extracted line | met |
+| Spacing error, farthest lane, nominal devices | at most 30 ps | 6.44 ps | 13.1 ps | 8.05 ps | CI run, loop, check run, extracted line | met |
+| Spacing error, farthest lane, worst of 6 mismatch samples | at most 30 ps (15 ps stretch) | 43.1 ps | | | CI run, quad, extracted line | open after three attempts, stretch missed |
+| Power | at most 12 mW | 5.43 mW | | | CI run, loop, check run, extracted line | met |
 | Model against transistors, 100 ps step | at most 20% | 0.87% | 0.67% | 1.15% | CI run, loop, settling run fitted to the extracted line | met |
-| Random jitter, farthest lane tap, 10 kHz to 250 MHz (estimate) | at most 10 ps rms (6 ps stretch) | | 2.82 ps | | CI run, jitter, kick sensitivities and `.noise` on the extracted stage cell | met, stretch met |
+| Random jitter, farthest lane tap, 10 kHz to 250 MHz (estimate) | at most 10 ps rms (6 ps stretch) | | 2.88 ps | | CI run, jitter, kick sensitivities and `.noise` on the extracted stage cell | met, stretch met |
 | Logic bench failures and cases (model) | 0 and at least 6 | 0 of 12, one listed miss | | | CI run, logic | met |
 | Controller reset, unknown outputs | 0 | 0 | | | CI run, logic | met |
 | Controller setup and hold slack, flow's slow and fast corners, 5% derate | at least 0 ns | 0.339 and 0.127 ns | | | CI run, flow, routed by the stock OpenROAD flow | met |
@@ -65,13 +65,13 @@ from source give the same extraction byte for byte.
 
 The loop runs the specification's split at every corner. The check run on transistors holds
 vctrl at the model's lock point, steers the hold to the transistors' own lock point and releases
-it, so it starts in lock at every corner (first error within 2.6, 10.6 and 7.2 ps of its command
+it, so it starts in lock at every corner (first error within 2.7, 10.6 and 7.4 ps of its command
 at typical, slow and fast), and the duty, spacing and power come from four settled cycles there.
 The model's own lock point lies 4 to 47 ps off the held transistor line. `make loop-whole` runs
 the whole 60-cycle transistor loop.
 
 The random jitter is an estimate from charge-kick sensitivities and `.noise` at the cycle's bias
-points (2.8 ps at slow, the line's stages 2.3 ps of it), well inside the plan's budget of 7.9 ps.
+points (2.9 ps at slow, the line's stages 2.4 ps of it), well inside the plan's budget of 7.9 ps.
 The controller is routed by the stock OpenROAD flow with no violation and positive slack at its
 slow and fast corners. Every part of the specification is now built.
 
@@ -79,17 +79,20 @@ The design's configuration ended SIGNOFF OPEN, every failure on the list of open
 its three planted faults caught. Four rows stay open: the static phase error under mismatch
 (four attempts), the quadrature spacing under mismatch (three attempts; the drawn stage's
 starve device sets most of it), the loop bandwidth at slow and fast (no attempt yet) and one
-listed miss of the logic bench. vwin's reference diode and comparators are sized for offset, so
+listed miss of the logic bench. The spine's repeaters carry equal effort in both stages, so the
+duty cycle at every lane tap holds 48.3 to 51.2% at the twelve crossings of the supply and
+temperature ends with typical, slow and fast transistors (lane duty bench). vwin's reference diode and comparators are sized for offset, so
 in every mismatch sample at every corner the band search finds a band for the whole 110 to
 140 MHz range. `signoff run --release` was tried on both configurations: the drawn line's passes,
 and the design's fails on exactly the open rows.
 
-The CI run on commit edfe77d, with nothing else on the machine, took 15.6 minutes on eight cores
-and 86 CPU minutes (about 43 minutes on two cores, an estimate from CPU divided by two). The
-benches were not changed, yet each took about 2.7 times less CPU than in the run on commit
-61597f6 (235 CPU minutes), so this machine ran faster than that one, and on a machine of that
-speed the run would still be over its 200 CPU minutes. The datasheet's run-time table says where
-the time goes, and `signoff/pending` keeps the item open.
+The CI run on commit 53749c7, with nothing else on the machine, took 19.8 minutes on eight cores
+and 130 CPU minutes (about 65 minutes on two cores, an estimate from CPU divided by two), within
+the 45 minutes and 200 CPU minutes. The lane duty bench's twelve runs took about 29 of them. The
+CI run on commit edfe77d, without that bench, took 86 CPU minutes, and the same benches had
+taken 235 in the run on commit 61597f6, so that machine ran about 2.7 times slower than this one,
+and on a machine of that speed the run would be well over its 200 CPU minutes. The datasheet's
+run-time table says where the time goes, and `signoff/pending` keeps the item open.
 
 Open rows are listed in `signoff/pending` with their best figures and attempts, and
 `doc/datasheet.md` has the per-block figures, the drawn line and the controller, the jitter

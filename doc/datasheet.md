@@ -115,7 +115,7 @@ same two ways.
 
 The rows of the specification, with the runs that made them, are in the README. The figures
 below add the detail behind them. "CI run" is the whole `.ci/run` on a clean clone of commit
-edfe77d unless a section names another run. The delay line is its drawn layout's extraction
+53749c7 unless a section names another run. The delay line is its drawn layout's extraction
 (capacitance only, fingers merged)
 in every bench that uses it, marked extracted; the other blocks are schematics with junction
 areas and estimated wire loads. Figures marked model come from the real-number model on the
@@ -225,7 +225,7 @@ after one level near them. Its figures in the CI run:
 | Bias lag time constant | 0.65 ns | 0.74 ns | 0.52 ns |
 | Detector reset pulse | 210 ps | 266 ps | 163 ps |
 | Detector and pump offset, nominal | +3.9 ps | +1.5 ps | -6.7 ps |
-| Characterisation CPU | 3.2 min | 2.9 min | 4.6 min |
+| Characterisation CPU | 3.6 min | 3.8 min | 5.4 min |
 
 The bandwidth rows are those of the corrected model, which takes the line's gain on the inner
 side at an end of its table; before, a centred step off the table's end read half the slope at
@@ -276,22 +276,22 @@ characterisation).
 |---|---|---|---|
 | Band, 125 MHz lock vctrl | 0, 0.964 V | 0, 1.001 V | 1, 0.969 V |
 | Lock error, cycles 40 to 47, settling run | 2.91 ps | 0.56 ps | 6.72 ps |
-| Model's lock point against the held transistor line | -30.0 ps | -3.9 ps | -46.9 ps |
-| First error after each release, against its command | 2.1 and 2.6 ps | 1.6 and 10.6 ps | 4.6 and 7.2 ps |
-| Duty, every lane tap, check run in lock | 48.72 to 49.11% | 49.41 to 50.71% | 47.98 to 48.60% |
-| Spacing error, farthest lane, check run in lock | 6.32 ps | 13.2 ps | 7.82 ps |
-| Power, check run in lock | 5.06 mW | 4.68 mW | 5.61 mW |
+| Model's lock point against the held transistor line | -29.9 ps | -3.9 ps | -47.1 ps |
+| First error after each release, against its command | 2.2 and 2.7 ps | 1.6 and 10.6 ps | 3.9 and 7.4 ps |
+| Duty, every lane tap, check run in lock | 49.56 to 50.29% | 49.96 to 51.07% | 48.87 to 49.34% |
+| Spacing error, farthest lane, check run in lock | 6.44 ps | 13.1 ps | 8.05 ps |
+| Power, check run in lock | 5.43 mW | 5.02 mW | 6.00 mW |
 | Agreement with the model, 100 ps step | 0.87% | 0.67% | 1.15% |
 | beta ratio, model over settling run | 0.98 | 0.97 | 1.02 |
 | Edges a cycle at lane 3, check | 4 | 4 | 4 |
-| CPU, characterisation and loop runs | 2.3 and 4.6 min | 1.9 and 4.3 min | 3.8 and 4.5 min |
+| CPU, characterisation and loop runs | 2.7 and 5.4 min | 2.5 and 5.8 min | 4.1 and 6.6 min |
 
 The model's lock point comes from line tables run at an 80 ps step, which read the delay 4 to
 47 ps long at lock against a 10 ps step. No row depends on it now, because the check run steers
 to the transistors' own lock point, and it is listed as open. Before the combiner and spine were resized, the check run at
 typical gave the same power and duty as the whole transistor loop (4.421 against 4.421 mW,
 49.13 to 49.48% against 49.14 to 49.47%) and 0.4 ps more spacing, in a `signoff sim` run of the
-loop bench on the extracted line. The larger latches and repeaters raised the power to 5.06 mW. The slow corner's 13 ps of spacing is the combiner and spine's
+loop bench on the extracted line. The larger latches and repeaters raised the power to 5.43 mW. The slow corner's 13 ps of spacing is the combiner and spine's
 at slow, since the check run judges it in lock.
 
 The settling run at typical in the CI run on commit 5797c86 starts 100 ps late, settles within about 12
@@ -401,10 +401,12 @@ spacings at lane 3 over the last two closed cycles. The mismatch row is judged a
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|
-| Largest spacing error | 29.3 ps | 21.5 ps | 25.1 ps | 41.5 ps | 32.5 ps | 22.7 ps |
-| CPU | 1.3 min | 1.3 min | 1.1 min | 1.2 min | 1.2 min | 1.2 min |
+| Largest spacing error | 29.9 ps | 21.4 ps | 25.7 ps | 43.1 ps | 31.2 ps | 22.2 ps |
+| CPU | 1.1 min | 1.4 min | 1.2 min | 1.2 min | 1.3 min | 1.6 min |
 
-Two samples miss the 30 ps row and all six the 15 ps stretch row.
+Two samples miss the 30 ps row and all six the 15 ps stretch row. The spine's second stages,
+widened for the duty cycle (commit 0633ec3), moved the samples from 29.3, 21.5, 25.1, 41.5, 32.5
+and 22.7 ps (CI run on commit edfe77d).
 
 Every 500 MHz edge comes from a different tap, so each spacing is one stage delay plus the
 difference of two combiner paths and two spine trunks, and the wrap from phase 3 to the next
@@ -458,20 +460,23 @@ combiner and the whole spine, every lane tap loaded with its sampler's input and
 Every output cycle of the sixteen lane taps from tap 0's fourth to its eighth edge is judged at
 VDD/2, 240 in all. Row lane_duty_crossings holds it to 47 to 53% at the twelve crossings of
 -40 and 125 C with 1.71 and 1.89 V, each process with its own RC corner (nominal, high, low).
-The figures are from `signoff sim` on commit 0633ec3 (extracted line, other blocks schematic).
+The figures are from the CI run (extracted line, other blocks schematic). The lock point's
+search and judged runs take a 20 ps maximum step; with 10 ps (`signoff sim` on commit 0633ec3)
+every figure lay within 0.14% of these.
 
 | Crossing | Typical | Slow | Fast |
 |---|---|---|---|
-| -40 C, 1.71 V | 48.82 to 49.58% | 48.59 to 49.78% | 48.48 to 48.72% |
-| -40 C, 1.89 V | 49.39 to 49.83% | 49.12 to 50.30% | 48.94 to 49.05% |
-| 125 C, 1.71 V | 50.16 to 50.57% | 49.93 to 51.20% | 49.81 to 50.28% |
-| 125 C, 1.89 V | 50.17 to 50.65% | 50.11 to 51.13% | 49.84 to 50.35% |
-| Combiner's outputs, all four crossings | 48.77 to 50.10% | 48.40 to 50.52% | 48.97 to 49.89% |
+| -40 C, 1.71 V | 48.71 to 49.66% | 48.59 to 49.83% | 48.34 to 48.86% |
+| -40 C, 1.89 V | 49.28 to 49.92% | 49.05 to 50.31% | 48.83 to 49.12% |
+| 125 C, 1.71 V | 50.11 to 50.57% | 49.92 to 51.18% | 49.77 to 50.29% |
+| 125 C, 1.89 V | 50.10 to 50.67% | 50.09 to 51.12% | 49.81 to 50.36% |
+| Combiner's outputs, all four crossings | 48.69 to 50.11% | 48.42 to 50.50% | 48.84 to 49.91% |
 
 The duty falls at cold and low supply in the combiner as in the spine. Both stages of each
 spine repeater carry the same load per micron of their own width, so a change of p against n
 strength moves both edges alike: at each crossing the least and most duty at the lanes lie
-between 0.5% below and 0.8% above the combiner's own.
+between 0.5% below and 0.8% above the combiner's own. The lane duty bench's runs took about 29
+CPU minutes in the CI run.
 
 ### Bias lag and the half-reference spur
 
@@ -506,16 +511,16 @@ gain on vctrl (23.1 ns/V here).
 
 | Source | Estimate | Plan's budget |
 |---|---|---|
-| Line, stages 1 to 15 | 2.33 ps | 6 ps |
-| Bias (vbp) | 1.29 ps | 3 ps with vctrl |
+| Line, stages 1 to 15 | 2.40 ps | 6 ps |
+| Bias (vbp) | 1.30 ps | 3 ps with vctrl |
 | Pump on vctrl | 0.38 ps | |
-| Reference buffer and stage 0 | 0.61 ps | 2 ps |
-| Combiner | 0.53 ps | 2 ps |
-| Spine | 0.22 ps | 3 ps |
-| Total, in squares | 2.82 ps | 7.9 ps |
+| Reference buffer and stage 0 | 0.63 ps | 2 ps |
+| Combiner | 0.54 ps | 2 ps |
+| Spine | 0.23 ps | 3 ps |
+| Total, in squares | 2.88 ps | 7.9 ps |
 
 The figures are from the jitter bench in the CI run (slow corner, extracted line, the other
-blocks schematic), 2.1 CPU minutes. The plot is from `make jitter-plot` on commit
+blocks schematic), 2.0 CPU minutes. The plot is from `make jitter-plot` on commit
 b1f4ddf, before the combiner and spine were resized, which gave 0.46 and 0.19 ps for them and
 2.81 ps in all. The first
 inverter's falling mid node dominates each stage, most of it flicker of the starve device, so a
@@ -536,7 +541,7 @@ the plan's figures for each source the same way, without accumulation, to 7.87 p
 the comparison factor h = alpha·m/sqrt(N) of Li and Qiu's "The Jitter Performance Comparison
 Between DLL and PLL-Based RF CMOS Oscillators" (Section 2, Eq. 6): with alpha = 25 and m = 5 as in
 their worked case and N = 4 for our multiplication, a ring PLL of the same stages would show
-h = 62.5 times this line's jitter. The estimate of 2.8 ps lies well inside the budget's 7.9 ps,
+h = 62.5 times this line's jitter. The estimate of 2.9 ps lies well inside the budget's 7.9 ps,
 mostly because the spine and combiner came out at a tenth to a quarter of their share and the
 line at 40%.
 
@@ -559,7 +564,7 @@ lock and cal_fail levels, which cross to or from the analog blocks, get a 2 ns b
 | Cells | 475, 62 of them registers |
 | Logic power | 0.43 mW (slow) and 0.62 mW (fast) at 70 MHz, default activity |
 
-The figures are from the flow's own reports in the CI run, 2.5 CPU minutes. The kit has no hd Liberty at 125 C, so the flow's slow corner is ss at 100 C and
+The figures are from the flow's own reports in the CI run, 2.7 CPU minutes. The kit has no hd Liberty at 125 C, so the flow's slow corner is ss at 100 C and
 1.60 V and its fast corner ff at -40 C and 1.95 V, both supplies outside the specification's
 range. The power is at the 70 MHz constraint clock with the tool's default switching activity;
 about 80% of it is clock tree and registers.
@@ -596,22 +601,22 @@ print them. The decks print no time of their own; they are in what is left of th
 
 | Bench | Runs per sign-off | CPU |
 |---|---|---|
-| spe | 39 (12 mismatch samples and one nominal run at each corner) | 20.9 min |
-| loop | 3 | 6.9 (typical), 6.2 (slow), 8.3 (fast); characterisation 2.3, 1.9 and 3.8 of them |
-| model | 3 | 3.3 (typical), 3.0 (slow), 4.8 (fast), most of it the characterisation |
-| quad | 6 (mismatch samples at typical) | 7.3 min |
-| flow | 1 | 2.5 min |
-| jitter | 1 (slow) | 2.1 min |
-| planted faults | 3 | about 3.5 min, most of it the model bench at slow |
-| line (both configurations), lockpat, reset, tapsamp, logic, the tests, the layout and the controller builds | | about 20 min together |
+| spe | 39 (12 mismatch samples and one nominal run at each corner) | 23.1 min |
+| loop | 3 | 8.1 (typical), 8.3 (slow), 10.7 (fast); characterisation 2.7, 2.5 and 4.1 of them |
+| model | 3 | 3.7 (typical), 4.0 (slow), 5.5 (fast), most of it the characterisation |
+| lanes | 12 (four crossings at each corner) | about 29 min, the sum of its runs' times, which print no CPU of their own |
+| quad | 6 (mismatch samples at typical) | 7.7 min |
+| flow | 1 | 2.7 min |
+| jitter | 1 (slow) | 2.0 min |
+| planted faults, line (both configurations), lockpat, reset, tapsamp, logic, the tests, the layout and the controller builds | | about 25 min together |
 
-The whole of `.ci/run` took 15.6 minutes on eight cores and 86 CPU minutes (measured with
+The whole of `.ci/run` took 19.8 minutes on eight cores and 130 CPU minutes (measured with
 `/usr/bin/time`), within the 45 minutes and the 200 CPU minutes that CI must fit. On a two-core
-machine it would take about 43 minutes, an estimate from the CPU divided by two. The benches
-were the same as in the CI run on commit 61597f6, which took 235 CPU minutes (spe 59.9, quad
-18.6), so this machine ran them about 2.7 times faster than that one did, and on that machine
-the run would still be over the budget. The item stays open until a run on a machine of that
-speed fits too. Simulations run at once slow each other down (eight copies of one spe deck took
+machine it would take about 65 minutes, an estimate from the CPU divided by two. The CI run on
+commit edfe77d, without the lane duty bench, took 86 CPU minutes, and the same benches had taken
+235 in the CI run on commit 61597f6 (spe 59.9, quad 18.6), so that machine ran them about 2.7
+times slower than this one, and on it the run would be well over the budget. The item stays
+open until a run on a machine of that speed fits too. Simulations run at once slow each other down (eight copies of one spe deck took
 9% more CPU each than six, sixteen 33%), so the command benches share a cap of seven ngspice runs
 on eight cores.
 
@@ -632,9 +637,10 @@ failed are those on the open list: static_phase_error (17.8 ps at fast), quadrat
 The loop bandwidth misses its 1.5 to 8 MHz at slow (1.33 MHz) and fast (13.0 MHz), because beta
 spreads too far across the control window. The static phase error under mismatch misses its
 limit at slow and fast after four recorded attempts (21.2 ps worst, at fast). The quadrature
-spacing under mismatch reads 41.5 ps against 30 ps after three attempts, and the drawn stage's
+spacing under mismatch reads 43.1 ps against 30 ps after three attempts, and the drawn stage's
 starve device is the next change. The sign-off run fits its CI budget on the machine that ran it
-(86 CPU minutes), but took 235 on an earlier machine, which is over the 200. The model's lock
+(130 CPU minutes), but an earlier machine ran the same benches 2.7 times slower, which would put
+it well over the 200. The model's lock
 point lies 4 to 47 ps off the transistor line, and a band switch
 kicks vctrl by about 10 mV through the drawn line's wiring, which neither the model nor the band
 search carries. The line's delay follows vctrl with a lag of about 0.7 ns, which the model

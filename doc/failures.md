@@ -699,6 +699,12 @@ took 18.5 s and, an hour later, 25.6 s with six copies, so the machine's own spe
 command benches now share a cap of seven ngspice runs on eight cores (lock files under the build
 folder, set by the Makefile), and the drawn line's configuration runs one bench at a time.
 
+**The lane duty bench added about 45 CPU minutes.** Its twelve runs at 10 ps brought the CI run on
+commit 650e6ff to 137.5 CPU minutes. Its lock point's search and judged runs now take a 20 ps
+maximum step, 37% less CPU at ss, -40 C, 1.71 V, with the duty within 0.14% over the twelve
+crossings; the CI run on commit 53749c7 took 130 CPU minutes, about 29 of them the lane duty
+bench's.
+
 **The jitter bench lost its band search when the spe bench's runs moved into shared sessions.**
 It imports the spe bench's band choice, which now takes a session of the band circuit, and still
 handed it its setting, so the CI run on commit 3343738 failed random_jitter with an
