@@ -14,20 +14,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from fairtap_meas import MeasurementError, crossings, duty_cycles, lane_window, read_wrdata  # noqa: E402
+from fairtap_meas import MeasurementError, crossings, lane_duties, read_wrdata  # noqa: E402
 
 FREQUENCY = 140e6
 # Judged from tap 0's fourth rising edge to its eighth, counted from one
 JUDGED = (4, 8)
 PHASES = [f"v(ph{phase})" for phase in range(4)]
 LANES = {lane: [f"v(lane{lane}_ph{phase})" for phase in range(4)] for lane in range(4)}
-
-
-def duties(time, wave, level, start, end, period):
-    """Duty cycles in percent of one output over tap 0 times start to end, moved by its delay."""
-    rises, falls = crossings(time, wave, level, "rise"), crossings(time, wave, level, "fall")
-    begin, finish = lane_window(rises, start, end, period)
-    return duty_cycles(rises, falls, begin, finish)
 
 
 def figures(path, vdd, frequency=FREQUENCY):
@@ -48,10 +41,10 @@ def figures(path, vdd, frequency=FREQUENCY):
     found = []
     lane_values = []
     for lane, names_of_lane in LANES.items():
-        values = [value for name in names_of_lane for value in duties(time, waves[name], level, start, end, period)]
+        values = [value for name in names_of_lane for value in lane_duties(time, waves[name], level, start, end, period)]
         lane_values += values
         found += [(f"lane{lane}_duty_min_pct", min(values)), (f"lane{lane}_duty_max_pct", max(values))]
-    combiner = [value for name in PHASES for value in duties(time, waves[name], level, start, end, period)]
+    combiner = [value for name in PHASES for value in lane_duties(time, waves[name], level, start, end, period)]
     found += [("combiner_duty_min_pct", min(combiner)), ("combiner_duty_max_pct", max(combiner)),
               ("lane_cycles", len(lane_values)),
               ("duty_pct", min(lane_values)), ("duty_pct", max(lane_values))]

@@ -14,6 +14,7 @@ from fairtap_meas import (  # noqa: E402
     cycle_offsets,
     edge_delays,
     fitted_lock_voltage,
+    lane_duties,
     lane_window,
     lock_voltage,
     static_phase_error,
@@ -385,3 +386,30 @@ def test_static_phase_error_sign_and_order():
 def test_static_phase_error_rejects(offsets, charges):
     with pytest.raises(MeasurementError):
         static_phase_error(offsets, charges)
+
+
+# duty over a lane's window
+
+def clock(time, first, output, high):
+    """A clock with 20 ps edges, rising first at first, high for high of each output period."""
+    phase = np.mod(time - first, output)
+    level = np.clip(np.minimum(phase, high - phase) / 20e-12 + 0.5, 0, 1)
+    level = np.where(phase > output - 10e-12, np.clip((phase - output) / 20e-12 + 0.5, 0, 1), level)
+    return np.where(time < first - 10e-12, 0.0, level)
+
+
+@pytest.mark.parametrize("high", [0.45, 0.55])
+def test_lane_duties_known_duty(high):
+    time = np.arange(0, 40 * ns, 2 * ps)
+    output = PERIOD / 4
+    wave = clock(time, 1.3 * ns, output, high * output)
+    duties = lane_duties(time, wave, 0.5, 9 * ns, 25 * ns, PERIOD)
+    assert duties == pytest.approx(np.full(duties.size, 100 * high), abs=0.01)
+    # the window moves by the lane's 0.3 ns and stops three eighths of a period early
+    assert duties.size == 7
+
+
+def test_lane_duties_without_edges_fails():
+    time = np.arange(0, 40 * ns, 2 * ps)
+    with pytest.raises(MeasurementError):
+        lane_duties(time, np.zeros_like(time), 0.5, 9 * ns, 25 * ns, PERIOD)

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from fairtap_meas import (MeasurementError, NotBracketed, average_power, correction, crossings, cycle_errors,
-                          duty_cycles, edges_per_cycle, lane_boundaries, lane_window, largest_magnitude,
+                          edges_per_cycle, lane_boundaries, lane_duties, lane_window, largest_magnitude,
                           lock_error, loop_beta, pick_band, read_wrdata, spacing_errors, start_error, steered_level,
                           step_agreement, step_beta, step_response, table_lock)
 
@@ -469,10 +469,7 @@ def lane_figures(setting, time, waves, period, start, end):
     half = setting.vdd / 2
     duties = []
     for lane in LANES:
-        wave = waves[f"v({lane})"]
-        rises, falls = crossings(time, wave, half, "rise"), crossings(time, wave, half, "fall")
-        begin, finish = lane_window(rises, start, end, period)
-        duties += list(duty_cycles(rises, falls, begin, finish))
+        duties += list(lane_duties(time, waves[f"v({lane})"], half, start, end, period))
     farthest = [crossings(time, waves[f"v(lane3_ph{phase})"], half, "rise") for phase in range(4)]
     begin, finish = lane_window(farthest[0], start, end, period)
     return {"duty_pct": [min(duties), max(duties)],

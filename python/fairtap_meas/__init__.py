@@ -7,8 +7,8 @@ from .fits import (exponential_time_constant, fit_delay, fitted_delay, fitted_ga
                    lag_time_constant, paired_delays, stop_level)
 from .hold import detector_zero, power_law_level
 from .inputs import MeasurementError
-from .line import (NotBracketed, choose_band, edge_delays, fitted_delay_at, fitted_lock_voltage, lane_window,
-                   lock_voltage, search_gaps)
+from .line import (NotBracketed, choose_band, edge_delays, fitted_delay_at, fitted_lock_voltage, lane_duties,
+                   lane_window, lock_voltage, search_gaps)
 from .loopgain import loop_beta
 from .search import zero_crossing
 from .step import step_agreement, step_beta, step_response
@@ -38,6 +38,7 @@ __all__ = [
     "fitted_lock_voltage",
     "fitted_voltage",
     "lane_boundaries",
+    "lane_duties",
     "lag_time_constant",
     "lane_window",
     "largest_magnitude",

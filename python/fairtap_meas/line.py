@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from .edges import crossings, duty_cycles
 from .inputs import MeasurementError, increasing, number, positive, same_length, samples, window
 
 
@@ -205,3 +206,10 @@ def lane_window(rises, start, end, period):
     if not begin < finish:
         raise MeasurementError(f"lane window [{begin:.4g}, {finish:.4g}] s is empty")
     return float(begin), float(finish)
+
+
+def lane_duties(time, wave, level, start, end, period):
+    """Duty cycles in percent of one output's cycles over tap 0 times start to end, moved to it by its own delay."""
+    rises, falls = crossings(time, wave, level, "rise"), crossings(time, wave, level, "fall")
+    begin, finish = lane_window(rises, start, end, period)
+    return duty_cycles(rises, falls, begin, finish)
