@@ -88,7 +88,7 @@ and the design's fails on exactly the open rows.
 
 The CI run on commit 53749c7, with nothing else on the machine, took 19.8 minutes on eight cores
 and 130 CPU minutes (about 65 minutes on two cores, an estimate from CPU divided by two), within
-the 45 minutes and 200 CPU minutes. The lane duty bench's twelve runs took about 29 of them. The
+the 45 minutes and 200 CPU minutes. The lane duty bench's twelve runs took about 29 minutes together. The
 CI run on commit edfe77d, without that bench, took 86 CPU minutes, and the same benches had
 taken 235 in the run on commit 61597f6, so that machine ran about 2.7 times slower than this one,
 and on a machine of that speed the run would be well over its 200 CPU minutes. The datasheet's

@@ -475,8 +475,8 @@ every figure lay within 0.14% of these.
 The duty falls at cold and low supply in the combiner as in the spine. Both stages of each
 spine repeater carry the same load per micron of their own width, so a change of p against n
 strength moves both edges alike: at each crossing the least and most duty at the lanes lie
-between 0.5% below and 0.8% above the combiner's own. The lane duty bench's runs took about 29
-CPU minutes in the CI run.
+between 0.5% below and 0.8% above the combiner's own. The lane duty bench's twelve runs took
+28.9 minutes together in the CI run (Run time).
 
 ### Bias lag and the half-reference spur
 
@@ -579,7 +579,8 @@ with the kit's transistor sections swapped (`make crossings`, which runs
 `scripts/crossings.sh`, which also runs a bench's post step). The line and reset benches, which
 hold vwin, ran on the drawn line's extraction and the cells of commit 842e3c6, and tapsamp on
 those of commit 370c8d2. The combiner and spine, lane duty and lock pattern benches ran on commit
-0633ec3 (the last two on the extracted line), the lane duty bench's figure being the least and
+0633ec3 (the first on the schematic, the last two on the extracted line, the lane duty bench
+at a 10 ps step), the lane duty bench's figure being the least and
 most duty over its 240 lane cycles. refbuf and clkdiv, which do not use the line, were not rerun;
 their figures are from commit 2f9e536 (schematic).
 
@@ -597,18 +598,27 @@ ramps with the reference running, so the controller must be held in reset until 
 ### Run time
 
 CPU minutes of each bench in the CI run, with nothing else on the machine, as the command benches
-print them. The decks print no time of their own; they are in what is left of the whole.
+print them; the decks' figures are explained below the table.
 
-| Bench | Runs per sign-off | CPU |
+| Bench | Runs per sign-off | CPU (decks: run time) |
 |---|---|---|
 | spe | 39 (12 mismatch samples and one nominal run at each corner) | 23.1 min |
 | loop | 3 | 8.1 (typical), 8.3 (slow), 10.7 (fast); characterisation 2.7, 2.5 and 4.1 of them |
 | model | 3 | 3.7 (typical), 4.0 (slow), 5.5 (fast), most of it the characterisation |
-| lanes | 12 (four crossings at each corner) | about 29 min, the sum of its runs' times, which print no CPU of their own |
 | quad | 6 (mismatch samples at typical) | 7.7 min |
 | flow | 1 | 2.7 min |
 | jitter | 1 (slow) | 2.0 min |
-| planted faults, line (both configurations), lockpat, reset, tapsamp, logic, the tests, the layout and the controller builds | | about 25 min together |
+| planted faults | 3 | about 3.3 min, 3.1 of them the model bench at slow |
+| lanes (deck) | 12 (four crossings at each corner) | 28.9 min |
+| lockpat (deck) | 3 | 12.2 min |
+| line (deck, design's configuration) | 3 | 3.9 min |
+| reset (deck) | 3 | 1.5 min |
+| tapsamp (deck) | 3 | 0.5 min |
+| line in the drawn line's configuration, logic, the tests, the layout and the controller builds | | the rest |
+
+The decks print no CPU time of their own, so their figures are the sums of their runs' times
+from the start of each deck to the end of its log. Runs that share the cores wait for each
+other, so these sums may overstate the decks' CPU.
 
 The whole of `.ci/run` took 19.8 minutes on eight cores and 130 CPU minutes (measured with
 `/usr/bin/time`), within the 45 minutes and the 200 CPU minutes that CI must fit. On a two-core
