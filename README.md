@@ -92,7 +92,10 @@ the 45 minutes and 200 CPU minutes. The lane duty bench's twelve runs took about
 CI run on commit edfe77d, without that bench, took 86 CPU minutes, and the same benches had
 taken 235 in the run on commit 61597f6, so that machine ran about 2.7 times slower than this one,
 and on a machine of that speed the run would be well over its 200 CPU minutes. The datasheet's
-run-time table says where the time goes, and `signoff/pending` keeps the item open.
+run-time table says where the time goes, and `signoff/pending` keeps the item open. A second
+CI run, on commit baa0c1e after a change of the measurement code alone, gave every figure the
+same and took 24.1 minutes and 155 CPU minutes on the same machine, whose speed moves between
+runs.
 
 Open rows are listed in `signoff/pending` with their best figures and attempts, and
 `doc/datasheet.md` has the per-block figures, the drawn line and the controller, the jitter

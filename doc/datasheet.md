@@ -626,7 +626,10 @@ machine it would take about 65 minutes, an estimate from the CPU divided by two.
 commit edfe77d, without the lane duty bench, took 86 CPU minutes, and the same benches had taken
 235 in the CI run on commit 61597f6 (spe 59.9, quad 18.6), so that machine ran them about 2.7
 times slower than this one, and on it the run would be well over the budget. The item stays
-open until a run on a machine of that speed fits too. Simulations run at once slow each other down (eight copies of one spe deck took
+open until a run on a machine of that speed fits too. A second CI run, on commit baa0c1e after a
+change of the measurement code alone, gave every figure the same and took 24.1 minutes and 155
+CPU minutes (lane duty deck 35.3, loop 34.2, spe 21.1 minutes), so the same work took 19% more
+on the same machine. Simulations run at once slow each other down (eight copies of one spe deck took
 9% more CPU each than six, sixteen 33%), so the command benches share a cap of seven ngspice runs
 on eight cores.
 
